@@ -1,0 +1,187 @@
+Design review
+=============
+
+Rows 1 to 11 are the findings of the design review of the plan, which was held
+before any design work. The plan was changed for every one of them. Rows 12 to
+15 were found later by reading the plan, and none of their fixes is built yet.
+
+The last column names the test or run in this repository that covers each row.
+At present the tree holds the template, the generator, ``omber12t__inv_1`` and a
+routed tile of inverters. Where the test of a row needs a part that is not built
+yet, the row names that part, and no such test exists until it arrives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 27 8 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A dmux4 output is wired to a dlut4 address. That address is still low
+       as CLK rises, so the predecoder fires address 0 first and M0 = 1
+       discharges the dynamic node. Y reads 1 although the addressed M is 0
+       (73 ps to half VDD at tt).
+     - high
+     - The dlut4 address inputs are treated as static and must hold still from
+       the setup time before CLK rises until the hold time after CLK falls.
+       Domino outputs are kept off every address and configuration pin, and in
+       the tile the addresses are tile inputs.
+     - Comes with ``omber12t__dmux4_1``, ``omber12t__dlut4_1`` and the full
+       tile: the tile connectivity check, which must fail on a planted netlist
+       where a dmux4 drives an address, and OpenSTA on the tile with our Liberty.
+   * - 2
+     - If D0 is high during precharge, the selected stack of the footerless
+       dmux4 conducts against MP1. With MP1 at 0.84/0.15 the dynamic node only
+       reaches 0.48 V, Y is wrong, and 104 uA flows.
+     - high
+     - The dmux4 keeps no foot, like the later stages of a domino chain, and its
+       D inputs have to be low whenever CLK is low. signoff learns this from the
+       cell's ``legal`` expression. We characterise the precharge arc with D
+       falling at the same time as CLK, and the tile's CLK buffers reach the
+       LUTs before the routing cells.
+     - Comes with ``omber12t__dmux4_1`` (signoff logic under the ``legal``
+       rule) and with the sleep-state study (the sleep bench reports the CLIH
+       contention current).
+   * - 3
+     - The area goals first locked left too little room for the devices. The
+       dmux4 has 13 n gates for 10 sites, and the dlut4 with its predecoders 66
+       to 73 for 35 sites, so SIGNOFF PASS was out of reach.
+     - high
+     - Each goal is set from the cell's column count, level with the kit's
+       cell for the same job: inv 5.65 um², latch 18.77 um² (dlxbp_1), dmux4
+       26.28 um² (mux4_1), dlut4 131.4 um² (five mux4_1) and dlut4lector
+       144.5 um². The dmux4 saves two inverters by taking S0_N and S1_N from the
+       latches' Q_N.
+     - signoff goals, for ``omber12t__inv_1`` now. The other goals come with
+       their cells.
+   * - 4
+     - The first characterisation scheme overruns its 12 minutes. Each ngspice
+       start spends 6.8 s loading models, bisecting constraint tables costs
+       about 3,200 runs per LUT, and full leakage would cover 2^21 states.
+     - high
+     - One ngspice process handles a whole cell at one corner and steps through
+       every point in a control loop. Constraints are single points, and
+       leakage covers only named states (the sleep states and a default). We
+       measure the full time on the CI machine and record it.
+     - Comes with the characteriser ``omber-char`` and
+       ``omber12t__cfglatch_1``: ``make test`` prints the characterisation time,
+       which is checked against its budget.
+   * - 5
+     - Each pair of rows in the tile has its own met1 followpins and nothing
+       connects them, so LVS of the routed tile counts several separate VPWR
+       and VGND nets.
+     - medium
+     - The tile's power grid joins every followpin through via stacks to met4
+       straps, and the tile's VPWR and VGND pins are placed on those straps.
+     - signoff routed on the inverter tile.
+   * - 6
+     - With the nwell edge at 2.04 um, an lvt nfet sitting under an hvt pfet
+       is only 0.52 um away, less than lvtn.9 allows (0.74 um). The gap is also
+       narrower than the 0.595 um that a poly contact needs.
+     - high
+     - The rows were moved apart. n diffusion now ends at 1.48 um and p
+       diffusion begins at 2.22 um. The template file carries the Vt spacings
+       along the rows and across them.
+     - The template values in ``template/omber12t.tmpl``, and signoff drc and
+       abutment on every cell. The dmux4 and dlut4 cases come with
+       ``omber12t__dmux4_1``, ``omber12t__dlut4_1`` and
+       ``omber12t__dlut4lector_1``.
+   * - 7
+     - signoff skips constraint simulation for a cell that supplies its own
+       ``vectors``. Address setup and hold would then never be exercised, and
+       as no item fails, there is nothing a pending row could stand for.
+     - high
+     - Our ``setup_hold`` bench takes over for any cell with its own vectors.
+       With the address changing at the Liberty setup and hold the cell must
+       read correctly, and 30% inside them it must read wrong. The vector set
+       has cases with S1 != S0 and D1 != D2, so that swapped selects show up.
+     - Comes with ``omber12t__dmux4_1``, ``omber12t__dlut4_1`` and the
+       ``setup_hold`` bench (spec rows and one hand check). The swapped-select
+       fault comes with ``omber12t__dmux4_1``.
+   * - 8
+     - In this kit ``sf`` means fast nfet and slow pfet, the reverse of the
+       usual reading. The corner of worst keeper leakage (sf, 1.95 V, 125 C,
+       about 6 nA) and that of slowest evaluation (fs, 1.60 V, -40 C, 2.2 times
+       slower than any locked point) were left out.
+     - high
+     - Two extra corners are in the locked specification (sf at 1.95 V and
+       125 C, fs at 1.60 V and -40 C). The keeper and charge-sharing rows are
+       judged at both 1.60 V and 1.95 V, and the keeper bench holds every M
+       high apart from the addressed one.
+     - Comes with ``omber12t__dmux4_1`` and the ``corners`` and ``keeper``
+       benches. The ``corners`` bench prints nfet and pfet drive at each corner.
+       The spec rows of the other cells come with those cells.
+   * - 9
+     - Nothing precharges G0 to G3, the dlut4 nodes shared above Q0 to Q3. When
+       three unselected legs connect about 7 fF of low node to the 6 fF
+       dynamic node, it droops by 17 to 24% in the standard style, where 15% is
+       allowed.
+     - high
+     - G0 to G3 each get a CLK-gated hvt pfet for precharge, included in the
+       area goal. In the LECTOR style the bench watches N2 as well.
+     - Comes with ``omber12t__dlut4_1``, ``omber12t__dlut4lector_1`` and the
+       ``charge_share`` bench (spec rows ``share_dlut4`` and
+       ``share_dlut4lector``).
+   * - 10
+     - Sized to its needs, a 0.35 um LCT gate takes a 0.63 um column, and every
+       contact and pin to its right lands off the 0.46 um grid.
+     - medium
+     - Gates with L >= 0.35 um get two gate pitches (0.92 um), so the contacts
+       on either side stay on the grid.
+     - Generator unit test on column positions (ctest ``long_gate_columns``,
+       input ``tests/cases/long_gate.sp``). signoff lef on a cell with a long
+       gate comes with ``omber12t__dlut4lector_1``.
+   * - 11
+     - At the busiest cut of the dlut4, 9 or more of the 10 met1 signal tracks
+       are in use. The M pins are left with a single met1 access point, and the
+       block router has almost no met1 over the cell.
+     - medium
+     - li1 may also run horizontally in the row channel and along the taps.
+       Cell met1 is limited to 6 tracks at any vertical cut, and the generator
+       flags a cell over that limit.
+     - Generator unit test of the met1 budget report (ctest ``met1_budget``)
+       and signoff routed on the inverter tile. The dlut4 case comes with
+       ``omber12t__dlut4_1`` and the full tile.
+   * - 12
+     - Found by reading the plan. No planned cell lets one LUT's output drive
+       another LUT's address. A dlut4 output passed through a dmux4 to the next
+       tile's address input is low when CLK rises, so the predecoder decodes
+       address 0 first.
+     - high
+     - A LUT with dual-rail addresses, and a dual-rail source for it, must be in
+       the cell list before release. The connectivity check must also run on a
+       netlist of two connected tiles.
+     - Comes with the dual-rail-address LUT and its dual-rail source, and with
+       the connectivity check on a two-tile netlist.
+   * - 13
+     - Found by reading the plan. Precharge ripples through a chain of dmux4
+       cells, because a stage can only precharge once the Y of the stage before
+       it has fallen. Liberty does not show this, so a CLK low phase too short
+       for the chain passes timing.
+     - high
+     - The dmux4 Liberty gets a falling D to Y arc while CLK is low, a setup of
+       D low before CLK rises, and a minimum CLK low width that covers full
+       precharge of a chain.
+     - Comes with ``omber12t__dmux4_1`` and its Liberty from ``omber-char``.
+   * - 14
+     - Found by reading the plan. Nothing checks that the dmux4 data inputs are
+       low during precharge. An INV between a dlut4 output and a D input, or a
+       static tile input on a D pin, would go through.
+     - high
+     - The tile connectivity check also requires every dmux4 D pin to be driven
+       by a non-inverted domino output or by a tile input declared low while
+       CLK is low.
+     - Comes with the tile connectivity check and the full tile, with a planted
+       netlist that puts an INV between a dlut4 output and a dmux4 D input.
+   * - 15
+     - Found by reading the plan. When Q_N is the output of the storage loop's
+       own inverter, the latch's setup time depends on the load on Q_N.
+     - medium
+     - Setup and hold are measured with Q_N at its Liberty max_capacitance and
+       the worst value is published, or Q_N is driven from an inverter outside
+       the loop.
+     - Comes with ``omber12t__cfglatch_1`` and its characterisation in
+       ``omber-char``.

@@ -1,0 +1,191 @@
+omber12t template
+=================
+
+Every omber12t cell is 4.08 um tall and a whole number of 0.46 um sites wide.
+The n devices sit in a diffusion row in the lower half and the p devices in a
+row in the upper half, with VGND along the bottom edge and VPWR along the top.
+Rows in a block are flipped alternately, so each rail is shared by two rows.
+The generator reads all of these numbers, and the SKY130 rule values it builds
+on, from ``template/omber12t.tmpl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Cell height
+     - 4.08 um (12 met1 tracks)
+   * - Site
+     - ``unit12t``, 0.46 x 4.08 um
+   * - met1 tracks
+     - horizontal, pitch 0.34 um, offset 0.17 um
+   * - li1 and met2 tracks
+     - vertical, pitch 0.46 um, offset 0.23 um
+   * - Power rails
+     - met1 0.48 um wide centred on the cell edge, li1 0.17 um wide under it
+   * - met1 signal tracks
+     - y = 0.51 to 3.57 um (10 tracks)
+   * - Cell met1 budget
+     - 6 tracks at any vertical cut
+   * - n diffusion row
+     - y = 0.41 to 1.48 um
+   * - p diffusion row
+     - y = 2.22 to 3.68 um
+   * - Gate pitch
+     - 0.46 um, and a double column for L >= 0.35 um
+   * - Diffusion to left and right edge
+     - at least 0.135 um (half of difftap.3)
+   * - nwell
+     - from y = 2.04 um to 0.30 um above the top edge, and 0.19 um past each side
+   * - Tap diffusion
+     - 0.12 um either side of the rail centre
+   * - Non-default Vt gate to left and right edge
+     - at least 0.37 um
+
+The outer two of the 12 met1 tracks lie under the rails, which leaves 10 for
+signals. Pins are on li1, each on a li1 track and with at least two met1 access
+points.
+
+Gates and contacts
+------------------
+
+Gate columns sit on the li1 tracks (x = 0.23 + 0.46k um) and diffusion contact
+columns halfway between them (x = 0.46k um, k >= 1). A poly contact sits on its
+gate's column, so every poly contact and every input pin lands on a li1 track,
+which is also a met2 track. The first contact column is at 0.46 um, so the
+diffusion starts 0.335 um from the cell edge (the contact half width plus the
+0.04 um enclosure of licon.5a). That is well inside the 0.135 um minimum that
+keeps difftap.3 (0.27 um) between abutted cells. The inverter is the simplest
+example: contacts at 0.46 and 0.92 um, its gate at 0.69 um, and a width of three
+sites (1.38 um).
+
+Poly contacts go in the row channel between the diffusion rows (1.48 to
+2.22 um), centred at y = 1.85 um with the licon from 1.765 to 1.935 um. That
+keeps licon.14 (0.19 um) to both rows. The poly pad around a contact is 0.27 um
+wide, so two neighbouring gates 0.46 um apart cannot both take a channel contact
+at the same height, because their pads would be 0.19 um apart against poly.2
+(0.21 um). The generator then staggers the two contacts vertically where the
+devices leave room, and reports the cell when they do not.
+
+Rails and taps
+--------------
+
+Each rail is met1 with li1 under it and one mcon a site. Every cell carries a
+p-tap band from y = -0.12 to 0.12 um about VGND and an n-tap band from 3.96 to
+4.20 um about VPWR, across its whole width, with one tap contact and one mcon a
+site at x = 0.23 + 0.46k um. The top of the n-tap band keeps difftap.10 (0.18 um
+nwell enclosure) to the nwell top at 4.38 um. Both bands keep difftap.3 to the
+diffusion rows. The nwell edge at 2.04 um keeps difftap.8 (0.18 um) to the p row
+and difftap.9 (0.34 um) to the n row.
+
+Because every cell is tapped, a block needs no tap cells for latch-up, and a
+single cell can pass Magic's full DRC on its own (nwell.4, LU.2 and LU.3
+included). The bodies are tied inside the cell, so VPWR and VGND are the only
+supply ports. The TAP cell that comes later is a one-site tie for stretches of
+fill, and FILL is a one-site nwell and rail filler that lets a placer leave
+gaps.
+
+Layers that Magic derives
+-------------------------
+
+We do not draw nsdm, psdm, hvtp, lvtn, npc or areaid.sc. Magic derives them from
+the device and diffusion types when it writes GDS. The n devices and the hvt p
+devices of a cell are drawn as Magic's standard-cell types ``scnmos`` and
+``scpmoshvt``, which also give areaid.sc over the cell. The other flavours use
+Magic's ordinary device types.
+
+Magic grows an implant 0.125 um past its diffusion. With diffusion 0.335 um from
+the edge, the implant stays 0.21 um inside it, and two abutted cells leave
+0.42 um between their implants, which keeps nsdm.2 and the psdm spacing
+(0.38 um). The template asks for implants that reach the cell edges. We meet
+that in the sense that no implant spacing error can appear at an abutment, but
+note that the implants are derived and are not drawn to the edge.
+
+Routing inside the cell
+-----------------------
+
+The generator routes on a grid of 0.23 um in x (the gate and contact columns) by
+0.17 um in y (half the met1 pitch). li1 wires are 0.17 um wide and centred on
+grid lines. Two neighbouring grid lines are too close for two nets (0.06 um
+apart in x, and touching in y), so a used point blocks the neighbouring grid
+points for other nets. Two lines apart the gap is 0.29 um in x and 0.17 um in y,
+which meets li.3 (0.17 um). Every wire the router lays is therefore legal by
+construction, and signoff's DRC checks it.
+
+li1 runs vertically on the tracks and horizontally in the row channel and just
+inside the rails. met1 is used only where li1 cannot finish a net, because every
+met1 track a cell takes is lost to the block router above it. A cell may use at
+most 6 of the 10 signal tracks at any vertical cut, which leaves at least four
+for the block router over every cell and keeps a second access point on every
+pin. The generator reports a cell that needs more. The design review (row 11)
+found that the dlut4 would otherwise take 9 of the 10 tracks at one cut.
+
+The router stops after 50 rip-up rounds. Nets it cannot finish are written to
+``build/gen/CELL.route`` and left open, so the cell fails LVS and the open nets
+go on ``signoff/pending``.
+
+Threshold flavours
+------------------
+
+The p row defaults to ``pfet_01v8_hvt`` and the n row to ``nfet_01v8``. Devices
+of any other flavour (``nfet_01v8_lvt``, ``pfet_01v8``, ``pfet_01v8_lvt``) are
+grouped into islands of like flavour. The spacings below are measured from gate
+to gate, in every direction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Rule
+     - Spacing
+     - Between
+   * - hvtp.4, lvtn.3a
+     - 0.36 um
+     - FETs of different Vt implant
+   * - lvtn.3b
+     - 0.415 um
+     - FETs of different Vt implant, in the source-drain direction
+   * - lvtn.9
+     - 0.74 um
+     - an lvt device and an hvt pfet
+
+Vertically, the rows are 0.74 um apart, so an lvt nfet may sit directly under an
+hvt pfet. Along a row, two 0.15 um gates in neighbouring columns are only
+0.31 um apart, so the placer must leave a gate column free between islands. Two
+columns apart the gates are 0.77 um apart, which meets all three rules.
+
+Across a cell edge, every non-default device keeps its gate at least 0.37 um
+from the left and right edges. Two such gates in abutted cells are then at
+least 0.74 um apart, the largest of the three spacings, whatever the flavours
+and whichever way the cells are mirrored. The grid already keeps every gate at
+least 0.60 um from the edge, because the first contact column is at 0.46 um and
+licon.11 (0.055 um) keeps the gate clear of it. The rule therefore costs no
+area, and an hvt pfet next to the edge also gives its share of lvtn.9. Between
+rows, flipped cells put their n rows 0.82 um apart across VGND and their p rows
+0.80 um apart across VPWR. Every abutment is therefore legal for any mix of
+flavours.
+
+The models set two more limits: ``pfet_01v8_lvt`` needs L of at least 0.35 um,
+and every ``*_lvt`` device needs W of at least 0.42 um.
+
+Long gates
+----------
+
+A gate of L >= 0.35 um takes a 0.92 um column, two gate pitches. From contact
+centre to contact centre it needs only 0.63 um (0.35 um of gate, 0.055 um of
+licon.11 on each side and the 0.17 um contact width), but a 0.63 um column
+would move every later contact 0.17 um off the 0.46 um grid, and every pin with
+it (design review, row 10). For
+example, after a contact at 0.46 um and a long gate, the next contact is at
+1.38 um rather than 1.09 um.
+
+Placing cells in a block
+------------------------
+
+Cells are placed in abutted rows. The nwell extends 0.19 um past each side of a
+cell, so a gap of n sites between two cells leaves 0.46n - 0.38 um between their
+nwells. For one, two and three sites that is 0.08, 0.54 and 1.00 um, all below
+nwell.2a (1.27 um), so gaps of one to three sites are illegal. Four sites leave
+1.46 um. Until FILL exists, blocks are placed with abutted rows and no gaps
+inside a row.

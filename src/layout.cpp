@@ -1,0 +1,417 @@
+#include "layout.hpp"
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <set>
+
+namespace omber {
+
+std::string magicDevice(const std::string &model) {
+    if (model == "nfet_01v8") return "scnmos";
+    if (model == "pfet_01v8_hvt") return "scpmoshvt";
+    if (model == "pfet_01v8") return "scpmos";
+    if (model == "nfet_01v8_lvt") return "nmoslvt";
+    if (model == "pfet_01v8_lvt") return "pmoslvt";
+    fail("no Magic device type for " + model);
+}
+
+namespace {
+
+struct Grid {
+    Coord dx, dy, half;
+    Coord x(int i) const { return i * dx; }
+    Coord y(int j) const { return j * dy; }
+    Rect square(int i, int j) const { return {x(i) - half, y(j) - half, x(i) + half, y(j) + half}; }
+};
+
+Rect around(Coord x, Coord y, Coord halfX, Coord halfY) { return {x - halfX, y - halfY, x + halfX, y + halfY}; }
+
+Rect hull(const Rect &a, const Rect &b) {
+    return {std::min(a.x1, b.x1), std::min(a.y1, b.y1), std::max(a.x2, b.x2), std::max(a.y2, b.y2)};
+}
+
+class Builder {
+public:
+    Builder(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options)
+        : cell_(cell), placement_(placement), tmpl_(tmpl), options_(options) {
+        grid_.dx = toUnits(tmpl.um("gate.pitch") / 2);
+        grid_.dy = toUnits(tmpl.um("met1.pitch") / 2);
+        grid_.half = toUnits(tmpl.um("li1.width") / 2);
+        height_ = tmpl.units("cell.height");
+        width_ = placement.widthHalfPitches * grid_.dx;
+        columns_ = placement.widthHalfPitches + 1;
+        rows_ = static_cast<int>(height_ / grid_.dy) + 1;
+        if ((rows_ - 1) * grid_.dy != height_) fail("template: cell height is not a whole number of half met1 pitches");
+        if (tmpl.units("site.width") != 2 * grid_.dx) fail("template: site width must be two half gate pitches");
+    }
+
+    Layout run() {
+        layout_.cell = cell_.name;
+        layout_.width = width_;
+        layout_.height = height_;
+        layout_.sites = placement_.sites();
+        layout_.exactOrder = placement_.exactOrder;
+        layout_.metalBudget = static_cast<int>(tmpl_.um("met1.budget"));
+
+        collectNets();
+        fixStacks();
+        placePolyContacts();
+        routeCell();
+        drawFrame();
+        drawDevices();
+        drawRouting();
+        drawLabels();
+        return layout_;
+    }
+
+private:
+    int netIndex(const std::string &net) {
+        auto found = index_.find(net);
+        if (found != index_.end()) return found->second;
+        int k = static_cast<int>(problem_.nets.size());
+        index_[net] = k;
+        RouteNet routeNet;
+        routeNet.name = net;
+        routeNet.pin = cell_.isPort(net) && !cell_.isSupply(net);
+        problem_.nets.push_back(routeNet);
+        return k;
+    }
+
+    void collectNets() {
+        problem_.columns = columns_;
+        problem_.rows = rows_;
+        problem_.maxRounds = options_.maxRounds;
+        problem_.usable.assign(static_cast<size_t>(columns_) * rows_, false);
+        for (int j = 1; j < rows_ - 1; ++j)
+            for (int i = 1; i < columns_ - 1; ++i) problem_.usable[j * columns_ + i] = true;
+        problem_.metalRow.assign(rows_, false);
+        problem_.accessRow.assign(rows_, false);
+        Coord low = tmpl_.units("signal.ymin"), high = tmpl_.units("signal.ymax");
+        Coord offset = tmpl_.units("met1.offset"), pitch = tmpl_.units("met1.pitch");
+        for (int j = 0; j < rows_; ++j) {
+            Coord y = grid_.y(j);
+            bool track = (y - offset) % pitch == 0 && y >= low && y <= high;
+            problem_.metalRow[j] = problem_.accessRow[j] = track;
+        }
+        problem_.trackColumn.assign(columns_, false);
+        Coord liOffset = tmpl_.units("li1.offset"), liPitch = tmpl_.units("li1.pitch");
+        for (int i = 0; i < columns_; ++i)
+            problem_.trackColumn[i] = i > 0 && i < columns_ - 1 && (grid_.x(i) - liOffset) % liPitch == 0;
+
+        // ports first, in their order, then internal nets as met
+        for (const auto &port : cell_.ports) netIndex(port);
+        for (const auto &device : cell_.devices)
+            for (const auto *net : {&device.drain, &device.gate, &device.source}) netIndex(*net);
+
+        // rails
+        std::vector<GridNode> ground, power;
+        for (int i = 0; i < columns_; ++i) {
+            ground.push_back({i, 0});
+            power.push_back({i, rows_ - 1});
+        }
+        problem_.nets[netIndex("VGND")].terminals.push_back(ground);
+        problem_.nets[netIndex("VPWR")].terminals.push_back(power);
+        for (const auto &node : ground) fixed_[{node.i, node.j}] = "VGND";
+        for (const auto &node : power) fixed_[{node.i, node.j}] = "VPWR";
+    }
+
+    int nodeBelow(Coord y) const { return static_cast<int>(std::floor(static_cast<double>(y + grid_.half) / grid_.dy)); }
+    int nodeAbove(Coord y) const { return static_cast<int>(std::ceil(static_cast<double>(y - grid_.half) / grid_.dy)); }
+
+    void fixStacks() {
+        Coord halfLicon = tmpl_.units("licon.size") / 2;
+        Coord extend = tmpl_.units("li1.enc_licon_end");
+        for (const auto &stack : placement_.contacts) {
+            Coord low = stack.centres.front() - halfLicon, high = stack.centres.back() + halfLicon;
+            if (stack.row == 'n') low -= extend;
+            else high += extend;
+            std::vector<GridNode> nodes;
+            for (int j = nodeBelow(low); j <= nodeAbove(high); ++j) nodes.push_back({stack.position, j});
+            addTerminal(stack.net, nodes);
+        }
+    }
+
+    void addTerminal(const std::string &net, const std::vector<GridNode> &nodes) {
+        for (const auto &node : nodes) {
+            auto &owner = fixed_[{node.i, node.j}];
+            if (!owner.empty() && owner != net)
+                fail(cell_.name + ": contacts of " + owner + " and " + net + " overlap");
+            owner = net;
+        }
+        problem_.nets[netIndex(net)].terminals.push_back(nodes);
+    }
+
+    bool clearFor(const std::string &net, int i, int j) const {
+        if (i < 1 || i >= columns_ - 1 || j < 1 || j >= rows_ - 1) return false;
+        for (int dj = -1; dj <= 1; ++dj)
+            for (int di = -1; di <= 1; ++di) {
+                auto found = fixed_.find({i + di, j + dj});
+                if (found != fixed_.end() && found->second != net) return false;
+            }
+        return true;
+    }
+
+    // diffusion tops and bottoms that a poly contact at x must keep licon.14 from
+    std::pair<Coord, Coord> diffusionNear(Coord x, Coord reach) const {
+        Coord nTop = std::numeric_limits<Coord>::min(), pBottom = std::numeric_limits<Coord>::max();
+        for (const auto &column : placement_.columns)
+            for (int f : {column.n, column.p}) {
+                if (f < 0) continue;
+                const Finger &finger = placement_.fingers[f];
+                Coord left = (column.position - column.span) * grid_.dx - diffEnd();
+                Coord right = (column.position + column.span) * grid_.dx + diffEnd();
+                if (right < x - reach || left > x + reach) continue;
+                if (finger.row == 'n') nTop = std::max(nTop, tmpl_.units("ndiff.ymin") + finger.w);
+                else pBottom = std::min(pBottom, tmpl_.units("pdiff.ymax") - finger.w);
+            }
+        return {nTop, pBottom};
+    }
+
+    Coord diffEnd() const { return tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_diff"); }
+
+    void placePolyContacts() {
+        Coord halfLicon = tmpl_.units("licon.size") / 2;
+        Coord keep = tmpl_.units("licon.poly_space_diff");
+        Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
+        Coord polySpace = tmpl_.units("poly.space");
+        double middle = (tmpl_.um("ndiff.ymax") + tmpl_.um("pdiff.ymin")) / 2;
+        int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
+
+        std::vector<int> order(rows_);
+        for (int j = 0; j < rows_; ++j) order[j] = j;
+        std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return std::abs(a - home) < std::abs(b - home); });
+
+        for (size_t c = 0; c < placement_.columns.size(); ++c) {
+            const Column &column = placement_.columns[c];
+            int i = column.position;
+            auto [nTop, pBottom] = diffusionNear(grid_.x(i), halfLicon + keep);
+            int chosen = -1;
+            for (int j : order) {
+                Coord y = grid_.y(j);
+                if (nTop != std::numeric_limits<Coord>::min() && y - halfLicon < nTop + keep) continue;
+                if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keep) continue;
+                if (!clearFor(column.gate, i, j - 1) || !clearFor(column.gate, i, j) || !clearFor(column.gate, i, j + 1))
+                    continue;
+                bool fits = true;
+                for (const auto &other : placement_.polyContacts) {
+                    int otherI = placement_.columns[other.column].position;
+                    if (std::abs(otherI - i) > 2 || other.net == column.gate) continue;
+                    Coord gap = std::abs(other.y - y) - 2 * padHalfY;
+                    if (gap < polySpace) fits = false;
+                }
+                if (!fits) continue;
+                chosen = j;
+                break;
+            }
+            if (chosen < 0)
+                fail(cell_.name + ": no room for the poly contact of " + column.gate + " at x = " +
+                     std::to_string(toUm(grid_.x(i))) + " um");
+            PolyContact contact{static_cast<int>(c), column.gate, grid_.y(chosen)};
+            placement_.polyContacts.push_back(contact);
+            addTerminal(column.gate, {{i, chosen - 1}, {i, chosen}, {i, chosen + 1}});
+        }
+    }
+
+    void routeCell() {
+        layout_.routing = route(problem_);
+        for (const auto &net : problem_.nets) layout_.routeNets.push_back(net.name);
+    }
+
+    void drawFrame() {
+        Coord tap = tmpl_.units("tap.half");
+        Coord rail = tmpl_.units("rail.met1.width") / 2;
+        Coord railLi = tmpl_.units("rail.li1.width") / 2;
+        Coord half = tmpl_.units("licon.size") / 2;
+        Coord side = tmpl_.units("nwell.side_ext");
+        layout_.add("nwell", {-side, tmpl_.units("nwell.ymin"), width_ + side, height_ + tmpl_.units("nwell.top_ext")});
+        layout_.add("psubdiff", {0, -tap, width_, tap});
+        layout_.add("nsubdiff", {0, height_ - tap, width_, height_ + tap});
+        layout_.add("locali", {0, -railLi, width_, railLi});
+        layout_.add("locali", {0, height_ - railLi, width_, height_ + railLi});
+        layout_.add("metal1", {0, -rail, width_, rail});
+        layout_.add("metal1", {0, height_ - rail, width_, height_ + rail});
+        for (int i = 0; i < columns_; ++i) {
+            if (!problem_.trackColumn[i]) continue;
+            Coord x = grid_.x(i);
+            layout_.add("psubdiffcont", around(x, 0, half, half));
+            layout_.add("nsubdiffcont", around(x, height_, half, half));
+            layout_.add("viali", around(x, 0, half, half));
+            layout_.add("viali", around(x, height_, half, half));
+        }
+    }
+
+    void drawDevices() {
+        Coord endcap = tmpl_.units("poly.endcap");
+        Coord halfLicon = tmpl_.units("licon.size") / 2;
+        Coord padHalfX = halfLicon + tmpl_.units("licon.enc_poly_end");
+        Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
+
+        for (size_t c = 0; c < placement_.columns.size(); ++c) {
+            const Column &column = placement_.columns[c];
+            Coord x = grid_.x(column.position);
+            const PolyContact &contact = placement_.polyContacts[c];
+            Coord polyLow = contact.y - padHalfY, polyHigh = contact.y + padHalfY;
+            Coord narrow = std::numeric_limits<Coord>::max();
+            for (int f : {column.n, column.p}) {
+                if (f < 0) continue;
+                const Finger &finger = placement_.fingers[f];
+                if (finger.l % 2) fail(cell_.name + ": L must be a multiple of 10 nm");
+                Coord bottom = finger.row == 'n' ? tmpl_.units("ndiff.ymin") : tmpl_.units("pdiff.ymax") - finger.w;
+                Coord top = bottom + finger.w;
+                Coord halfL = finger.l / 2;
+                narrow = std::min(narrow, halfL);
+                std::string diff = finger.row == 'n' ? "ndiff" : "pdiff";
+                Coord left = (column.position - column.span) * grid_.dx - diffEnd();
+                Coord right = (column.position + column.span) * grid_.dx + diffEnd();
+                layout_.add(diff, {left, bottom, x - halfL, top});
+                layout_.add(diff, {x + halfL, bottom, right, top});
+                layout_.add(magicDevice(finger.model), {x - halfL, bottom, x + halfL, top});
+                layout_.add("poly", {x - halfL, bottom - endcap, x + halfL, bottom});
+                layout_.add("poly", {x - halfL, top, x + halfL, top + endcap});
+                polyLow = std::min(polyLow, finger.row == 'n' ? top : contact.y);
+                polyHigh = std::max(polyHigh, finger.row == 'n' ? contact.y : bottom);
+            }
+            // connector between the rows and the contact pad
+            layout_.add("poly", {x - narrow, polyLow, x + narrow, polyHigh});
+            Coord padX = std::max(padHalfX, narrow);
+            Rect pad = around(x, contact.y, padX, padHalfY);
+            layout_.add("poly", pad);
+            layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
+
+            // same-net neighbours share one poly bar
+            for (size_t d = 0; d < c; ++d) {
+                const PolyContact &other = placement_.polyContacts[d];
+                int otherPosition = placement_.columns[d].position;
+                if (other.net != contact.net || std::abs(otherPosition - column.position) > 2) continue;
+                layout_.add("poly", hull(pad, around(grid_.x(otherPosition), other.y, padHalfX, padHalfY)));
+            }
+        }
+
+        for (const auto &stack : placement_.contacts) {
+            std::string type = stack.row == 'n' ? "ndiffc" : "pdiffc";
+            for (Coord y : stack.centres)
+                layout_.add(type, around(grid_.x(stack.position), y, halfLicon, halfLicon));
+        }
+    }
+
+    void drawRouting() {
+        Coord halfMcon = tmpl_.units("mcon.size") / 2;
+        Coord padX = halfMcon + tmpl_.units("met1.enc_mcon_end");
+        Coord padY = halfMcon + tmpl_.units("met1.enc_mcon");
+        Coord wire = tmpl_.units("met1.width") / 2;
+
+        std::map<std::pair<int, int>, size_t> owner;
+        for (size_t k = 0; k < layout_.routing.nets.size(); ++k)
+            for (const auto &node : layout_.routing.nets[k].li) owner[{node.i, node.j}] = k;
+        auto clean = [&](int i, int j, size_t k) {
+            for (int dj = -1; dj <= 1; ++dj)
+                for (int di = -1; di <= 1; ++di) {
+                    auto found = owner.find({i + di, j + dj});
+                    if (found != owner.end() && found->second != k) return false;
+                }
+            return i > 0 && i < columns_ - 1 && j > 0 && j < rows_ - 1;
+        };
+
+        for (size_t k = 0; k < layout_.routing.nets.size(); ++k) {
+            const NetRoute &net = layout_.routing.nets[k];
+            std::set<std::pair<int, int>> nodes;
+            for (const auto &node : net.li) nodes.insert({node.i, node.j});
+
+            // a corner-to-corner join goes through one clean corner node
+            std::vector<std::pair<int, int>> corners;
+            for (const auto &[i, j] : nodes)
+                for (int di : {-1, 1}) {
+                    if (!nodes.count({i + di, j + 1}) || nodes.count({i + di, j}) || nodes.count({i, j + 1})) continue;
+                    if (clean(i + di, j, k)) corners.push_back({i + di, j});
+                    else if (clean(i, j + 1, k)) corners.push_back({i, j + 1});
+                    else fail(cell_.name + ": li1 of " + layout_.routeNets[k] + " meets itself corner to corner with no room to join");
+                }
+            for (const auto &corner : corners) nodes.insert(corner);
+            for (const auto &[i, j] : nodes) {
+                Rect square = grid_.square(i, j);
+                if (j == 0 || j == rows_ - 1) {
+                    square.x1 = std::max<Coord>(square.x1, 0);
+                    square.x2 = std::min(square.x2, width_);
+                }
+                layout_.add("locali", square);
+                for (auto [di, dj] : {std::pair{1, 0}, std::pair{0, 1}}) {
+                    if (!nodes.count({i + di, j + dj})) continue;
+                    Rect joined = hull(square, grid_.square(i + di, j + dj));
+                    if (j == 0 || j == rows_ - 1 || j + dj == 0 || j + dj == rows_ - 1) {
+                        joined.x1 = std::max<Coord>(joined.x1, 0);
+                        joined.x2 = std::min(joined.x2, width_);
+                    }
+                    layout_.add("locali", joined);
+                }
+            }
+            for (const auto &via : net.vias) {
+                layout_.add("viali", around(grid_.x(via.i), grid_.y(via.j), halfMcon, halfMcon));
+                layout_.add("metal1", around(grid_.x(via.i), grid_.y(via.j), padX, padY));
+            }
+            std::set<std::pair<int, int>> metal;
+            for (const auto &node : net.metal) metal.insert({node.j, node.i});
+            for (const auto &[j, i] : metal)
+                if (metal.count({j, i + 1}))
+                    layout_.add("metal1", {grid_.x(i), grid_.y(j) - wire, grid_.x(i + 1), grid_.y(j) + wire});
+        }
+    }
+
+    void drawLabels() {
+        int number = 0;
+        Coord rail = tmpl_.units("rail.met1.width") / 2;
+        for (const auto &port : cell_.ports) {
+            ++number;
+            Label label;
+            label.net = port;
+            label.number = number;
+            if (port == "VPWR" || port == "VGND") {
+                label.layer = "metal1";
+                label.use = port == "VPWR" ? "power" : "ground";
+                label.direction = "bidirectional";
+                Coord y = port == "VPWR" ? height_ : 0;
+                label.box = {0, y - rail, width_, y + rail};
+                layout_.labels.push_back(label);
+                continue;
+            }
+            bool driven = std::any_of(cell_.devices.begin(), cell_.devices.end(), [&](const Device &device) {
+                return device.drain == port || device.source == port;
+            });
+            label.layer = "locali";
+            label.use = "signal";
+            label.direction = driven ? "output" : "input";
+            const NetRoute &net = layout_.routing.nets[index_.at(port)];
+            const GridNode *best = nullptr;
+            for (const auto &node : net.li)
+                if (problem_.trackColumn[node.i] && problem_.accessRow[node.j]) {
+                    best = &node;
+                    break;
+                }
+            if (!best && !net.li.empty()) best = &net.li.front();
+            if (!best) fail(cell_.name + ": port " + port + " has no li1 to label");
+            label.box = grid_.square(best->i, best->j);
+            layout_.labels.push_back(label);
+        }
+    }
+
+    const Cell &cell_;
+    Placement &placement_;
+    const Template &tmpl_;
+    Options options_;
+    Grid grid_{};
+    Coord width_ = 0, height_ = 0;
+    int columns_ = 0, rows_ = 0;
+    RouteProblem problem_;
+    std::map<std::string, int> index_;
+    std::map<std::pair<int, int>, std::string> fixed_;
+    Layout layout_;
+};
+
+} // namespace
+
+Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options) {
+    Builder builder(cell, placement, tmpl, options);
+    return builder.run();
+}
+
+} // namespace omber

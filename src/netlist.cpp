@@ -1,0 +1,229 @@
+#include "netlist.hpp"
+#include "expr.hpp"
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace omber {
+namespace {
+
+const std::string kPrefix = "sky130_fd_pr__";
+
+std::string lower(std::string text) {
+    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+struct Line {
+    int number;
+    std::string text;
+};
+
+// Joins '+' continuations and drops comments.
+std::vector<Line> logicalLines(const std::string &text) {
+    std::vector<Line> lines;
+    std::istringstream in(text);
+    std::string raw;
+    int number = 0;
+    while (std::getline(in, raw)) {
+        ++number;
+        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+        auto semicolon = raw.find(';');
+        if (semicolon != std::string::npos) raw.erase(semicolon);
+        auto first = raw.find_first_not_of(" \t");
+        if (first == std::string::npos || raw[first] == '*') continue;
+        raw = raw.substr(first);
+        if (raw[0] == '+') {
+            if (lines.empty()) fail("line " + std::to_string(number) + ": continuation with nothing before it");
+            lines.back().text += " " + raw.substr(1);
+        } else {
+            lines.push_back({number, raw});
+        }
+    }
+    return lines;
+}
+
+// Splits "a b w={x*2} l = 0.15" into words, keeping braces whole and joining "k = v".
+std::vector<std::string> words(const std::string &text, const std::string &where) {
+    std::vector<std::string> result;
+    std::string current;
+    int depth = 0;
+    for (char c : text) {
+        if (c == '{' || c == '(') ++depth;
+        if (c == '}' || c == ')') --depth;
+        if (depth < 0) fail(where + ": unbalanced brackets");
+        if (depth == 0 && std::isspace(static_cast<unsigned char>(c))) {
+            if (!current.empty()) result.push_back(current);
+            current.clear();
+        } else {
+            current += c;
+        }
+    }
+    if (depth != 0) fail(where + ": unbalanced brackets");
+    if (!current.empty()) result.push_back(current);
+
+    std::vector<std::string> joined;
+    for (size_t i = 0; i < result.size(); ++i) {
+        if (result[i] == "=" && !joined.empty() && i + 1 < result.size()) {
+            joined.back() += "=" + result[++i];
+        } else if (!result[i].empty() && result[i].back() == '=' && i + 1 < result.size()) {
+            joined.push_back(result[i] + result[i + 1]);
+            ++i;
+        } else if (!result[i].empty() && result[i][0] == '=' && !joined.empty()) {
+            joined.back() += result[i];
+        } else {
+            joined.push_back(result[i]);
+        }
+    }
+    return joined;
+}
+
+std::string stripBraces(std::string value) {
+    if (value.size() >= 2 && ((value.front() == '{' && value.back() == '}') ||
+                              (value.front() == '\'' && value.back() == '\'')))
+        value = value.substr(1, value.size() - 2);
+    return value;
+}
+
+bool validName(const std::string &name) {
+    if (name.empty()) return false;
+    for (char c : name)
+        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']')) return false;
+    return true;
+}
+
+} // namespace
+
+bool Cell::isPort(const std::string &net) const {
+    return std::find(ports.begin(), ports.end(), net) != ports.end();
+}
+
+std::string driveName(double drive) {
+    std::ostringstream out;
+    if (drive == std::floor(drive)) out << static_cast<long>(drive);
+    else {
+        out << drive;
+    }
+    std::string text = out.str();
+    std::replace(text.begin(), text.end(), '.', 'p');
+    return text;
+}
+
+Cell readNetlist(const std::string &path, double drive, const Template &tmpl) {
+    std::ifstream in(path);
+    if (!in) fail("cannot read netlist " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return parseNetlist(text.str(), path, drive, tmpl);
+}
+
+Cell parseNetlist(const std::string &text, const std::string &where, double drive, const Template &tmpl) {
+    if (!(drive > 0)) fail(where + ": drive must be positive");
+    Cell cell;
+    std::map<std::string, double> params{{"drive", drive}};
+    bool inside = false, ended = false;
+    std::set<std::string> names;
+
+    for (const auto &line : logicalLines(text)) {
+        std::string at = where + ":" + std::to_string(line.number);
+        auto items = words(line.text, at);
+        std::string head = lower(items[0]);
+
+        if (head == ".subckt") {
+            if (inside || ended) fail(at + ": only one .subckt is allowed");
+            if (items.size() < 2 || !validName(items[1])) fail(at + ": .subckt needs a name");
+            cell.family = items[1];
+            for (size_t i = 2; i < items.size(); ++i) {
+                if (items[i].find('=') != std::string::npos) fail(at + ": subcircuit parameters go on .param lines");
+                if (!validName(items[i])) fail(at + ": bad port name " + items[i]);
+                if (cell.isPort(items[i])) fail(at + ": port " + items[i] + " is listed twice");
+                cell.ports.push_back(items[i]);
+            }
+            inside = true;
+            continue;
+        }
+        if (!inside) fail(at + ": statement outside .subckt: " + items[0]);
+        if (head == ".ends") {
+            inside = false;
+            ended = true;
+            continue;
+        }
+        if (head == ".param") {
+            if (items.size() < 2) fail(at + ": .param without assignments");
+            for (size_t i = 1; i < items.size(); ++i) {
+                auto equal = items[i].find('=');
+                if (equal == std::string::npos || equal == 0) fail(at + ": expected name=value, got " + items[i]);
+                std::string name = lower(items[i].substr(0, equal));
+                if (name == "drive") fail(at + ": drive is set by the caller, not the netlist");
+                params[name] = evaluate(stripBraces(items[i].substr(equal + 1)), params);
+            }
+            continue;
+        }
+        if (head[0] != 'x') fail(at + ": only X lines of sky130_fd_pr devices are read, got " + items[0]);
+
+        // device
+        if (items.size() < 6) fail(at + ": device line needs drain, gate, source, body and model");
+        Device device;
+        device.name = items[0];
+        if (!names.insert(lower(device.name)).second) fail(at + ": device " + device.name + " is listed twice");
+        device.drain = items[1];
+        device.gate = items[2];
+        device.source = items[3];
+        device.body = items[4];
+        for (const auto *net : {&device.drain, &device.gate, &device.source, &device.body})
+            if (!validName(*net) || net->find('=') != std::string::npos) fail(at + ": bad net name " + *net);
+        std::string model = items[5];
+        if (model.rfind(kPrefix, 0) != 0) fail(at + ": unknown device model " + model);
+        device.model = model.substr(kPrefix.size());
+        const DeviceModel *known = tmpl.model(device.model);
+        if (!known) fail(at + ": unknown device model " + model);
+        device.polarity = known->polarity;
+
+        bool haveW = false, haveL = false;
+        for (size_t i = 6; i < items.size(); ++i) {
+            auto equal = items[i].find('=');
+            if (equal == std::string::npos) fail(at + ": expected name=value, got " + items[i]);
+            std::string key = lower(items[i].substr(0, equal));
+            double value = evaluate(stripBraces(items[i].substr(equal + 1)), params);
+            if (key == "w") { device.w = value; haveW = true; }
+            else if (key == "l") { device.l = value; haveL = true; }
+            else fail(at + ": unknown device parameter " + key);
+        }
+        if (!haveW || !haveL) fail(at + ": device " + device.name + " needs w and l");
+
+        // model bins, to 1 nm
+        if (std::llround(device.w * 1000) < std::llround(known->minW * 1000))
+            fail(at + ": W of " + device.name + " (" + std::to_string(device.w) + " um) is below the bin of " +
+                 model + " (" + std::to_string(known->minW) + " um)");
+        if (std::llround(device.l * 1000) < std::llround(known->minL * 1000))
+            fail(at + ": L of " + device.name + " (" + std::to_string(device.l) + " um) is below the bin of " +
+                 model + " (" + std::to_string(known->minL) + " um)");
+        if (std::llround(device.w * 1000) % 5 != 0 || std::llround(device.l * 1000) % 5 != 0)
+            fail(at + ": W and L of " + device.name + " must be on the 5 nm grid");
+
+        std::string wantBody = device.polarity == 'n' ? "VGND" : "VPWR";
+        if (device.body != wantBody)
+            fail(at + ": body of " + device.name + " must be " + wantBody + ", because bodies are tied inside the cell");
+        cell.devices.push_back(device);
+    }
+    if (inside) fail(where + ": .subckt has no .ends");
+    if (cell.family.empty()) fail(where + ": no .subckt found");
+    if (cell.devices.empty()) fail(where + ": " + cell.family + " has no devices");
+    for (const char *supply : {"VPWR", "VGND"})
+        if (!cell.isPort(supply)) fail(where + ": " + cell.family + " has no " + supply + " port");
+
+    // every port reaches a device
+    for (const auto &port : cell.ports) {
+        bool used = std::any_of(cell.devices.begin(), cell.devices.end(), [&](const Device &device) {
+            return device.drain == port || device.gate == port || device.source == port || device.body == port;
+        });
+        if (!used) fail(where + ": port " + port + " has no device");
+    }
+    cell.name = "omber12t__" + cell.family + "_" + driveName(drive);
+    return cell;
+}
+
+} // namespace omber

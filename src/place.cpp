@@ -1,0 +1,355 @@
+#include "place.hpp"
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <random>
+#include <set>
+
+namespace omber {
+namespace {
+
+constexpr int kExactLimit = 12;     // columns; more than this takes the heuristic
+constexpr int kRestarts = 200;
+constexpr unsigned kSeed = 1;
+
+const Finger *fingerOf(const Placement &placement, int index) {
+    return index < 0 ? nullptr : &placement.fingers[index];
+}
+
+bool shareable(const Finger &a, const Finger &b) {
+    return a.right == b.left && a.w == b.w && a.model == b.model;
+}
+
+void flip(Finger &finger) { std::swap(finger.left, finger.right); }
+
+// Orientation o: bit 0 flips the n finger, bit 1 the p finger.
+struct Oriented {
+    const Finger *n = nullptr, *p = nullptr;
+    Finger nf, pf;
+};
+
+Oriented orient(const Placement &placement, const Column &column, int o) {
+    Oriented result;
+    if (column.n >= 0) {
+        result.nf = placement.fingers[column.n];
+        if (o & 1) flip(result.nf);
+        result.n = &result.nf;
+    }
+    if (column.p >= 0) {
+        result.pf = placement.fingers[column.p];
+        if (o & 2) flip(result.pf);
+        result.p = &result.pf;
+    }
+    return result;
+}
+
+int breaks(const Oriented &a, const Oriented &b) {
+    int count = 0;
+    if (a.n && b.n && !shareable(*a.n, *b.n)) ++count;
+    if (a.p && b.p && !shareable(*a.p, *b.p)) ++count;
+    if ((a.n && b.n) || (a.p && b.p)) return count;
+    return count + 1;   // nothing shared at all
+}
+
+int orientations(const Column &column) {
+    return (column.n >= 0 ? 2 : 1) * (column.p >= 0 ? 2 : 1);
+}
+
+int orientationCode(const Column &column, int index) {
+    if (column.n >= 0 && column.p >= 0) return index;
+    if (column.n >= 0) return index;        // 0 or 1
+    return index << 1;                       // 0 or 2
+}
+
+struct Order {
+    std::vector<int> columns;
+    std::vector<int> codes;
+    int cost = std::numeric_limits<int>::max();
+};
+
+Order exactOrder(const Placement &placement) {
+    const auto &columns = placement.columns;
+    int count = static_cast<int>(columns.size());
+    int states = 1 << count;
+    const int inf = std::numeric_limits<int>::max() / 2;
+    // best[mask][last][o]
+    std::vector<int> best(static_cast<size_t>(states) * count * 4, inf);
+    std::vector<int> from(best.size(), -1);
+    auto at = [&](int mask, int last, int o) { return (static_cast<size_t>(mask) * count + last) * 4 + o; };
+
+    for (int c = 0; c < count; ++c)
+        for (int k = 0; k < orientations(columns[c]); ++k)
+            best[at(1 << c, c, orientationCode(columns[c], k))] = 0;
+
+    for (int mask = 1; mask < states; ++mask)
+        for (int last = 0; last < count; ++last) {
+            if (!(mask & (1 << last))) continue;
+            for (int o = 0; o < 4; ++o) {
+                int cost = best[at(mask, last, o)];
+                if (cost >= inf) continue;
+                Oriented a = orient(placement, columns[last], o);
+                for (int next = 0; next < count; ++next) {
+                    if (mask & (1 << next)) continue;
+                    for (int k = 0; k < orientations(columns[next]); ++k) {
+                        int code = orientationCode(columns[next], k);
+                        int total = cost + breaks(a, orient(placement, columns[next], code));
+                        size_t target = at(mask | (1 << next), next, code);
+                        if (total < best[target]) {
+                            best[target] = total;
+                            from[target] = static_cast<int>(at(mask, last, o));
+                        }
+                    }
+                }
+            }
+        }
+
+    Order order;
+    int full = states - 1;
+    size_t end = 0;
+    for (int last = 0; last < count; ++last)
+        for (int o = 0; o < 4; ++o)
+            if (best[at(full, last, o)] < order.cost) {
+                order.cost = best[at(full, last, o)];
+                end = at(full, last, o);
+            }
+    for (long state = static_cast<long>(end); state >= 0; state = from[state]) {
+        order.columns.push_back(static_cast<int>((state / 4) % count));
+        order.codes.push_back(static_cast<int>(state % 4));
+    }
+    std::reverse(order.columns.begin(), order.columns.end());
+    std::reverse(order.codes.begin(), order.codes.end());
+    return order;
+}
+
+// Greedy chains from random starts; the seed is fixed so the layout is repeatable.
+Order heuristicOrder(const Placement &placement) {
+    const auto &columns = placement.columns;
+    int count = static_cast<int>(columns.size());
+    std::mt19937 random(kSeed);
+    Order best;
+    for (int restart = 0; restart < kRestarts; ++restart) {
+        Order order;
+        order.cost = 0;
+        std::vector<bool> used(count, false);
+        int first = restart == 0 ? 0 : static_cast<int>(random() % count);
+        int firstCode = orientationCode(columns[first], static_cast<int>(random() % orientations(columns[first])));
+        order.columns.push_back(first);
+        order.codes.push_back(firstCode);
+        used[first] = true;
+        for (int step = 1; step < count; ++step) {
+            Oriented a = orient(placement, columns[order.columns.back()], order.codes.back());
+            int bestCost = std::numeric_limits<int>::max(), bestColumn = -1, bestCode = 0;
+            for (int next = 0; next < count; ++next) {
+                if (used[next]) continue;
+                for (int k = 0; k < orientations(columns[next]); ++k) {
+                    int code = orientationCode(columns[next], k);
+                    int cost = breaks(a, orient(placement, columns[next], code)) * 4 + static_cast<int>(random() % 2);
+                    if (cost < bestCost) {
+                        bestCost = cost;
+                        bestColumn = next;
+                        bestCode = code;
+                    }
+                }
+            }
+            used[bestColumn] = true;
+            order.columns.push_back(bestColumn);
+            order.codes.push_back(bestCode);
+            order.cost += bestCost / 4;
+        }
+        if (order.cost < best.cost) best = order;
+    }
+    return best;
+}
+
+double rowTop(const Template &tmpl, char row) { return row == 'n' ? tmpl.um("ndiff.ymax") : tmpl.um("pdiff.ymax"); }
+double rowBottom(const Template &tmpl, char row) { return row == 'n' ? tmpl.um("ndiff.ymin") : tmpl.um("pdiff.ymin"); }
+
+Coord fingerBottom(const Template &tmpl, const Finger &finger) {
+    return finger.row == 'n' ? tmpl.units("ndiff.ymin") : tmpl.units("pdiff.ymax") - finger.w;
+}
+
+} // namespace
+
+std::vector<Finger> foldDevices(const Cell &cell, const Template &tmpl) {
+    std::vector<Finger> fingers;
+    int most = static_cast<int>(tmpl.um("fold.max"));
+    Coord grid = 1;
+    for (size_t index = 0; index < cell.devices.size(); ++index) {
+        const Device &device = cell.devices[index];
+        char row = device.polarity;
+        Coord room = toUnits(rowTop(tmpl, row) - rowBottom(tmpl, row));
+        Coord w = toUnits(device.w);
+        int count = static_cast<int>((w + room - 1) / room);
+        if (count > most)
+            fail(cell.name + ": " + device.name + " needs " + std::to_string(count) + " fingers of at most " +
+                 std::to_string(toUm(room)) + " um, more than the " + std::to_string(most) +
+                 " that the template allows, so this drive does not fit the rows");
+        Coord each = (w / count) / grid * grid;
+        if (each * count != w)
+            fail(cell.name + ": W of " + device.name + " does not split into " + std::to_string(count) +
+                 " equal fingers on the 5 nm grid");
+        for (int k = 0; k < count; ++k) {
+            Finger finger;
+            finger.device = static_cast<int>(index);
+            finger.row = row;
+            finger.gate = device.gate;
+            finger.left = k % 2 ? device.drain : device.source;
+            finger.right = k % 2 ? device.source : device.drain;
+            finger.w = each;
+            finger.l = toUnits(device.l);
+            finger.model = device.model;
+            finger.span = device.l + 1e-9 >= tmpl.um("gate.long_l") ? 2 : 1;
+            fingers.push_back(finger);
+        }
+    }
+    return fingers;
+}
+
+void positionColumns(Placement &placement) {
+    struct RowState {
+        int contact = -1;     // right contact of the last finger in the row
+        int column = -1;
+        const Finger *finger = nullptr;
+    };
+    RowState rows[2];
+    int previousGate = 0, previousSpan = 0, widest = 0;
+
+    for (size_t c = 0; c < placement.columns.size(); ++c) {
+        Column &column = placement.columns[c];
+        int s = column.span;
+        const Finger *members[2] = {fingerOf(placement, column.n), fingerOf(placement, column.p)};
+        bool share[2] = {false, false};
+        for (int r = 0; r < 2; ++r)
+            share[r] = members[r] && rows[r].finger && rows[r].column == static_cast<int>(c) - 1 &&
+                       shareable(*rows[r].finger, *members[r]);
+
+        int gate = 0;
+        for (;;) {
+            gate = c == 0 ? 2 + s : previousGate + previousSpan + s;
+            for (int r = 0; r < 2; ++r) {
+                if (!members[r] || !rows[r].finger) continue;
+                if (share[r]) gate = std::max(gate, rows[r].contact + s);
+                else gate = std::max(gate, rows[r].contact + 4 + s);
+            }
+            bool stable = true;
+            for (int r = 0; r < 2; ++r)
+                if (share[r] && rows[r].contact + s != gate) {
+                    share[r] = false;
+                    stable = false;
+                }
+            if (stable) break;
+        }
+        column.position = gate;
+        for (int r = 0; r < 2; ++r)
+            if (members[r]) rows[r] = {gate + s, static_cast<int>(c), members[r]};
+        previousGate = gate;
+        previousSpan = s;
+        widest = std::max(widest, gate + s);
+    }
+    placement.widthHalfPitches = widest + 2;
+}
+
+Placement place(const Cell &cell, const Template &tmpl) {
+    Placement placement;
+    placement.fingers = foldDevices(cell, tmpl);
+
+    // pair n and p fingers on one gate net into columns
+    std::vector<std::string> gates;
+    std::map<std::string, std::vector<int>> nByGate, pByGate;
+    for (size_t f = 0; f < placement.fingers.size(); ++f) {
+        const Finger &finger = placement.fingers[f];
+        if (!nByGate.count(finger.gate) && !pByGate.count(finger.gate)) gates.push_back(finger.gate);
+        (finger.row == 'n' ? nByGate : pByGate)[finger.gate].push_back(static_cast<int>(f));
+    }
+    for (const auto &gate : gates) {
+        auto &ns = nByGate[gate];
+        auto &ps = pByGate[gate];
+        for (size_t k = 0; k < std::max(ns.size(), ps.size()); ++k) {
+            Column column;
+            column.gate = gate;
+            column.n = k < ns.size() ? ns[k] : -1;
+            column.p = k < ps.size() ? ps[k] : -1;
+            for (int f : {column.n, column.p})
+                if (f >= 0) column.span = std::max(column.span, placement.fingers[f].span);
+            placement.columns.push_back(column);
+        }
+    }
+
+    // order for diffusion sharing
+    placement.exactOrder = static_cast<int>(placement.columns.size()) < kExactLimit;
+    Order order = placement.exactOrder ? exactOrder(placement) : heuristicOrder(placement);
+    std::vector<Column> ordered;
+    for (size_t k = 0; k < order.columns.size(); ++k) {
+        Column column = placement.columns[order.columns[k]];
+        if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
+        if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
+        ordered.push_back(column);
+    }
+    placement.columns = ordered;
+    positionColumns(placement);
+
+    // diffusion contact sites
+    struct Site {
+        std::string net;
+        Coord bottom = std::numeric_limits<Coord>::max(), top = std::numeric_limits<Coord>::min();
+    };
+    std::map<std::pair<char, int>, Site> sites;
+    std::map<std::string, int> uses;
+    for (const auto &column : placement.columns)
+        for (int f : {column.n, column.p}) {
+            if (f < 0) continue;
+            const Finger &finger = placement.fingers[f];
+            Coord bottom = fingerBottom(tmpl, finger);
+            for (int side = 0; side < 2; ++side) {
+                int position = column.position + (side ? column.span : -column.span);
+                const std::string &net = side ? finger.right : finger.left;
+                Site &site = sites[{finger.row, position}];
+                if (!site.net.empty() && site.net != net)
+                    fail(cell.name + ": internal error, two nets at one diffusion contact");
+                if (site.net.empty()) ++uses[net];
+                site.net = net;
+                site.bottom = std::min(site.bottom, bottom);
+                site.top = std::max(site.top, bottom + finger.w);
+            }
+        }
+    for (const auto &column : placement.columns) ++uses[column.gate];
+
+    // licon stacks keep out of the channel nodes so that li1 can cross there
+    Coord pitch = toUnits(tmpl.um("met1.pitch") / 2);
+    Coord half = toUnits(tmpl.um("li1.width") / 2);
+    Coord licon = tmpl.units("licon.size");
+    Coord space = tmpl.units("licon.space");
+    Coord enclose = tmpl.units("licon.enc_diff_end");
+    Coord nTop = tmpl.units("ndiff.ymax"), pBottom = tmpl.units("pdiff.ymin");
+    Coord firstChannel = (nTop - half + pitch - 1) / pitch + 0;            // lowest node centred above nTop - half
+    while (firstChannel * pitch <= nTop - half) ++firstChannel;
+    Coord lastChannel = (pBottom + half) / pitch;
+    while (lastChannel * pitch >= pBottom + half) --lastChannel;
+    Coord nLimit = firstChannel * pitch - half;
+    Coord pLimit = lastChannel * pitch + half;
+
+    for (const auto &[key, site] : sites) {
+        bool needed = cell.isPort(site.net) || uses[site.net] > 1;
+        if (!needed) continue;
+        ContactStack stack;
+        stack.row = key.first;
+        stack.position = key.second;
+        stack.net = site.net;
+        stack.diffBottom = site.bottom;
+        stack.diffTop = site.top;
+        Coord low = site.bottom + enclose, high = site.top - enclose;
+        if (stack.row == 'n') high = std::min(high, nLimit);
+        else low = std::max(low, pLimit);
+        if (high - low < licon)
+            fail(cell.name + ": diffusion of net " + site.net + " is too short for a contact");
+        int count = static_cast<int>((high - low - licon) / (licon + space)) + 1;
+        Coord total = licon + (count - 1) * (licon + space);
+        Coord start = low + (high - low - total) / 2;
+        for (int k = 0; k < count; ++k) stack.centres.push_back(start + licon / 2 + k * (licon + space));
+        placement.contacts.push_back(stack);
+    }
+    return placement;
+}
+
+} // namespace omber

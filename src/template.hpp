@@ -1,0 +1,28 @@
+#pragma once
+#include "common.hpp"
+#include <map>
+#include <string>
+
+namespace omber {
+
+struct DeviceModel {
+    std::string name;   // without the sky130_fd_pr__ prefix
+    char polarity = 'n';
+    double minW = 0;
+    double minL = 0;
+};
+
+class Template {
+public:
+    static Template load(const std::string &path);
+
+    double um(const std::string &key) const;
+    Coord units(const std::string &key) const { return toUnits(um(key)); }
+    std::string text(const std::string &key) const;
+    const DeviceModel *model(const std::string &name) const;
+
+    std::map<std::string, std::string> values;
+    std::map<std::string, DeviceModel> models;
+};
+
+} // namespace omber

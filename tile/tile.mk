@@ -1,0 +1,35 @@
+# Fabric tile: place and route with OpenROAD, GDS merge with KLayout
+
+TILE_CELLS   ?= omber12t__inv_1
+TILE_TOP     ?= omber12t_tile_inv
+TILE_NETLIST ?= tile/$(TILE_TOP).v
+TILE_DIR     ?= build/tile
+NUM_CORES    ?= 2
+OPENROAD     ?= openroad
+PYTHON_EXE   ?= python3
+
+TILE_SITE_LEF  := lef/omber12t_site.lef
+TILE_CELL_LEFS := $(TILE_CELLS:%=build/lef/%.lef)
+TILE_CELL_GDS  := $(TILE_CELLS:%=build/gds/%.gds)
+
+.PHONY: tile
+tile: $(TILE_DIR)/6_final.gds
+
+# place and route
+$(TILE_DIR)/6_final.odb $(TILE_DIR)/6_final.def $(TILE_DIR)/6_final.v &: \
+		tile/pnr.tcl $(TILE_NETLIST) $(TILE_SITE_LEF) $(TILE_CELL_LEFS)
+	@mkdir -p $(TILE_DIR)
+	TILE_NETLIST="$(TILE_NETLIST)" TILE_TOP="$(TILE_TOP)" TILE_DIR="$(TILE_DIR)" \
+	TILE_SITE_LEF="$(TILE_SITE_LEF)" TILE_CELL_LEFS="$(TILE_CELL_LEFS)" NUM_CORES="$(NUM_CORES)" \
+	$(OPENROAD) -exit -no_init tile/pnr.tcl > $(TILE_DIR)/pnr.log 2>&1 \
+		|| { tail -n 30 $(TILE_DIR)/pnr.log; exit 1; }
+	@tail -n 1 $(TILE_DIR)/pnr.log
+
+# GDS merge
+$(TILE_DIR)/6_final.gds: tile/merge_gds.py $(TILE_DIR)/6_final.def $(TILE_SITE_LEF) \
+		$(TILE_CELL_LEFS) $(TILE_CELL_GDS)
+	$(PYTHON_EXE) tile/merge_gds.py --def $(TILE_DIR)/6_final.def --top $(TILE_TOP) \
+		--lef $(TILE_SITE_LEF) $(TILE_CELL_LEFS) --gds $(TILE_CELL_GDS) \
+		--output $@ > $(TILE_DIR)/merge.log 2>&1 \
+		|| { cat $(TILE_DIR)/merge.log; rm -f $@; exit 1; }
+	@tail -n 1 $(TILE_DIR)/merge.log

@@ -1,0 +1,49 @@
+# omber12t
+
+omber12t is a SKY130 standard-cell library for the logic and routing of an embedded FPGA fabric, on a 12-track template of our own (site `unit12t`, 0.46 x 4.08 um). Every cell is drawn by our C++ generator `omber-gen` from its transistor netlist. The LUT read path is a footerless dual-Vt domino wide-OR, built in a standard and a LECTOR style.
+
+## Build
+
+```
+make          # tools, library and tile, into build/
+make test     # unit tests, full rebuild, signoff, then signoff/pending
+make bench    # generator timing
+```
+
+`make test` runs the unit tests under ctest, rebuilds everything from source and then runs `signoff run signoff/omber12t.toml` whole. It fails when signoff fails, and prints `signoff/pending` at the end. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command, on PATH. Its last line decides. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. That file lists every open item with its reason, and no release is cut while it holds a row.
+
+The build also uses these tools, found on this machine at:
+
+| Tool | Path | Version |
+|---|---|---|
+| Magic | /usr/local/bin/magic | 8.3.629 |
+| Netgen | /usr/local/bin/netgen | 1.5.321 |
+| KLayout | /usr/local/bin/klayout | 0.30.8 |
+| OpenROAD | /usr/local/bin/openroad | 26Q2 |
+| ngspice | /usr/local/bin/ngspice | 45 |
+| Yosys | /usr/local/bin/yosys | 0.69 |
+| CMake | /usr/bin/cmake | 3.31.6 |
+| g++ | /usr/bin/g++ | 12.4.0 |
+
+The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`, where they lie.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cells/` | SPICE netlists of each cell family |
+| `src/` | `omber-gen` |
+| `template/` | the template and rule values the generator reads |
+| `lef/` | cell and site LEF |
+| `lib/` | Liberty |
+| `verilog/` | Verilog models of the cells |
+| `scripts/` | Magic Tcl |
+| `tile/` | the fabric tile netlist and its place-and-route scripts |
+| `tests/` | generator test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `doc/` | template, design review and other notes |
+| `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
+| `.ci/run` | the CI entry point |
