@@ -123,9 +123,7 @@ private:
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord extend = tmpl_.units("li1.enc_licon_end");
         for (const auto &stack : placement_.contacts) {
-            Coord low = stack.centres.front() - halfLicon, high = stack.centres.back() + halfLicon;
-            if (stack.row == 'n') low -= extend;
-            else high += extend;
+            Coord low = stack.centres.front() - halfLicon - extend, high = stack.centres.back() + halfLicon + extend;
             std::vector<GridNode> nodes;
             for (int j = nodeBelow(low); j <= nodeAbove(high); ++j) nodes.push_back({stack.position, j});
             addTerminal(stack.net, nodes);
@@ -191,25 +189,24 @@ private:
                 Coord y = grid_.y(j);
                 if (nTop != std::numeric_limits<Coord>::min() && y - halfLicon < nTop + keep) continue;
                 if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keep) continue;
-                if (!clearFor(column.gate, i, j - 1) || !clearFor(column.gate, i, j) || !clearFor(column.gate, i, j + 1))
-                    continue;
-                bool fits = true;
+                bool fits = clearFor(column.gate, i, j);
                 for (const auto &other : placement_.polyContacts) {
                     int otherI = placement_.columns[other.column].position;
                     if (std::abs(otherI - i) > 2 || other.net == column.gate) continue;
                     Coord gap = std::abs(other.y - y) - 2 * padHalfY;
                     if (gap < polySpace) fits = false;
                 }
-                if (!fits) continue;
-                chosen = j;
-                break;
+                if (fits) {
+                    chosen = j;
+                    break;
+                }
             }
             if (chosen < 0)
                 fail(cell_.name + ": no room for the poly contact of " + column.gate + " at x = " +
                      std::to_string(toUm(grid_.x(i))) + " um");
             PolyContact contact{static_cast<int>(c), column.gate, grid_.y(chosen)};
             placement_.polyContacts.push_back(contact);
-            addTerminal(column.gate, {{i, chosen - 1}, {i, chosen}, {i, chosen + 1}});
+            addTerminal(column.gate, {{i, chosen}});
         }
     }
 
@@ -278,6 +275,9 @@ private:
             Rect pad = around(x, contact.y, padX, padHalfY);
             layout_.add("poly", pad);
             layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
+
+            // li1 reaches past the contact sideways (li.5); the spacing halo keeps both sides free
+            layout_.add("locali", around(x, contact.y, halfLicon + tmpl_.units("li1.enc_licon_end"), grid_.half));
 
             // same-net neighbours share one poly bar
             for (size_t d = 0; d < c; ++d) {

@@ -326,8 +326,9 @@ Placement place(const Cell &cell, const Template &tmpl) {
     while (firstChannel * pitch <= nTop - half) ++firstChannel;
     Coord lastChannel = (pBottom + half) / pitch;
     while (lastChannel * pitch >= pBottom + half) --lastChannel;
-    Coord nLimit = firstChannel * pitch - half;
-    Coord pLimit = lastChannel * pitch + half;
+    Coord liEnd = tmpl.units("li1.enc_licon_end");
+    Coord nLimit = firstChannel * pitch - half - liEnd;
+    Coord pLimit = lastChannel * pitch + half + liEnd;
 
     for (const auto &[key, site] : sites) {
         bool needed = cell.isPort(site.net) || uses[site.net] > 1;

@@ -345,7 +345,8 @@ private:
 
     void routeNet(int k, double present, bool strict) {
         const RouteNet &net = p_.nets[k];
-        routes_[k].routed = false;
+        // a net joined by shared diffusion alone has nothing to route
+        routes_[k].routed = net.terminals.empty();
         if (net.terminals.empty()) return;
 
         // grow a tree from the first terminal, joining the nearest terminal each time

@@ -1,0 +1,78 @@
+# omber12t: generator, cell views and the fabric tile
+#
+#   make        tools, every cell's layout, GDS, LEF and schematic, and the tile
+#   make test   unit tests, a full rebuild from source, signoff run and the pending list
+#   make bench  omber-gen on every cell 20 times
+
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+
+# cells as FAMILY_DRIVE, drawn from cells/FAMILY.sp
+CELLS := inv_1
+
+LIBRARY    := omber12t
+BUILD      := build
+TEMPLATE   := template/omber12t.tmpl
+CMAKE_DIR  := $(BUILD)/cmake
+OMBER_GEN  := $(CMAKE_DIR)/omber-gen
+NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+
+CELL_NAMES := $(CELLS:%=$(LIBRARY)__%)
+MAGS       := $(CELL_NAMES:%=$(BUILD)/mag/%.mag)
+GDS        := $(CELL_NAMES:%=$(BUILD)/gds/%.gds)
+LEFS       := $(CELL_NAMES:%=$(BUILD)/lef/%.lef)
+
+TILE_CELLS := $(CELL_NAMES)
+include tile/tile.mk
+
+.PHONY: all tools library views unit-tests test bench lef-update clean
+all: tools library tile
+
+# tools
+tools: $(OMBER_GEN)
+
+$(OMBER_GEN): CMakeLists.txt tests/CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/*.cpp tests/*.cmake)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(NUM_CORES)
+
+# layout from the netlist
+define cell_rules
+$(BUILD)/mag/$(LIBRARY)__$(1).mag: cells/$(word 1,$(subst _, ,$(1))).sp $(TEMPLATE) $(OMBER_GEN)
+	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $(word 2,$(subst _, ,$(1))) --out $(BUILD)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# GDS and LEF from Magic
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: $(BUILD)/mag/%.mag scripts/mag2views.tcl
+	@mkdir -p $(BUILD)/views
+	CELL=$* MAGDIR=$(BUILD)/mag OUTDIR=$(BUILD) $(MAGIC) scripts/mag2views.tcl > $(BUILD)/views/$*.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/views/$*.log; exit 1; }
+
+library: $(MAGS) $(GDS) $(LEFS)
+views: $(GDS) $(LEFS)
+
+# committed LEF follows the built one; signoff's rebuilt check compares them
+lef-update: $(LEFS)
+	cp $(LEFS) lef/
+
+# tests
+unit-tests: tools
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure -LE known_miss -j $(NUM_CORES)
+
+test:
+	@scripts/run_tests.sh
+
+bench: tools
+	@for cell in $(CELLS); do \
+		family=$${cell%_*}; drive=$${cell##*_}; \
+		$(OMBER_GEN) --template $(TEMPLATE) --netlist cells/$$family.sp --drive $$drive \
+			--out $(BUILD)/bench --repeat 20 | grep '^bench' || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# make test: unit tests, a full rebuild from source, signoff and the pending list
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+cores=${NUM_CORES:-$(nproc 2>/dev/null || echo 2)}
+status=0
+declare -a times
+
+step() {
+    local name=$1
+    shift
+    local start=$SECONDS
+    echo "== $name"
+    "$@"
+    local rc=$?
+    times+=("$(printf '%-22s %5d s  exit %d' "$name" $((SECONDS - start)) "$rc")")
+    return $rc
+}
+
+# full rebuild from source
+rm -rf build
+step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
+step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" || status=1
+
+# known misses are run and shown, and do not fail the run
+step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failure || true
+
+step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
+step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
+step "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending || status=1
+step "signoff run" signoff run signoff/omber12t.toml || status=1
+
+echo
+echo "== step times"
+printf '%s\n' "${times[@]}"
+echo
+echo "== signoff/pending"
+grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$/d'
+exit $status
