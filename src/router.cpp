@@ -173,7 +173,7 @@ private:
         GridNode at = node(n);
         int count = 0;
         for (int dj = -2; dj <= 2; ++dj)
-            for (int di = -2; di <= 2; ++di) {
+            for (int di = -1; di <= 1; ++di) {
                 if (!inside(at.i + di, at.j + dj)) continue;
                 int m = id(at.i + di, at.j + dj);
                 count += viaUse_[m] - (routes_[k].vias.count(m) ? 1 : 0);
@@ -186,7 +186,7 @@ private:
         auto near = [&](int m) {
             if (m == n) return false;
             GridNode other = node(m);
-            return std::abs(other.i - at.i) <= 2 && std::abs(other.j - at.j) <= 2;
+            return std::abs(other.i - at.i) <= 1 && std::abs(other.j - at.j) <= 2;
         };
         for (int m : routes_[k].vias)
             if (near(m)) return true;
