@@ -60,13 +60,24 @@ keeps difftap.3 (0.27 um) between abutted cells. The inverter is the simplest
 example: contacts at 0.46 and 0.92 um, its gate at 0.69 um, and a width of three
 sites (1.38 um).
 
-Poly contacts go in the row channel between the diffusion rows (1.48 to
-2.22 um), centred at y = 1.85 um with the licon from 1.765 to 1.935 um. That
-keeps licon.14 (0.19 um) to both rows. The poly pad around a contact is 0.27 um
-wide, so two neighbouring gates 0.46 um apart cannot both take a channel contact
-at the same height, because their pads would be 0.19 um apart against poly.2
-(0.21 um). The generator then staggers the two contacts vertically where the
-devices leave room, and reports the cell when they do not.
+Poly contacts sit on the routing grid in the row channel between the diffusion
+rows (1.48 to 2.22 um). The first choice is y = 1.87 um (licon from 1.785 to
+1.955 um), which keeps licon.14 (0.19 um) to both rows. The poly pad is 0.33 um
+wide and 0.27 um tall (licon.8 and licon.8a), and the li1 over the contact is a
+0.33 by 0.17 um pad that reaches 0.08 um past the licon on both sides (li.5).
+Two neighbouring gates 0.46 um apart cannot take contacts at the same height,
+because their pads would be 0.13 um apart against poly.2 (0.21 um). The
+generator then moves the second contact three grid rows (0.51 um) up or down,
+into the part of the rows that short devices leave free, and keeps licon.14 to
+every diffusion within reach. It stops with an error when no height fits. In a
+NAND2 with 0.65 um n devices, for example, the two contacts land at 1.87 and
+1.36 um.
+
+Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
+diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
+reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
+the five grid rows of the channel (y = 1.53 to 2.21 um), so li1 can always cross
+between the rows there.
 
 Rails and taps
 --------------
@@ -152,15 +163,15 @@ to gate, in every direction.
 
 Vertically, the rows are 0.74 um apart, so an lvt nfet may sit directly under an
 hvt pfet. Along a row, two 0.15 um gates in neighbouring columns are only
-0.31 um apart, so the placer must leave a gate column free between islands. Two
-columns apart the gates are 0.77 um apart, which meets all three rules.
+0.31 um apart, so the placer never lets devices of different flavour share a
+diffusion. It ends the diffusion and starts the next island two contact columns
+later, which puts the gates 1.38 um apart and meets all three rules.
 
 Across a cell edge, every non-default device keeps its gate at least 0.37 um
 from the left and right edges. Two such gates in abutted cells are then at
 least 0.74 um apart, the largest of the three spacings, whatever the flavours
 and whichever way the cells are mirrored. The grid already keeps every gate at
-least 0.60 um from the edge, because the first contact column is at 0.46 um and
-licon.11 (0.055 um) keeps the gate clear of it. The rule therefore costs no
+least 0.615 um from the edge, because the first gate column is at 0.69 um. The rule therefore costs no
 area, and an hvt pfet next to the edge also gives its share of lvtn.9. Between
 rows, flipped cells put their n rows 0.82 um apart across VGND and their p rows
 0.80 um apart across VPWR. Every abutment is therefore legal for any mix of
