@@ -1,0 +1,549 @@
+// Unit tests of the omber library, one named case per ctest entry
+#include "expr.hpp"
+#include "layout.hpp"
+#include "netlist.hpp"
+#include "place.hpp"
+#include "router.hpp"
+#include "template.hpp"
+#include "writers.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <typeinfo>
+#include <vector>
+
+using namespace omber;
+
+namespace {
+
+// assertions
+int failures = 0;
+
+void expect(bool condition, const std::string &what, int line) {
+    if (condition) return;
+    ++failures;
+    std::cerr << "unit_tests.cpp:" << line << ": failed: " << what << "\n";
+}
+
+template <typename A, typename B>
+void expectEqual(const A &actual, const B &wanted, const std::string &what, int line) {
+    if (actual == wanted) return;
+    std::ostringstream message;
+    message << what << " is " << actual << ", wanted " << wanted;
+    expect(false, message.str(), line);
+}
+
+void expectNear(double actual, double wanted, const std::string &what, int line) {
+    if (std::abs(actual - wanted) <= 1e-12 * std::max(1.0, std::abs(wanted))) return;
+    std::ostringstream message;
+    message << what << " is " << actual << ", wanted " << wanted;
+    expect(false, message.str(), line);
+}
+
+void expectError(const std::function<void()> &action, const std::string &fragment, const std::string &what, int line) {
+    try {
+        action();
+    } catch (const Error &error) {
+        std::string message = error.what();
+        expect(message.find(fragment) != std::string::npos,
+               what + " failed with '" + message + "', wanted a message with '" + fragment + "'", line);
+        return;
+    } catch (const std::exception &error) {
+        expect(false, what + " threw a " + typeid(error).name() + " ('" + error.what() + "'), not omber::Error", line);
+        return;
+    }
+    expect(false, what + " did not fail", line);
+}
+
+#define EXPECT(condition) expect((condition), #condition, __LINE__)
+#define EXPECT_EQ(actual, wanted) expectEqual((actual), (wanted), #actual, __LINE__)
+#define EXPECT_NEAR(actual, wanted) expectNear((actual), (wanted), #actual, __LINE__)
+#define EXPECT_ERROR(statement, fragment) expectError([&]() { statement; }, (fragment), #statement, __LINE__)
+
+// fixtures
+const std::string kSource = OMBER_SOURCE_DIR;
+
+const Template &kit() {
+    static const Template loaded = Template::load(kSource + "/template/omber12t.tmpl");
+    return loaded;
+}
+
+double value(const std::string &text, double drive = 1) { return evaluate(text, {{"drive", drive}}); }
+
+// Builds an li1-only router grid from a map drawn top row first. '#' is li1
+// that routing may not use, and a letter is a one-node terminal of net a, b
+// and so on.
+RouteProblem fromMap(const std::vector<std::string> &map) {
+    RouteProblem problem;
+    problem.rows = static_cast<int>(map.size());
+    problem.columns = static_cast<int>(map.front().size());
+    problem.usable.assign(static_cast<size_t>(problem.rows) * problem.columns, false);
+    problem.metalRow.assign(problem.rows, false);
+    problem.accessRow.assign(problem.rows, false);
+    problem.trackColumn.assign(problem.columns, false);
+    for (int r = 0; r < problem.rows; ++r) {
+        int j = problem.rows - 1 - r;
+        for (int i = 0; i < problem.columns; ++i) {
+            char c = map[r][i];
+            problem.usable[j * problem.columns + i] = c != '#';
+            if (c < 'a' || c > 'z') continue;
+            size_t net = static_cast<size_t>(c - 'a');
+            while (problem.nets.size() <= net) {
+                RouteNet added;
+                added.name = std::string(1, static_cast<char>('a' + problem.nets.size()));
+                problem.nets.push_back(added);
+            }
+            problem.nets[net].terminals.push_back({{i, j}});
+        }
+    }
+    return problem;
+}
+
+RouteProblem emptyGrid(int columns, int rows) {
+    RouteProblem problem;
+    problem.columns = columns;
+    problem.rows = rows;
+    problem.usable.assign(static_cast<size_t>(columns) * rows, false);
+    for (int j = 1; j < rows - 1; ++j)
+        for (int i = 1; i < columns - 1; ++i) problem.usable[j * columns + i] = true;
+    problem.metalRow.assign(rows, false);
+    problem.accessRow.assign(rows, false);
+    problem.trackColumn.assign(columns, false);
+    return problem;
+}
+
+RouteNet twoPointNet(const std::string &name, GridNode from, GridNode to) {
+    RouteNet net;
+    net.name = name;
+    net.terminals = {{from}, {to}};
+    return net;
+}
+
+// Nets run from the left edge to the right edge through one gap in an li1
+// wall, with no met1. The gap is 2 * slots - 1 rows tall, so it holds exactly
+// `slots` nets on rows two apart.
+constexpr int kBandColumns = 21, kWallFirst = 8, kWallLast = 12;
+
+RouteProblem bandProblem(int slots, int nets) {
+    RouteProblem problem = emptyGrid(kBandColumns, 4 * (slots + 1) + 3);
+    int middle = problem.rows / 2;
+    int low = middle - (slots - 1), high = middle + (slots - 1);
+    for (int j = 1; j < problem.rows - 1; ++j)
+        for (int i = kWallFirst; i <= kWallLast; ++i)
+            problem.usable[j * problem.columns + i] = j >= low && j <= high;
+    int first = (problem.rows - 1 - 4 * (nets - 1)) / 2;
+    for (int k = 0; k < nets; ++k)
+        problem.nets.push_back(twoPointNet("net" + std::to_string(k), {1, first + 4 * k},
+                                           {kBandColumns - 2, first + 4 * k}));
+    return problem;
+}
+
+// Two li1 walls that nets can cross only on met1: `left` nets cross the left
+// wall and `right` nets the right one. Every other row carries a met1 track and
+// each net keeps to its own track, so nets on neighbouring tracks must stagger
+// their vias.
+constexpr int kWallsColumns = 27;
+constexpr int kLeftWall[2] = {5, 7}, kRightWall[2] = {19, 21};
+
+RouteProblem wallsProblem(int left, int right) {
+    RouteProblem problem = emptyGrid(kWallsColumns, 2 * std::max(left, right) + 5);
+    for (int j = 1; j < problem.rows - 1; ++j) {
+        problem.metalRow[j] = j % 2 == 1;
+        for (const int *wall : {kLeftWall, kRightWall})
+            for (int i = wall[0]; i <= wall[1]; ++i) problem.usable[j * problem.columns + i] = false;
+    }
+    for (int k = 0; k < left; ++k)
+        problem.nets.push_back(twoPointNet("left" + std::to_string(k), {1, 3 + 2 * k}, {11, 3 + 2 * k}));
+    for (int k = 0; k < right; ++k)
+        problem.nets.push_back(twoPointNet("right" + std::to_string(k), {15, 3 + 2 * k}, {25, 3 + 2 * k}));
+    return problem;
+}
+
+int tracksAt(const RouteResult &result, int column) {
+    std::vector<int> rows;
+    for (const auto &net : result.nets)
+        for (const auto &node : net.metal)
+            if (node.i == column) rows.push_back(node.j);
+    std::sort(rows.begin(), rows.end());
+    return static_cast<int>(std::unique(rows.begin(), rows.end()) - rows.begin());
+}
+
+// Checks the spacing between every pair of nets: li1 nodes within one step in
+// any direction, met1 within one column on a track, and vias within one column
+// and two rows. On the 0.23 x 0.17 um grid two vias one column and one track
+// apart leave 0.18 um between the mcons (mcon.2 wants 0.19) and 0.11 um
+// between the met1 pads (m1.2 wants 0.14), while two columns clear both.
+void expectNoShort(const RouteResult &result, int line) {
+    auto liClose = [](const GridNode &a, const GridNode &b) { return std::abs(a.i - b.i) <= 1 && std::abs(a.j - b.j) <= 1; };
+    auto metalClose = [](const GridNode &a, const GridNode &b) { return a.j == b.j && std::abs(a.i - b.i) <= 1; };
+    auto viaClose = [](const GridNode &a, const GridNode &b) { return std::abs(a.i - b.i) <= 1 && std::abs(a.j - b.j) <= 2; };
+    auto clash = [](const std::vector<GridNode> &first, const std::vector<GridNode> &second, auto &&close) {
+        for (const auto &x : first)
+            for (const auto &y : second)
+                if (close(x, y)) return true;
+        return false;
+    };
+    for (size_t a = 0; a < result.nets.size(); ++a)
+        for (size_t b = a + 1; b < result.nets.size(); ++b) {
+            const NetRoute &first = result.nets[a], &second = result.nets[b];
+            std::string pair = " between nets " + std::to_string(a) + " and " + std::to_string(b);
+            expect(!clash(first.li, second.li, liClose), "li1 short" + pair, line);
+            expect(!clash(first.metal, second.metal, metalClose), "met1 short" + pair, line);
+            expect(!clash(first.vias, second.vias, viaClose), "via short" + pair, line);
+        }
+}
+
+// expression evaluator
+void exprPrecedence() {
+    EXPECT_NEAR(value("2 + 3 * 4"), 14);
+    EXPECT_NEAR(value("(2 + 3) * 4"), 20);
+    EXPECT_NEAR(value("10 - 4 - 3"), 3);
+    EXPECT_NEAR(value("12 / 2 / 3"), 2);
+    EXPECT_NEAR(value("1 + 2 * 3 - 4 / 2"), 5);
+    EXPECT_NEAR(value("2 * (3 + 4) / 7"), 2);
+    EXPECT_NEAR(value("0.65 * drive", 3), 1.95);
+    EXPECT_NEAR(value("1 + DRIVE * 2", 2), 5);
+    EXPECT_NEAR(value("420n"), 0.42);
+    EXPECT_NEAR(value("0.42u"), 0.42);
+    EXPECT_NEAR(value("1.5e-1"), 0.15);
+}
+
+void exprUnaryMinus() {
+    EXPECT_NEAR(value("-2 * 3"), -6);
+    EXPECT_NEAR(value("2 * -3"), -6);
+    EXPECT_NEAR(value("-2 * -3"), 6);
+    EXPECT_NEAR(value("-(2 + 3)"), -5);
+    EXPECT_NEAR(value("-2 + 5"), 3);
+    EXPECT_NEAR(value("3 - -2"), 5);
+    EXPECT_NEAR(value("--4"), 4);
+    EXPECT_NEAR(value("+-4"), -4);
+    EXPECT_NEAR(value("-drive / 2", 3), -1.5);
+}
+
+void exprFunctions() {
+    EXPECT_NEAR(value("min(3, 2)"), 2);
+    EXPECT_NEAR(value("min(2, 3)"), 2);
+    EXPECT_NEAR(value("max(-1, -4)"), -1);
+    EXPECT_NEAR(value("max(-4, -1)"), -1);
+    EXPECT_NEAR(value("ceil(1.2)"), 2);
+    EXPECT_NEAR(value("ceil(-1.2)"), -1);
+    EXPECT_NEAR(value("ceil(2)"), 2);
+    EXPECT_NEAR(value("floor(1.8)"), 1);
+    EXPECT_NEAR(value("floor(-1.2)"), -2);
+    EXPECT_NEAR(value("round(2.4)"), 2);
+    EXPECT_NEAR(value("round(2.5)"), 3);
+    EXPECT_NEAR(value("round(-2.4)"), -2);
+    EXPECT_NEAR(value("MAX(1, 2)"), 2);
+    EXPECT_NEAR(value("2 * max(1, 3) + 1"), 7);
+    EXPECT_NEAR(value("-min(1, 2)"), -1);
+    EXPECT_NEAR(value("max(min(1, 2), ceil(0.5 * drive))", 3), 2);
+    EXPECT_NEAR(value("round(0.65 * drive / 0.005) * 0.005", 1.3), 0.845);
+}
+
+void exprErrors() {
+    EXPECT_ERROR(value("0.65 * drv"), "unknown parameter drv");
+    EXPECT_ERROR(value("sqrt(4)"), "unknown function sqrt");
+    EXPECT_ERROR(value("1 / 0"), "division by zero");
+    EXPECT_ERROR(value("1 / (drive - 2)", 2), "division by zero");
+    EXPECT_ERROR(value("1 / -0"), "division by zero");
+    EXPECT_ERROR(value("max(1)"), "max takes 2 arguments");
+    EXPECT_ERROR(value("round(1, 2)"), "round takes 1 arguments");
+    EXPECT_ERROR(value("2 +"), "expression ends early");
+    EXPECT_ERROR(value("(2 + 3"), "missing ')'");
+    EXPECT_ERROR(value("2 3"), "unexpected '3'");
+    EXPECT_ERROR(value("1..2"), "bad number");
+    EXPECT_ERROR(value("3p"), "unknown unit suffix");
+    EXPECT_ERROR(value(""), "expression ends early");
+}
+
+// stod reports a number out of the double range with its own exception
+void exprNumberRange() {
+    EXPECT_ERROR(value("1e999"), "1e999");
+    EXPECT_ERROR(value("2 * 1e-400"), "1e-400");
+}
+
+// router: a band that holds exactly N nets, then N + 1
+constexpr int kSlots = 4;
+
+void routeBandFits() {
+    RouteProblem problem = bandProblem(kSlots, kSlots);
+    int open = 0;
+    for (int j = 0; j < problem.rows; ++j) open += problem.usable[j * problem.columns + kWallFirst] ? 1 : 0;
+    EXPECT_EQ(open, 2 * kSlots - 1);
+
+    RouteResult result = route(problem);
+    EXPECT(result.opens.empty());
+    EXPECT_EQ(result.nets.size(), static_cast<size_t>(kSlots));
+    for (const auto &net : result.nets) EXPECT(net.routed);
+    expectNoShort(result, __LINE__);
+}
+
+void routeBandTooTight() {
+    RouteProblem problem = bandProblem(kSlots, kSlots + 1);
+    RouteResult result = route(problem);
+    EXPECT(!result.opens.empty());
+    EXPECT(result.rounds <= problem.maxRounds);
+    size_t routed = 0;
+    for (const auto &net : result.nets) routed += net.routed ? 1 : 0;
+    EXPECT(routed <= static_cast<size_t>(kSlots));
+    EXPECT_EQ(routed + result.opens.size(), result.nets.size());
+    expectNoShort(result, __LINE__);
+}
+
+// Rip-up cases, each with the number of rounds R that negotiation needs
+// under the default limit. Stopped after R - 1 rounds, a net must stay open.
+struct RipCase {
+    int rounds;
+    std::vector<std::string> map;
+};
+
+const std::vector<RipCase> kRipCases = {
+    // R = 3
+    {3,
+     {"###########",
+      "#.#.......#",
+      "####..#...#",
+      "#...b..a..#",
+      "#.#.......#",
+      "#.........#",
+      "#........##",
+      "#...#b....#",
+      "#..a......#",
+      "###########"}},
+    // R = 10
+    {10,
+     {"###########",
+      "##........#",
+      "#b........#",
+      "#...a...#.#",
+      "#...#...#.#",
+      "#.........#",
+      "#.a...#...#",
+      "#.##..b.#.#",
+      "###########"}},
+    // R = 17, the two nets swap sides so one must go round the other
+    {17,
+     {"###########",
+      "#.........#",
+      "#.....#.#.#",
+      "#...b.a...#",
+      "#......#..#",
+      "#.........#",
+      "##........#",
+      "#.#.a.b...#",
+      "###########"}},
+};
+
+void routeRipUp() {
+    for (const auto &ripCase : kRipCases) {
+        RouteProblem problem = fromMap(ripCase.map);
+        RouteResult unlimited = route(problem);
+        EXPECT_EQ(unlimited.rounds, ripCase.rounds);
+        EXPECT(unlimited.opens.empty());
+        expectNoShort(unlimited, __LINE__);
+
+        problem.maxRounds = ripCase.rounds;
+        RouteResult enough = route(problem);
+        EXPECT_EQ(enough.rounds, ripCase.rounds);
+        EXPECT(enough.opens.empty());
+        expectNoShort(enough, __LINE__);
+
+        problem.maxRounds = ripCase.rounds - 1;
+        RouteResult tight = route(problem);
+        EXPECT_EQ(tight.rounds, ripCase.rounds - 1);
+        EXPECT(!tight.opens.empty());
+        expectNoShort(tight, __LINE__);
+    }
+}
+
+// met1 budget: seven tracks over one wall is one past the budget of six
+void met1Budget() {
+    int budget = static_cast<int>(kit().um("met1.budget"));
+    EXPECT_EQ(budget, 6);
+    struct Walls {
+        int left, right;
+    };
+    for (Walls walls : {Walls{7, 5}, Walls{5, 7}, Walls{6, 4}, Walls{4, 6}, Walls{6, 6}}) {
+        std::string name = "walls " + std::to_string(walls.left) + " and " + std::to_string(walls.right);
+        RouteResult result = route(wallsProblem(walls.left, walls.right));
+        int most = std::max(walls.left, walls.right);
+        expect(result.opens.empty(), name + ": every net routes", __LINE__);
+        expectNoShort(result, __LINE__);
+        expectEqual(tracksAt(result, (kLeftWall[0] + kLeftWall[1]) / 2), walls.left, name + ": left wall tracks",
+                    __LINE__);
+        expectEqual(tracksAt(result, (kRightWall[0] + kRightWall[1]) / 2), walls.right,
+                    name + ": right wall tracks", __LINE__);
+        expectEqual(result.metalTracksMax, most, name + ": metalTracksMax", __LINE__);
+        expectEqual(tracksAt(result, result.metalTracksColumn), most, name + ": tracks at metalTracksColumn",
+                    __LINE__);
+        int widest = 0;
+        for (int i = 0; i < kWallsColumns; ++i) widest = std::max(widest, tracksAt(result, i));
+        expectEqual(widest, most, name + ": most tracks at any column", __LINE__);
+        if (walls.left != walls.right) {
+            bool onLeft = result.metalTracksColumn < kWallsColumns / 2;
+            expect(onLeft == (walls.left > walls.right), name + ": metalTracksColumn is at the fuller wall", __LINE__);
+        }
+
+        Layout layout;
+        layout.cell = "walls";
+        layout.routing = result;
+        layout.metalBudget = budget;
+        std::string report = routeReport(layout);
+        bool over = most > budget;
+        expect((report.find("over_budget") != std::string::npos) == over,
+               name + ": over_budget line " + (over ? "missing" : "present") + " in\n" + report, __LINE__);
+        expect(report.find("met1_tracks " + std::to_string(most) + "\n") != std::string::npos,
+               name + ": met1_tracks line in\n" + report, __LINE__);
+        if (over) {
+            std::string line = "over_budget met1 " + std::to_string(most) + " tracks at column " +
+                               std::to_string(result.metalTracksColumn) + "\n";
+            expect(report.find(line) != std::string::npos, name + ": '" + line + "' in\n" + report, __LINE__);
+        }
+    }
+}
+
+// placement of an L = 0.35 um gate between two short gates
+void longGateColumns() {
+    Cell cell = readNetlist(kSource + "/tests/cases/long_gate.sp", 1, kit());
+    Placement placement = place(cell, kit());
+
+    for (const auto &stack : placement.contacts)
+        expect(stack.position % 2 == 0,
+               "contact of " + stack.net + " at half pitch " + std::to_string(stack.position) + " is off the grid",
+               __LINE__);
+    for (const auto &column : placement.columns) {
+        EXPECT_EQ((column.position - column.span) % 2, 0);
+        EXPECT_EQ((column.position + column.span) % 2, 0);
+    }
+
+    EXPECT_EQ(placement.columns.size(), static_cast<size_t>(3));
+    if (placement.columns.size() != 3) return;
+    const Column &left = placement.columns[0], &middle = placement.columns[1], &right = placement.columns[2];
+    EXPECT_EQ(middle.gate, std::string("B"));
+    EXPECT_EQ(middle.span, 2);
+    EXPECT(middle.p >= 0 && placement.fingers[middle.p].model == "pfet_01v8_lvt");
+    EXPECT_EQ(left.span, 1);
+    EXPECT_EQ(right.span, 1);
+
+    int centre = middle.position;
+    EXPECT_EQ(left.position, centre - 3);
+    EXPECT_EQ(right.position, centre + 3);
+    auto contactAt = [&](char row, int position) {
+        return std::any_of(placement.contacts.begin(), placement.contacts.end(), [&](const ContactStack &stack) {
+            return stack.row == row && stack.position == position;
+        });
+    };
+    EXPECT(contactAt('n', centre - 4));
+    EXPECT(contactAt('n', centre + 4));
+    EXPECT(contactAt('p', centre - 2));
+    EXPECT(contactAt('p', centre + 2));
+    EXPECT_EQ(placement.widthHalfPitches, centre + 6);
+    EXPECT_EQ(placement.sites(), 6);
+}
+
+Cell oneGate(const std::string &model, const std::string &length) {
+    std::string text = ".subckt one A Y VPWR VGND\n"
+                       "XMN0 Y A VGND VGND sky130_fd_pr__" + model + " w=0.42 l=" + length + "\n"
+                       "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                       ".ends\n";
+    return parseNetlist(text, "one", 1, kit());
+}
+
+int nSpan(const std::string &length) {
+    for (const auto &finger : foldDevices(oneGate("nfet_01v8", length), kit()))
+        if (finger.row == 'n') return finger.span;
+    return 0;
+}
+
+void longGateThreshold() {
+    EXPECT_EQ(nSpan("0.15"), 1);
+    EXPECT_EQ(nSpan("0.35"), 2);
+    EXPECT_EQ(nSpan("0.36"), 2);
+}
+
+// A contact centre sits one half pitch (0.23 um) from a short gate's centre.
+// With a 0.17 um licon that leaves 0.145 - L/2 to the gate, under the 0.055 um
+// of licon.11 once L passes 0.18 um, so such a gate needs the double column or
+// a clear error.
+void midLengthGateColumn() {
+    Cell cell = oneGate("nfet_01v8", "0.2");
+    try {
+        Placement placement = place(cell, kit());
+        for (const auto &column : placement.columns)
+            if (column.gate == "A" && column.span == 2) return;
+        build(cell, placement, kit(), Options{});
+        expect(false, "a gate of L = 0.2 um is drawn in a 0.46 um column", __LINE__);
+    } catch (const Error &) {
+    }
+}
+
+// inverter at drive 1
+void inverterDrive1() {
+    Cell cell = readNetlist(kSource + "/cells/inv.sp", 1, kit());
+    EXPECT_EQ(cell.name, std::string("omber12t__inv_1"));
+    Placement placement = place(cell, kit());
+    Options options;
+    options.maxRounds = static_cast<int>(kit().um("route.rounds"));
+    Layout layout = build(cell, placement, kit(), options);
+    EXPECT_EQ(layout.sites, 3);
+    EXPECT_EQ(layout.width, 3 * kit().units("site.width"));
+    EXPECT(layout.routing.opens.empty());
+    EXPECT_EQ(layout.routing.nets.size(), static_cast<size_t>(4));
+    for (const auto &net : layout.routing.nets) EXPECT(net.routed);
+    for (const auto &port : cell.ports)
+        EXPECT(std::any_of(layout.labels.begin(), layout.labels.end(),
+                           [&](const Label &label) { return label.net == port; }));
+
+    Placement again = place(cell, kit());
+    Layout second = build(cell, again, kit(), options);
+    EXPECT(magText(layout, kit()) == magText(second, kit()));
+    EXPECT(routeReport(layout) == routeReport(second));
+}
+
+const std::map<std::string, std::function<void()>> kCases = {
+    {"expr_precedence", exprPrecedence},
+    {"expr_unary_minus", exprUnaryMinus},
+    {"expr_functions", exprFunctions},
+    {"expr_errors", exprErrors},
+    {"expr_number_range", exprNumberRange},
+    {"route_band_fits", routeBandFits},
+    {"route_band_too_tight", routeBandTooTight},
+    {"route_rip_up_rounds", routeRipUp},
+    {"met1_budget", met1Budget},
+    {"long_gate_columns", longGateColumns},
+    {"long_gate_threshold", longGateThreshold},
+    {"mid_length_gate_column", midLengthGateColumn},
+    {"inverter_drive_1", inverterDrive1},
+};
+
+} // namespace
+
+int main(int argc, char **argv) {
+    std::vector<std::string> names;
+    for (int k = 1; k < argc; ++k) names.push_back(argv[k]);
+    if (names.empty())
+        for (const auto &entry : kCases) names.push_back(entry.first);
+
+    for (const auto &name : names) {
+        auto found = kCases.find(name);
+        if (found == kCases.end()) {
+            std::cerr << "unit_tests: no case " << name << "\n";
+            return 2;
+        }
+        int before = failures;
+        try {
+            found->second();
+        } catch (const std::exception &error) {
+            ++failures;
+            std::cerr << name << ": threw " << error.what() << "\n";
+        }
+        std::cout << name << ": " << (failures == before ? "pass" : "FAIL") << "\n";
+    }
+    return failures == 0 ? 0 : 1;
+}
