@@ -101,6 +101,8 @@ private:
             if (used != digits.size()) error("bad number " + digits);
         } catch (const std::invalid_argument &) {
             error("bad number " + digits);
+        } catch (const std::out_of_range &) {
+            error("number out of range " + digits);
         }
 
         // SI suffixes; lengths are in um, so a bare number and 'u' mean the same

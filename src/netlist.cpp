@@ -1,6 +1,7 @@
 #include "netlist.hpp"
 #include "expr.hpp"
 #include <algorithm>
+#include <cmath>
 #include <cctype>
 #include <fstream>
 #include <map>
@@ -23,7 +24,7 @@ struct Line {
 };
 
 // Joins '+' continuations and drops comments.
-std::vector<Line> logicalLines(const std::string &text) {
+std::vector<Line> logicalLines(const std::string &text, const std::string &where) {
     std::vector<Line> lines;
     std::istringstream in(text);
     std::string raw;
@@ -37,7 +38,7 @@ std::vector<Line> logicalLines(const std::string &text) {
         if (first == std::string::npos || raw[first] == '*') continue;
         raw = raw.substr(first);
         if (raw[0] == '+') {
-            if (lines.empty()) fail("line " + std::to_string(number) + ": continuation with nothing before it");
+            if (lines.empty()) fail(where + ":" + std::to_string(number) + ": continuation with nothing before it");
             lines.back().text += " " + raw.substr(1);
         } else {
             lines.push_back({number, raw});
@@ -88,6 +89,14 @@ std::string stripBraces(std::string value) {
     return value;
 }
 
+double located(const std::string &at, const std::string &text, const std::map<std::string, double> &params) {
+    try {
+        return evaluate(text, params);
+    } catch (const Error &error) {
+        fail(at + ": " + error.what());
+    }
+}
+
 bool validName(const std::string &name) {
     if (name.empty()) return false;
     for (char c : name)
@@ -127,7 +136,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
     bool inside = false, ended = false;
     std::set<std::string> names;
 
-    for (const auto &line : logicalLines(text)) {
+    for (const auto &line : logicalLines(text, where)) {
         std::string at = where + ":" + std::to_string(line.number);
         auto items = words(line.text, at);
         std::string head = lower(items[0]);
@@ -158,7 +167,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
                 if (equal == std::string::npos || equal == 0) fail(at + ": expected name=value, got " + items[i]);
                 std::string name = lower(items[i].substr(0, equal));
                 if (name == "drive") fail(at + ": drive is set by the caller, not the netlist");
-                params[name] = evaluate(stripBraces(items[i].substr(equal + 1)), params);
+                params[name] = located(at, stripBraces(items[i].substr(equal + 1)), params);
             }
             continue;
         }
@@ -187,22 +196,23 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             auto equal = items[i].find('=');
             if (equal == std::string::npos) fail(at + ": expected name=value, got " + items[i]);
             std::string key = lower(items[i].substr(0, equal));
-            double value = evaluate(stripBraces(items[i].substr(equal + 1)), params);
+            double value = located(at, stripBraces(items[i].substr(equal + 1)), params);
             if (key == "w") { device.w = value; haveW = true; }
             else if (key == "l") { device.l = value; haveL = true; }
             else fail(at + ": unknown device parameter " + key);
         }
         if (!haveW || !haveL) fail(at + ": device " + device.name + " needs w and l");
 
-        // model bins, to 1 nm
-        if (std::llround(device.w * 1000) < std::llround(known->minW * 1000))
+        // model bins and the 5 nm grid, on the exact values
+        auto onGrid = [](double um) { return std::fabs(um * 200 - std::round(um * 200)) < 1e-6; };
+        if (!onGrid(device.w) || !onGrid(device.l))
+            fail(at + ": W and L of " + device.name + " must be on the 5 nm grid");
+        if (device.w < known->minW - 1e-9)
             fail(at + ": W of " + device.name + " (" + std::to_string(device.w) + " um) is below the bin of " +
                  model + " (" + std::to_string(known->minW) + " um)");
-        if (std::llround(device.l * 1000) < std::llround(known->minL * 1000))
+        if (device.l < known->minL - 1e-9)
             fail(at + ": L of " + device.name + " (" + std::to_string(device.l) + " um) is below the bin of " +
                  model + " (" + std::to_string(known->minL) + " um)");
-        if (std::llround(device.w * 1000) % 5 != 0 || std::llround(device.l * 1000) % 5 != 0)
-            fail(at + ": W and L of " + device.name + " must be on the 5 nm grid");
 
         std::string wantBody = device.polarity == 'n' ? "VGND" : "VPWR";
         if (device.body != wantBody)

@@ -18,6 +18,7 @@ struct Cell {
     std::string name;    // omber12t__FAMILY_DRIVE
     std::vector<std::string> ports;
     std::vector<Device> devices;
+    std::vector<std::string> notes;   // what the generator changed, for the schematic header
 
     bool isSupply(const std::string &net) const { return net == "VPWR" || net == "VGND"; }
     bool isPort(const std::string &net) const;

@@ -171,24 +171,46 @@ Coord fingerBottom(const Template &tmpl, const Finger &finger) {
 
 } // namespace
 
-std::vector<Finger> foldDevices(const Cell &cell, const Template &tmpl) {
+// Half pitches from a gate's centre to its contacts: licon.11 must clear the gate,
+// and the template gives long gates two whatever their length.
+int gateSpan(double l, const Template &tmpl) {
+    Coord half = toUnits(tmpl.um("gate.pitch") / 2);
+    Coord reach = tmpl.units("licon.size") / 2 + tmpl.units("licon.space_gate") + toUnits(l) / 2;
+    int span = static_cast<int>((reach + half - 1) / half);
+    if (l + 1e-9 >= tmpl.um("gate.long_l")) span = std::max(span, 2);
+    return std::max(span, 1);
+}
+
+std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
     std::vector<Finger> fingers;
     int most = static_cast<int>(tmpl.um("fold.max"));
-    Coord grid = 1;
     for (size_t index = 0; index < cell.devices.size(); ++index) {
-        const Device &device = cell.devices[index];
+        Device &device = cell.devices[index];
         char row = device.polarity;
         Coord room = toUnits(rowTop(tmpl, row) - rowBottom(tmpl, row));
         Coord w = toUnits(device.w);
-        int count = static_cast<int>((w + room - 1) / room);
-        if (count > most)
-            fail(cell.name + ": " + device.name + " needs " + std::to_string(count) + " fingers of at most " +
+        int fewest = static_cast<int>((w + room - 1) / room);
+        if (fewest > most)
+            fail(cell.name + ": " + device.name + " needs " + std::to_string(fewest) + " fingers of at most " +
                  std::to_string(toUm(room)) + " um, more than the " + std::to_string(most) +
                  " that the template allows, so this drive does not fit the rows");
-        Coord each = (w / count) / grid * grid;
-        if (each * count != w)
-            fail(cell.name + ": W of " + device.name + " does not split into " + std::to_string(count) +
-                 " equal fingers on the 5 nm grid");
+
+        // equal fingers on the 5 nm grid, else the nearest total that splits evenly
+        int count = fewest;
+        while (count <= most && w % count != 0) ++count;
+        Coord each;
+        if (count <= most) {
+            each = w / count;
+        } else {
+            count = fewest;
+            each = (w + count / 2) / count;
+            if (each * count > count * room) each = room;
+            Coord drawn = each * count;
+            cell.notes.push_back(device.name + ": W of " + std::to_string(toUm(w)).substr(0, 6) + " um drawn as " +
+                                 std::to_string(count) + " fingers of " + std::to_string(toUm(each)).substr(0, 6) +
+                                 " um");
+            device.w = toUm(drawn);
+        }
         for (int k = 0; k < count; ++k) {
             Finger finger;
             finger.device = static_cast<int>(index);
@@ -199,7 +221,7 @@ std::vector<Finger> foldDevices(const Cell &cell, const Template &tmpl) {
             finger.w = each;
             finger.l = toUnits(device.l);
             finger.model = device.model;
-            finger.span = device.l + 1e-9 >= tmpl.um("gate.long_l") ? 2 : 1;
+            finger.span = gateSpan(device.l, tmpl);
             fingers.push_back(finger);
         }
     }
@@ -250,7 +272,7 @@ void positionColumns(Placement &placement) {
     placement.widthHalfPitches = widest + 2;
 }
 
-Placement place(const Cell &cell, const Template &tmpl) {
+Placement place(Cell &cell, const Template &tmpl) {
     Placement placement;
     placement.fingers = foldDevices(cell, tmpl);
 

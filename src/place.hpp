@@ -48,10 +48,11 @@ struct Placement {
     bool exactOrder = true;
 };
 
-Placement place(const Cell &cell, const Template &tmpl);
+Placement place(Cell &cell, const Template &tmpl);
 
 // Exposed for tests
-std::vector<Finger> foldDevices(const Cell &cell, const Template &tmpl);
+std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);
+int gateSpan(double l, const Template &tmpl);
 void positionColumns(Placement &placement);
 
 } // namespace omber

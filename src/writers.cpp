@@ -43,11 +43,12 @@ std::string magText(const Layout &layout, const Template &tmpl) {
 std::string schematicText(const Cell &cell, const std::string &source) {
     std::ostringstream out;
     out << "* " << cell.name << ", written by omber-gen from " << source << "\n";
+    for (const auto &note : cell.notes) out << "* " << note << "\n";
     out << ".subckt " << cell.name;
     for (const auto &port : cell.ports) out << " " << port;
     out << "\n";
     for (const auto &device : cell.devices)
-        out << "X" << device.name << " " << device.drain << " " << device.gate << " " << device.source << " "
+        out << (device.name[0] == 'X' || device.name[0] == 'x' ? "" : "X") << device.name << " " << device.drain << " " << device.gate << " " << device.source << " "
             << device.body << " sky130_fd_pr__" << device.model << " w=" << number(device.w)
             << " l=" << number(device.l) << "\n";
     out << ".ends\n";

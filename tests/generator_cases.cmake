@@ -32,7 +32,7 @@ endfunction()
 # unparsable SPICE
 generator_case(unbalanced_braces NETLIST ${omber_cases}/unbalanced_braces.sp MESSAGE "unbalanced brackets")
 generator_case(orphan_continuation NETLIST ${omber_cases}/orphan_continuation.sp
-  MESSAGE "line 2: continuation with nothing before it")
+  MESSAGE "orphan_continuation.sp:2: continuation with nothing before it")
 generator_case(outside_subckt NETLIST ${omber_cases}/outside_subckt.sp MESSAGE "statement outside .subckt: XMN9")
 generator_case(unknown_parameter NETLIST ${omber_cases}/unknown_parameter.sp
   MESSAGE "cannot evaluate '0.65 \\* drv': unknown parameter drv")
@@ -48,15 +48,15 @@ generator_case(w_at_bin NETLIST ${omber_cases}/w_at_bin.sp)
 generator_case(w_below_bin NETLIST ${omber_cases}/w_below_bin.sp
   MESSAGE "W of XMN0 \\(0.415000 um\\) is below the bin of sky130_fd_pr__nfet_01v8")
 generator_case(w_off_grid_below_bin NETLIST ${omber_cases}/w_off_grid_below_bin.sp
-  MESSAGE "(below the bin|5 nm grid)" KNOWN_MISS)
+  MESSAGE "(below the bin|5 nm grid)")
 generator_case(l_at_bin NETLIST ${omber_cases}/long_gate.sp)
 generator_case(l_below_bin NETLIST ${omber_cases}/l_below_bin.sp
   MESSAGE "L of XMP2 \\(0.345000 um\\) is below the bin of sky130_fd_pr__pfet_01v8_lvt")
 
 # drives against the rows: p 2.22 to 3.68 um, n 0.41 to 1.48 um, four fingers
 set(too_wide "does not fit the rows")
-generator_case(inv_drive_4_fits NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 4 KNOWN_MISS)
-generator_case(inv_drive_5_fits NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 5 KNOWN_MISS)
+generator_case(inv_drive_4_fits NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 4)
+generator_case(inv_drive_5_fits NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 5)
 generator_case(inv_drive_6_too_wide NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 6
   MESSAGE "omber12t__inv_6: XMP0 needs 5 fingers.*${too_wide}")
 generator_case(p_row_full NETLIST ${omber_cases}/prow.sp DRIVE 5.84)
@@ -86,3 +86,8 @@ add_test(NAME inverter_views
     -DOUT=${CMAKE_CURRENT_BINARY_DIR}/out/inverter_views
     -P ${CMAKE_CURRENT_SOURCE_DIR}/inverter_views.cmake)
 set_tests_properties(inverter_views PROPERTIES LABELS generator TIMEOUT 30)
+
+# larger router cases: every net routed, no open
+generator_case(nand2_routes NETLIST ${omber_cases}/nand2.sp)
+generator_case(tg_latch_routes NETLIST ${omber_cases}/tg_latch.sp)
+generator_case(inv_drive_2_routes NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 2)

@@ -456,7 +456,8 @@ Cell oneGate(const std::string &model, const std::string &length) {
 }
 
 int nSpan(const std::string &length) {
-    for (const auto &finger : foldDevices(oneGate("nfet_01v8", length), kit()))
+    Cell cell = oneGate("nfet_01v8", length);
+    for (const auto &finger : foldDevices(cell, kit()))
         if (finger.row == 'n') return finger.span;
     return 0;
 }
