@@ -21,7 +21,7 @@ step() {
 # full rebuild from source
 rm -rf build
 step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
-step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" || status=1
+step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" > >(tee build/unit-tests.txt) 2>&1 || status=1
 
 # known misses are run and shown, and do not fail the run
 step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failure || true
@@ -37,4 +37,15 @@ printf '%s\n' "${times[@]}"
 echo
 echo "== signoff/pending"
 grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$/d'
+
+# ctest's count, as the last line
+summary=$(grep -E '^[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' build/unit-tests.txt | tail -n 1)
+if [ -n "$summary" ]; then
+    failed=$(sed -E 's/.* ([0-9]+) tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+    total=$(sed -E 's/.* tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+    echo "unit tests: $((total - failed)) passed, $failed failed"
+else
+    echo "unit tests: no ctest summary found" >&2
+    status=1
+fi
 exit $status

@@ -10,6 +10,8 @@ make test     # unit tests, full rebuild, signoff, then signoff/pending
 make bench    # generator timing
 ```
 
+`make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes.
+
 `make test` runs the unit tests under ctest, rebuilds everything from source and then runs `signoff run signoff/omber12t.toml` whole. It fails when signoff fails, and prints `signoff/pending` at the end. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
 
 ## Tools
@@ -39,9 +41,9 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | `src/` | `omber-gen` |
 | `template/` | the template and rule values the generator reads |
 | `lef/` | cell and site LEF |
-| `lib/` | Liberty |
+| `lib/` | Liberty (function and area only until the characteriser exists) |
 | `verilog/` | Verilog models of the cells |
-| `scripts/` | Magic Tcl |
+| `scripts/` | Magic Tcl, the test driver and the check of router opens against `signoff/pending` |
 | `tile/` | the fabric tile netlist and its place-and-route scripts |
 | `tests/` | generator test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
