@@ -344,8 +344,8 @@ Placement place(Cell &cell, const Template &tmpl) {
     Coord space = tmpl.units("licon.space");
     Coord enclose = tmpl.units("licon.enc_diff_end");
     Coord nTop = tmpl.units("ndiff.ymax"), pBottom = tmpl.units("pdiff.ymin");
-    Coord firstChannel = (nTop - half + pitch - 1) / pitch + 0;            // lowest node centred above nTop - half
-    while (firstChannel * pitch <= nTop - half) ++firstChannel;
+    // channel nodes: centres above nTop - half and below pBottom + half
+    Coord firstChannel = (nTop - half) / pitch + 1;
     Coord lastChannel = (pBottom + half) / pitch;
     while (lastChannel * pitch >= pBottom + half) --lastChannel;
     Coord liEnd = tmpl.units("li1.enc_licon_end");

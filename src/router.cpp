@@ -58,7 +58,7 @@ public:
     RouteResult run() {
         RouteResult result;
         double present = kPresentStart;
-        for (size_t k = 0; k < p_.nets.size(); ++k) routeNet(static_cast<int>(k), present, false);
+        for (size_t k = 0; k < p_.nets.size(); ++k) routeNet(static_cast<int>(k), present);
 
         int rounds = 0;
         while (rounds < p_.maxRounds) {
@@ -69,7 +69,7 @@ public:
             present *= kPresentGrowth;
             for (int k : conflicted) {
                 rip(k);
-                routeNet(k, present, false);
+                routeNet(k, present);
             }
         }
 
@@ -202,7 +202,7 @@ private:
     };
 
     // A* from the net's present tree to any target node; hops on met1 are single moves
-    int search(int k, const std::set<int> &sources, const std::set<int> &targets, double present, bool strict) {
+    int search(int k, const std::set<int> &sources, const std::set<int> &targets, double present) {
         size_t size = static_cast<size_t>(p_.columns) * p_.rows;
         std::vector<double> best(size, std::numeric_limits<double>::infinity());
         std::vector<int> parent(size, -1);
@@ -256,7 +256,6 @@ private:
                 int m = id(i, j);
                 if (!liOpen(k, m)) continue;
                 int crowd = liCrowd(k, m);
-                if (strict && crowd > 0) continue;
                 double base = move[0] ? kStepX : kStepY;
                 relax(m, base * (1 + history_[m]) * (1 + present * crowd), -1);
             }
@@ -264,20 +263,18 @@ private:
             // met1 hops along a track
             if (!p_.metalRow[at.j]) continue;
             std::vector<int> pathVias = viasOnPath(n, parent, hopFrom);
-            if (viaBlocked(k, n, present, strict, pathVias)) continue;
+            if (viaBlocked(k, n, pathVias)) continue;
             for (int direction : {-1, 1}) {
                 double cost = kViaCost * (1 + history_[n]) * (1 + present * viaCrowd(k, n));
                 for (int i = at.i + direction; inside(i, at.j); i += direction) {
                     int m = id(i, at.j);
                     int crowd = metalCrowd(k, m);
-                    if (strict && crowd > 0) break;
                     cost += kMetalStep * (1 + metalHistory_[m]) * (1 + present * crowd);
                     if (std::abs(i - at.i) < 2) continue;
                     if (!liOpen(k, m)) continue;
-                    if (strict && liCrowd(k, m) > 0) continue;
                     std::vector<int> withStart = pathVias;
                     withStart.push_back(n);
-                    if (viaBlocked(k, m, present, strict, withStart)) continue;
+                    if (viaBlocked(k, m, withStart)) continue;
                     double down = kViaCost * (1 + history_[m]) * (1 + present * (viaCrowd(k, m) + liCrowd(k, m)));
                     relax(m, cost + down, n);
                 }
@@ -309,10 +306,8 @@ private:
         return vias;
     }
 
-    bool viaBlocked(int k, int n, double, bool strict, const std::vector<int> &pathVias) const {
-        if (!p_.metalRow[node(n).j]) return true;
-        if (ownViaNear(k, n, pathVias)) return true;
-        return strict && viaCrowd(k, n) > 0;
+    bool viaBlocked(int k, int n, const std::vector<int> &pathVias) const {
+        return !p_.metalRow[node(n).j] || ownViaNear(k, n, pathVias);
     }
 
     void claimLi(int k, int n) {
@@ -343,7 +338,7 @@ private:
         return count;
     }
 
-    void routeNet(int k, double present, bool strict) {
+    void routeNet(int k, double present) {
         const RouteNet &net = p_.nets[k];
         // a net joined by shared diffusion alone has nothing to route
         routes_[k].routed = net.terminals.empty();
@@ -379,7 +374,7 @@ private:
                 if (!joined[t])
                     for (const auto &n : net.terminals[t]) targets.insert(id(n));
             if (targets.empty()) break;
-            int reached = search(k, tree, targets, present, strict);
+            int reached = search(k, tree, targets, present);
             if (reached < 0) return;
             for (size_t t = 0; t < net.terminals.size(); ++t)
                 if (!joined[t])
@@ -398,7 +393,7 @@ private:
                         if (p_.trackColumn[i] && p_.accessRow[j] && !nodes.count(n) && liOpen(k, n)) targets.insert(n);
                     }
                 if (targets.empty()) return;
-                int reached = search(k, nodes, targets, present, strict);
+                int reached = search(k, nodes, targets, present);
                 if (reached < 0) return;
                 claimLi(k, reached);
             }

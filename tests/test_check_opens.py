@@ -145,6 +145,14 @@ class CheckOpens(unittest.TestCase):
 
     def test_order_does_not_matter_on_failure(self):
         reports = [(INVERTER, report(INVERTER, opens=["Y"])), (MUX, report(MUX, nets=12, opens=["S1"], tracks=8))]
+        self.assert_same_failure_both_ways(reports, 3)
+
+    def test_order_does_not_matter_with_garbled_reports(self):
+        reports = [(INVERTER, report(INVERTER).replace("nets 4", "nets")),
+                   (MUX, report(MUX, nets=12).replace("rounds 0", "rounds many"))]
+        self.assert_same_failure_both_ways(reports, 2)
+
+    def assert_same_failure_both_ways(self, reports, lines):
         forward = self.root / "forward"
         backward = self.root / "backward"
         self.write(reports, "", forward)
@@ -154,20 +162,7 @@ class CheckOpens(unittest.TestCase):
         self.assertEqual(first.returncode, 1)
         self.assertEqual(second.returncode, 1)
         self.assertEqual(first.stderr.replace("forward", "backward"), second.stderr)
-        self.assertEqual(len(first.stderr.splitlines()), 3, first.stderr)
-
-    def test_order_does_not_matter_with_garbled_reports(self):
-        reports = [(INVERTER, report(INVERTER).replace("nets 4", "nets")),
-                   (MUX, report(MUX, nets=12).replace("rounds 0", "rounds many"))]
-        forward = self.root / "forward"
-        backward = self.root / "backward"
-        self.write(reports, "", forward)
-        self.write(reports[::-1], "", backward)
-        first = self.run_check(forward / "gen", forward / "pending")
-        second = self.run_check(backward / "gen", backward / "pending")
-        self.assertEqual(first.returncode, 1)
-        self.assertEqual(first.stderr.replace("forward", "backward"), second.stderr)
-        self.assertEqual(len(first.stderr.splitlines()), 2, first.stderr)
+        self.assertEqual(len(first.stderr.splitlines()), lines, first.stderr)
 
     # Missing inputs
 
