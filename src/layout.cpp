@@ -380,6 +380,8 @@ private:
             label.layer = "locali";
             label.use = "signal";
             label.direction = driven ? "output" : "input";
+            if (auto declared = cell_.directions.find(port); declared != cell_.directions.end())
+                label.direction = declared->second;
             const NetRoute &net = layout_.routing.nets[index_.at(port)];
             const GridNode *best = nullptr;
             for (const auto &node : net.li)

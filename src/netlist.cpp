@@ -136,6 +136,30 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
     bool inside = false, ended = false;
     std::set<std::string> names;
 
+    // *.PININFO NAME:I|O|B, the CDL comment that declares port directions
+    std::vector<std::pair<std::string, std::string>> declared;
+    {
+        std::istringstream in(text);
+        std::string raw;
+        int number = 0;
+        while (std::getline(in, raw)) {
+            ++number;
+            std::istringstream fields(raw);
+            std::string head;
+            fields >> head;
+            if (lower(head) != "*.pininfo") continue;
+            std::string item;
+            while (fields >> item) {
+                auto colon = item.find(':');
+                std::string code = colon == std::string::npos ? "" : lower(item.substr(colon + 1));
+                std::string direction = code == "i" ? "input" : code == "o" ? "output" : code == "b" ? "bidirectional" : "";
+                if (direction.empty())
+                    fail(where + ":" + std::to_string(number) + ": .PININFO entry " + item + " is not NAME:I, NAME:O or NAME:B");
+                declared.emplace_back(item.substr(0, colon), direction);
+            }
+        }
+    }
+
     for (const auto &line : logicalLines(text, where)) {
         std::string at = where + ":" + std::to_string(line.number);
         auto items = words(line.text, at);
@@ -231,6 +255,10 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             return device.drain == port || device.gate == port || device.source == port || device.body == port;
         });
         if (!used) fail(where + ": port " + port + " has no device");
+    }
+    for (const auto &[port, direction] : declared) {
+        if (!cell.isPort(port)) fail(where + ": .PININFO names " + port + ", which is not a port");
+        if (!cell.directions.emplace(port, direction).second) fail(where + ": .PININFO lists " + port + " twice");
     }
     cell.name = "omber12t__" + cell.family + "_" + driveName(drive);
     return cell;

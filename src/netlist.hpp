@@ -1,5 +1,6 @@
 #pragma once
 #include "template.hpp"
+#include <map>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,7 @@ struct Cell {
     std::vector<std::string> ports;
     std::vector<Device> devices;
     std::vector<std::string> notes;   // what the generator changed, for the schematic header
+    std::map<std::string, std::string> directions;   // from *.PININFO: input, output or bidirectional
 
     bool isSupply(const std::string &net) const { return net == "VPWR" || net == "VGND"; }
     bool isPort(const std::string &net) const;

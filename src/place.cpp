@@ -44,12 +44,15 @@ Oriented orient(const Placement &placement, const Column &column, int o) {
     return result;
 }
 
+// A break in either row moves every later column by the same step, so the cost
+// counts the boundaries that break, not the rows that break there.
 int breaks(const Oriented &a, const Oriented &b) {
-    int count = 0;
-    if (a.n && b.n && !shareable(*a.n, *b.n)) ++count;
-    if (a.p && b.p && !shareable(*a.p, *b.p)) ++count;
-    if ((a.n && b.n) || (a.p && b.p)) return count;
-    return count + 1;   // nothing shared at all
+    bool nShared = a.n && b.n && shareable(*a.n, *b.n);
+    bool pShared = a.p && b.p && shareable(*a.p, *b.p);
+    bool nBreak = a.n && b.n && !nShared;
+    bool pBreak = a.p && b.p && !pShared;
+    if (nBreak || pBreak) return 1;
+    return nShared || pShared ? 0 : 1;
 }
 
 int orientations(const Column &column) {
