@@ -1,0 +1,48 @@
+// ngspice decks for one cell at one corner
+#pragma once
+#include "char/spec.hpp"
+
+#include <string>
+#include <vector>
+
+namespace omber::characterise {
+
+struct Corner {
+    std::string name, process;
+    double vdd = 1.8, temperature = 25;
+};
+
+// Index values in ns and pF
+struct Grid {
+    std::vector<double> slews, loads;
+};
+
+const Grid &gridFor(const std::string &kind);
+
+// Stimulus and search settings shared by the deck and the reading of its results
+namespace setting {
+constexpr double kSettleSlew = 0.05;       // ns, every edge that is not measured
+constexpr double kConstraintSlew = 0.05;   // ns, both pins of a setup or hold
+constexpr double kCapacitanceSlew = 0.04;  // ns
+constexpr double kSettleBase = 1.5;        // ns after an edge, plus kSettlePerLoad times the load
+constexpr double kSettlePerLoad = 60.0;    // ns per pF
+constexpr double kLeakageHold = 20.0;      // ns held in the leakage state
+constexpr double kLeakageAverage = 5.0;    // ns at the end of the hold
+constexpr double kConstraintSpan = 0.5;    // ns either side of the related edge
+constexpr int kBisectionSteps = 14;
+constexpr double kPushOut = 0.01;          // of the delay at a long setup
+constexpr double kHoldGlitch = 0.1;        // of VDD, largest excursion of a held output
+constexpr double kSetupDroop = 0.1;        // of VDD, drop back after an output reaches 90%
+constexpr double kRailBand = 0.1;          // of VDD, an output at a rail is this close to it
+constexpr double kSettledBand = 0.02;      // of VDD, the same at the end of an energy window
+} // namespace setting
+
+// Port order of the cell's .subckt line in an extracted netlist
+std::vector<std::string> readPorts(const std::string &netlistPath, const std::string &cell);
+
+std::string modelIncludes(const Corner &corner, const std::string &pdkRoot);
+
+std::string writeDeck(const CellSpec &cell, const Corner &corner, const std::string &netlistPath,
+                      const std::vector<std::string> &ports, const std::string &pdkRoot);
+
+} // namespace omber::characterise

@@ -1,0 +1,77 @@
+// From printed figures to the values Liberty holds, in ns, pF, pJ and nW
+#pragma once
+#include "char/deck.hpp"
+#include "char/results.hpp"
+#include "char/spec.hpp"
+#include "char/tables.hpp"
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace omber::characterise {
+
+struct Transition {
+    double delay = 0, slew = 0, energy = 0;
+};
+
+// Figures of one delay point: delay, cross, low, high, charge, quiet, from,
+// to, start.PIN and end.PIN for every output. The measured output must start
+// at the other rail, cross 50% inside the window and end settled. The energy
+// is that drawn from VPWR less the leakage over the window and less load times
+// VDD squared for every output that rises.
+Transition measureDelay(const Record &record, const std::string &output, Edge edge, double vdd, double load,
+                        const std::vector<std::string> &outputs, const std::string &what);
+
+// Energy of an input edge that must switch no output
+double measureInputEnergy(const Record &record, double vdd, const std::vector<std::string> &outputs,
+                          const std::string &what);
+
+double measureCapacitance(const Record &record, Edge edge, double vdd, const std::string &what);
+
+double measureLeakage(const Record &record, double vdd, const std::map<std::string, int> &outputs,
+                      const std::string &what);
+
+// Whether a bisection step works by our criteria; 'references' are the
+// output delays at the safe end (setup only)
+bool judgeStep(const Record &record, bool setup, const std::map<std::string, int> &expected, double vdd,
+               const std::map<std::string, double> &references);
+
+// A published constraint: the boundary moved to the safe side onto the next
+// whole picosecond, at least half a picosecond away
+double publishedConstraint(double boundary);
+
+struct ArcResult {
+    Arc arc;
+    Table cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+};
+
+struct PinResult {
+    std::string pin;
+    double riseCapacitance = 0, fallCapacitance = 0;
+    bool hasPower = false;
+    Table risePower, fallPower;
+};
+
+struct ConstraintResult {
+    std::string kind, pin, related;
+    Edge relatedEdge = Edge::Fall;
+    double rise = 0, fall = 0;               // published, ns
+    double riseBoundary = 0, fallBoundary = 0; // measured, ns
+};
+
+struct CellResult {
+    std::string name;
+    double area = 0;
+    std::vector<ArcResult> arcs;
+    std::vector<PinResult> pins;
+    std::vector<std::pair<std::string, double>> leakages;
+    double leakage = 0; // mean of the states
+    std::vector<ConstraintResult> constraints;
+};
+
+CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vector<Record> &records);
+
+std::string describe(const CellSpec &cell, const std::string &id);
+
+} // namespace omber::characterise
