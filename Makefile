@@ -1,6 +1,6 @@
 # omber12t: generator, cell views and the fabric tile
 #
-#   make        tools, every cell's layout, GDS, LEF and schematic, and the tile
+#   make        tools, every cell's layout, GDS, LEF and schematic, the tile and the Liberty
 #   make test   unit tests, a full rebuild from source, signoff run and the pending list
 #   make bench  omber-gen on every cell 20 times
 
@@ -15,6 +15,7 @@ BUILD      := build
 TEMPLATE   := template/omber12t.tmpl
 CMAKE_DIR  := $(BUILD)/cmake
 OMBER_GEN  := $(CMAKE_DIR)/omber-gen
+OMBER_CHAR := $(CMAKE_DIR)/omber-char
 NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -26,17 +27,20 @@ CELL_NAMES := $(CELLS:%=$(LIBRARY)__%)
 MAGS       := $(CELL_NAMES:%=$(BUILD)/mag/%.mag)
 GDS        := $(CELL_NAMES:%=$(BUILD)/gds/%.gds)
 LEFS       := $(CELL_NAMES:%=$(BUILD)/lef/%.lef)
+CHARS      := $(CELL_NAMES:%=char/%.char)
+LIBERTY    := $(LIBRARY)__tt_025C_1v80.lib
 
 TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 
-.PHONY: all tools library views unit-tests test bench lef-update clean
-all: tools library tile
+.PHONY: all tools library views lib lib-update unit-tests test bench lef-update clean
+all: tools library tile lib
 
 # tools
-tools: $(OMBER_GEN)
+tools: $(OMBER_GEN) $(OMBER_CHAR)
 
-$(OMBER_GEN): CMakeLists.txt tests/CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/*.cpp tests/*.cmake)
+$(OMBER_GEN) $(OMBER_CHAR) &: CMakeLists.txt tests/CMakeLists.txt \
+		$(wildcard src/*.cpp src/*.hpp src/char/*.cpp src/char/*.hpp tests/*.cpp tests/*.cmake)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(NUM_CORES)
 
@@ -59,6 +63,18 @@ views: $(GDS) $(LEFS)
 # committed LEF follows the built one; signoff's rebuilt check compares them
 lef-update: $(LEFS)
 	cp $(LEFS) lef/
+
+# Liberty at tt from the netlists that signoff extracts
+lib: $(BUILD)/lib/$(LIBERTY)
+
+$(BUILD)/lib/$(LIBERTY): $(OMBER_CHAR) $(CHARS) $(MAGS) $(LEFS)
+	$(SIGNOFF) extract signoff/$(LIBRARY).toml
+	$(OMBER_CHAR) --corner tt --process tt --vdd 1.80 --temp 25 --jobs $(NUM_CORES) \
+		--netlists $(BUILD)/extracted --lef $(BUILD)/lef --work $(BUILD)/char --out $(BUILD)/lib $(CHARS)
+
+# committed Liberty follows the built one, as the LEF does
+lib-update: $(BUILD)/lib/$(LIBERTY)
+	cp $< lib/
 
 # tests
 unit-tests: tools

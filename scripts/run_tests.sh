@@ -28,6 +28,7 @@ step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failu
 
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
+step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || exit 1
 step "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending || status=1
 step "signoff run" signoff run signoff/omber12t.toml || status=1
 

@@ -299,7 +299,7 @@ struct DeckWriter {
                 checks.push_back("m_back_" + name +
                                  (high ? " lt " + fraction(0.9 - setting::kSetupDroop)
                                        : " gt " + fraction(0.1 + setting::kSetupDroop)));
-                checks.push_back("delay_" + name + " gt " + number(1 + setting::kPushOut) + " * $reference_" + name);
+                checks.push_back("delay_" + name + " ge " + number(1 + setting::kPushOut) + " * $reference_" + name);
                 figures += " cross." + pin + "=$&m_cross_" + name + " second." + pin + "=$&m_second_" + name +
                            " reach." + pin + "=$&m_reach_" + name + " back." + pin + "=$&m_back_" + name +
                            " delay." + pin + "=$&delay_" + name;

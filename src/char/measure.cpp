@@ -22,18 +22,21 @@ double windowEnergy(const Record &record, double vdd) {
     return drawn - leakage * (record.at("to") - record.at("from"));
 }
 
-void inside(const Record &record, const std::string &key, const std::string &output, const std::string &what) {
+void inside(const Record &record, const std::string &key, const std::string &level, const std::string &output,
+            const std::string &what) {
     double time = record.at(key), from = record.at("from"), to = record.at("to");
     if (time < from || time > to)
-        fail(what + ": " + output + " crosses its " + key + " level at " + text(time * 1e9) +
-             " ns, outside its window from " + text(from * 1e9) + " to " + text(to * 1e9) + " ns");
+        fail(what + ": " + output + " crosses " + level + " at " + text(time * 1e9) + " ns, outside its window from " +
+             text(from * 1e9) + " to " + text(to * 1e9) + " ns");
 }
 
 } // namespace
 
 Transition measureDelay(const Record &record, const std::string &output, Edge edge, double vdd, double load,
                         const std::vector<std::string> &outputs, const std::string &what) {
-    for (const char *key : {"cross", "low", "high"}) inside(record, key, output, what);
+    inside(record, "cross", "50%", output, what);
+    inside(record, "low", "20%", output, what);
+    inside(record, "high", "80%", output, what);
 
     bool rising = edge == Edge::Rise;
     double start = record.at("start." + output), end = record.at("end." + output);
@@ -100,7 +103,7 @@ bool judgeStep(const Record &record, bool setup, const std::map<std::string, int
         if (high ? back < vdd * (0.9 - setting::kSetupDroop) : back > vdd * (0.1 + setting::kSetupDroop))
             return false;
         auto reference = references.find(pin);
-        if (reference != references.end() && record.at("delay." + pin) > (1 + setting::kPushOut) * reference->second)
+        if (reference != references.end() && record.at("delay." + pin) >= (1 + setting::kPushOut) * reference->second)
             return false;
     }
     return true;

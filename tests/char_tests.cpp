@@ -1,0 +1,404 @@
+// Unit tests of omber-char, one named case per ctest entry
+#include "char/deck.hpp"
+#include "char/liberty.hpp"
+#include "char/measure.hpp"
+#include "char/results.hpp"
+#include "char/spec.hpp"
+#include "char/tables.hpp"
+#include "common.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <typeinfo>
+#include <vector>
+
+using namespace omber;
+using namespace omber::characterise;
+
+namespace {
+
+// assertions
+int failures = 0;
+
+void expect(bool condition, const std::string &what, int line) {
+    if (condition) return;
+    ++failures;
+    std::cerr << "char_tests.cpp:" << line << ": failed: " << what << "\n";
+}
+
+void expectNear(double actual, double wanted, double tolerance, const std::string &what, int line) {
+    if (std::abs(actual - wanted) <= tolerance) return;
+    std::ostringstream message;
+    message << what << " is " << actual << ", wanted " << wanted;
+    expect(false, message.str(), line);
+}
+
+void expectError(const std::function<void()> &action, const std::string &fragment, const std::string &what, int line) {
+    try {
+        action();
+    } catch (const Error &error) {
+        std::string message = error.what();
+        expect(message.find(fragment) != std::string::npos,
+               what + " failed with '" + message + "', wanted a message with '" + fragment + "'", line);
+        return;
+    } catch (const std::exception &error) {
+        expect(false, what + " threw a " + typeid(error).name() + " ('" + error.what() + "'), not omber::Error", line);
+        return;
+    }
+    expect(false, what + " did not fail", line);
+}
+
+#define EXPECT(condition) expect((condition), #condition, __LINE__)
+#define EXPECT_NEAR(actual, wanted, tolerance) expectNear((actual), (wanted), (tolerance), #actual, __LINE__)
+#define EXPECT_ERROR(statement, fragment) expectError([&]() { statement; }, (fragment), #statement, __LINE__)
+
+// fixtures
+const std::string kSource = OMBER_SOURCE_DIR;
+
+std::string fixture(const std::string &name) {
+    std::ifstream file(kSource + "/tests/cases/char/" + name);
+    if (!file) throw std::runtime_error("no fixture " + name);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::vector<Record> parse(const std::string &text) {
+    return parseOutput(text, "omber12t__inv_1", [](const std::string &id) { return "measurement " + id; });
+}
+
+Record record(const std::string &line) {
+    return parse(line + "\nomber-char done\n").at(0);
+}
+
+Table table(const std::vector<std::vector<double>> &values) {
+    Table result = Table::filled({0.01, 0.04, 0.12}, {0.0005, 0.002, 0.006});
+    result.values = values;
+    return result;
+}
+
+const std::string kRising = "omber-char delay.0 0 0 delay=2.61442E-11 cross=2.08448E-09 low=2.07541E-09 "
+                            "high=2.09695E-09 charge=-4.9693E-15 quiet=-3.30435E-12 from=2.05E-09 to=4.11667E-09 "
+                            "start.Y=4.62955E-09 end.Y=1.8";
+
+// output lines
+void parseGood() {
+    auto records = parse(fixture("good.log"));
+    EXPECT(records.size() == 2);
+    EXPECT(records[1].id == "delay.0");
+    EXPECT_NEAR(records[1].at("delay"), 2.61442e-11, 1e-17);
+    EXPECT_NEAR(records[1].at("end.Y"), 1.8, 1e-12);
+}
+
+void parseGarbled() {
+    EXPECT_ERROR(parse(fixture("garbled.log")), "output line 3 is garbled");
+    EXPECT_ERROR(parse(fixture("glued.log")), "measurement cross is not a number");
+}
+
+void parseMissing() {
+    EXPECT_ERROR(parse(fixture("missing.log")), "measurement delay.0 at point 0,0: measurement delay is missing");
+}
+
+void parseNan() {
+    EXPECT_ERROR(parse(fixture("nan.log")), "measurement delay.1 at point 2,3: measurement delay is NaN");
+}
+
+void parseUnfinished() { EXPECT_ERROR(parse(fixture("unfinished.log")), "ends before 'omber-char done'"); }
+
+// tables
+void monotonicLoad() {
+    Table good = table({{0.02, 0.03, 0.05}, {0.03, 0.04, 0.06}, {0.05, 0.06, 0.08}});
+    checkMonotonic(good, true, "good");
+    Table bad = good;
+    bad.values[1][2] = 0.038; // one step below its left neighbour
+    EXPECT_ERROR(checkMonotonic(bad, false, "delay"), "delay falls from 0.04 to 0.038 as the load grows");
+}
+
+void monotonicSlew() {
+    Table bad = table({{0.02, 0.03, 0.05}, {0.03, 0.04, 0.06}, {0.03, 0.036, 0.08}});
+    EXPECT_ERROR(checkMonotonic(bad, true, "transition"), "transition falls from 0.04 to 0.036 as the slew grows");
+    checkMonotonic(bad, false, "a delay may fall as the slew grows");
+}
+
+void monotonicSlack() {
+    // just inside and just past 1% below a 0.1 ns neighbour
+    Table inside = table({{0.1, 0.1, 0.1}, {0.0991, 0.1, 0.1}, {0.1, 0.1, 0.1}});
+    checkMonotonic(inside, true, "inside");
+    Table past = table({{0.1, 0.1, 0.1}, {0.0989, 0.1, 0.1}, {0.1, 0.1, 0.1}});
+    EXPECT_ERROR(checkMonotonic(past, true, "past"), "past falls from 0.1 to 0.0989");
+    // and the half picosecond floor on a small value
+    Table floor = table({{0.01, 0.0096, 0.02}, {0.02, 0.03, 0.04}, {0.03, 0.04, 0.05}});
+    checkMonotonic(floor, false, "floor");
+    Table under = table({{0.01, 0.0094, 0.02}, {0.02, 0.03, 0.04}, {0.03, 0.04, 0.05}});
+    EXPECT_ERROR(checkMonotonic(under, false, "under"), "under falls");
+}
+
+void lookupOffGrid() {
+    Table grid = table({{1, 2, 3}, {4, 5, 6}, {7, 8, 9}});
+    EXPECT_NEAR(grid.at(0.12, 0.006), 9, 0);
+    EXPECT_ERROR(grid.at(0.35, 0.006), "slew 0.35 is not a point of the table");
+    EXPECT_ERROR(grid.at(0.12, 0.015), "load 0.015 is not a point of the table");
+}
+
+void slowestSideState() {
+    Table first = table({{1, 5, 3}, {4, 2, 6}, {7, 8, 1}});
+    Table second = table({{2, 4, 3}, {3, 9, 6}, {8, 1, 2}});
+    Table wanted = table({{2, 5, 3}, {4, 9, 6}, {8, 8, 2}});
+    for (const Table &result : {worst(first, second, "arc"), worst(second, first, "arc")})
+        for (size_t r = 0; r < 3; ++r)
+            for (size_t c = 0; c < 3; ++c) EXPECT_NEAR(result.values[r][c], wanted.values[r][c], 0);
+    Table other = Table::filled({0.01, 0.04}, {0.0005, 0.002, 0.006});
+    EXPECT_ERROR(worst(first, other, "arc"), "different grids");
+}
+
+// bisection
+std::vector<BisectionStep> bisect(double boundary, int steps) {
+    std::vector<BisectionStep> record = {{-2, 0.5, true}, {-1, -0.5, false}};
+    double failing = -0.5, working = 0.5;
+    for (int k = 0; k < steps; ++k) {
+        double middle = (failing + working) / 2;
+        bool works = middle >= boundary;
+        record.push_back({k, middle, works});
+        (works ? working : failing) = middle;
+    }
+    return record;
+}
+
+void bisectionFull() {
+    double found = bisectionBoundary(bisect(0.0956, 14), -0.5, 0.5, 14, "setup");
+    EXPECT(found >= 0.0956);
+    EXPECT_NEAR(found, 0.0956, 1.0 / 16384);
+}
+
+void bisectionShort() {
+    EXPECT_ERROR(bisectionBoundary(bisect(0.0956, 13), -0.5, 0.5, 14, "setup"), "took 13 of its 14 steps");
+}
+
+void bisectionGarbled() {
+    auto moved = bisect(0.0956, 14);
+    moved[5].offset += 0.01;
+    EXPECT_ERROR(bisectionBoundary(moved, -0.5, 0.5, 14, "setup"), "is not the middle of its bracket");
+    auto unsafe = bisect(0.0956, 14);
+    unsafe[1].works = true;
+    EXPECT_ERROR(bisectionBoundary(unsafe, -0.5, 0.5, 14, "setup"), "still works at the unsafe end");
+}
+
+void publishedRounding() {
+    EXPECT_NEAR(publishedConstraint(0.09558), 0.097, 1e-12);
+    EXPECT_NEAR(publishedConstraint(0.0962), 0.097, 1e-12);
+    EXPECT_NEAR(publishedConstraint(-0.02563), -0.025, 1e-12);
+    EXPECT_NEAR(publishedConstraint(-0.06647), -0.065, 1e-12);
+}
+
+// measurements
+void delayPoint() {
+    Transition result = measureDelay(record(kRising), "Y", Edge::Rise, 1.8, 0.0005, {"Y"}, "A to Y");
+    EXPECT_NEAR(result.delay, 0.0261442, 1e-9);
+    EXPECT_NEAR(result.slew, 0.02154, 1e-9);
+    // 1.8 V times 4.9693 fC, less leakage over the window, less 0.5 fF times 1.8 V squared
+    double wanted = 1.8 * 4.9693e-15 - 1.8 * 3.30435e-12 * (4.11667e-9 - 2.05e-9) - 0.5e-15 * 3.24;
+    EXPECT_NEAR(result.energy, wanted * 1e12, 1e-9);
+}
+
+void windowTooShort() {
+    // the window ends one picosecond before the output crosses 50%
+    std::string early = kRising;
+    early.replace(early.find("to=4.11667E-09"), 14, "to=2.08348E-09");
+    EXPECT_ERROR(measureDelay(record(early), "Y", Edge::Rise, 1.8, 0.0005, {"Y"}, "A to Y"),
+                 "Y crosses 50% at 2.08448 ns, outside its window");
+}
+
+void startRail() {
+    std::string wrong = kRising;
+    wrong.replace(wrong.find("start.Y=4.62955E-09"), 19, "start.Y=0.19");
+    EXPECT_ERROR(measureDelay(record(wrong), "Y", Edge::Rise, 1.8, 0.0005, {"Y"}, "A to Y"),
+                 "Y starts at 0.19 V, not at the other rail");
+    std::string inside = kRising;
+    inside.replace(inside.find("start.Y=4.62955E-09"), 19, "start.Y=0.17");
+    measureDelay(record(inside), "Y", Edge::Rise, 1.8, 0.0005, {"Y"}, "A to Y");
+}
+
+void unsettled() {
+    std::string wrong = kRising;
+    wrong.replace(wrong.find("end.Y=1.8"), 9, "end.Y=1.76");
+    EXPECT_ERROR(measureDelay(record(wrong), "Y", Edge::Rise, 1.8, 0.0005, {"Y"}, "A to Y"), "not settled");
+}
+
+void inputEnergySwitches() {
+    Record moving = record("omber-char power.0 0 0 charge=1E-15 quiet=-1E-11 from=4E-09 to=6E-09 "
+                           "start.Q=0 start.Q_N=1.8 end.Q=1.8 end.Q_N=0");
+    EXPECT_ERROR(measureInputEnergy(moving, 1.8, {"Q", "Q_N"}, "GATE rise"), "must switch no output");
+}
+
+void capacitanceSign() {
+    Record rising = record("omber-char capacitance.0 0 0 charge=-4.51855E-15 from=2E-09 to=2.1E-09");
+    EXPECT_NEAR(measureCapacitance(rising, Edge::Rise, 1.8, "A"), 4.51855e-3 / 1.8, 1e-12);
+    EXPECT_ERROR(measureCapacitance(rising, Edge::Fall, 1.8, "A"), "not a positive charge");
+}
+
+void leakageState() {
+    Record state = record("omber-char leakage.0 0 0 current=-3.30437E-12 from=1.5E-08 to=2E-08 end.Y=1.79");
+    EXPECT_NEAR(measureLeakage(state, 1.8, {{"Y", 1}}, "A"), 1.8 * 3.30437e-3, 1e-12);
+    EXPECT_ERROR(measureLeakage(state, 1.8, {{"Y", 0}}, "A"), "not in the named state");
+}
+
+// setup and hold steps
+Record setupStep(double delayQ, double backQ) {
+    std::ostringstream line;
+    line << "omber-char setup.0 3 0 offset=1E-10 works=1 end.Q=1.8 cross.Q=3.3E-09 second.Q=-1 reach.Q=3.4E-09 back.Q="
+         << backQ << " delay.Q=" << delayQ;
+    return record(line.str());
+}
+
+void pushOut() {
+    std::map<std::string, double> reference = {{"Q", 100e-12}};
+    EXPECT(judgeStep(setupStep(100.9e-12, 1.7), true, {{"Q", 1}}, 1.8, reference));
+    EXPECT(!judgeStep(setupStep(101.1e-12, 1.7), true, {{"Q", 1}}, 1.8, reference));
+    EXPECT(judgeStep(setupStep(101.1e-12, 1.7), true, {{"Q", 1}}, 1.8, {}));
+}
+
+void setupDroop() {
+    std::map<std::string, double> reference = {{"Q", 100e-12}};
+    EXPECT(judgeStep(setupStep(100e-12, 1.45), true, {{"Q", 1}}, 1.8, reference));
+    EXPECT(!judgeStep(setupStep(100e-12, 1.43), true, {{"Q", 1}}, 1.8, reference));
+}
+
+void holdGlitch() {
+    auto step = [](double peak) {
+        std::ostringstream line;
+        line << "omber-char hold.0 4 0 offset=-2E-11 works=1 end.Q_N=1.8 peak.Q_N=" << peak;
+        return record(line.str());
+    };
+    EXPECT(judgeStep(step(1.63), false, {{"Q_N", 1}}, 1.8, {}));
+    EXPECT(!judgeStep(step(1.61), false, {{"Q_N", 1}}, 1.8, {}));
+}
+
+// cell descriptions
+void committedDescriptions() {
+    for (const char *name : {"omber12t__inv_1", "omber12t__cfglatch_1"}) {
+        CellSpec cell = loadCellSpec(kSource + "/char/" + name + ".char");
+        EXPECT(cell.name == name);
+        EXPECT(!cell.arcs.empty());
+        EXPECT(!cell.leakages.empty());
+    }
+}
+
+void latchOutputs() {
+    CellSpec cell = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    for (const auto &constraint : cell.constraints) {
+        auto outputs = cell.outputsAfter(constraint.sequence, constraint.sequence.vectors.size() - 1);
+        int stored = constraint.kind == "setup" ? constraint.edge == Edge::Rise : constraint.edge == Edge::Fall;
+        EXPECT(outputs.at("Q") == stored);
+        EXPECT(outputs.at("Q_N") == 1 - stored);
+        EXPECT(constraint.relatedEdge == Edge::Fall);
+    }
+}
+
+void badDescriptions() {
+    auto load = [](const std::string &name) { return parseCellSpec(fixture(name), name); };
+    EXPECT_ERROR(load("two_pins_at_once.char"), "two_pins_at_once.char:7: vector 2 must change A alone");
+    EXPECT_ERROR(load("no_output_edge.char"), "no_output_edge.char:7: the last vector does not make Y rise");
+    EXPECT_ERROR(load("unknown_keyword.char"), "unknown_keyword.char:6: unknown keyword 'dealy'");
+    EXPECT_ERROR(load("garbled_vector.char"), "garbled_vector.char:6: 'A=low' is not PIN=0 or PIN=1");
+    EXPECT_ERROR(load("latch_data_with_enable.char"), "changes D and GATE together");
+}
+
+void expressions() {
+    std::map<std::string, int> levels = {{"A", 1}, {"B", 0}, {"IQ", -1}};
+    EXPECT(evaluate("!A | B", levels) == 0);
+    EXPECT(evaluate("A & !B", levels) == 1);
+    EXPECT(evaluate("(A ^ B) & 1", levels) == 1);
+    EXPECT_ERROR(evaluate("IQ", levels), "IQ has no known level");
+    EXPECT_ERROR(evaluate("A & C", levels), "C is unknown");
+    EXPECT_ERROR(evaluate("(A", levels), "no closing parenthesis");
+}
+
+// decks and Liberty
+void deckSettings() {
+    CellSpec cell = loadCellSpec(kSource + "/char/omber12t__inv_1.char");
+    Corner corner{"tt", "tt", 1.8, 25};
+    std::string deck = writeDeck(cell, corner, "inv.spice", {"A", "Y", "VPWR", "VGND"}, "/pdk");
+    EXPECT(deck.find("set num_threads=1") != std::string::npos);
+    EXPECT(deck.find("method=gear reltol=1e-3") != std::string::npos);
+    EXPECT(deck.find("/pdk/sky130A/libs.tech/combined/corners/tt.spice") != std::string::npos);
+    EXPECT(deck.find("xcell a y vpwr vgnd omber12t__inv_1") != std::string::npos);
+    EXPECT_ERROR(writeDeck(cell, corner, "inv.spice", {"A", "VPWR", "VGND"}, "/pdk"), "Y is not a port");
+    Corner wrong{"tt", "nokit", 1.8, 25};
+    EXPECT_ERROR(writeDeck(cell, wrong, "inv.spice", {"A", "Y", "VPWR", "VGND"}, "/pdk"), "process 'nokit'");
+}
+
+void libraryNames() {
+    EXPECT(libraryName("omber12t", {"tt", "tt", 1.8, 25}) == "omber12t__tt_025C_1v80");
+    EXPECT(libraryName("omber12t", {"ss", "ss", 1.6, 100}) == "omber12t__ss_100C_1v60");
+    EXPECT(libraryName("omber12t", {"ff", "ff", 1.95, -40}) == "omber12t__ff_n40C_1v95");
+}
+
+void lefArea() {
+    EXPECT_NEAR(readLefArea(kSource + "/lef/omber12t__inv_1.lef", "omber12t__inv_1"), 1.38 * 4.08, 1e-9);
+    EXPECT_ERROR(readLefArea(kSource + "/lef/omber12t__inv_1.lef", "omber12t__nand2_1"), "no SIZE for MACRO");
+}
+
+const std::map<std::string, std::function<void()>> kCases = {
+    {"char_parse_good", parseGood},
+    {"char_parse_garbled", parseGarbled},
+    {"char_parse_missing", parseMissing},
+    {"char_parse_nan", parseNan},
+    {"char_parse_unfinished", parseUnfinished},
+    {"char_monotonic_load", monotonicLoad},
+    {"char_monotonic_slew", monotonicSlew},
+    {"char_monotonic_slack", monotonicSlack},
+    {"char_lookup_off_grid", lookupOffGrid},
+    {"char_slowest_side_state", slowestSideState},
+    {"char_bisection_full", bisectionFull},
+    {"char_bisection_short", bisectionShort},
+    {"char_bisection_garbled", bisectionGarbled},
+    {"char_published_rounding", publishedRounding},
+    {"char_delay_point", delayPoint},
+    {"char_window_too_short", windowTooShort},
+    {"char_start_rail", startRail},
+    {"char_unsettled", unsettled},
+    {"char_input_energy_switches", inputEnergySwitches},
+    {"char_capacitance_sign", capacitanceSign},
+    {"char_leakage_state", leakageState},
+    {"char_push_out", pushOut},
+    {"char_setup_droop", setupDroop},
+    {"char_hold_glitch", holdGlitch},
+    {"char_committed_descriptions", committedDescriptions},
+    {"char_latch_outputs", latchOutputs},
+    {"char_bad_descriptions", badDescriptions},
+    {"char_expressions", expressions},
+    {"char_deck_settings", deckSettings},
+    {"char_library_names", libraryNames},
+    {"char_lef_area", lefArea},
+};
+
+} // namespace
+
+int main(int argc, char **argv) {
+    std::vector<std::string> names;
+    for (int k = 1; k < argc; ++k) names.push_back(argv[k]);
+    if (names.empty())
+        for (const auto &entry : kCases) names.push_back(entry.first);
+
+    for (const auto &name : names) {
+        auto found = kCases.find(name);
+        if (found == kCases.end()) {
+            std::cerr << "char_tests: no case " << name << "\n";
+            return 2;
+        }
+        int before = failures;
+        try {
+            found->second();
+        } catch (const std::exception &error) {
+            ++failures;
+            std::cerr << name << ": threw " << error.what() << "\n";
+        }
+        std::cout << name << ": " << (failures == before ? "pass" : "FAIL") << "\n";
+    }
+    return failures == 0 ? 0 : 1;
+}

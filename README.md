@@ -5,12 +5,14 @@ omber12t is a SKY130 standard-cell library for the logic and routing of an embed
 ## Build
 
 ```
-make          # tools, library and tile, into build/
+make          # tools, library, tile and Liberty, into build/
 make test     # unit tests, full rebuild, signoff, then signoff/pending
 make bench    # generator timing
 ```
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes.
+
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements.
 
 `make test` runs the unit tests under ctest, rebuilds everything from source and then runs `signoff run signoff/omber12t.toml` whole. It fails when signoff fails, and prints `signoff/pending` at the end. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
 
@@ -38,14 +40,15 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | Path | Contents |
 |---|---|
 | `cells/` | SPICE netlists of each cell family |
-| `src/` | `omber-gen` |
+| `src/` | `omber-gen`, and `omber-char` in `src/char/` |
+| `char/` | the characteriser's description of each cell: pins, arcs, constraints and leakage states |
 | `template/` | the template and rule values the generator reads |
 | `lef/` | cell and site LEF |
-| `lib/` | Liberty (function and area only until the characteriser exists) |
+| `lib/` | Liberty at tt, written by `omber-char` |
 | `verilog/` | Verilog models of the cells |
 | `scripts/` | Magic Tcl, the test driver and the check of router opens against `signoff/pending` |
 | `tile/` | the fabric tile netlist and its place-and-route scripts |
-| `tests/` | generator test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `tests/` | generator and characteriser test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
