@@ -88,7 +88,7 @@ const std::string kRising = "omber-char delay.0 0 0 delay=2.61442E-11 cross=2.08
 
 // output lines
 void parseGood() {
-    auto records = parse(fixture("good.log"));
+    auto records = parse(fixture("good.out"));
     EXPECT(records.size() == 2);
     EXPECT(records[1].id == "delay.0");
     EXPECT_NEAR(records[1].at("delay"), 2.61442e-11, 1e-17);
@@ -96,19 +96,19 @@ void parseGood() {
 }
 
 void parseGarbled() {
-    EXPECT_ERROR(parse(fixture("garbled.log")), "output line 3 is garbled");
-    EXPECT_ERROR(parse(fixture("glued.log")), "measurement cross is not a number");
+    EXPECT_ERROR(parse(fixture("garbled.out")), "output line 3 is garbled");
+    EXPECT_ERROR(parse(fixture("glued.out")), "measurement cross is not a number");
 }
 
 void parseMissing() {
-    EXPECT_ERROR(parse(fixture("missing.log")), "measurement delay.0 at point 0,0: measurement delay is missing");
+    EXPECT_ERROR(parse(fixture("missing.out")), "measurement delay.0 at point 0,0: measurement delay is missing");
 }
 
 void parseNan() {
-    EXPECT_ERROR(parse(fixture("nan.log")), "measurement delay.1 at point 2,3: measurement delay is NaN");
+    EXPECT_ERROR(parse(fixture("nan.out")), "measurement delay.1 at point 2,3: measurement delay is NaN");
 }
 
-void parseUnfinished() { EXPECT_ERROR(parse(fixture("unfinished.log")), "ends before 'omber-char done'"); }
+void parseUnfinished() { EXPECT_ERROR(parse(fixture("unfinished.out")), "ends before 'omber-char done'"); }
 
 // tables
 void monotonicLoad() {
