@@ -158,7 +158,8 @@ struct DeckWriter {
         std::string related = entry.sequence.vectors[last].at(entry.related) ? "rise" : "fall";
         std::string output = edgeName(entry.edge);
 
-        out << "* delay " << entry.related << " to " << entry.output << " " << output << ", line " << entry.line << "\n";
+        out << "* delay " << entry.related << " to " << entry.output << " " << output << ", line " << entry.line
+            << "\n";
         openGrid(grid, true);
         settledStimulus(entry.sequence, "ramp");
         out << "let stop = " << edge << "_end + settle\nlet quiet = " << edge << " - 0.5e-9\n";
@@ -218,9 +219,8 @@ struct DeckWriter {
         out << "tran 1e-12 $&stop 0 1e-12\n";
         out << "meas tran m_charge integ i(" << source(entry.pin) << ") from=$&" << edge << " to=$&" << edge
             << "_end\n";
-        out << "meas tran m_total integ i(" << source(entry.pin) << ") from=$&" << edge << " to=$&stop\n";
-        out << "echo \"omber-char capacitance." << index << " 0 0 charge=$&m_charge total=$&m_total from=$&" << edge << " to=$&"
-            << edge << "_end\"\n";
+        out << "echo \"omber-char capacitance." << index << " 0 0 charge=$&m_charge from=$&" << edge << " to=$&" << edge
+            << "_end\"\n";
         out << "destroy all\n";
     }
 
@@ -230,8 +230,9 @@ struct DeckWriter {
         out << "* leakage in " << entry.when << ", line " << entry.line << "\n";
         out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
         settledStimulus(entry.sequence, number(setting::kSettleSlew * 1e-9 / 0.6));
-        out << "let stop = " << (last ? "edge" + std::to_string(last) + "_end + " : "") << number(setting::kLeakageHold * 1e-9)
-            << "\nlet average = stop - " << number(setting::kLeakageAverage * 1e-9) << "\nlet final = stop - 1e-12\n";
+        out << "let stop = " << (last ? "edge" + std::to_string(last) + "_end + " : "")
+            << number(setting::kLeakageHold * 1e-9) << "\nlet average = stop - "
+            << number(setting::kLeakageAverage * 1e-9) << "\nlet final = stop - 1e-12\n";
         loads("$&load");
         out << "tran 1e-11 $&stop 0 1e-11\n";
         out << "meas tran m_current avg i(vvpwr) from=$&average to=$&stop\n";

@@ -262,7 +262,8 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         if (found != byId.end())
             for (const auto &[position, record] : found->second) {
                 used.insert(id);
-                bool works = judgeStep(*record, setup, expected, vdd, position.first == -2 ? std::map<std::string, double>{} : references);
+                bool works = judgeStep(*record, setup, expected, vdd,
+                                       position.first == -2 ? std::map<std::string, double>{} : references);
                 if (works != (record->at("works") == 1))
                     fail(context(id, position.first, 0) + ": ngspice and omber-char judge this step differently");
                 steps.push_back({position.first, record->at("offset") * 1e9, works});

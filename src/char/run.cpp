@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cstdlib>
 #include <fcntl.h>
+#include <filesystem>
 #include <map>
 #include <sstream>
 #include <sys/wait.h>
@@ -12,8 +13,9 @@
 namespace omber::characterise {
 
 std::string findProgram(const std::string &name) {
+    // absolute, because each run starts in its own folder
     if (name.find('/') != std::string::npos) {
-        if (access(name.c_str(), X_OK) == 0) return name;
+        if (access(name.c_str(), X_OK) == 0) return std::filesystem::absolute(name).string();
         fail(name + " is not an executable file");
     }
     const char *path = std::getenv("PATH");
@@ -21,7 +23,7 @@ std::string findProgram(const std::string &name) {
     std::string folder;
     while (std::getline(folders, folder, ':')) {
         std::string candidate = (folder.empty() ? "." : folder) + "/" + name;
-        if (access(candidate.c_str(), X_OK) == 0) return candidate;
+        if (access(candidate.c_str(), X_OK) == 0) return std::filesystem::absolute(candidate).string();
     }
     fail(name + " is not on PATH");
 }
