@@ -72,6 +72,13 @@ generator_case(no_vpwr_port NETLIST ${omber_cases}/no_vpwr_port.sp MESSAGE "inv 
 generator_case(no_vgnd_port NETLIST ${omber_cases}/no_vgnd_port.sp MESSAGE "inv has no VGND port")
 generator_case(device_twice NETLIST ${omber_cases}/device_twice.sp MESSAGE ":5: device XMN0 is listed twice")
 
+# port directions from *.PININFO
+generator_case(pininfo_unknown_port NETLIST ${omber_cases}/pininfo_unknown_port.sp
+  MESSAGE ".PININFO names B, which is not a port")
+generator_case(pininfo_bad_code NETLIST ${omber_cases}/pininfo_bad_code.sp
+  MESSAGE "pininfo_bad_code.sp:3: .PININFO entry Y:Z is not NAME:I, NAME:O or NAME:B")
+generator_case(pininfo_twice NETLIST ${omber_cases}/pininfo_twice.sp MESSAGE ".PININFO lists A twice")
+
 # rip-up round limit of the template
 generator_case(max_rounds_at_limit NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp ARGS --max-rounds 50)
 generator_case(max_rounds_over_limit NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp ARGS --max-rounds 51
@@ -90,4 +97,5 @@ set_tests_properties(inverter_views PROPERTIES LABELS generator TIMEOUT 30)
 # larger router cases: every net routed, no open
 generator_case(nand2_routes NETLIST ${omber_cases}/nand2.sp)
 generator_case(tg_latch_routes NETLIST ${omber_cases}/tg_latch.sp)
+generator_case(cfglatch_routes NETLIST ${PROJECT_SOURCE_DIR}/cells/cfglatch.sp)
 generator_case(inv_drive_2_routes NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 2)

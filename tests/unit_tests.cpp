@@ -507,6 +507,38 @@ void inverterDrive1() {
     EXPECT(routeReport(layout) == routeReport(second));
 }
 
+// The latch needs two diffusion breaks in each row. Placed so that the n and p
+// breaks fall on the same two boundaries, it takes 7 columns, 2 edge sites and
+// 2 sites for each break. Counting a boundary that breaks in both rows twice
+// gave an order with three break boundaries and 15 sites.
+void latchBreakBoundaries() {
+    Cell cell = readNetlist(kSource + "/cells/cfglatch.sp", 1, kit());
+    Placement placement = place(cell, kit());
+    EXPECT_EQ(placement.columns.size(), static_cast<size_t>(7));
+    int boundaries = 0;
+    for (size_t c = 1; c < placement.columns.size(); ++c)
+        if (placement.columns[c].position - placement.columns[c - 1].position > 2) ++boundaries;
+    EXPECT_EQ(boundaries, 2);
+    EXPECT_EQ(placement.sites(), 13);
+}
+
+// D reaches only diffusion, so without *.PININFO it would be labelled an output
+void latchPortDirections() {
+    Cell cell = readNetlist(kSource + "/cells/cfglatch.sp", 1, kit());
+    Placement placement = place(cell, kit());
+    Options options;
+    options.maxRounds = static_cast<int>(kit().um("route.rounds"));
+    Layout layout = build(cell, placement, kit(), options);
+    std::map<std::string, std::string> wanted = {
+        {"D", "input"}, {"GATE", "input"}, {"Q", "output"}, {"Q_N", "output"}};
+    for (const auto &[port, direction] : wanted) {
+        auto label = std::find_if(layout.labels.begin(), layout.labels.end(),
+                                  [&](const Label &item) { return item.net == port; });
+        EXPECT(label != layout.labels.end());
+        if (label != layout.labels.end()) EXPECT_EQ(label->direction, direction);
+    }
+}
+
 const std::map<std::string, std::function<void()>> kCases = {
     {"expr_precedence", exprPrecedence},
     {"expr_unary_minus", exprUnaryMinus},
@@ -521,6 +553,8 @@ const std::map<std::string, std::function<void()>> kCases = {
     {"long_gate_threshold", longGateThreshold},
     {"mid_length_gate_column", midLengthGateColumn},
     {"inverter_drive_1", inverterDrive1},
+    {"latch_break_boundaries", latchBreakBoundaries},
+    {"latch_port_directions", latchPortDirections},
 };
 
 } // namespace
