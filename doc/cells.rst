@@ -3,8 +3,8 @@ Cells
 
 Every cell is drawn by ``omber-gen`` from its family netlist in ``cells/`` at a
 given drive, and is named ``omber12t__FAMILY_DRIVE``. The table lists the cells
-of the first release. Only the inverter is drawn so far. The others are on
-``signoff/pending`` until they pass.
+of the first release. The inverter and the configuration latch are drawn so
+far. The others are on ``signoff/pending`` until they pass.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ of the first release. Only the inverter is drawn so far. The others are on
    * - ``omber12t__cfglatch_1``
      - D latch, transparent while GATE = 1, outputs Q and Q_N
      - static
-     - not drawn yet
+     - drawn, 13 sites
    * - ``omber12t__dmux4_1``
      - Y = CLK & D[{S1,S0}]
      - standard dual-Vt domino
@@ -38,6 +38,33 @@ of the first release. Only the inverter is drawn so far. The others are on
 The inverter has one ``nfet_01v8`` of W = 0.65 um and one ``pfet_01v8_hvt`` of
 W = 1.0 um, both of L = 0.15 um, and scales both widths with the drive. Its pin A
 is on the li1 track at x = 0.69 um and Y on the track at x = 1.15 um.
+
+Configuration latch
+-------------------
+
+``omber12t__cfglatch_1`` stores one configuration bit. D enters through a
+transmission gate (``nfet_01v8`` on GATE, ``pfet_01v8_hvt`` on GN, the output of
+the cell's own GATE inverter) onto the storage node S. A forward inverter makes
+SB, and a clocked inverter (SB on the inner pair, GN and GATE on the outer pair)
+closes the loop while GATE is low. Q is an inverter of SB and Q_N an inverter of
+S, so neither output load reaches the loop, and setup and hold do not depend on
+what Q and Q_N drive (design review row 16). The netlist declares its port
+directions with a ``*.PININFO`` line, because D touches only diffusion and would
+otherwise be taken for an output.
+
+Every n device is 0.42 um wide and every p device 0.63 um. Equal widths let the
+diffusion be shared along each chain, and the latch only ever drives a few gates
+of the LUT and MUX cells.
+
+The cell has 14 devices in 7 gate columns. Each row holds six nets of odd
+degree (D, GN, SB, Q, Q_N and the rail), so it needs three diffusion chains and
+two breaks, and the placer puts the n and p breaks on the same two column
+boundaries. A break costs 0.92 um in our template, which gives 13 sites
+(24.40 um²) against the 18.77 um² goal, the area of the kit's
+``sky130_fd_sc_hd__dlxbp_1``. Even at the 0.52 um contact spacing that
+difftap.3 allows, two breaks would need 4.78 um, more than the 4.60 um of ten
+sites, so the goal stays open on ``signoff/pending`` until the p row can hold a
+second diffusion strip or a latch with fewer devices is chosen.
 
 Rules for the cells still to come
 ---------------------------------

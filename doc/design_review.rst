@@ -3,12 +3,17 @@ Design review
 
 Rows 1 to 11 are the findings of the design review of the plan, which was held
 before any design work. The plan was changed for every one of them. Rows 12 to
-15 were found later by reading the plan, and none of their fixes is built yet.
+15 were found later by reading the plan. Rows 16 to 20 come from a second round,
+in which one more reviewer read the changed plan and worked its cases in ngspice
+on the kit's models with dmux4 sizes of its own (precharge 0.84/0.15 hvt, stack
+0.84/0.15 lvt, 4 fF on Y). Those figures rest on the reviewer's sizes, so they are
+run again on our own extracted cells as each cell arrives.
 
 The last column names the test or run in this repository that covers each row.
-At present the tree holds the template, the generator, ``omber12t__inv_1`` and a
-routed tile of inverters. Where the test of a row needs a part that is not built
-yet, the row names that part, and no such test exists until it arrives.
+At present the tree holds the template, the generator, ``omber12t__inv_1``,
+``omber12t__cfglatch_1``, the characteriser and a routed tile of latches and
+inverters. Where the test of a row needs a part that is not built yet, the row
+names that part, and no such test exists until it arrives.
 
 .. list-table::
    :header-rows: 1
@@ -183,5 +188,65 @@ yet, the row names that part, and no such test exists until it arrives.
      - Setup and hold are measured with Q_N at its Liberty max_capacitance and
        the worst value is published, or Q_N is driven from an inverter outside
        the loop.
-     - Comes with ``omber12t__cfglatch_1`` and its characterisation in
-       ``omber-char``.
+     - Replaced by row 16, which settles it by driving Q_N from outside the
+       loop.
+   * - 16
+     - Publishing the latch setup measured with Q_N at its largest load (130 ps
+       at 10 fF, against 20 ps at 0.5 fF) does not work either. signoff checks
+       constraints at the light load and wants the latch to fail when the
+       setup is cut by 30%, which a 130 ps figure never does there. Hold goes
+       wrong the other way.
+     - medium
+     - Q and Q_N are each driven by an inverter of their own, outside the
+       storage loop, so their loads no longer reach the loop. Setup and hold
+       are published at the light load.
+     - signoff arcs on ``omber12t__cfglatch_1`` (setup and hold probed at the
+       published value and 30% short of it), and the second simulation of the
+       setup with 10 fF on Q_N in ``scripts/check_figures.py``, which must
+       agree with the published light-load value.
+   * - 17
+     - Four dmux4 in a chain take 545 ps to precharge at tt and 935 ps at sf,
+       -40 C, 1.60 V, where the pfets are slowest. OpenSTA passes a 650 ps CLK
+       low phase on the tt Liberty, yet at sf the last stage is still high at
+       the end of the next evaluation with every data input at 0.
+     - high
+     - A ``chain`` bench runs at every corner, and the fabric's CLK low phase is
+       taken from its worst figure (sf, -40 C, 1.60 V).
+     - Comes with ``omber12t__dmux4_1``: the chain bench's spec row, and
+       OpenSTA's arrival through the chain compared with the bench at tt.
+   * - 18
+     - Two dmux4 in a loop power up with both dynamic nodes low and both Y
+       high. With CLK low the precharge pfet loses to the stack at every corner
+       (212 uA at tt), so the loop never recovers. Random configuration bits
+       before the configuration is written can close such a loop.
+     - high
+     - ``dlut4dr`` has clocked predecoders and so a foot. Every configured loop
+       must pass through a footed cell (``dlut4``, ``dlut4dr`` or ``drsrc``),
+       and CLK is held high from power-up until configuration ends.
+     - Comes with ``omber12t__dmux4_1`` and the connectivity check (a planted
+       loop of dmux4 cells alone), and a start-up bench of the loop with CLK
+       held high and then released.
+   * - 19
+     - signoff never reaches the falling D arc of the dmux4, because the
+       ``legal`` rule forbids D high while CLK is low, and it simulates no
+       constraint of a cell with its own ``vectors``. The arc measured 2 ns
+       after CLK (121 ps) and the arc as signoff reaches it, with D falling at
+       the CLK edge (166 ps), differ by 27%.
+     - medium
+     - The arc is characterised as signoff reaches it, with D falling at the
+       CLK edge. The ``setup_hold`` bench covers the setup of D falling before
+       CLK rises and the CLK low pulse width: the cell must read right at the
+       published value and wrong 30% short of it.
+     - Comes with ``omber12t__dmux4_1``: the setup_hold bench rows and signoff
+       arcs on the dmux4.
+   * - 20
+     - The rail-pair check as first planned lets crossed rails through. Two
+       dmux4 carrying A and A_N, with one data input taken from different tile
+       inputs or with separate select latches, make ``dlut4dr`` read M0 | M1,
+       or 0 whatever M holds.
+     - medium
+     - The check traces each address pair back to one source pair, and requires
+       the two rails' dmux4 cells to share their select nets and to carry the
+       same pair on every data input.
+     - Comes with ``dlut4dr``, ``drsrc`` and the two-tile connectivity check,
+       with two planted netlists that it must reject.

@@ -5,6 +5,8 @@ cd "$(dirname "$0")/.."
 
 cores=${NUM_CORES:-$(nproc 2>/dev/null || echo 2)}
 status=0
+checks_passed=0
+checks_failed=0
 declare -a times
 
 step() {
@@ -18,6 +20,16 @@ step() {
     return $rc
 }
 
+# a project check counts as one test
+check() {
+    if step "$@"; then
+        checks_passed=$((checks_passed + 1))
+    else
+        checks_failed=$((checks_failed + 1))
+        status=1
+    fi
+}
+
 # full rebuild from source
 rm -rf build
 step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
@@ -28,7 +40,7 @@ step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failu
 
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
-step "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending || status=1
+check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
 
 echo
@@ -38,14 +50,14 @@ echo
 echo "== signoff/pending"
 grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$/d'
 
-# ctest's count, as the last line
+# ctest's count and the project checks, as the last line
 summary=$(grep -E '^[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' build/unit-tests.txt | tail -n 1)
-if [ -n "$summary" ]; then
-    failed=$(sed -E 's/.* ([0-9]+) tests failed out of ([0-9]+).*/\1/' <<< "$summary")
-    total=$(sed -E 's/.* tests failed out of ([0-9]+).*/\1/' <<< "$summary")
-    echo "unit tests: $((total - failed)) passed, $failed failed"
-else
-    echo "unit tests: no ctest summary found" >&2
-    status=1
+if [ -z "$summary" ]; then
+    echo "make test: no ctest summary found" >&2
+    echo "tests: 0 passed, 1 failed"
+    exit 1
 fi
+failed=$(sed -E 's/.* ([0-9]+) tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+total=$(sed -E 's/.* tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+echo "tests: $((total - failed + checks_passed)) passed, $((failed + checks_failed)) failed"
 exit $status
