@@ -19,7 +19,7 @@ def platform_file(*parts):
 def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--def", dest="def_file", default="build/tile/6_final.def")
-    parser.add_argument("--top", default="omber12t_tile_inv")
+    parser.add_argument("--top", default="omber12t_tile")
     parser.add_argument("--tech", default=platform_file("sky130hd.lyt"))
     parser.add_argument("--tech-lef", default=platform_file("lef", "sky130_fd_sc_hd.tlef"))
     parser.add_argument("--lef", nargs="*", default=None,

@@ -1,9 +1,10 @@
 # Fabric tile: place and route with OpenROAD, GDS merge with KLayout
 
-TILE_CELLS   ?= omber12t__inv_1
-TILE_TOP     ?= omber12t_tile_inv
+TILE_CELLS   ?= omber12t__inv_1 omber12t__cfglatch_1
+TILE_TOP     ?= omber12t_tile
 TILE_NETLIST ?= tile/$(TILE_TOP).v
 TILE_DIR     ?= build/tile
+TILE_ROWS    ?= 4
 NUM_CORES    ?= 2
 OPENROAD     ?= openroad
 PYTHON_EXE   ?= python3
@@ -19,7 +20,7 @@ tile: $(TILE_DIR)/6_final.gds
 $(TILE_DIR)/6_final.odb $(TILE_DIR)/6_final.def $(TILE_DIR)/6_final.v &: \
 		tile/pnr.tcl $(TILE_NETLIST) $(TILE_SITE_LEF) $(TILE_CELL_LEFS)
 	@mkdir -p $(TILE_DIR)
-	TILE_NETLIST="$(TILE_NETLIST)" TILE_TOP="$(TILE_TOP)" TILE_DIR="$(TILE_DIR)" \
+	TILE_NETLIST="$(TILE_NETLIST)" TILE_TOP="$(TILE_TOP)" TILE_DIR="$(TILE_DIR)" TILE_ROWS="$(TILE_ROWS)" \
 	TILE_SITE_LEF="$(TILE_SITE_LEF)" TILE_CELL_LEFS="$(TILE_CELL_LEFS)" NUM_CORES="$(NUM_CORES)" \
 	$(OPENROAD) -exit -no_init tile/pnr.tcl > $(TILE_DIR)/pnr.log 2>&1 \
 		|| { tail -n 30 $(TILE_DIR)/pnr.log; exit 1; }
