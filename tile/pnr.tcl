@@ -144,6 +144,7 @@ place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 1.0 -min_distance
 check_placement -verbose
 
 # routing
+set route_start [clock milliseconds]
 set_routing_layers -signal met1-met5
 global_route -verbose
 if {![grt::have_routes]} {
@@ -161,10 +162,12 @@ if {![design_is_routed -verbose]} {
     error "pnr: detailed routing left open nets"
 }
 
+set route_seconds [expr {([clock milliseconds] - $route_start) / 1000.0}]
+
 # results
 write_db $out_dir/6_final.odb
 write_def $out_dir/6_final.def
 write_verilog -include_pwr_gnd $out_dir/6_final.v
 set seconds [expr {([clock milliseconds] - $start_time) / 1000.0}]
-puts [format "pnr: %d cells in %d rows routed with no violations in %.1f s" \
-    [llength $instances] $row_count $seconds]
+puts [format "pnr: %d cells in %d rows of %.2f um, routed with no violations in %.1f s, %.1f s in all" \
+    [llength $instances] $row_count [expr {double($row_width) / $dbu}] $route_seconds $seconds]
