@@ -6,9 +6,10 @@ before any design work. The plan was changed for every one of them. Rows 12 to
 15 were found later by reading the plan, and none of their fixes is built yet.
 
 The last column names the test or run in this repository that covers each row.
-At present the tree holds the template, the generator, ``omber12t__inv_1`` and a
-routed tile of inverters. Where the test of a row needs a part that is not built
-yet, the row names that part, and no such test exists until it arrives.
+At present the tree holds the template, the generator, ``omber12t__inv_1``,
+``omber12t__cfglatch_1`` and a routed tile of 36 configuration latches. Where
+the test of a row needs a part that is not built yet, the row names that part,
+and no such test exists until it arrives.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ yet, the row names that part, and no such test exists until it arrives.
      - medium
      - The tile's power grid joins every followpin through via stacks to met4
        straps, and the tile's VPWR and VGND pins are placed on those straps.
-     - signoff routed on the inverter tile.
+     - signoff routed on the latch tile.
    * - 6
      - With the nwell edge at 2.04 um, an lvt nfet sitting under an hvt pfet
        is only 0.52 um away, less than lvtn.9 allows (0.74 um). The gap is also
@@ -143,7 +144,7 @@ yet, the row names that part, and no such test exists until it arrives.
        Cell met1 is limited to 6 tracks at any vertical cut, and the generator
        flags a cell over that limit.
      - Generator unit test of the met1 budget report (ctest ``met1_budget``)
-       and signoff routed on the inverter tile. The dlut4 case comes with
+       and signoff routed on the latch tile. The dlut4 case comes with
        ``omber12t__dlut4_1`` and the full tile.
    * - 12
      - Found by reading the plan. No planned cell lets one LUT's output drive
