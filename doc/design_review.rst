@@ -11,9 +11,10 @@ run again on our own extracted cells as each cell arrives.
 
 The last column names the test or run in this repository that covers each row.
 At present the tree holds the template, the generator, ``omber12t__inv_1``,
-``omber12t__cfglatch_1``, the characteriser and a routed tile of latches and
-inverters. Where the test of a row needs a part that is not built yet, the row
-names that part, and no such test exists until it arrives.
+``omber12t__cfglatch_1``, the characteriser and a routed tile of 36
+configuration latches on buffered word lines. Where the test of a row needs a
+part that is not built yet, the row names that part, and no such test exists
+until it arrives.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +82,7 @@ names that part, and no such test exists until it arrives.
      - medium
      - The tile's power grid joins every followpin through via stacks to met4
        straps, and the tile's VPWR and VGND pins are placed on those straps.
-     - signoff routed on the inverter tile.
+     - signoff routed on the latch tile.
    * - 6
      - With the nwell edge at 2.04 um, an lvt nfet sitting under an hvt pfet
        is only 0.52 um away, less than lvtn.9 allows (0.74 um). The gap is also
@@ -148,7 +149,7 @@ names that part, and no such test exists until it arrives.
        Cell met1 is limited to 6 tracks at any vertical cut, and the generator
        flags a cell over that limit.
      - Generator unit test of the met1 budget report (ctest ``met1_budget``)
-       and signoff routed on the inverter tile. The dlut4 case comes with
+       and signoff routed on the latch tile. The dlut4 case comes with
        ``omber12t__dlut4_1`` and the full tile.
    * - 12
      - Found by reading the plan. No planned cell lets one LUT's output drive
