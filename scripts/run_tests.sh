@@ -42,6 +42,7 @@ step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
 check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
+check "corner naming" python3 scripts/check_corners.py build/signoff/omber12t/spec/values.csv
 
 echo
 echo "== step times"
