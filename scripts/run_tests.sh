@@ -43,6 +43,8 @@ step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
 check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
 check "corner naming" python3 scripts/check_corners.py build/signoff/omber12t/spec/values.csv
+check "tile timing" make --no-print-directory tile-sta
+check "tile timing cases" tests/sta_cases.sh
 
 echo
 echo "== step times"

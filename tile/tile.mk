@@ -34,3 +34,14 @@ $(TILE_DIR)/6_final.gds: tile/merge_gds.py $(TILE_DIR)/6_final.def $(TILE_SITE_L
 		--output $@ > $(TILE_DIR)/merge.log 2>&1 \
 		|| { cat $(TILE_DIR)/merge.log; rm -f $@; exit 1; }
 	@tail -n 1 $(TILE_DIR)/merge.log
+
+# static timing on our Liberty
+TILE_LIB     ?= lib/omber12t__tt_025C_1v80.lib
+TILE_SDC     ?= tile/$(TILE_TOP).sdc
+TILE_STA_LOG ?= $(TILE_DIR)/sta.log
+
+.PHONY: tile-sta
+tile-sta: $(TILE_DIR)/6_final.odb
+	@TILE_ODB="$(TILE_DIR)/6_final.odb" TILE_LIB="$(TILE_LIB)" TILE_SDC="$(TILE_SDC)" \
+	$(OPENROAD) -exit -no_init tile/sta.tcl > $(TILE_STA_LOG) 2>&1; status=$$?; \
+	grep '^sta:' $(TILE_STA_LOG) || tail -n 5 $(TILE_STA_LOG); exit $$status
