@@ -1,6 +1,6 @@
 # omber12t: generator, cell views and the fabric tile
 #
-#   make        tools, every cell's layout, GDS, LEF and schematic, and the tile
+#   make        tools, every cell's layout, GDS, LEF, schematic and Verilog, and the tile
 #   make test   unit tests, a full rebuild from source, signoff run and the pending list
 #   make bench  omber-gen on every cell 20 times
 
@@ -15,6 +15,8 @@ BUILD      := build
 TEMPLATE   := template/omber12t.tmpl
 CMAKE_DIR  := $(BUILD)/cmake
 OMBER_GEN  := $(CMAKE_DIR)/omber-gen
+OMBER_SPECIFY := $(CMAKE_DIR)/omber-specify
+LIBERTY    := lib/$(LIBRARY)__tt_025C_1v80.lib
 NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -26,17 +28,19 @@ CELL_NAMES := $(CELLS:%=$(LIBRARY)__%)
 MAGS       := $(CELL_NAMES:%=$(BUILD)/mag/%.mag)
 GDS        := $(CELL_NAMES:%=$(BUILD)/gds/%.gds)
 LEFS       := $(CELL_NAMES:%=$(BUILD)/lef/%.lef)
+VERILOG    := $(CELL_NAMES:%=$(BUILD)/verilog/%.v)
 
 TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 
-.PHONY: all tools library views unit-tests test bench lef-update clean
-all: tools library tile
+.PHONY: all tools library views verilog unit-tests test bench lef-update verilog-update clean
+all: tools library verilog tile
 
 # tools
-tools: $(OMBER_GEN)
+tools: $(OMBER_GEN) $(OMBER_SPECIFY)
 
-$(OMBER_GEN): CMakeLists.txt tests/CMakeLists.txt $(wildcard src/*.cpp src/*.hpp tests/*.cpp tests/*.cmake)
+$(OMBER_GEN) $(OMBER_SPECIFY) &: CMakeLists.txt tests/CMakeLists.txt \
+		$(wildcard src/*.cpp src/*.hpp src/specify/*.cpp src/specify/*.hpp tests/*.cpp tests/*.cmake)
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(NUM_CORES)
 
@@ -59,6 +63,15 @@ views: $(GDS) $(LEFS)
 # committed LEF follows the built one; signoff's rebuilt check compares them
 lef-update: $(LEFS)
 	cp $(LEFS) lef/
+
+# Verilog models: the hand-written function with a specify block from Liberty
+$(BUILD)/verilog/%.v: verilog/models/%.v $(LIBERTY) $(OMBER_SPECIFY)
+	$(OMBER_SPECIFY) --lib $(LIBERTY) --model $< --out $@
+
+verilog: $(VERILOG)
+
+verilog-update: $(VERILOG)
+	cp $(VERILOG) verilog/
 
 # tests
 unit-tests: tools

@@ -39,6 +39,7 @@ step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" > >(te
 step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failure || true
 
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
+step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
 check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
