@@ -66,6 +66,46 @@ difftap.3 allows, two breaks would need 4.78 um, more than the 4.60 um of ten
 sites, so the goal stays open on ``signoff/pending`` until the p row can hold a
 second diffusion strip or a latch with fewer devices is chosen.
 
+Verilog models
+--------------
+
+The Verilog model of a cell is its hand-written function in
+``verilog/models/CELL.v`` with a ``specify`` block that ``omber-specify``
+writes from the Liberty file. ``make verilog`` writes the full models into
+``build/verilog/`` and ``make verilog-update`` copies them into ``verilog/``,
+where signoff's ``rebuilt`` check compares them with the next build. The
+generated files say so in their first line and must not be edited.
+
+Every path delay is taken from the middle of its Liberty tables. The rise
+delay is the ``cell_rise`` entry and the fall delay the ``cell_fall`` entry at
+index (n - 1) / 2 of each index, counted from 0 and rounded down for an even
+n. On the 5 x 5 tables of the characteriser that is the third input slew and
+the third output load. Setup and hold are scalar in our Liberty, and
+``rise_constraint`` goes with the data pin rising, ``fall_constraint`` with it
+falling. Values are written in ns, the unit of the models' ``timescale``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Liberty timing group
+     - Verilog
+   * - combinational, ``negative_unate``, A to Y
+     - ``(A -=> Y) = (rise, fall);``
+   * - ``rising_edge``, GATE to Q of the latch
+     - ``(posedge GATE => (Q +: D)) = (rise, fall);``
+   * - ``setup_falling`` and ``hold_falling`` of D against GATE
+     - ``$setuphold(negedge GATE, posedge D, setup, hold);`` with the rise
+       constraints, and the same for ``negedge D`` with the fall constraints
+
+A positive-unate arc is written with ``+=>`` and a non-unate one with ``=>``.
+An edge arc takes its data pin and polarity from the latch or ff group, so
+Q_N of the latch gets ``(Q_N -: D)``. A setup without a hold becomes
+``$setup`` and a hold without a setup ``$hold``. Other timing types, arcs with
+a ``when`` condition, and bus or bundle pins stop ``omber-specify`` with an
+error, as do an unreadable Liberty file, a missing table, a cell that is not
+in the Liberty and a model without ``endmodule``. Nothing is written then.
+
 Rules for the cells still to come
 ---------------------------------
 

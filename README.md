@@ -10,7 +10,7 @@ make test     # unit tests, full rebuild, signoff, then signoff/pending
 make bench    # generator timing
 ```
 
-`make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes.
+`make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
 `make test` runs the unit tests under ctest, rebuilds everything from source and then runs `signoff run signoff/omber12t.toml` whole. It fails when signoff fails, and prints `signoff/pending` at the end. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
 
@@ -28,6 +28,7 @@ The build also uses these tools, found on this machine at:
 | OpenROAD | /usr/local/bin/openroad | 26Q2 |
 | ngspice | /usr/local/bin/ngspice | 45 |
 | Yosys | /usr/local/bin/yosys | 0.69 |
+| Icarus Verilog | /usr/local/bin/iverilog | 13.0 |
 | CMake | /usr/bin/cmake | 3.31.6 |
 | g++ | /usr/bin/g++ | 12.4.0 |
 
@@ -38,14 +39,14 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | Path | Contents |
 |---|---|
 | `cells/` | SPICE netlists of each cell family |
-| `src/` | `omber-gen` |
+| `src/` | `omber-gen`, and `omber-specify` in `src/specify/` |
 | `template/` | the template and rule values the generator reads |
 | `lef/` | cell and site LEF |
 | `lib/` | Liberty (function and area only until the characteriser exists) |
-| `verilog/` | Verilog models of the cells |
+| `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
 | `scripts/` | Magic Tcl, the test driver and the check of router opens against `signoff/pending` |
 | `tile/` | the fabric tile netlist and its place-and-route scripts |
-| `tests/` | generator test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `tests/` | test inputs of the generator (`cases/`) and of `omber-specify` (`cases/specify/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
