@@ -10,7 +10,7 @@ make test     # unit tests, full rebuild, signoff, then signoff/pending
 make bench    # generator timing
 ```
 
-`make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes.
+`make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
 `make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements.
 
@@ -30,6 +30,7 @@ The build also uses these tools, found on this machine at:
 | OpenROAD | /usr/local/bin/openroad | 26Q2 |
 | ngspice | /usr/local/bin/ngspice | 45 |
 | Yosys | /usr/local/bin/yosys | 0.69 |
+| Icarus Verilog | /usr/local/bin/iverilog | 13.0 |
 | CMake | /usr/bin/cmake | 3.31.6 |
 | g++ | /usr/bin/g++ | 12.4.0 |
 
@@ -40,15 +41,15 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | Path | Contents |
 |---|---|
 | `cells/` | SPICE netlists of each cell family |
-| `src/` | `omber-gen`, and `omber-char` in `src/char/` |
+| `src/` | `omber-gen`, `omber-specify` in `src/specify/` and `omber-char` in `src/char/` |
 | `char/` | the characteriser's description of each cell: pins, arcs, constraints and leakage states |
 | `template/` | the template and rule values the generator reads |
 | `lef/` | cell and site LEF |
 | `lib/` | Liberty at tt, written by `omber-char` |
-| `verilog/` | Verilog models of the cells |
+| `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
 | `scripts/` | Magic Tcl, the test driver and the check of router opens against `signoff/pending` |
 | `tile/` | the fabric tile netlist and its place-and-route scripts |
-| `tests/` | generator and characteriser test inputs (`cases/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`) and of `omber-char` (`cases/char/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
