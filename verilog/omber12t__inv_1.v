@@ -10,6 +10,7 @@ module omber12t__inv_1 (
     assign Y = ~A;
 
     specify
+        (A -=> Y) = (0.117672, 0.0689062);
     endspecify
 endmodule
 `endcelldefine
