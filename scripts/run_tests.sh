@@ -30,6 +30,12 @@ check() {
     fi
 }
 
+within_budget() {
+    local what=$1 seconds=$2 budget=$3
+    echo "$what: $seconds s of a $budget s budget"
+    [ "$seconds" -le "$budget" ]
+}
+
 # full rebuild from source
 rm -rf build
 step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
@@ -41,7 +47,9 @@ step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failu
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
 step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
+char_start=$SECONDS
 step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || exit 1
+check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
 check "corner naming" python3 scripts/check_corners.py build/signoff/omber12t/spec/values.csv
