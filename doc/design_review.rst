@@ -72,9 +72,10 @@ until it arrives.
        every point in a control loop. Constraints are single points, and
        leakage covers only named states (the sleep states and a default). We
        measure the full time on the CI machine and record it.
-     - Comes with the characteriser ``omber-char`` and
-       ``omber12t__cfglatch_1``: ``make test`` prints the characterisation time,
-       which is checked against its budget.
+     - ``omber-char`` writes one deck per cell and corner (``make lib``), and
+       ``make test`` prints the time of each cell and fails the step
+       "characterisation budget" when the whole characterisation at tt takes
+       more than 12 minutes.
    * - 5
      - Each pair of rows in the tile has its own met1 followpins and nothing
        connects them, so LVS of the routed tile counts several separate VPWR
@@ -117,9 +118,11 @@ until it arrives.
        125 C, fs at 1.60 V and -40 C). The keeper and charge-sharing rows are
        judged at both 1.60 V and 1.95 V, and the keeper bench holds every M
        high apart from the addressed one.
-     - Comes with ``omber12t__dmux4_1`` and the ``corners`` and ``keeper``
-       benches. The ``corners`` bench prints nfet and pfet drive at each corner.
-       The spec rows of the other cells come with those cells.
+     - The ``corners`` bench prints nfet and pfet drive at every corner and at
+       -40, 25, 100 and 125 C, and ``scripts/check_corners.py``, run by
+       ``make test`` after signoff, fails unless the n to p drive ratio is
+       highest at sf and lowest at fs at every temperature. The keeper and
+       charge-sharing rows come with ``omber12t__dmux4_1`` and the LUT cells.
    * - 9
      - Nothing precharges G0 to G3, the dlut4 nodes shared above Q0 to Q3. When
        three unselected legs connect about 7 fF of low node to the 6 fF
