@@ -30,7 +30,7 @@ LEFS       := $(CELL_NAMES:%=$(BUILD)/lef/%.lef)
 TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 
-.PHONY: all tools library views unit-tests test bench lef-update clean
+.PHONY: all tools library views unit-tests test bench lef-update check-figures clean
 all: tools library tile
 
 # tools
@@ -66,6 +66,10 @@ unit-tests: tools
 
 test:
 	@scripts/run_tests.sh
+
+# second simulations of the Liberty figures, on the netlists from signoff extract
+check-figures:
+	python3 scripts/check_figures.py
 
 bench: tools
 	@for cell in $(CELLS); do \

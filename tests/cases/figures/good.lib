@@ -1,0 +1,134 @@
+/* Test case for scripts/check_figures.py: the groups it reads, with figures that
+   match the outputs/ cases. Not a characterisation. */
+library (omber12t__tt_025C_1v80) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, pf);
+    nom_process : 1.0;
+    nom_temperature : 25.0;
+    nom_voltage : 1.80;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_fall : 80;
+
+    lu_table_template (del_5x5) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.04, 0.12, 0.35, 1.0");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
+    }
+    power_lut_template (energy_5x5) {
+        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.04, 0.12, 0.35, 1.0");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
+    }
+    cell (omber12t__inv_1) {
+        leakage_power () {
+            when : "A";
+            value : 0.0059478;
+        }
+        leakage_power () {
+            when : "!A";
+            value : 0.0034450;
+        }
+        cell_leakage_power : 0.0046964;
+        pin (A) {
+            direction : input;
+            capacitance : 0.00256;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            internal_power () {
+                related_pin : "A";
+                rise_power (energy_5x5) {
+                    values ("0.0011, 0.0012, 0.0013, 0.0014, 0.0015", \
+                        "0.0021, 0.0022, 0.0023, 0.0024, 0.0025", \
+                        "0.0031, 0.0032, 0.0070, 0.0034, 0.0035", \
+                        "0.0041, 0.0042, 0.0043, 0.0044, 0.0045", \
+                        "0.0051, 0.0052, 0.0053, 0.0054, 0.0055");
+                }
+                fall_power (energy_5x5) {
+                    values ("-0.0011, -0.0012, -0.0013, -0.0014, -0.0015", \
+                        "-0.0021, -0.0022, -0.0023, -0.0024, -0.0025", \
+                        "-0.0031, -0.0032, -0.0009, -0.0034, -0.0035", \
+                        "-0.0041, -0.0042, -0.0043, -0.0044, -0.0045", \
+                        "-0.0051, -0.0052, -0.0053, -0.0054, -0.0055");
+                }
+            }
+        }
+    }
+    cell (omber12t__cfglatch_1) {
+        latch (IQ, IQ_N) {
+            data_in : "D";
+            enable : "GATE";
+        }
+        leakage_power () {
+            when : "D&GATE&IQ";
+            value : 0.020753;
+        }
+        leakage_power () {
+            when : "!D&GATE&!IQ";
+            value : 0.030527;
+        }
+        leakage_power () {
+            when : "D&!GATE&IQ";
+            value : 0.024764;
+        }
+        leakage_power () {
+            when : "D&!GATE&!IQ";
+            value : 0.027331;
+        }
+        leakage_power () {
+            when : "!D&!GATE&IQ";
+            value : 0.030638;
+        }
+        leakage_power () {
+            when : "!D&!GATE&!IQ";
+            value : 0.033140;
+        }
+        pin (D) {
+            direction : input;
+            /* D capacitance is the transparent value, which the bit line drives */
+            capacitance : 0.00952;
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint (scalar) { values ("0.0824"); }
+                fall_constraint (scalar) { values ("0.1957"); }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                rise_constraint (scalar) { values ("-0.03"); }
+                fall_constraint (scalar) { values ("-0.03"); }
+            }
+        }
+        pin (GATE) {
+            direction : input;
+            clock : true;
+            capacitance : 0.004;
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "D";
+                timing_sense : positive_unate;
+                cell_rise (del_5x5) {
+                    values ("0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", \
+                        "0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1", "0.1, 0.1, 0.1, 0.1, 0.1");
+                }
+            }
+        }
+        pin (Q_N) {
+            direction : output;
+            function : "IQ_N";
+        }
+    }
+}

@@ -1,0 +1,345 @@
+#!/usr/bin/env python3
+"""Tests of scripts/check_figures.py on stored results, without ngspice."""
+
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+SCRIPT = HERE.parent / "scripts" / "check_figures.py"
+CASES = HERE / "cases" / "figures"
+DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "setup_cfglatch")
+VDD = 1.8
+
+# figures of the stored results, as the driver works them out
+INVERTER_A_PW = 3.30435e-12 * VDD * 1e12
+RISE_ENERGY_FJ = 1.47375e-14 * VDD * 1e15
+FALL_ENERGY_FJ = -4.85833e-16 * VDD * 1e15
+LOAD_ENERGY_FJ = 6e-15 * VDD ** 2 * 1e15
+RISE_LEAKAGE_FJ = 0.0034450e-9 * 4.8e-9 * 1e15
+FALL_LEAKAGE_FJ = 0.0059478e-9 * 4.8e-9 * 1e15
+TRANSPARENT_FF = 9.52
+OPAQUE_FF = 1.572
+SETUP_FALL_PS = 195.703
+
+
+def above(simulated, share):
+    """Liberty value that lies a share of itself above the simulated one."""
+    return simulated / (1 - share)
+
+
+def below(simulated, share):
+    return simulated / (1 + share)
+
+
+class CheckFigures(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.root = Path(self.folder.name)
+        self.liberty = (CASES / "good.lib").read_text()
+        self.outputs = {deck: (CASES / "outputs" / f"{deck}.out").read_text() for deck in DECKS}
+
+    def edit_liberty(self, old, new):
+        self.assertEqual(self.liberty.count(old), 1, old)
+        self.liberty = self.liberty.replace(old, new)
+
+    def edit_output(self, deck, old, new):
+        self.assertEqual(self.outputs[deck].count(old), 1, old)
+        self.outputs[deck] = self.outputs[deck].replace(old, new)
+
+    def run_check(self):
+        (self.root / "test.lib").write_text(self.liberty)
+        (self.root / "outputs").mkdir(exist_ok=True)
+        for deck, text in self.outputs.items():
+            (self.root / "outputs" / f"{deck}.out").write_text(text)
+        command = [sys.executable, str(SCRIPT), "--liberty", str(self.root / "test.lib"),
+                   "--outputs", str(self.root / "outputs")]
+        return subprocess.run(command, capture_output=True, text=True, timeout=60)
+
+    def line(self, result, start):
+        found = [line for line in result.stdout.splitlines() if line.startswith(start)]
+        self.assertEqual(len(found), 1, result.stdout)
+        return found[0]
+
+    def assert_figure(self, result, start, verdict):
+        self.assertTrue(self.line(result, start).endswith(f"  {verdict}"), result.stdout)
+        self.assertEqual(result.returncode, 0 if verdict == "ok" else 1, result.stdout + result.stderr)
+
+    def assert_error(self, result, message):
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn(message, result.stderr)
+
+    # Normal results
+
+    def test_good_case_passes(self):
+        result = self.run_check()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(result.stderr, "")
+        self.assertIn("check_figures: 15 figures, 0 missed, 0 could not be judged", result.stdout)
+
+    # Leakage, 10%
+
+    def leakage_case(self, value):
+        self.edit_liberty("value : 0.0059478;", f"value : {value / 1000:.10f};")
+        return self.run_check()
+
+    def test_leakage_inside_above(self):
+        self.assert_figure(self.leakage_case(above(INVERTER_A_PW, 0.0995)), "leakage omber12t__inv_1 A:", "ok")
+
+    def test_leakage_outside_above(self):
+        self.assert_figure(self.leakage_case(above(INVERTER_A_PW, 0.1005)), "leakage omber12t__inv_1 A:", "MISS")
+
+    def test_leakage_inside_below(self):
+        self.assert_figure(self.leakage_case(below(INVERTER_A_PW, 0.0995)), "leakage omber12t__inv_1 A:", "ok")
+
+    def test_leakage_outside_below(self):
+        self.assert_figure(self.leakage_case(below(INVERTER_A_PW, 0.1005)), "leakage omber12t__inv_1 A:", "MISS")
+
+    def test_swapped_leakage_states_miss(self):
+        self.edit_liberty('when : "A";', 'when : "SWAP";')
+        self.edit_liberty('when : "!A";', 'when : "A";')
+        self.edit_liberty('when : "SWAP";', 'when : "!A";')
+        result = self.run_check()
+        self.assertTrue(self.line(result, "leakage omber12t__inv_1 A:").endswith("MISS"))
+        self.assertTrue(self.line(result, "leakage omber12t__inv_1 !A:").endswith("MISS"))
+
+    # Leakage spread, largest over smallest
+
+    def spread_case(self, ratio, low_first):
+        low, high = 1e-12, ratio * 1e-12
+        first, second = (low, high) if low_first else (high, low)
+        self.edit_output("leakage_inv", "ipwr=-1.91389E-12", f"ipwr=-{first:.9E}")
+        self.edit_output("leakage_inv", "ipwr=-3.30435E-12", f"ipwr=-{second:.9E}")
+        self.edit_liberty("value : 0.0059478;", f"value : {second * VDD * 1e9:.12f};")
+        self.edit_liberty("value : 0.0034450;", f"value : {first * VDD * 1e9:.12f};")
+        return self.run_check()
+
+    def test_spread_just_above_limit_both_orders(self):
+        for low_first in (True, False):
+            with self.subTest(low_first=low_first):
+                self.setUp()
+                self.assert_figure(self.spread_case(1.2230, low_first), "leakage spread omber12t__inv_1", "ok")
+
+    def test_spread_just_below_limit_both_orders(self):
+        for low_first in (True, False):
+            with self.subTest(low_first=low_first):
+                self.setUp()
+                self.assert_figure(self.spread_case(1.2215, low_first), "leakage spread omber12t__inv_1", "MISS")
+
+    def test_ambiguous_when_fails(self):
+        self.edit_liberty('when : "D&!GATE&IQ";', 'when : "D&!GATE";')
+        self.assert_error(self.run_check(), "fits more than one simulated state")
+
+    def test_when_with_a_state_not_simulated_fails(self):
+        self.edit_liberty('when : "D&GATE&IQ";', 'when : "D&GATE&!IQ";')
+        self.assert_error(self.run_check(), "no simulated state fits when 'D&GATE&!IQ'")
+
+    # Energy, 10%
+
+    def energy_case(self, edge, total):
+        if edge == "rise":
+            internal = total - LOAD_ENERGY_FJ - RISE_LEAKAGE_FJ
+            self.edit_liberty('"0.0031, 0.0032, 0.0070,', f'"0.0031, 0.0032, {internal / 1000:.12f},')
+        else:
+            internal = total - FALL_LEAKAGE_FJ
+            self.edit_liberty('"-0.0031, -0.0032, -0.0009,', f'"-0.0031, -0.0032, {internal / 1000:.12f},')
+        return self.run_check()
+
+    def test_energy_rise_inside_and_outside(self):
+        for share, verdict in ((0.0995, "ok"), (0.1005, "MISS"), (-0.0995, "ok"), (-0.1005, "MISS")):
+            with self.subTest(share=share):
+                self.setUp()
+                total = above(RISE_ENERGY_FJ, share) if share > 0 else below(RISE_ENERGY_FJ, -share)
+                self.assert_figure(self.energy_case("rise", total), "energy omber12t__inv_1 Y rise", verdict)
+
+    def test_energy_fall_inside_and_outside(self):
+        # the falling output draws a negative energy, so 'above' in size is further from zero
+        for share, verdict in ((0.0995, "ok"), (0.1005, "MISS"), (-0.0995, "ok"), (-0.1005, "MISS")):
+            with self.subTest(share=share):
+                self.setUp()
+                total = above(FALL_ENERGY_FJ, share) if share > 0 else below(FALL_ENERGY_FJ, -share)
+                self.assert_figure(self.energy_case("fall", total), "energy omber12t__inv_1 Y fall", verdict)
+
+    def test_energy_without_load_term_misses(self):
+        result = self.energy_case("rise", RISE_ENERGY_FJ - LOAD_ENERGY_FJ)
+        self.assert_figure(result, "energy omber12t__inv_1 Y rise", "MISS")
+
+    def test_swapped_energy_edges_miss(self):
+        self.edit_liberty("rise_power (energy_5x5)", "swapped (energy_5x5)")
+        self.edit_liberty("fall_power (energy_5x5)", "rise_power (energy_5x5)")
+        self.edit_liberty("swapped (energy_5x5)", "fall_power (energy_5x5)")
+        result = self.run_check()
+        self.assertTrue(self.line(result, "energy omber12t__inv_1 Y rise").endswith("MISS"))
+        self.assertTrue(self.line(result, "energy omber12t__inv_1 Y fall").endswith("MISS"))
+
+    def test_unsettled_output_fails(self):
+        self.edit_output("energy_inv", "y_start=4.62955E-09 y_end=1.8", "y_start=4.62955E-09 y_end=1.79")
+        self.assert_error(self.run_check(), "has not settled")
+
+    # Pin capacitance, 15%
+
+    def pincap_case(self, value):
+        self.edit_liberty("capacitance : 0.00952;", f"capacitance : {value / 1000:.12f};")
+        return self.run_check()
+
+    def test_pincap_inside_and_outside(self):
+        for share, verdict in ((0.1495, "ok"), (0.1505, "MISS"), (-0.1495, "ok"), (-0.1505, "MISS")):
+            with self.subTest(share=share):
+                self.setUp()
+                value = above(TRANSPARENT_FF, share) if share > 0 else below(TRANSPARENT_FF, -share)
+                self.assert_figure(self.pincap_case(value), "pincap omber12t__cfglatch_1 D", verdict)
+
+    def test_pincap_comment_names_the_opaque_state(self):
+        self.edit_liberty("is the transparent value", "is the opaque value (GATE = 0)")
+        result = self.pincap_case(OPAQUE_FF)
+        self.assertIn("with GATE=0 (as the Liberty comment says", self.line(result, "pincap"))
+        self.assert_figure(result, "pincap", "ok")
+
+    def test_pincap_larger_state_without_comment_both_orders(self):
+        for swap in (False, True):
+            with self.subTest(swap=swap):
+                self.setUp()
+                self.edit_liberty("/* D capacitance is the transparent value, which the bit line drives */", "")
+                if swap:
+                    self.outputs["pincap_cfglatch"] = (self.outputs["pincap_cfglatch"]
+                                                       .replace("c=9.52E-15", "c=HIGH")
+                                                       .replace("c=1.572E-15", "c=9.52E-15")
+                                                       .replace("c=HIGH", "c=1.572E-15"))
+                result = self.run_check()
+                self.assertIn(f"with GATE={int(swap is False)} (the larger state", self.line(result, "pincap"))
+                self.assert_figure(result, "pincap", "ok")
+
+    def test_pincap_of_the_wrong_state_misses(self):
+        self.assert_figure(self.pincap_case(OPAQUE_FF), "pincap", "MISS")
+
+    def test_pincap_sweep_that_stops_short_fails(self):
+        self.edit_output("pincap_cfglatch", "figures: pincap GATE=1.8 D=1.8 c=9.52E-15\n", "")
+        self.assert_error(self.run_check(), "D levels do not run from 0 to 1.8 V")
+
+    # Setup, 10% or 5 ps
+
+    def test_setup_inside_and_outside_ten_percent(self):
+        for share, verdict in ((0.0995, "ok"), (0.1005, "MISS"), (-0.0995, "ok"), (-0.1005, "MISS")):
+            with self.subTest(share=share):
+                self.setUp()
+                # published value p, simulated s: |p - s| against 10% of p
+                value = SETUP_FALL_PS / (1 - share)
+                self.edit_liberty('fall_constraint (scalar) { values ("0.1957"); }',
+                                  f'fall_constraint (scalar) {{ values ("{value / 1000:.12f}"); }}')
+                self.assert_figure(self.run_check(), "setup omber12t__cfglatch_1 D fall", verdict)
+
+    def test_setup_inside_and_outside_five_picoseconds(self):
+        self.edit_liberty('rise_constraint (scalar) { values ("0.0824"); }',
+                          'rise_constraint (scalar) { values ("0.020"); }')
+        for simulated, verdict in (("2.49E-11", "ok"), ("2.51E-11", "MISS"), ("1.51E-11", "ok"), ("1.49E-11", "MISS")):
+            with self.subTest(simulated=simulated):
+                outputs = dict(self.outputs)
+                self.edit_output("setup_cfglatch", "setup=8.24219E-11", f"setup={simulated}")
+                self.assert_figure(self.run_check(), "setup omber12t__cfglatch_1 D rise", verdict)
+                self.outputs = outputs
+
+    def test_setup_swapped_edges_miss(self):
+        self.edit_liberty('values ("0.0824")', 'values ("SWAP")')
+        self.edit_liberty('values ("0.1957")', 'values ("0.0824")')
+        self.edit_liberty('values ("SWAP")', 'values ("0.1957")')
+        result = self.run_check()
+        self.assertTrue(self.line(result, "setup omber12t__cfglatch_1 D rise").endswith("MISS"))
+        self.assertTrue(self.line(result, "setup omber12t__cfglatch_1 D fall").endswith("MISS"))
+
+    def test_setup_bisection_one_step_short_fails(self):
+        self.edit_output("setup_cfglatch", "steps=12 setup=8.24219E-11", "steps=11 setup=8.24219E-11")
+        self.assert_error(self.run_check(), "bisection made 11 of 12 steps")
+
+    def test_setup_long_setup_failing_fails(self):
+        self.edit_output("setup_cfglatch", "edge=fall long_pass=1", "edge=fall long_pass=0")
+        self.assert_error(self.run_check(), "is not stored even 0.5 ns before GATE falls")
+
+    def test_setup_short_setup_passing_fails(self):
+        self.edit_output("setup_cfglatch", "edge=rise long_pass=1 short_pass=0", "edge=rise long_pass=1 short_pass=1")
+        self.assert_error(self.run_check(), "is still stored 0.3 ns after GATE falls")
+
+    # Missing and garbled input
+
+    def test_missing_liberty_file_fails(self):
+        command = [sys.executable, str(SCRIPT), "--liberty", str(self.root / "none.lib"),
+                   "--outputs", str(CASES / "outputs")]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        self.assert_error(result, "cannot be read")
+
+    def test_missing_leakage_groups_fail(self):
+        self.liberty = re.sub(r"leakage_power \(\) \{[^}]*\}", "", self.liberty)
+        self.assert_error(self.run_check(), "no leakage_power group with a when")
+
+    def test_missing_internal_power_fails(self):
+        self.liberty = re.sub(r"internal_power \(\) \{.*?\n            \}\n", "", self.liberty, flags=re.S)
+        self.assert_error(self.run_check(), "no internal_power related to A")
+
+    def test_missing_setup_group_fails(self):
+        self.edit_liberty("timing_type : setup_falling;", "timing_type : recovery_falling;")
+        self.assert_error(self.run_check(), "no timing related to GATE (setup_falling)")
+
+    def test_missing_pin_capacitance_fails(self):
+        self.edit_liberty("capacitance : 0.00952;", "")
+        self.assert_error(self.run_check(), "has no capacitance")
+
+    def test_garbled_liberty_number_fails(self):
+        self.edit_liberty("capacitance : 0.00952;", "capacitance : 0.009x52;")
+        self.assert_error(self.run_check(), "'0.009x52' is not a number")
+
+    def test_garbled_table_entry_fails(self):
+        self.edit_liberty('"0.0031, 0.0032, 0.0070,', '"0.0031, 0.00.32, 0.0070,')
+        self.assert_error(self.run_check(), "'0.00.32' is not a number")
+
+    def test_short_table_row_fails(self):
+        self.edit_liberty('"0.0031, 0.0032, 0.0070, 0.0034, 0.0035"', '"0.0031, 0.0032, 0.0070, 0.0034"')
+        self.assert_error(self.run_check(), "values are not 5 rows of 5")
+
+    def test_load_before_slew_fails(self):
+        self.edit_liberty("""        variable_1 : input_transition_time;
+        variable_2 : total_output_net_capacitance;""", """        variable_1 : total_output_net_capacitance;
+        variable_2 : input_transition_time;""")
+        self.assert_error(self.run_check(), "expected a slew and then a load")
+
+    def test_unclosed_group_fails(self):
+        self.liberty = self.liberty.rstrip().rstrip("}")
+        self.assert_error(self.run_check(), "is not closed")
+
+    def test_missing_measurement_line_fails(self):
+        self.edit_output("energy_inv", "figures: energy input=fall", "energy input=fall")
+        self.assert_error(self.run_check(), "no energy line for input fall")
+
+    def test_missing_leakage_state_fails(self):
+        self.edit_output("leakage_cfglatch", "figures: leakage D=1.8 GATE=0 Q=1.8 Q_N=7.42553E-09 ipwr=-1.3758E-11\n", "")
+        self.assert_error(self.run_check(), "no simulated state fits when 'D&!GATE&IQ'")
+
+    def test_missing_field_fails(self):
+        self.edit_output("leakage_inv", "A=0 Y=1.8 ipwr=-1.91389E-12", "A=0 Y=1.8")
+        self.assert_error(self.run_check(), "leakage line has no ipwr")
+
+    def test_garbled_measurement_fails(self):
+        self.edit_output("leakage_inv", "ipwr=-1.91389E-12", "ipwr=-1.91.389E-12")
+        self.assert_error(self.run_check(), "is not a number")
+
+    def test_missing_end_line_fails(self):
+        self.edit_output("setup_cfglatch", "figures: end", "")
+        self.assert_error(self.run_check(), "no 'figures: end' line")
+
+    def test_ngspice_error_fails(self):
+        self.edit_output("pincap_cfglatch", "figures: end", "Error: no such vector c_d\nfigures: end")
+        self.assert_error(self.run_check(), "ngspice reported")
+
+    def test_missing_output_file_fails(self):
+        del self.outputs["setup_cfglatch"]
+        self.assert_error(self.run_check(), "setup_cfglatch.out cannot be read")
+
+    def test_latch_state_off_rail_fails(self):
+        self.edit_output("leakage_cfglatch", "D=0 GATE=0 Q=1.8 Q_N=7.42553E-09", "D=0 GATE=0 Q=0.9 Q_N=7.42553E-09")
+        self.assert_error(self.run_check(), "Q at 0.9 V is off both rails")
+
+
+if __name__ == "__main__":
+    unittest.main()
