@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of scripts/check_figures.py on stored results, without ngspice."""
 
+import os
 import re
 import subprocess
 import sys
@@ -137,6 +138,14 @@ class CheckFigures(unittest.TestCase):
     def test_when_with_a_state_not_simulated_fails(self):
         self.edit_liberty('when : "D&GATE&IQ";', 'when : "D&GATE&!IQ";')
         self.assert_error(self.run_check(), "no simulated state fits when 'D&GATE&!IQ'")
+
+    def test_impossible_state_fails(self):
+        self.edit_liberty('when : "D&!GATE&!Q&Q_N";', 'when : "D&!GATE&Q&Q_N";')
+        self.assert_error(self.run_check(), "no simulated state fits when 'D&!GATE&Q&Q_N'")
+
+    def test_self_contradicting_when_fails(self):
+        self.edit_liberty('when : "D&GATE&IQ";', 'when : "D&GATE&IQ&!Q";')
+        self.assert_error(self.run_check(), "contradicts itself")
 
     # Energy, 10%
 
@@ -335,6 +344,37 @@ class CheckFigures(unittest.TestCase):
     def test_missing_output_file_fails(self):
         del self.outputs["setup_cfglatch"]
         self.assert_error(self.run_check(), "setup_cfglatch.out cannot be read")
+
+    # Runs, with a stand-in for ngspice
+
+    def run_with_stand_in(self, script, netlists=True):
+        bin_folder = self.root / "bin"
+        bin_folder.mkdir()
+        stand_in = bin_folder / "ngspice"
+        stand_in.write_text("#!/bin/sh\n" + script)
+        stand_in.chmod(0o755)
+        extracted = self.root / "extracted"
+        extracted.mkdir()
+        if netlists:
+            for cell in ("omber12t__inv_1", "omber12t__cfglatch_1"):
+                (extracted / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
+        environment = dict(os.environ, PATH=f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+        command = [sys.executable, str(SCRIPT), "--liberty", str(CASES / "good.lib"),
+                   "--extracted", str(extracted), "--work", str(self.root / "work"), "--jobs", "2"]
+        return subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment)
+
+    def test_ngspice_exit_code_fails(self):
+        result = self.run_with_stand_in("exit 3\n")
+        self.assert_error(result, "ngspice exited with 3")
+        self.assertTrue((self.root / "work" / "setup_cfglatch" / "point.spice").is_file())
+
+    def test_ngspice_stopping_early_fails(self):
+        result = self.run_with_stand_in("echo 'figures: leakage A=0 Y=1.8 ipwr=-1e-12'\n")
+        self.assert_error(result, "no 'figures: end' line")
+
+    def test_missing_netlist_fails(self):
+        result = self.run_with_stand_in("exit 0\n", netlists=False)
+        self.assert_error(result, "omber12t__cfglatch_1.spice is missing")
 
     def test_latch_state_off_rail_fails(self):
         self.edit_output("leakage_cfglatch", "D=0 GATE=0 Q=1.8 Q_N=7.42553E-09", "D=0 GATE=0 Q=0.9 Q_N=7.42553E-09")

@@ -1,5 +1,6 @@
 /* Test case for scripts/check_figures.py: the groups it reads, with figures that
-   match the outputs/ cases. Not a characterisation. */
+   match the outputs/ cases. Not a characterisation. The latch states are named
+   both by the internal state and by the output pins. */
 library (omber12t__tt_025C_1v80) {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -81,11 +82,11 @@ library (omber12t__tt_025C_1v80) {
             value : 0.024764;
         }
         leakage_power () {
-            when : "D&!GATE&!IQ";
+            when : "D&!GATE&!Q&Q_N";
             value : 0.027331;
         }
         leakage_power () {
-            when : "!D&!GATE&IQ";
+            when : "!D&!GATE&Q&!Q_N";
             value : 0.030638;
         }
         leakage_power () {
