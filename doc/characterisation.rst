@@ -230,3 +230,107 @@ come out negative, because the high-gain node lags. They stay in the mean.
 Runs of ``pincap_cfglatch.sp`` on the netlist extracted at commit ``a8c493d``
 gave 9.513, 9.518 and 9.521 fF for GATE = 1 at 720, 1440 and 2880 levels, so
 720 levels are within 0.1%.
+
+Results
+~~~~~~~
+
+These lines come from ``make check-figures`` at commit ``f718baa``, whose
+Liberty is the one that main committed at ``ccad291``. The five decks took
+8.1 s of ngspice time and 5.0 s of wall time on two workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Liberty
+     - ngspice
+     - Allowed
+     - Result
+   * - inv_1 leakage, A
+     - 5.948 pW
+     - 5.948 pW
+     - 0.595 pW
+     - ok
+   * - inv_1 leakage, !A
+     - 3.445 pW
+     - 3.445 pW
+     - 0.345 pW
+     - ok
+   * - cfglatch_1 leakage, D&GATE&Q&!Q_N
+     - 20.753 pW
+     - 20.753 pW
+     - 2.08 pW
+     - ok
+   * - cfglatch_1 leakage, !D&GATE&!Q&Q_N
+     - 30.527 pW
+     - 30.527 pW
+     - 3.05 pW
+     - ok
+   * - cfglatch_1 leakage, D&!GATE&Q&!Q_N
+     - 24.764 pW
+     - 24.764 pW
+     - 2.48 pW
+     - ok
+   * - cfglatch_1 leakage, D&!GATE&!Q&Q_N
+     - 27.331 pW
+     - 27.331 pW
+     - 2.73 pW
+     - ok
+   * - cfglatch_1 leakage, !D&!GATE&Q&!Q_N
+     - 30.638 pW
+     - 30.638 pW
+     - 3.06 pW
+     - ok
+   * - cfglatch_1 leakage, !D&!GATE&!Q&Q_N
+     - 33.140 pW
+     - 33.140 pW
+     - 3.31 pW
+     - ok
+   * - inv_1 energy, Y falling, 120 ps and 6 fF
+     - -0.873 fJ
+     - -0.875 fJ
+     - 0.087 fJ
+     - ok
+   * - inv_1 energy, Y rising, 120 ps and 6 fF
+     - 26.511 fJ
+     - 26.527 fJ
+     - 2.65 fJ
+     - ok
+   * - cfglatch_1 D capacitance, GATE = 1
+     - 4.345 fF
+     - 9.513 fF
+     - 0.652 fF
+     - miss
+   * - cfglatch_1 setup, D rising, Q_N at 10 fF
+     - 97 ps
+     - 82.4 ps
+     - 9.7 ps
+     - miss
+   * - cfglatch_1 setup, D falling, Q_N at 10 fF
+     - 198 ps
+     - 195.7 ps
+     - 19.8 ps
+     - ok
+
+The spread of the leakage states is 1.73 times for the inverter and 1.60 times
+for the latch, so no two states of either cell differ by 2 times. A swap of the
+largest and the smallest state still shows, but the latch's states
+!D&GATE&!Q&Q_N and !D&!GATE&Q&!Q_N lie 0.4% apart and could be swapped
+unseen. Their values are nearly equal, so such a swap costs little.
+
+The Liberty gives D 4.345 fF, which is neither of the two states (1.572 fF
+with GATE low, 9.513 fF with GATE high). The characteriser counts the charge
+during the 40 ps input ramp only, and the latch's inner nodes switch after
+that. A scratch transient of the same ramp with GATE high gave 4.32 fF over the
+ramp and 9.29 fF with the window run on for another 2.43 ns, which is close to
+the transparent value here and to signoff's 9.295 fF.
+
+With Q_N at the light load of 0.5 fF, the setup deck gives 95.7 ps for D
+rising and 197.1 ps for D falling, which matches the characteriser's
+boundaries of 95.58 and 196.96 ps. The setup of D falling hardly moves with the
+load on Q_N. That of D rising drops to 82.4 ps at 10 fF. A sweep of a copy of
+the deck in 12.5 ps steps showed that the 1% push-out of Q_N sets it at both
+loads, and 1% of the slower Q_N delay at 10 fF is the larger margin. The
+heavier load gives the shorter setup, so the published light-load value is on
+the safe side, but the two do not agree within 10%.
