@@ -217,11 +217,12 @@ states shows only when they differ by more than the two tolerances together
 (1.22 times), so the largest and the smallest state of each cell must differ
 by more than that.
 
-The setup deck uses the characteriser's pass criterion. The latch must hold
-the new value after D has returned, Q and Q_N must each cross 50% exactly
-once, an output that has come within 10% of its new rail must not drop back by
-another 10% of VDD, and the D to output delay of each output must stay within
-1% of its value at the long setup. Design review row 16 asks for this run,
+The setup deck uses the characteriser's pass criterion. Q and Q_N must each
+cross 50% exactly once, an output that has come within 10% of its new rail
+must not drop back by another 10% of VDD, and the D to output delay of each
+output must stay within 1% of its value at the long setup. The deck also
+returns D 1.5 ns after GATE has fallen, and the latch must still hold the new
+value at the end. Design review row 16 asks for this run,
 because Q and Q_N are buffered outside the storage loop, so the load on Q_N
 should no longer set the setup.
 
