@@ -36,7 +36,7 @@ BUILT_LIBERTY := $(BUILD)/$(LIBERTY)
 TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 
-.PHONY: all tools library views verilog lib lib-update unit-tests test bench lef-update verilog-update clean
+.PHONY: all tools library views verilog lib lib-update unit-tests test bench lef-update verilog-update check-figures clean
 all: tools library verilog tile lib
 
 # tools
@@ -95,6 +95,10 @@ unit-tests: tools
 
 test:
 	@scripts/run_tests.sh
+
+# second simulations of the Liberty figures, on the netlists from signoff extract
+check-figures:
+	python3 scripts/check_figures.py
 
 bench: tools
 	@for cell in $(CELLS); do \

@@ -162,3 +162,176 @@ that falls as the load grows, or a slew that falls as the input slew grows,
 also stops the run. The outputs of the latch are buffered, so their slew
 hardly depends on the input slew, and steps down of up to 0.5 ps or 1% are
 taken as simulator noise.
+
+Second simulations
+------------------
+
+signoff re-simulates every delay and slew table tightly, but it checks energy,
+leakage and pin capacitance only within a factor of 1.35 and constraints only
+by a pass and fail probe. Each of those figures is therefore also simulated by
+a deck of a different form, which is tight enough to catch a factor of 2, a
+swapped state or a swapped edge. ``make check-figures`` runs
+``scripts/check_figures.py``. It reads the Liberty, runs the decks in
+``tests/figures/`` on ``build/extracted/CELL.spice`` (two at a time, one
+ngspice thread each, each in its own folder under ``build/figures/``), prints
+one line per figure with both values and the allowed difference, and exits
+non-zero on any miss or on anything it cannot judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 42 18
+
+   * - Figure
+     - Deck
+     - Second simulation
+     - Allowed
+   * - Leakage of every named state
+     - ``leakage_inv.sp``, ``leakage_cfglatch.sp``
+     - ``.op`` with the state's inputs held, P = VDD x I(VPWR). The latch's
+       held value is set by a nodeset on its storage node and read back from
+       Q and Q_N.
+     - 10%
+   * - Inverter energy
+     - ``energy_inv.sp``
+     - One transient with a rising and a falling input at the middle slew and
+       load of the grid. The supply charge of each half is compared with
+       fall_power plus leakage, and with rise_power plus C_load VDD^2 plus
+       leakage.
+     - 10% each
+   * - Latch D capacitance
+     - ``pincap_cfglatch.sp``
+     - AC at 10 MHz with GATE held low and then high,
+       C = Im(I) / (2 pi f V), at 721 DC levels of D from 0 to VDD. The mean
+       over the levels is the quasi-static charge over swing. It is compared
+       in the state that the Liberty comment names, else in the larger one.
+     - 15%
+   * - Latch setup with Q_N at 10 fF
+     - ``setup_cfglatch.sp``
+     - Bisection of D rising and falling against the falling GATE, 12 steps
+       between 0.5 ns and -0.3 ns, 50 ps slews on both pins, the light load
+       on Q and 10 fF on Q_N. Compared with the published light-load setup.
+     - 10% or 5 ps, the larger
+
+The leakage check also prints the spread of each cell's states. A swap of two
+states shows only when they differ by more than the two tolerances together
+(1.22 times), so the largest and the smallest state of each cell must differ
+by more than that.
+
+The setup deck uses the characteriser's pass criterion. Q and Q_N must each
+cross 50% exactly once, an output that has come within 10% of its new rail
+must not drop back by another 10% of VDD, and the D to output delay of each
+output must stay within 1% of its value at the long setup. The deck also
+returns D 1.5 ns after GATE has fallen, and the latch must still hold the new
+value at the end. Design review row 16 asks for this run,
+because Q and Q_N are buffered outside the storage loop, so the load on Q_N
+should no longer set the setup.
+
+Near the switching point of the latch's inverters a few of the 10 MHz points
+come out negative, because the high-gain node lags. They stay in the mean.
+Runs of ``pincap_cfglatch.sp`` on the netlist extracted at commit ``a8c493d``
+gave 9.513, 9.518 and 9.521 fF for GATE = 1 at 720, 1440 and 2880 levels, so
+720 levels are within 0.1%.
+
+Results
+~~~~~~~
+
+These lines come from ``make check-figures`` at commit ``f718baa``, whose
+Liberty is the one that main committed at ``ccad291``. The five decks took
+8.1 s of ngspice time and 5.0 s of wall time on two workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Liberty
+     - ngspice
+     - Allowed
+     - Result
+   * - inv_1 leakage, A
+     - 5.948 pW
+     - 5.948 pW
+     - 0.595 pW
+     - ok
+   * - inv_1 leakage, !A
+     - 3.445 pW
+     - 3.445 pW
+     - 0.345 pW
+     - ok
+   * - cfglatch_1 leakage, D&GATE&Q&!Q_N
+     - 20.753 pW
+     - 20.753 pW
+     - 2.08 pW
+     - ok
+   * - cfglatch_1 leakage, !D&GATE&!Q&Q_N
+     - 30.527 pW
+     - 30.527 pW
+     - 3.05 pW
+     - ok
+   * - cfglatch_1 leakage, D&!GATE&Q&!Q_N
+     - 24.764 pW
+     - 24.764 pW
+     - 2.48 pW
+     - ok
+   * - cfglatch_1 leakage, D&!GATE&!Q&Q_N
+     - 27.331 pW
+     - 27.331 pW
+     - 2.73 pW
+     - ok
+   * - cfglatch_1 leakage, !D&!GATE&Q&!Q_N
+     - 30.638 pW
+     - 30.638 pW
+     - 3.06 pW
+     - ok
+   * - cfglatch_1 leakage, !D&!GATE&!Q&Q_N
+     - 33.140 pW
+     - 33.140 pW
+     - 3.31 pW
+     - ok
+   * - inv_1 energy, Y falling, 120 ps and 6 fF
+     - -0.873 fJ
+     - -0.875 fJ
+     - 0.087 fJ
+     - ok
+   * - inv_1 energy, Y rising, 120 ps and 6 fF
+     - 26.511 fJ
+     - 26.527 fJ
+     - 2.65 fJ
+     - ok
+   * - cfglatch_1 D capacitance, GATE = 1
+     - 4.345 fF
+     - 9.513 fF
+     - 0.652 fF
+     - miss
+   * - cfglatch_1 setup, D rising, Q_N at 10 fF
+     - 97 ps
+     - 82.4 ps
+     - 9.7 ps
+     - miss
+   * - cfglatch_1 setup, D falling, Q_N at 10 fF
+     - 198 ps
+     - 195.7 ps
+     - 19.8 ps
+     - ok
+
+The spread of the leakage states is 1.73 times for the inverter and 1.60 times
+for the latch, so no two states of either cell differ by 2 times. A swap of the
+largest and the smallest state still shows, but the latch's states
+!D&GATE&!Q&Q_N and !D&!GATE&Q&!Q_N lie 0.4% apart and could be swapped
+unseen. Their values are nearly equal, so such a swap costs little.
+
+The Liberty gives D 4.345 fF, which is neither of the two states (1.572 fF
+with GATE low, 9.513 fF with GATE high). The characteriser counts the charge
+during the 40 ps input ramp only, and the latch's inner nodes switch after
+that. A scratch transient of the same ramp with GATE high gave 4.32 fF over the
+ramp and 9.29 fF with the window run on for another 2.43 ns, which is close to
+the transparent value here and to signoff's 9.295 fF.
+
+With Q_N at the light load of 0.5 fF, the setup deck gives 95.7 ps for D
+rising and 197.1 ps for D falling, which matches the characteriser's
+boundaries of 95.58 and 196.96 ps. The setup of D falling hardly moves with the
+load on Q_N. That of D rising drops to 82.4 ps at 10 fF. A sweep of a copy of
+the deck in 12.5 ps steps showed that the 1% push-out of Q_N sets it at both
+loads, and 1% of the slower Q_N delay at 10 fF is the larger margin. The
+heavier load gives the shorter setup, so the published light-load value is on
+the safe side, but the two do not agree within 10%.
