@@ -98,7 +98,7 @@ test:
 
 # second simulations of the Liberty figures, on the netlists from signoff extract
 check-figures:
-	python3 scripts/check_figures.py
+	python3 scripts/check_figures.py --pending signoff/pending
 
 bench: tools
 	@for cell in $(CELLS); do \

@@ -40,8 +40,8 @@ directly with it.
        the leakage over the window, less C VDD\ :sup:`2` for each output
        load that rises
    * - Pin capacitance
-     - charge from the pin's source during the input ramp of a 40 ps slew,
-       over VDD
+     - charge from the pin's source from the start of a 40 ps input ramp
+       until the cell has settled, over VDD
    * - Leakage (nW)
      - VDD times the mean VPWR current over the last 5 ns of a 20 ns hold;
        ``cell_leakage_power`` is the mean of the named states
@@ -175,7 +175,11 @@ swapped state or a swapped edge. ``make check-figures`` runs
 ``tests/figures/`` on ``build/extracted/CELL.spice`` (two at a time, one
 ngspice thread each, each in its own folder under ``build/figures/``), prints
 one line per figure with both values and the allowed difference, and exits
-non-zero on any miss or on anything it cannot judge.
+non-zero on anything it cannot judge and on any miss that ``signoff/pending``
+does not list. A listed miss is a row ``figures:FIGURE:NAME`` with its reason,
+where NAME is the printed name with every run of other characters made one
+underscore. The check also fails on a row under which nothing misses, so a row
+goes once its figure is met.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +215,12 @@ non-zero on any miss or on anything it cannot judge.
        between 0.5 ns and -0.3 ns, 50 ps slews on both pins, the light load
        on Q and 10 fF on Q_N. Compared with the published light-load setup.
      - 10% or 5 ps, the larger
+   * - Latch capture with Q_N at 10 fF
+     - ``setup_cfglatch.sp``
+     - The same bisection judged on the stored value alone, once with the
+       light load on Q_N and once with 10 fF. The two are compared with each
+       other.
+     - 2% or 1 ps, the larger
 
 The leakage check also prints the spread of each cell's states. A swap of two
 states shows only when they differ by more than the two tolerances together
@@ -220,7 +230,9 @@ by more than that.
 The setup deck uses the characteriser's pass criterion. Q and Q_N must each
 cross 50% exactly once, an output that has come within 10% of its new rail
 must not drop back by another 10% of VDD, and the D to output delay of each
-output must stay within 1% of its value at the long setup. The deck also
+output must not grow by more than 1% of its value at the long setup with the
+light load. That allowance is held in picoseconds when Q_N carries 10 fF,
+because 1% of Q_N's own, slower delay would widen it with the load under test. The deck also
 returns D 1.5 ns after GATE has fallen, and the latch must still hold the new
 value at the end. Design review row 16 asks for this run,
 because Q and Q_N are buffered outside the storage loop, so the load on Q_N

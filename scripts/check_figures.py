@@ -24,6 +24,8 @@ ENERGY_TOLERANCE = 0.10
 CAPACITANCE_TOLERANCE = 0.15
 SETUP_TOLERANCE = 0.10
 SETUP_FLOOR = 5e-12
+CAPTURE_TOLERANCE = 0.02
+CAPTURE_FLOOR = 1e-12
 
 # Two leakage states can be told apart only when they differ by more than both tolerances.
 LEAKAGE_SPREAD = (1 + LEAKAGE_TOLERANCE) / (1 - LEAKAGE_TOLERANCE)
@@ -550,19 +552,25 @@ def kind_records(records, kind, deck):
     return found
 
 
+def row_key(figure, name):
+    return f"figures:{figure}:" + re.sub(r"[^A-Za-z0-9_.]+", "_", name).strip("_")
+
+
 class Result:
-    def __init__(self, figure, label, liberty, simulated, allowed, unit_name, scale):
+    def __init__(self, figure, label, liberty, simulated, allowed, unit_name, scale, names=("liberty", "ngspice")):
         self.figure = figure
         self.label = label
+        self.key = row_key(figure, label)
         self.ok = abs(liberty - simulated) <= allowed
-        self.text = (f"{figure} {label}: liberty {liberty / scale:.5g} {unit_name}, "
-                     f"ngspice {simulated / scale:.5g} {unit_name}, "
+        self.text = (f"{figure} {label}: {names[0]} {liberty / scale:.5g} {unit_name}, "
+                     f"{names[1]} {simulated / scale:.5g} {unit_name}, "
                      f"differ {abs(liberty - simulated) / scale:.3g}, allowed {allowed / scale:.3g}")
 
 
 class Spread:
     def __init__(self, cell, high, low):
         self.figure = "leakage"
+        self.key = row_key("leakage", f"{cell} spread")
         self.ratio = high[1] / low[1] if low[1] > 0 else math.inf
         self.ok = self.ratio > LEAKAGE_SPREAD
         self.text = (f"leakage spread {cell}: {high[0]} {high[1] * 1e12:.5g} pW over {low[0]} "
@@ -771,6 +779,10 @@ def compare_setup(library, parameters, outputs):
             raise FigureError(f"{at}: D {edge} is not stored even {SETUP_LONG * 1e9:g} ns before GATE falls")
         if record.get("short_pass") != 0:
             raise FigureError(f"{at}: D {edge} is still stored {-SETUP_SHORT * 1e9:g} ns after GATE falls")
+        for output in ("q", "qn"):
+            tolerance = record.get(f"tolerance_{output}")
+            if not tolerance > 0:
+                raise FigureError(f"{at}: no push-out allowance for {output}, so the light-load long setup failed")
         if record.get("steps") != SETUP_STEPS:
             raise FigureError(f"{at}: bisection made {record.get('steps'):g} of {SETUP_STEPS} steps")
         table = only(setup.children(f"{edge}_constraint"), f"{edge}_constraint", where)
@@ -784,12 +796,58 @@ def compare_setup(library, parameters, outputs):
     return results
 
 
+# Where the storage loop takes the new value, judged on the stored value alone.
+# With Q and Q_N outside the loop, 10 fF on Q_N must not move it.
+def compare_capture(library, parameters, outputs):
+    deck = "setup_cfglatch"
+    records = {record.get("edge"): record
+               for record in kind_records(parse_output(deck, outputs[deck]), "capture", deck)}
+    results = []
+    for edge in ("rise", "fall"):
+        record = records.get(edge)
+        if record is None:
+            raise FigureError(f"{deck}: no capture line for D {edge}")
+        if record.get("steps") != SETUP_STEPS:
+            raise FigureError(f"{deck}.out:{record.line}: capture bisection made {record.get('steps'):g} "
+                              f"of {SETUP_STEPS} steps")
+        light, loaded = record.get("light"), record.get("loaded")
+        allowed = max(CAPTURE_TOLERANCE * abs(light), CAPTURE_FLOOR)
+        label = f"{LATCH} D {edge} capture, Q_N at {SETUP_LOAD_QN * 1e15:g} fF against the light load"
+        results.append(Result("capture", label, light, loaded, allowed, "ps", 1e-12, ("light", "loaded")))
+    return results
+
+
 COMPARISONS = (
     ("leakage", compare_leakage),
     ("energy", compare_energy),
     ("pincap", compare_pincap),
     ("setup", compare_setup),
+    ("capture", compare_capture),
 )
+
+
+# Rows of signoff/pending that list a known miss, as 'figures:FIGURE:NAME reason'
+
+PENDING_COMMENT = re.compile(r"(^|\s)#.*")
+
+
+def read_pending(path):
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError as error:
+        raise FigureError(f"{path}: {error.strerror}") from None
+    rows = {}
+    for number_, raw in enumerate(text.splitlines(), 1):
+        line = PENDING_COMMENT.sub("", raw).strip()
+        if not line.startswith("figures:"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise FigureError(f"{path}:{number_}: row {key} gives no reason")
+        if key in rows:
+            raise FigureError(f"{path}:{number_}: row {key} is listed twice")
+        rows[key] = number_
+    return rows
 
 
 def main():
@@ -801,11 +859,14 @@ def main():
     parser.add_argument("--outputs", type=Path,
                         help="judge DECK.out or DECK/DECK.out in this folder instead of running ngspice")
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"ngspice runs at once, 1 to {MAX_JOBS}")
+    parser.add_argument("--pending", type=Path,
+                        help="signoff/pending, whose figures: rows list the misses that do not fail the check")
     args = parser.parse_args()
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
 
     try:
+        listed = read_pending(args.pending) if args.pending else {}
         library = Library(args.liberty)
         parameters = deck_parameters(library)
     except FigureError as error:
@@ -825,13 +886,24 @@ def main():
         except FigureError as error:
             errors.append(f"{name}: {error}")
 
+    keys = {result.key for result in results}
+    for key, number_ in listed.items():
+        if key not in keys:
+            errors.append(f"{args.pending}:{number_}: row {key} names no figure of this run")
     for result in results:
         print(f"{result.text}  {'ok' if result.ok else 'MISS'}")
+        if result.key in listed and result.ok:
+            errors.append(f"{args.pending}:{listed[result.key]}: nothing misses under row {result.key}, remove it")
+        elif not result.ok:
+            state = "listed" if result.key in listed else "not listed"
+            print(f"check_figures: miss {result.key} is {state} in signoff/pending")
     for error in errors:
         print(f"check_figures: {error}", file=sys.stderr)
     misses = sum(not result.ok for result in results)
-    print(f"check_figures: {len(results)} figures, {misses} missed, {len(errors)} could not be judged")
-    return 1 if misses or errors else 0
+    unlisted = sum(not result.ok and result.key not in listed for result in results)
+    print(f"check_figures: {len(results)} figures, {misses} missed ({misses - unlisted} listed), "
+          f"{len(errors)} could not be judged")
+    return 1 if unlisted or errors else 0
 
 
 if __name__ == "__main__":

@@ -52,13 +52,16 @@ class CheckFigures(unittest.TestCase):
         self.assertEqual(self.outputs[deck].count(old), 1, old)
         self.outputs[deck] = self.outputs[deck].replace(old, new)
 
-    def run_check(self):
+    def run_check(self, pending=None):
         (self.root / "test.lib").write_text(self.liberty)
         (self.root / "outputs").mkdir(exist_ok=True)
         for deck, text in self.outputs.items():
             (self.root / "outputs" / f"{deck}.out").write_text(text)
         command = [sys.executable, str(SCRIPT), "--liberty", str(self.root / "test.lib"),
                    "--outputs", str(self.root / "outputs")]
+        if pending is not None:
+            (self.root / "pending").write_text(pending)
+            command += ["--pending", str(self.root / "pending")]
         return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
     def line(self, result, start):
@@ -80,7 +83,7 @@ class CheckFigures(unittest.TestCase):
         result = self.run_check()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(result.stderr, "")
-        self.assertIn("check_figures: 15 figures, 0 missed, 0 could not be judged", result.stdout)
+        self.assertIn("check_figures: 17 figures, 0 missed (0 listed), 0 could not be judged", result.stdout)
 
     # Leakage, 10%
 
@@ -262,6 +265,85 @@ class CheckFigures(unittest.TestCase):
     def test_setup_bisection_one_step_short_fails(self):
         self.edit_output("setup_cfglatch", "steps=12 setup=8.24219E-11", "steps=11 setup=8.24219E-11")
         self.assert_error(self.run_check(), "bisection made 11 of 12 steps")
+
+    # Capture boundary with Q_N loaded
+
+    def test_capture_inside_and_outside_one_picosecond(self):
+        # the light-load boundary is 46.68 ps, so the 1 ps floor is larger than 2% of it
+        for loaded, verdict in (("4.56897E-11", "ok"), ("4.56697E-11", "MISS"),
+                                ("4.76697E-11", "ok"), ("4.76897E-11", "MISS")):
+            with self.subTest(loaded=loaded):
+                self.setUp()
+                self.edit_output("setup_cfglatch", "loaded=4.65234E-11", f"loaded={loaded}")
+                self.assert_figure(self.run_check(), "capture omber12t__cfglatch_1 D rise", verdict)
+
+    def test_capture_inside_and_outside_two_percent(self):
+        # 2% of the 84.96 ps light-load boundary is 1.70 ps
+        for loaded, verdict in (("8.32809E-11", "ok"), ("8.32409E-11", "MISS"),
+                                ("8.66409E-11", "ok"), ("8.66809E-11", "MISS")):
+            with self.subTest(loaded=loaded):
+                self.setUp()
+                self.edit_output("setup_cfglatch", "loaded=8.47656E-11", f"loaded={loaded}")
+                self.assert_figure(self.run_check(), "capture omber12t__cfglatch_1 D fall", verdict)
+
+    def test_capture_missing_line_fails(self):
+        self.edit_output("setup_cfglatch", "figures: capture edge=fall steps=12 light=8.49609E-11 loaded=8.47656E-11\n", "")
+        self.assert_error(self.run_check(), "no capture line for D fall")
+
+    def test_capture_bisection_one_step_short_fails(self):
+        self.edit_output("setup_cfglatch", "capture edge=rise steps=12", "capture edge=rise steps=11")
+        self.assert_error(self.run_check(), "capture bisection made 11 of 12 steps")
+
+    # Misses listed in signoff/pending
+
+    SETUP_ROW = "figures:setup:omber12t__cfglatch_1_D_rise_setup_Q_N_at_10_fF"
+
+    def make_setup_rise_miss(self):
+        self.edit_output("setup_cfglatch", "setup=8.24219E-11", "setup=6.5E-11")
+
+    def test_listed_miss_passes(self):
+        self.make_setup_rise_miss()
+        result = self.run_check(f"# known\n{self.SETUP_ROW}   setup at 10 fF differs\n")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn(f"miss {self.SETUP_ROW} is listed", result.stdout)
+        self.assertTrue(self.line(result, "setup omber12t__cfglatch_1 D rise").endswith("MISS"))
+
+    def test_unlisted_miss_fails_beside_pending(self):
+        self.make_setup_rise_miss()
+        result = self.run_check("figures:setup:omber12t__cfglatch_1_D_fall_setup_Q_N_at_10_fF   other edge\n")
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn(f"miss {self.SETUP_ROW} is not listed", result.stdout)
+
+    def test_stale_row_fails(self):
+        result = self.run_check(f"{self.SETUP_ROW}   setup at 10 fF differs\n")
+        self.assert_error(result, f"nothing misses under row {self.SETUP_ROW}, remove it")
+
+    def test_row_of_no_figure_fails(self):
+        result = self.run_check("figures:setup:omber12t__cfglatch_1_D_sideways   no such figure\n")
+        self.assert_error(result, "names no figure of this run")
+
+    def test_row_without_reason_fails(self):
+        self.make_setup_rise_miss()
+        self.assert_error(self.run_check(f"{self.SETUP_ROW}\n"), "gives no reason")
+
+    def test_row_listed_twice_fails(self):
+        self.make_setup_rise_miss()
+        self.assert_error(self.run_check(f"{self.SETUP_ROW} one\n{self.SETUP_ROW} two\n"), "is listed twice")
+
+    def test_missing_pending_file_fails(self):
+        (self.root / "outputs").mkdir(exist_ok=True)
+        command = [sys.executable, str(SCRIPT), "--liberty", str(CASES / "good.lib"),
+                   "--outputs", str(CASES / "outputs"), "--pending", str(self.root / "no_such_pending")]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        self.assert_error(result, "no_such_pending")
+
+    def test_setup_light_load_reference_failing_fails(self):
+        self.edit_output("setup_cfglatch", "tolerance_q=1.84733E-12", "tolerance_q=-1")
+        self.assert_error(self.run_check(), "no push-out allowance for q")
+
+    def test_setup_missing_allowance_fails(self):
+        self.edit_output("setup_cfglatch", " tolerance_qn=9.0716E-13", "")
+        self.assert_error(self.run_check(), "setup line has no tolerance_qn")
 
     def test_setup_long_setup_failing_fails(self):
         self.edit_output("setup_cfglatch", "edge=fall long_pass=1", "edge=fall long_pass=0")

@@ -217,10 +217,11 @@ struct DeckWriter {
         out << "let stop = " << edge << "_end + settle\n";
         loads("$&load");
         out << "tran 1e-12 $&stop 0 1e-12\n";
-        out << "meas tran m_charge integ i(" << source(entry.pin) << ") from=$&" << edge << " to=$&" << edge
-            << "_end\n";
-        out << "echo \"omber-char capacitance." << index << " 0 0 charge=$&m_charge from=$&" << edge << " to=$&" << edge
-            << "_end\"\n";
+        // The charge is counted until the cell has settled, not only over the ramp,
+        // because a pass-gate input goes on charging inner nodes after its own edge.
+        out << "meas tran m_charge integ i(" << source(entry.pin) << ") from=$&" << edge << " to=$&stop\n";
+        out << "echo \"omber-char capacitance." << index << " 0 0 charge=$&m_charge from=$&" << edge
+            << " to=$&stop\"\n";
         out << "destroy all\n";
     }
 

@@ -42,7 +42,14 @@ let delay_q = 0
 let delay_qn = 0
 let reference_q = 0
 let reference_qn = 0
+let tolerance_q = 0
+let tolerance_qn = 0
 let done = 0
+let capture_low = 0
+let capture_high = 0
+let capture_light = 0
+let capture_loaded = 0
+let step = 0
 
 foreach falling 0 1
   let d0 = $falling * vdd
@@ -59,14 +66,22 @@ foreach falling 0 1
     let ramp_back = ramp_rise
   end
 
-  * run 0 is the long setup, run 1 the short one, then the bisection
-  let run = 0
+  * run -1 is the long setup with the light load on Q_N, which sets the push-out
+  * allowed in seconds. The allowance stays fixed, because 1% of Q_N's own delay
+  * into 10 fF would let the latch's capture boundary move unseen. Run 0 is the
+  * long setup with the load under test, run 1 the short one, then the bisection.
+  let run = -1
   let low = short_setup
   let high = long_setup
   let long_pass = 0
   let short_pass = 0
   while run < steps + 2
-    if run eq 0
+    if run eq -1
+      alter cqn = $&load_q
+    else
+      alter cqn = $&load_qn
+    end
+    if run < 1
       let setup = long_setup
     else
       if run eq 1
@@ -126,16 +141,24 @@ foreach falling 0 1
     end
 
     * push-out against the long setup
+    if run eq -1
+      let tolerance_q = delay_q * pushout
+      let tolerance_qn = delay_qn * pushout
+      if pass eq 0
+        let tolerance_q = -1
+      end
+    end
     if run eq 0
       let long_pass = pass
       let reference_q = delay_q
       let reference_qn = delay_qn
-    else
+    end
+    if run > 0
       if pass eq 1
-        if delay_q > reference_q * (1 + pushout)
+        if delay_q > reference_q + tolerance_q
           let pass = 0
         end
-        if delay_qn > reference_qn * (1 + pushout)
+        if delay_qn > reference_qn + tolerance_qn
           let pass = 0
         end
       end
@@ -153,7 +176,50 @@ foreach falling 0 1
     let run = run + 1
   end
   let done = run - 2
-  echo "figures: setup edge=$edge long_pass=$&long_pass short_pass=$&short_pass steps=$&done setup=$&high fail=$&low reference_q=$&reference_q reference_qn=$&reference_qn"
+  echo "figures: setup edge=$edge long_pass=$&long_pass short_pass=$&short_pass steps=$&done setup=$&high fail=$&low reference_q=$&reference_q reference_qn=$&reference_qn tolerance_q=$&tolerance_q tolerance_qn=$&tolerance_qn"
+
+  * capture boundary: the stored value alone, with the light load on Q_N and then the test load
+  foreach loaded 0 1
+    if $loaded eq 0
+      alter cqn = $&load_q
+    else
+      alter cqn = $&load_qn
+    end
+    let capture_low = short_setup
+    let capture_high = long_setup
+    let step = 0
+    while step < steps
+      let setup = (capture_low + capture_high) / 2
+      let t_d = tgate - setup
+      let t1 = t_d - ramp_to / 2
+      let t2 = t_d + ramp_to / 2
+      let t3 = tgate + return_after - ramp_back / 2
+      let t4 = tgate + return_after + ramp_back / 2
+      alter @vd[pwl] = [ 0 $&d0 $&t1 $&d0 $&t2 $&d1 $&t3 $&d1 $&t4 $&d0 ]
+      tran $&tstep $&tstop 0 $&maxstep
+      let q_end = v(q)[length(v(q)) - 1]
+      let qn_end = v(q_n)[length(v(q_n)) - 1]
+      let pass = 0
+      if abs(q_end - d1) < rail
+        if abs(qn_end - d0) < rail
+          let pass = 1
+        end
+      end
+      if pass eq 1
+        let capture_high = setup
+      else
+        let capture_low = setup
+      end
+      destroy all
+      let step = step + 1
+    end
+    if $loaded eq 0
+      let capture_light = capture_high
+    else
+      let capture_loaded = capture_high
+    end
+  end
+  echo "figures: capture edge=$edge steps=$&step light=$&capture_light loaded=$&capture_loaded"
 end
 echo "figures: end"
 .endc
