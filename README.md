@@ -12,9 +12,9 @@ make bench    # generator timing
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack or on a latch whose D pin has no timed path.
 
-`make test` runs the unit tests under ctest, rebuilds everything from source and then runs `signoff run signoff/omber12t.toml` whole. It fails when signoff fails, and prints `signoff/pending` at the end. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+`make test` runs the unit tests under ctest, rebuilds everything from source, characterises the cells, runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. `make bench` generates every cell 20 times and prints the time per cell, the nets routed and the rip-up rounds. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
 
 ## Tools
 
@@ -47,9 +47,10 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | `lef/` | cell and site LEF |
 | `lib/` | Liberty at tt, written by `omber-char` |
 | `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
-| `scripts/` | Magic Tcl, the test driver and the check of router opens against `signoff/pending` |
-| `tile/` | the fabric tile netlist and its place-and-route scripts |
-| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`) and of `omber-char` (`cases/char/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`) |
+| `scripts/` | Magic Tcl, the test driver, and the project checks: router opens, second simulations, corner naming |
+| `tile/` | the fabric tile netlist, its place-and-route and timing scripts and its constraints |
+| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`) and of `omber-char` (`cases/char/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
