@@ -1,4 +1,5 @@
 // Unit tests of omber-char, one named case per ctest entry
+#include "check.hpp"
 #include "char/deck.hpp"
 #include "char/liberty.hpp"
 #include "char/measure.hpp"
@@ -22,40 +23,12 @@ using namespace omber::characterise;
 
 namespace {
 
-// assertions
-int failures = 0;
+using check::expect;
+using check::expectEqual;
+using check::expectError;
+using check::expectNear;
 
-void expect(bool condition, const std::string &what, int line) {
-    if (condition) return;
-    ++failures;
-    std::cerr << "char_tests.cpp:" << line << ": failed: " << what << "\n";
-}
-
-void expectNear(double actual, double wanted, double tolerance, const std::string &what, int line) {
-    if (std::abs(actual - wanted) <= tolerance) return;
-    std::ostringstream message;
-    message << what << " is " << actual << ", wanted " << wanted;
-    expect(false, message.str(), line);
-}
-
-void expectError(const std::function<void()> &action, const std::string &fragment, const std::string &what, int line) {
-    try {
-        action();
-    } catch (const Error &error) {
-        std::string message = error.what();
-        expect(message.find(fragment) != std::string::npos,
-               what + " failed with '" + message + "', wanted a message with '" + fragment + "'", line);
-        return;
-    } catch (const std::exception &error) {
-        expect(false, what + " threw a " + typeid(error).name() + " ('" + error.what() + "'), not omber::Error", line);
-        return;
-    }
-    expect(false, what + " did not fail", line);
-}
-
-#define EXPECT(condition) expect((condition), #condition, __LINE__)
-#define EXPECT_NEAR(actual, wanted, tolerance) expectNear((actual), (wanted), (tolerance), #actual, __LINE__)
-#define EXPECT_ERROR(statement, fragment) expectError([&]() { statement; }, (fragment), #statement, __LINE__)
+#define EXPECT_NEAR(actual, wanted, tolerance) check::expectNear((actual), (wanted), (tolerance), #actual, __LINE__)
 
 // fixtures
 const std::string kSource = OMBER_SOURCE_DIR;
@@ -343,7 +316,7 @@ void lefArea() {
     EXPECT_ERROR(readLefArea(kSource + "/lef/omber12t__inv_1.lef", "omber12t__nand2_1"), "no SIZE for MACRO");
 }
 
-const std::map<std::string, std::function<void()>> kCases = {
+const check::Cases kCases = {
     {"char_parse_good", parseGood},
     {"char_parse_garbled", parseGarbled},
     {"char_parse_missing", parseMissing},
@@ -379,26 +352,4 @@ const std::map<std::string, std::function<void()>> kCases = {
 
 } // namespace
 
-int main(int argc, char **argv) {
-    std::vector<std::string> names;
-    for (int k = 1; k < argc; ++k) names.push_back(argv[k]);
-    if (names.empty())
-        for (const auto &entry : kCases) names.push_back(entry.first);
-
-    for (const auto &name : names) {
-        auto found = kCases.find(name);
-        if (found == kCases.end()) {
-            std::cerr << "char_tests: no case " << name << "\n";
-            return 2;
-        }
-        int before = failures;
-        try {
-            found->second();
-        } catch (const std::exception &error) {
-            ++failures;
-            std::cerr << name << ": threw " << error.what() << "\n";
-        }
-        std::cout << name << ": " << (failures == before ? "pass" : "FAIL") << "\n";
-    }
-    return failures == 0 ? 0 : 1;
-}
+int main(int argc, char **argv) { return check::run(kCases, argc, argv, "char_tests"); }

@@ -1,4 +1,5 @@
 // Tests of omber-specify, one named case per ctest entry
+#include "check.hpp"
 #include "liberty.hpp"
 #include "specify.hpp"
 
@@ -18,41 +19,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// assertions
-int failures = 0;
-
-void expect(bool condition, const std::string &what, int line) {
-    if (condition) return;
-    ++failures;
-    std::cerr << "specify_tests.cpp:" << line << ": failed: " << what << "\n";
-}
-
-template <typename A, typename B>
-void expectEqual(const A &actual, const B &wanted, const std::string &what, int line) {
-    if (actual == wanted) return;
-    std::ostringstream message;
-    message << what << " is\n" << actual << "\nwanted\n" << wanted;
-    expect(false, message.str(), line);
-}
-
-void expectError(const std::function<void()> &action, const std::string &fragment, const std::string &what, int line) {
-    try {
-        action();
-    } catch (const Error &error) {
-        std::string message = error.what();
-        expect(message.find(fragment) != std::string::npos,
-               what + " failed with '" + message + "', wanted a message with '" + fragment + "'", line);
-        return;
-    } catch (const std::exception &error) {
-        expect(false, what + " threw a " + typeid(error).name() + " ('" + error.what() + "'), not omber::Error", line);
-        return;
-    }
-    expect(false, what + " did not fail", line);
-}
-
-#define EXPECT(condition) expect((condition), #condition, __LINE__)
-#define EXPECT_EQ(actual, wanted) expectEqual((actual), (wanted), #actual, __LINE__)
-#define EXPECT_ERROR(statement, fragment) expectError([&]() { statement; }, (fragment), #statement, __LINE__)
+using check::expect;
+using check::expectEqual;
+using check::expectError;
+using check::expectNear;
 
 // fixtures
 const std::string kSource = OMBER_SOURCE_DIR;
@@ -379,7 +349,7 @@ void realLibrary() {
     }
 }
 
-const std::map<std::string, std::function<void()>> kCasesByName = {
+const check::Cases kCasesByName = {
     {"specify_middle_index", middleIndex},
     {"specify_inverter_entry", inverterEntry},
     {"specify_own_index", ownIndexAndOneDimension},
@@ -402,26 +372,4 @@ const std::map<std::string, std::function<void()>> kCasesByName = {
 
 } // namespace
 
-int main(int argc, char **argv) {
-    std::vector<std::string> names;
-    for (int k = 1; k < argc; ++k) names.push_back(argv[k]);
-    if (names.empty())
-        for (const auto &entry : kCasesByName) names.push_back(entry.first);
-
-    for (const auto &name : names) {
-        auto found = kCasesByName.find(name);
-        if (found == kCasesByName.end()) {
-            std::cerr << "specify_tests: no case " << name << "\n";
-            return 2;
-        }
-        int before = failures;
-        try {
-            found->second();
-        } catch (const std::exception &error) {
-            ++failures;
-            std::cerr << name << ": threw " << error.what() << "\n";
-        }
-        std::cout << name << ": " << (failures == before ? "pass" : "FAIL") << "\n";
-    }
-    return failures == 0 ? 0 : 1;
-}
+int main(int argc, char **argv) { return check::run(kCasesByName, argc, argv, "specify_tests"); }

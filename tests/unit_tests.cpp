@@ -1,4 +1,5 @@
 // Unit tests of the omber library, one named case per ctest entry
+#include "check.hpp"
 #include "expr.hpp"
 #include "layout.hpp"
 #include "netlist.hpp"
@@ -22,49 +23,12 @@ using namespace omber;
 
 namespace {
 
-// assertions
-int failures = 0;
+using check::expect;
+using check::expectEqual;
+using check::expectError;
+using check::expectNear;
 
-void expect(bool condition, const std::string &what, int line) {
-    if (condition) return;
-    ++failures;
-    std::cerr << "unit_tests.cpp:" << line << ": failed: " << what << "\n";
-}
-
-template <typename A, typename B>
-void expectEqual(const A &actual, const B &wanted, const std::string &what, int line) {
-    if (actual == wanted) return;
-    std::ostringstream message;
-    message << what << " is " << actual << ", wanted " << wanted;
-    expect(false, message.str(), line);
-}
-
-void expectNear(double actual, double wanted, const std::string &what, int line) {
-    if (std::abs(actual - wanted) <= 1e-12 * std::max(1.0, std::abs(wanted))) return;
-    std::ostringstream message;
-    message << what << " is " << actual << ", wanted " << wanted;
-    expect(false, message.str(), line);
-}
-
-void expectError(const std::function<void()> &action, const std::string &fragment, const std::string &what, int line) {
-    try {
-        action();
-    } catch (const Error &error) {
-        std::string message = error.what();
-        expect(message.find(fragment) != std::string::npos,
-               what + " failed with '" + message + "', wanted a message with '" + fragment + "'", line);
-        return;
-    } catch (const std::exception &error) {
-        expect(false, what + " threw a " + typeid(error).name() + " ('" + error.what() + "'), not omber::Error", line);
-        return;
-    }
-    expect(false, what + " did not fail", line);
-}
-
-#define EXPECT(condition) expect((condition), #condition, __LINE__)
-#define EXPECT_EQ(actual, wanted) expectEqual((actual), (wanted), #actual, __LINE__)
-#define EXPECT_NEAR(actual, wanted) expectNear((actual), (wanted), #actual, __LINE__)
-#define EXPECT_ERROR(statement, fragment) expectError([&]() { statement; }, (fragment), #statement, __LINE__)
+#define EXPECT_NEAR(actual, wanted) check::expectNear((actual), (wanted), #actual, __LINE__)
 
 // fixtures
 const std::string kSource = OMBER_SOURCE_DIR;
@@ -539,7 +503,7 @@ void latchPortDirections() {
     }
 }
 
-const std::map<std::string, std::function<void()>> kCases = {
+const check::Cases kCases = {
     {"expr_precedence", exprPrecedence},
     {"expr_unary_minus", exprUnaryMinus},
     {"expr_functions", exprFunctions},
@@ -559,26 +523,4 @@ const std::map<std::string, std::function<void()>> kCases = {
 
 } // namespace
 
-int main(int argc, char **argv) {
-    std::vector<std::string> names;
-    for (int k = 1; k < argc; ++k) names.push_back(argv[k]);
-    if (names.empty())
-        for (const auto &entry : kCases) names.push_back(entry.first);
-
-    for (const auto &name : names) {
-        auto found = kCases.find(name);
-        if (found == kCases.end()) {
-            std::cerr << "unit_tests: no case " << name << "\n";
-            return 2;
-        }
-        int before = failures;
-        try {
-            found->second();
-        } catch (const std::exception &error) {
-            ++failures;
-            std::cerr << name << ": threw " << error.what() << "\n";
-        }
-        std::cout << name << ": " << (failures == before ? "pass" : "FAIL") << "\n";
-    }
-    return failures == 0 ? 0 : 1;
-}
+int main(int argc, char **argv) { return check::run(kCases, argc, argv, "unit_tests"); }
