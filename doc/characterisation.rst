@@ -54,6 +54,12 @@ state: the vectors before it are each held for 1.5 ns plus 60 ns/pF of load.
 Where a table has several side states, for example two ways to reach the same
 edge, each point holds the largest value of them.
 
+Every delay and transition must grow with the load, and every transition with
+the input slew. The latch's buffered outputs have slews that barely depend on
+the input slew, and there ngspice gives steps down of 0.02 to 0.8 ps, so a step
+down of up to 0.5 ps or 1% of the value is taken as noise. A larger one stops
+the run.
+
 Cell descriptions
 -----------------
 
@@ -247,84 +253,96 @@ gave 9.513, 9.518 and 9.521 fF for GATE = 1 at 720, 1440 and 2880 levels, so
 Results
 ~~~~~~~
 
-These lines come from ``make check-figures`` at commit ``f718baa``, whose
-Liberty is the one that main committed at ``ccad291``. The five decks took
-8.1 s of ngspice time and 5.0 s of wall time on two workers.
+These lines come from ``make check-figures`` on the tree of the commit that
+last changed this section, with the Liberty committed there. The first value
+is the Liberty's, except for the capture rows, which compare the light-load
+capture boundary with the loaded one. The decks take about 9 s on two
+workers.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 44 14 14 12 16
 
    * - Figure
-     - Liberty
-     - ngspice
+     - First
+     - Second
      - Allowed
      - Result
-   * - inv_1 leakage, A
-     - 5.948 pW
-     - 5.948 pW
+   * - leakage inv_1 A
+     - 5.9479 pW
+     - 5.9478 pW
      - 0.595 pW
      - ok
-   * - inv_1 leakage, !A
+   * - leakage inv_1 !A
      - 3.445 pW
      - 3.445 pW
      - 0.345 pW
      - ok
-   * - cfglatch_1 leakage, D&GATE&Q&!Q_N
+   * - leakage cfglatch_1 D&GATE&Q&!Q_N
      - 20.753 pW
      - 20.753 pW
      - 2.08 pW
      - ok
-   * - cfglatch_1 leakage, !D&GATE&!Q&Q_N
+   * - leakage cfglatch_1 !D&!GATE&!Q&Q_N
+     - 33.14 pW
+     - 33.14 pW
+     - 3.31 pW
+     - ok
+   * - leakage cfglatch_1 !D&GATE&!Q&Q_N
      - 30.527 pW
      - 30.527 pW
      - 3.05 pW
      - ok
-   * - cfglatch_1 leakage, D&!GATE&Q&!Q_N
+   * - leakage cfglatch_1 D&!GATE&Q&!Q_N
      - 24.764 pW
      - 24.764 pW
      - 2.48 pW
      - ok
-   * - cfglatch_1 leakage, D&!GATE&!Q&Q_N
+   * - leakage cfglatch_1 D&!GATE&!Q&Q_N
      - 27.331 pW
      - 27.331 pW
      - 2.73 pW
      - ok
-   * - cfglatch_1 leakage, !D&!GATE&Q&!Q_N
+   * - leakage cfglatch_1 !D&!GATE&Q&!Q_N
      - 30.638 pW
      - 30.638 pW
      - 3.06 pW
      - ok
-   * - cfglatch_1 leakage, !D&!GATE&!Q&Q_N
-     - 33.140 pW
-     - 33.140 pW
-     - 3.31 pW
+   * - energy inv_1 Y fall at 120 ps, 6 fF (fall_power + leakage)
+     - -0.87273 fJ
+     - -0.8745 fJ
+     - 0.0873 fJ
      - ok
-   * - inv_1 energy, Y falling, 120 ps and 6 fF
-     - -0.873 fJ
-     - -0.875 fJ
-     - 0.087 fJ
-     - ok
-   * - inv_1 energy, Y rising, 120 ps and 6 fF
+   * - energy inv_1 Y rise at 120 ps, 6 fF (rise_power + C*VDD^2 + leakage)
      - 26.511 fJ
      - 26.527 fJ
      - 2.65 fJ
      - ok
-   * - cfglatch_1 D capacitance, GATE = 1
-     - 4.345 fF
-     - 9.513 fF
-     - 0.652 fF
-     - miss
-   * - cfglatch_1 setup, D rising, Q_N at 10 fF
+   * - pincap cfglatch_1 D with GATE=1 (the larger state, no comment names one; GATE=0 gives 1.572 fF)
+     - 9.2987 fF
+     - 9.5133 fF
+     - 1.39 fF
+     - ok
+   * - setup cfglatch_1 D rise setup, Q_N at 10 fF
      - 97 ps
-     - 82.4 ps
+     - 86.914 ps
      - 9.7 ps
-     - miss
-   * - cfglatch_1 setup, D falling, Q_N at 10 fF
+     - miss, listed
+   * - setup cfglatch_1 D fall setup, Q_N at 10 fF
      - 198 ps
-     - 195.7 ps
+     - 195.51 ps
      - 19.8 ps
      - ok
+   * - capture cfglatch_1 D rise capture, Q_N at 10 fF against the light load
+     - 46.68 ps
+     - 44.141 ps
+     - 1 ps
+     - miss, listed
+   * - capture cfglatch_1 D fall capture, Q_N at 10 fF against the light load
+     - 84.961 ps
+     - 83.008 ps
+     - 1.7 ps
+     - miss, listed
 
 The spread of the leakage states is 1.73 times for the inverter and 1.60 times
 for the latch, so no two states of either cell differ by 2 times. A swap of the
@@ -332,18 +350,19 @@ largest and the smallest state still shows, but the latch's states
 !D&GATE&!Q&Q_N and !D&!GATE&Q&!Q_N lie 0.4% apart and could be swapped
 unseen. Their values are nearly equal, so such a swap costs little.
 
-The Liberty gives D 4.345 fF, which is neither of the two states (1.572 fF
-with GATE low, 9.513 fF with GATE high). The characteriser counts the charge
-during the 40 ps input ramp only, and the latch's inner nodes switch after
-that. A scratch transient of the same ramp with GATE high gave 4.32 fF over the
-ramp and 9.29 fF with the window run on for another 2.43 ns, which is close to
-the transparent value here and to signoff's 9.295 fF.
+The D capacitance is counted until the cell has settled. Counted over the
+40 ps input ramp alone it came to 4.345 fF, which is neither state, because
+the latch's inner nodes go on charging through the transmission gate after
+the ramp. signoff measures 9.295 fF with GATE high.
 
-With Q_N at the light load of 0.5 fF, the setup deck gives 95.7 ps for D
-rising and 197.1 ps for D falling, which matches the characteriser's
-boundaries of 95.58 and 196.96 ps. The setup of D falling hardly moves with the
-load on Q_N. That of D rising drops to 82.4 ps at 10 fF. A sweep of a copy of
-the deck in 12.5 ps steps showed that the 1% push-out of Q_N sets it at both
-loads, and 1% of the slower Q_N delay at 10 fF is the larger margin. The
-heavier load gives the shorter setup, so the published light-load value is on
-the safe side, but the two do not agree within 10%.
+A run of the setup deck with 0.5 fF on Q_N, made while the deck was written,
+gave the characteriser's boundaries (95.7 against 95.58 ps for D rising, 197.1
+against 196.96 ps for D falling), and a sweep of a copy of the deck in 12.5 ps
+steps showed that Q_N's 1% push-out sets the light-load figure of D rising.
+With 10 fF on Q_N the setup of D falling hardly moves, but that of D rising
+drops to 86.9 ps, because the delay of a loaded Q_N depends less on how slowly
+the storage node moves. The capture boundary, judged on the stored
+value alone, moves too, by 2.5 ps for D rising and 2.0 ps for D falling,
+because the Q_N inverter's gate sits on the storage node and couples it to
+Q_N. Both moves make the setup shorter, so the published light-load values
+stay on the safe side. The three misses are listed in ``signoff/pending``.
