@@ -43,7 +43,8 @@ directly with it.
      - charge from the pin's source from the start of a 40 ps input ramp
        until the cell has settled, over VDD
    * - Leakage (nW)
-     - VDD times the mean VPWR current over the last 5 ns of a 20 ns hold;
+     - the power of every source, VPWR and the input drivers, averaged over
+       the last 5 ns of a 20 ns hold at a gmin of 1e-15 S;
        ``cell_leakage_power`` is the mean of the named states
    * - Setup, hold
      - single values at 50 ps slews on both pins and 0.5 fF on every output

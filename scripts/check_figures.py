@@ -611,12 +611,12 @@ def settled_states(records, vdd):
     for record in records:
         state = {}
         for name, value in record.fields.items():
-            if name == "ipwr":
+            if name in ("ipwr", "pinputs"):
                 continue
             if min(abs(value), abs(value - vdd)) > RAIL * vdd:
                 raise FigureError(f"{record.deck}.out:{record.line}: {name} at {value:.4g} V is off both rails")
             state[name] = value > vdd / 2
-        states.append((state, -record.get("ipwr") * vdd))
+        states.append((state, -record.get("ipwr") * vdd + record.get("pinputs")))
     return states
 
 

@@ -215,8 +215,10 @@ void capacitanceSign() {
 }
 
 void leakageState() {
-    Record state = record("omber-char leakage.0 0 0 current=-3.30437E-12 from=1.5E-08 to=2E-08 end.Y=1.79");
-    EXPECT_NEAR(measureLeakage(state, 1.8, {{"Y", 1}}, "A"), 1.8 * 3.30437e-3, 1e-12);
+    Record state = record("omber-char leakage.0 0 0 power=2.71106E-12 from=1.5E-08 to=2E-08 end.Y=1.79");
+    EXPECT_NEAR(measureLeakage(state, 1.8, {{"Y", 1}}, "A"), 2.71106e-3, 1e-12);
+    Record taking = record("omber-char leakage.0 0 0 power=-1E-15 from=1.5E-08 to=2E-08 end.Y=1.79");
+    EXPECT_ERROR(measureLeakage(taking, 1.8, {{"Y", 1}}, "A"), "the sources take in");
     EXPECT_ERROR(measureLeakage(state, 1.8, {{"Y", 0}}, "A"), "not in the named state");
 }
 
@@ -300,6 +302,15 @@ void deckSettings() {
     EXPECT(deck.find("method=gear reltol=1e-3") != std::string::npos);
     EXPECT(deck.find("/pdk/sky130A/libs.tech/combined/corners/tt.spice") != std::string::npos);
     EXPECT(deck.find("xcell a y vpwr vgnd omber12t__inv_1") != std::string::npos);
+
+    // leakage at a gmin of 1e-15 S from every source, and the default back before the delays
+    size_t leakage = deck.find("* leakage in");
+    size_t gmin = deck.find("option gmin=1e-15", leakage);
+    size_t tran = deck.find("\ntran ", leakage);
+    size_t restored = deck.find("option gmin=1e-12", leakage);
+    size_t delay = deck.find("* delay");
+    EXPECT(leakage != std::string::npos && gmin < tran && tran < restored && restored < delay);
+    EXPECT(deck.find("let supplied = -v(vpwr) * i(vvpwr) - v(a) * i(vpin_a)") != std::string::npos);
     EXPECT_ERROR(writeDeck(cell, corner, "inv.spice", {"A", "VPWR", "VGND"}, "/pdk"), "Y is not a port");
     Corner wrong{"tt", "nokit", 1.8, 25};
     EXPECT_ERROR(writeDeck(cell, wrong, "inv.spice", {"A", "Y", "VPWR", "VGND"}, "/pdk"), "process 'nokit'");

@@ -16,12 +16,12 @@ DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "se
 VDD = 1.8
 
 # figures of the stored results, as the driver works them out
-INVERTER_A_PW = 3.30435e-12 * VDD * 1e12
+INVERTER_A_PW = 1.50614e-12 * VDD * 1e12
 RISE_ENERGY_FJ = 1.47375e-14 * VDD * 1e15
 FALL_ENERGY_FJ = -4.85833e-16 * VDD * 1e15
 LOAD_ENERGY_FJ = 6e-15 * VDD ** 2 * 1e15
-RISE_LEAKAGE_FJ = 0.0034450e-9 * 4.8e-9 * 1e15
-FALL_LEAKAGE_FJ = 0.0059478e-9 * 4.8e-9 * 1e15
+RISE_LEAKAGE_FJ = 0.0002082078e-9 * 4.8e-9 * 1e15
+FALL_LEAKAGE_FJ = 0.002711052e-9 * 4.8e-9 * 1e15
 TRANSPARENT_FF = 9.52
 OPAQUE_FF = 1.572
 SETUP_FALL_PS = 195.703
@@ -88,7 +88,7 @@ class CheckFigures(unittest.TestCase):
     # Leakage, 10%
 
     def leakage_case(self, value):
-        self.edit_liberty("value : 0.0059478;", f"value : {value / 1000:.10f};")
+        self.edit_liberty("value : 0.002711052;", f"value : {value / 1000:.10f};")
         return self.run_check()
 
     def test_leakage_inside_above(self):
@@ -103,6 +103,16 @@ class CheckFigures(unittest.TestCase):
     def test_leakage_outside_below(self):
         self.assert_figure(self.leakage_case(below(INVERTER_A_PW, 0.1005)), "leakage omber12t__inv_1 A:", "MISS")
 
+    def test_input_power_counts(self):
+        # 0.3 pW more from the inverter's input driver moves the A state 11% above the Liberty
+        self.edit_output("leakage_inv", "A=1.8 Y=2.11017E-09 ipwr=-1.50614E-12 pinputs=-0",
+                         "A=1.8 Y=2.11017E-09 ipwr=-1.50614E-12 pinputs=3E-13")
+        self.assert_figure(self.run_check(), "leakage omber12t__inv_1 A:", "MISS")
+
+    def test_missing_input_power_fails(self):
+        self.edit_output("leakage_inv", "ipwr=-1.50614E-12 pinputs=-0", "ipwr=-1.50614E-12")
+        self.assert_error(self.run_check(), "leakage line has no pinputs")
+
     def test_swapped_leakage_states_miss(self):
         self.edit_liberty('when : "A";', 'when : "SWAP";')
         self.edit_liberty('when : "!A";', 'when : "A";')
@@ -116,10 +126,10 @@ class CheckFigures(unittest.TestCase):
     def spread_case(self, ratio, low_first):
         low, high = 1e-12, ratio * 1e-12
         first, second = (low, high) if low_first else (high, low)
-        self.edit_output("leakage_inv", "ipwr=-1.91389E-12", f"ipwr=-{first:.9E}")
-        self.edit_output("leakage_inv", "ipwr=-3.30435E-12", f"ipwr=-{second:.9E}")
-        self.edit_liberty("value : 0.0059478;", f"value : {second * VDD * 1e9:.12f};")
-        self.edit_liberty("value : 0.0034450;", f"value : {first * VDD * 1e9:.12f};")
+        self.edit_output("leakage_inv", "ipwr=-1.15671E-13", f"ipwr=-{first:.9E}")
+        self.edit_output("leakage_inv", "ipwr=-1.50614E-12", f"ipwr=-{second:.9E}")
+        self.edit_liberty("value : 0.002711052;", f"value : {second * VDD * 1e9:.12f};")
+        self.edit_liberty("value : 0.0002082078;", f"value : {first * VDD * 1e9:.12f};")
         return self.run_check()
 
     def test_spread_just_above_limit_both_orders(self):
@@ -404,15 +414,15 @@ class CheckFigures(unittest.TestCase):
         self.assert_error(self.run_check(), "no energy line for input fall")
 
     def test_missing_leakage_state_fails(self):
-        self.edit_output("leakage_cfglatch", "figures: leakage D=1.8 GATE=0 Q=1.8 Q_N=7.42553E-09 ipwr=-1.3758E-11\n", "")
+        self.edit_output("leakage_cfglatch", "figures: leakage D=1.8 GATE=0 Q=1.8 Q_N=3.29535E-09 ipwr=-2.96853E-12 pinputs=4.12639E-15\n", "")
         self.assert_error(self.run_check(), "no simulated state fits when 'D&!GATE&IQ'")
 
     def test_missing_field_fails(self):
-        self.edit_output("leakage_inv", "A=0 Y=1.8 ipwr=-1.91389E-12", "A=0 Y=1.8")
+        self.edit_output("leakage_inv", "A=0 Y=1.8 ipwr=-1.15671E-13", "A=0 Y=1.8")
         self.assert_error(self.run_check(), "leakage line has no ipwr")
 
     def test_garbled_measurement_fails(self):
-        self.edit_output("leakage_inv", "ipwr=-1.91389E-12", "ipwr=-1.91.389E-12")
+        self.edit_output("leakage_inv", "ipwr=-1.15671E-13", "ipwr=-1.15.671E-13")
         self.assert_error(self.run_check(), "is not a number")
 
     def test_missing_end_line_fails(self):
@@ -459,7 +469,7 @@ class CheckFigures(unittest.TestCase):
         self.assert_error(result, "omber12t__cfglatch_1.spice is missing")
 
     def test_latch_state_off_rail_fails(self):
-        self.edit_output("leakage_cfglatch", "D=0 GATE=0 Q=1.8 Q_N=7.42553E-09", "D=0 GATE=0 Q=0.9 Q_N=7.42553E-09")
+        self.edit_output("leakage_cfglatch", "D=0 GATE=0 Q=1.8 Q_N=3.29535E-09", "D=0 GATE=0 Q=0.9 Q_N=3.29535E-09")
         self.assert_error(self.run_check(), "Q at 0.9 V is off both rails")
 
 

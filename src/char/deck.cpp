@@ -229,6 +229,9 @@ struct DeckWriter {
         const std::string &grid = cell.pin(cell.inputs()[0]).grid;
         size_t last = entry.sequence.vectors.size() - 1;
         out << "* leakage in " << entry.when << ", line " << entry.line << "\n";
+        // ngspice's default gmin of 1e-12 S puts picoamps across every junction,
+        // as much as an off device leaks, so leakage runs at 1e-15 S.
+        out << "option gmin=" << number(setting::kLeakageGmin) << "\n";
         out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
         settledStimulus(entry.sequence, number(setting::kSettleSlew * 1e-9 / 0.6));
         out << "let stop = " << (last ? "edge" + std::to_string(last) + "_end + " : "")
@@ -236,11 +239,15 @@ struct DeckWriter {
             << number(setting::kLeakageAverage * 1e-9) << "\nlet final = stop - 1e-12\n";
         loads("$&load");
         out << "tran 1e-11 $&stop 0 1e-11\n";
-        out << "meas tran m_current avg i(vvpwr) from=$&average to=$&stop\n";
+
+        // power of every source, the input drivers' included
+        out << "let supplied = -v(vpwr) * i(vvpwr)";
+        for (const auto &pin : cell.inputs()) out << " - v(" << node(pin) << ") * i(" << source(pin) << ")";
+        out << "\nmeas tran m_power avg supplied from=$&average to=$&stop\n";
         outputLevels("final", "end");
-        out << "echo \"omber-char leakage." << index << " 0 0 current=$&m_current from=$&average to=$&stop"
+        out << "echo \"omber-char leakage." << index << " 0 0 power=$&m_power from=$&average to=$&stop"
             << outputFigures("end", "end") << "\"\n";
-        out << "destroy all\n";
+        out << "destroy all\noption gmin=" << number(setting::kDefaultGmin) << "\n";
     }
 
     void constraint(const Constraint &entry, size_t index) {

@@ -81,8 +81,8 @@ double measureLeakage(const Record &record, double vdd, const std::map<std::stri
         if (std::abs(value - level * vdd) > setting::kRailBand * vdd)
             fail(what + ": " + pin + " is at " + text(value) + " V, not in the named state");
     }
-    double power = -vdd * record.at("current") * 1e9;
-    if (power < 0) fail(what + ": the supply takes in " + text(-power) + " nW");
+    double power = record.at("power") * 1e9;
+    if (power < 0) fail(what + ": the sources take in " + text(-power) + " nW");
     return power;
 }
 

@@ -1,7 +1,8 @@
 * omber12t__inv_1 leakage, one operating point for each input level
 .include models_tt.spice
 .include point.spice
-.option noinit klu method=gear reltol=1e-4
+* ngspice's default gmin of 1e-12 S leaks as much as an off device does
+.option noinit klu method=gear reltol=1e-4 gmin=1e-15
 
 vpwr vpwr 0 {vdd}
 va a 0 0
@@ -13,7 +14,8 @@ foreach level 0 1
   let va_level = $level * vdd
   alter va dc=$&va_level
   op
-  echo "figures: leakage A=$&v(a) Y=$&v(y) ipwr=$&i(vpwr)"
+  let inputs = -v(a) * i(va)
+  echo "figures: leakage A=$&v(a) Y=$&v(y) ipwr=$&i(vpwr) pinputs=$&inputs"
   destroy all
 end
 echo "figures: end"

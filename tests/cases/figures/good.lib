@@ -31,13 +31,13 @@ library (omber12t__tt_025C_1v80) {
     cell (omber12t__inv_1) {
         leakage_power () {
             when : "A";
-            value : 0.0059478;
+            value : 0.002711052;
         }
         leakage_power () {
             when : "!A";
-            value : 0.0034450;
+            value : 0.0002082078;
         }
-        cell_leakage_power : 0.0046964;
+        cell_leakage_power : 0.001459630;
         pin (A) {
             direction : input;
             capacitance : 0.00256;
@@ -71,27 +71,27 @@ library (omber12t__tt_025C_1v80) {
         }
         leakage_power () {
             when : "D&GATE&IQ";
-            value : 0.020753;
+            value : 0.0078217;
         }
         leakage_power () {
             when : "!D&GATE&!IQ";
-            value : 0.030527;
+            value : 0.0078624;
         }
         leakage_power () {
             when : "D&!GATE&IQ";
-            value : 0.024764;
+            value : 0.0053475;
         }
         leakage_power () {
             when : "D&!GATE&!Q&Q_N";
-            value : 0.027331;
+            value : 0.0079797;
         }
         leakage_power () {
             when : "!D&!GATE&Q&!Q_N";
-            value : 0.030638;
+            value : 0.0079804;
         }
         leakage_power () {
             when : "!D&!GATE&!IQ";
-            value : 0.033140;
+            value : 0.0104823;
         }
         pin (D) {
             direction : input;
