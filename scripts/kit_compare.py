@@ -289,8 +289,8 @@ class Table:
                 raise CompareError(f"{label}: {key} does not increase")
             self.axes.append(variable)
             self.indices.append(index)
-        extra = [key for key in group.complex
-                 if key.startswith("index_") and key not in (f"index_{number}" for number in range(1, len(variables) + 1))]
+        allowed = {f"index_{number}" for number in range(1, len(variables) + 1)}
+        extra = [key for key in group.complex if key.startswith("index_") and key not in allowed]
         if extra:
             raise CompareError(f"{label}: {', '.join(extra)} has no variable in template {template_name!r}")
 
@@ -341,13 +341,10 @@ class Table:
                 return position, position, 0.0
         if value < index[0] or value > index[-1]:
             raise CompareError(f"{self.label}: {describe(point)} lies outside the table "
-                               f"({axis} {show_axis(axis, value, index)})")
+                               f"({axis} {value:g} against the index {index[0]:g} to {index[-1]:g} "
+                               f"in library units)")
         upper = next(position for position, grid in enumerate(index) if grid > value)
         return upper - 1, upper, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
-
-
-def show_axis(axis, value, index):
-    return f"{value:g} against the index {index[0]:g} to {index[-1]:g} in library units"
 
 
 def describe(point):

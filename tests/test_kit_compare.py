@@ -263,7 +263,7 @@ class Failures(unittest.TestCase):
         path = self.variant("area : 5.0;", "area : 5.0")
         self.assert_fails(run(path, KIT, *PAIRS), "garbled Liberty at line 32, unexpected ':' in the value of area")
 
-    def test_unterminated_comment(self):
+    def test_broken_comment(self):
         path = self.variant("/* repeated exactly", "/ * repeated exactly")
         self.assert_fails(run(path, KIT, *PAIRS), "garbled Liberty at line 25, expected ':' or '(' after /")
         path = self.variant("as omber-char writes it for a second grid */", "as omber-char writes it")
