@@ -47,9 +47,8 @@ give ``violation_delay_degrade_pct : 10``.
 Results
 -------
 
-The tables were printed at commit ``09137d9`` on the ``kit`` branch, whose
-``lib/omber12t__tt_025C_1v80.lib`` is the file on main at ``9b3dd70`` (last
-changed in ``faafc20``), by:
+The tables were printed on the tree of the commit that last changed this
+section, with the ``lib/omber12t__tt_025C_1v80.lib`` committed there, by:
 
 .. code-block:: sh
 
@@ -80,8 +79,8 @@ A to Y combinational fall_transition, 0.1 ns, 2 fF   ps     30.21   29.33       
 A to Y combinational fall_transition, 0.1 ns, 10 fF  ps     58.50   58.11        1.01
 A to Y rise + fall energy, 0.1 ns, 2 fF              fJ     5.969   5.096        1.17
 A to Y rise + fall energy, 0.1 ns, 10 fF             fJ     6.525   5.494        1.19
-cell_leakage_power                                   pW     4.696   5.327        0.88
-mean of the leakage states                           pW     4.696   5.327        0.88
+cell_leakage_power                                   pW     1.460   5.327        0.27
+mean of the leakage states                           pW     1.460   5.327        0.27
 ===================================================  ====  ======  ======  ==========
 
 - leakage states: 2 in omber12t__inv_1, 2 in sky130_fd_sc_hd__inv_1
@@ -146,8 +145,8 @@ input D rise_power, 0.1 ns                                   fJ     -2.505    2.
 input D fall_power, 0.1 ns                                   fJ      3.173    7.796        0.41
 input GATE rise_power, 0.1 ns                                fJ     -1.524    9.790           -
 input GATE fall_power, 0.1 ns                                fJ     12.961   17.071        0.76
-cell_leakage_power                                           pW     27.859   12.356        2.25
-mean of the leakage states                                   pW     27.859   12.356        2.25
+cell_leakage_power                                           pW      7.912   12.356        0.64
+mean of the leakage states                                   pW      7.912   12.356        0.64
 D hold_falling against GATE rise_constraint, slews 0.05 ns   ps     -25.00  -189.77           -
 D hold_falling against GATE fall_constraint, slews 0.05 ns   ps     -65.00   -26.30           -
 D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      97.00   203.93        0.48
@@ -176,12 +175,15 @@ come from the parasitics of our layout or from the two characterisations, and
 this comparison cannot tell which. Running ``omber-char`` on the kit's own
 inverter netlist would separate them.
 
-Leakage should not be compared between the two libraries. For the same devices
-the kit gives 0.196 pW with A low and 10.46 pW with A high, where we get
-3.445 pW and 5.948 pW (the ``leakage_power`` states of both Liberty files). The
-off nfet differs by 17 times, so the methods or model versions differ, and the
-ratios of 0.88 for the inverter and 2.25 for the latch say little about the
-designs.
+Our leakage is measured at a gmin of 1e-15 S. With A low, where the nfet is
+off, the two libraries agree (0.208 pW against the kit's 0.196 pW, the
+``leakage_power`` states of both Liberty files). With A high the kit gives
+10.46 pW for the off ``pfet_01v8_hvt`` and we give 2.71 pW, so the inverter's
+mean is 0.27 of the kit's. We have not found where that difference comes from.
+Before the gmin was set, ngspice's default of 1e-12 S had added about 3.2 pW
+to each state of our inverter and 15 to 23 pW to each state of our latch, more
+than its devices leak. The latch's mean is now 7.9 pW against the kit's
+12.4 pW.
 
 Latch
 ~~~~~
