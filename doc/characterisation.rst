@@ -270,47 +270,47 @@ workers.
      - Allowed
      - Result
    * - leakage inv_1 A
-     - 5.9479 pW
-     - 5.9478 pW
-     - 0.595 pW
+     - 2.7111 pW
+     - 2.7111 pW
+     - 0.271 pW
      - ok
    * - leakage inv_1 !A
-     - 3.445 pW
-     - 3.445 pW
-     - 0.345 pW
+     - 0.20821 pW
+     - 0.20821 pW
+     - 0.0208 pW
      - ok
    * - leakage cfglatch_1 D&GATE&Q&!Q_N
-     - 20.753 pW
-     - 20.753 pW
-     - 2.08 pW
+     - 7.8216 pW
+     - 7.8217 pW
+     - 0.782 pW
      - ok
    * - leakage cfglatch_1 !D&!GATE&!Q&Q_N
-     - 33.14 pW
-     - 33.14 pW
-     - 3.31 pW
+     - 10.483 pW
+     - 10.482 pW
+     - 1.05 pW
      - ok
    * - leakage cfglatch_1 !D&GATE&!Q&Q_N
-     - 30.527 pW
-     - 30.527 pW
-     - 3.05 pW
+     - 7.8627 pW
+     - 7.8624 pW
+     - 0.786 pW
      - ok
    * - leakage cfglatch_1 D&!GATE&Q&!Q_N
-     - 24.764 pW
-     - 24.764 pW
-     - 2.48 pW
+     - 5.3473 pW
+     - 5.3475 pW
+     - 0.535 pW
      - ok
    * - leakage cfglatch_1 D&!GATE&!Q&Q_N
-     - 27.331 pW
-     - 27.331 pW
-     - 2.73 pW
+     - 7.9796 pW
+     - 7.9797 pW
+     - 0.798 pW
      - ok
    * - leakage cfglatch_1 !D&!GATE&Q&!Q_N
-     - 30.638 pW
-     - 30.638 pW
-     - 3.06 pW
+     - 7.9803 pW
+     - 7.9804 pW
+     - 0.798 pW
      - ok
    * - energy inv_1 Y fall at 120 ps, 6 fF (fall_power + leakage)
-     - -0.87273 fJ
+     - -0.87274 fJ
      - -0.8745 fJ
      - 0.0873 fJ
      - ok
@@ -345,11 +345,15 @@ workers.
      - 1.7 ps
      - miss, listed
 
-The spread of the leakage states is 1.73 times for the inverter and 1.60 times
-for the latch, so no two states of either cell differ by 2 times. A swap of the
-largest and the smallest state still shows, but the latch's states
-!D&GATE&!Q&Q_N and !D&!GATE&Q&!Q_N lie 0.4% apart and could be swapped
-unseen. Their values are nearly equal, so such a swap costs little.
+The spread of the leakage states is 13 times for the inverter and 1.96 times
+for the latch. A swap of the latch's largest and smallest state shows, but
+four of its states lie within 2.1% of each other (7.82 to 7.98 pW) and could be
+swapped unseen. Their values are nearly equal, so such a swap costs little.
+
+Both the characteriser and the leakage decks run at a gmin of 1e-15 S.
+ngspice's default of 1e-12 S added about 3.2 pW to each state of the inverter
+and 15 to 23 pW to each state of the latch. signoff's arcs check prints both
+figures for every state, and ours now match its 1e-15 S figures.
 
 The D capacitance is counted until the cell has settled. Counted over the
 40 ps input ramp alone it came to 4.345 fF, which is neither state, because
