@@ -207,7 +207,10 @@ until it arrives.
      - signoff arcs on ``omber12t__cfglatch_1`` (setup and hold probed at the
        published value and 30% short of it), and the second simulation of the
        setup with 10 fF on Q_N in ``scripts/check_figures.py``, which must
-       agree with the published light-load value.
+       agree with the published light-load value. It does not yet for D
+       rising (86.9 against 97 ps), and the capture boundary still moves by
+       2.0 to 2.5 ps with the load, so the row stays open on
+       ``signoff/pending``.
    * - 17
      - Four dmux4 in a chain take 545 ps to precharge at tt and 935 ps at sf,
        -40 C, 1.60 V, where the pfets are slowest. OpenSTA passes a 650 ps CLK
