@@ -1,7 +1,8 @@
 #pragma once
+#include <cmath>
+#include <sstream>
 #include <stdexcept>
 #include <string>
-#include <cmath>
 
 namespace omber {
 
@@ -17,5 +18,12 @@ struct Error : std::runtime_error {
 };
 
 [[noreturn]] inline void fail(const std::string &message) { throw Error(message); }
+
+// a number as a message shows it
+inline std::string text(double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
+}
 
 } // namespace omber

@@ -10,12 +10,6 @@ namespace omber::characterise {
 
 namespace {
 
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
-
 double windowEnergy(const Record &record, double vdd) {
     double drawn = -vdd * record.at("charge");
     double leakage = -vdd * record.at("quiet");

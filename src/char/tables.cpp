@@ -9,12 +9,6 @@ namespace omber::characterise {
 
 namespace {
 
-std::string text(double value) {
-    std::ostringstream out;
-    out << value;
-    return out.str();
-}
-
 size_t indexOf(const std::vector<double> &axis, double value, const char *name) {
     for (size_t k = 0; k < axis.size(); ++k)
         if (std::abs(axis[k] - value) <= 1e-9 * std::max(1.0, std::abs(value))) return k;
