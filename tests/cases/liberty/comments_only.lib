@@ -1,0 +1,3 @@
+/* a header
+   and nothing else */
+

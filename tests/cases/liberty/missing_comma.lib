@@ -1,0 +1,3 @@
+library (comma) {
+    capacitive_load_unit (1 pf);
+}

@@ -1,0 +1,4 @@
+/* a cell on its own */
+cell (inv) {
+    area : 5.0;
+}

@@ -1,0 +1,6 @@
+library (stray) {
+    time_unit : "1ns";
+    cell (inv) {
+        area : 5.0 \ ;
+    }
+}

@@ -1,0 +1,8 @@
+library (across) {
+    cell (inv) {
+        pin (Y) {
+            function : "!A
+";
+        }
+    }
+}

@@ -1,0 +1,5 @@
+library (after) {
+    time_unit : "1ns";
+}
+cell (inv) {
+}

@@ -1,0 +1,5 @@
+library (value) {
+    cell (inv) {
+        area : 5.0 6.0;
+    }
+}

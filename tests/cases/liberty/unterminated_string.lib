@@ -1,0 +1,8 @@
+library (unterminated) {
+    cell (inv) {
+        pin (Y) {
+            function : "!A;
+            direction : output;
+        }
+    }
+}
