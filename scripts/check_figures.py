@@ -11,6 +11,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# the scripts folder is on the path only when this file is run, not when a test loads it
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from liberty import LibertyError, read_library
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "tests" / "figures"
 MODELS = "models_tt.spice"
@@ -65,161 +69,35 @@ def number(text, where):
     return value
 
 
-# Liberty reader
+# Liberty access
 
-TOKEN = re.compile(r"""
-    (?P<space>\\[ \t]*\r?\n|\s+)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"[^"\n]*")
-  | (?P<punct>[(){}:;,])
-  | (?P<word>[^\s(){}:;,"/\\]+)
-""", re.S | re.X)
+def attribute(group, name, where):
+    value = group.attribute(name)
+    if value is None:
+        raise FigureError(f"{where}: {group.title()} has no {name}")
+    return value
 
 
-class Group:
-    def __init__(self, kind, args, line, notes):
-        self.kind = kind
-        self.args = args
-        self.line = line
-        self.notes = list(notes)
-        self.attributes = {}
-        self.complex = []
-        self.groups = []
-
-    def name(self):
-        return f"{self.kind} ({', '.join(self.args)})"
-
-    def children(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    def child(self, kind, arg, where):
-        found = [group for group in self.children(kind) if group.args[:1] == [arg]]
-        if not found:
-            raise FigureError(f"{where}: no {kind} ({arg})")
-        if len(found) > 1:
-            raise FigureError(f"{where}: {kind} ({arg}) appears {len(found)} times")
-        return found[0]
-
-    def attribute(self, name, where):
-        if name not in self.attributes:
-            raise FigureError(f"{where}: {self.name()} has no {name}")
-        return self.attributes[name][0]
-
-    def number(self, name, where):
-        return number(self.attribute(name, where), f"{where}: {name}")
-
-    def complex_args(self, name, where):
-        found = [args for key, args, _ in self.complex if key == name]
-        if not found:
-            raise FigureError(f"{where}: {self.name()} has no {name}")
-        if len(found) > 1:
-            raise FigureError(f"{where}: {self.name()} has {name} {len(found)} times")
-        return found[0]
+def attribute_number(group, name, where):
+    return number(attribute(group, name, where), f"{where}: {name}")
 
 
-def tokenize(text, path):
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise FigureError(f"{path}:{line}: cannot read '{text[position:position + 20].splitlines()[0]}'")
-        kind = match.lastgroup
-        value = match.group(kind)
-        if kind != "space":
-            if kind == "string":
-                value = value[1:-1]
-            tokens.append((kind, value, line))
-        line += value.count("\n") if kind in ("space", "comment") else 0
-        position = match.end()
-    return tokens
+def complex_args(group, name, where):
+    found = group.complex.get(name, [])
+    if not found:
+        raise FigureError(f"{where}: {group.title()} has no {name}")
+    if len(found) > 1:
+        raise FigureError(f"{where}: {group.title()} has {name} {len(found)} times")
+    return found[0]
 
 
-def parse_liberty(text, path="liberty"):
-    tokens = tokenize(text, path)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else ("end", "", tokens[-1][2] if tokens else 1)
-
-    def take(kind=None, value=None):
-        nonlocal position
-        token = peek()
-        if token[0] == "end" or (kind and token[0] != kind) or (value and token[1] != value):
-            wanted = value or kind or "more text"
-            raise FigureError(f"{path}:{token[2]}: expected {wanted}, found '{token[1] or 'end of file'}'")
-        position += 1
-        return token
-
-    def body(group):
-        notes = []
-        while True:
-            kind, value, line = peek()
-            if kind == "comment":
-                take()
-                notes.append(value)
-                group.notes.append(value)
-                continue
-            if kind == "punct" and value == "}":
-                take()
-                return
-            if kind == "end":
-                raise FigureError(f"{path}: {group.name()} from line {group.line} is not closed")
-            statement(group, notes)
-            notes = []
-
-    def statement(parent, notes):
-        kind, name, line = take()
-        if kind not in ("word", "string"):
-            raise FigureError(f"{path}:{line}: expected a name, found '{name}'")
-        _, mark, _ = take("punct")
-        if mark == ":":
-            words = []
-            while peek()[:2] != ("punct", ";"):
-                token = take()
-                if token[0] == "punct":
-                    raise FigureError(f"{path}:{token[2]}: '{name}' has a stray '{token[1]}'")
-                words.append(token[1])
-            take("punct", ";")
-            if len(words) != 1:
-                raise FigureError(f"{path}:{line}: '{name}' needs one value, found {len(words)}")
-            if name in parent.attributes:
-                raise FigureError(f"{path}:{line}: '{name}' repeats line {parent.attributes[name][1]}")
-            parent.attributes[name] = (words[0], line)
-            return
-        if mark != "(":
-            raise FigureError(f"{path}:{line}: '{name}' is followed by '{mark}'")
-        args = []
-        while peek()[:2] != ("punct", ")"):
-            token = take()
-            if token[0] == "punct" and token[1] != ",":
-                raise FigureError(f"{path}:{token[2]}: '{name}' has a stray '{token[1]}'")
-            if token[0] != "punct":
-                args.append(token[1])
-        take("punct", ")")
-        after = peek()
-        if after[:2] == ("punct", "{"):
-            take()
-            group = Group(name, args, line, notes)
-            parent.groups.append(group)
-            body(group)
-        elif after[:2] == ("punct", ";"):
-            take()
-            parent.complex.append((name, args, line))
-        else:
-            raise FigureError(f"{path}:{after[2]}: '{name} (...)' is followed by '{after[1]}'")
-
-    root = Group("file", [], 1, [])
-    while peek()[0] != "end":
-        if peek()[0] == "comment":
-            take()
-            continue
-        statement(root, [])
-    libraries = root.children("library")
-    if len(libraries) != 1:
-        raise FigureError(f"{path}: expected one library group, found {len(libraries)}")
-    return libraries[0]
+def child(group, kind, arg, where):
+    found = [each for each in group.children(kind) if each.args[:1] == [arg]]
+    if not found:
+        raise FigureError(f"{where}: no {kind} ({arg})")
+    if len(found) > 1:
+        raise FigureError(f"{where}: {kind} ({arg}) appears {len(found)} times")
+    return found[0]
 
 
 def unit(text, units, where):
@@ -233,37 +111,36 @@ class Library:
     def __init__(self, path):
         self.path = path
         try:
-            text = path.read_text(encoding="utf-8")
-        except (OSError, UnicodeDecodeError) as error:
-            raise FigureError(f"{path}: cannot be read ({error})") from None
-        self.group = parse_liberty(text, path)
+            self.group = read_library(path)
+        except LibertyError as error:
+            raise FigureError(str(error)) from None
         where = str(path)
 
         # Units and conditions
-        self.time = unit(self.group.attribute("time_unit", where), TIME_UNITS, f"{where}: time_unit")
-        self.voltage_unit = unit(self.group.attribute("voltage_unit", where), VOLTAGE_UNITS,
+        self.time = unit(attribute(self.group, "time_unit", where), TIME_UNITS, f"{where}: time_unit")
+        self.voltage_unit = unit(attribute(self.group, "voltage_unit", where), VOLTAGE_UNITS,
                                  f"{where}: voltage_unit")
-        self.leakage = unit(self.group.attribute("leakage_power_unit", where), POWER_UNITS,
+        self.leakage = unit(attribute(self.group, "leakage_power_unit", where), POWER_UNITS,
                             f"{where}: leakage_power_unit")
-        scale, name = self.group.complex_args("capacitive_load_unit", where)
+        scale, name = complex_args(self.group, "capacitive_load_unit", where)
         if name.lower() not in CAPACITANCE_UNITS:
             raise FigureError(f"{where}: capacitive_load_unit '{name}' is not ff or pf")
         self.capacitance = number(scale, f"{where}: capacitive_load_unit") * CAPACITANCE_UNITS[name.lower()]
         self.energy = self.capacitance * self.voltage_unit ** 2
-        self.vdd = self.group.number("nom_voltage", where) * self.voltage_unit
-        temperature = self.group.number("nom_temperature", where)
+        self.vdd = attribute_number(self.group, "nom_voltage", where) * self.voltage_unit
+        temperature = attribute_number(self.group, "nom_temperature", where)
         if temperature != TEMPERATURE:
             raise FigureError(f"{where}: nom_temperature is {temperature}, the decks run at {TEMPERATURE}")
         self.slew_share = {}
         for edge in ("rise", "fall"):
-            lower = self.group.number(f"slew_lower_threshold_pct_{edge}", where)
-            upper = self.group.number(f"slew_upper_threshold_pct_{edge}", where)
+            lower = attribute_number(self.group, f"slew_lower_threshold_pct_{edge}", where)
+            upper = attribute_number(self.group, f"slew_upper_threshold_pct_{edge}", where)
             if not 0 <= lower < upper <= 100:
                 raise FigureError(f"{where}: slew thresholds {lower} and {upper} for {edge} are out of order")
             self.slew_share[edge] = (upper - lower) / 100
 
     def cell(self, name):
-        return self.group.child("cell", name, str(self.path))
+        return child(self.group, "cell", name, str(self.path))
 
     def templates(self):
         found = {}
@@ -274,7 +151,7 @@ class Library:
 
     def table(self, group, where):
         """Index values and rows of a table group, with each axis named by its variable."""
-        where = f"{where}: {group.name()}"
+        where = f"{where}: {group.title()}"
         if not group.args:
             raise FigureError(f"{where}: table has no template")
         template = self.templates().get(group.args[0])
@@ -282,13 +159,13 @@ class Library:
             raise FigureError(f"{where}: no template named {group.args[0]}")
         axes = []
         for axis in (1, 2):
-            variable = template.attributes.get(f"variable_{axis}")
+            variable = template.attribute(f"variable_{axis}")
             if variable is None:
                 break
-            source = group if any(key == f"index_{axis}" for key, _, _ in group.complex) else template
-            values = split_numbers(source.complex_args(f"index_{axis}", where), f"{where}: index_{axis}")
-            axes.append((variable[0], values))
-        rows = [split_numbers([row], f"{where}: values") for row in group.complex_args("values", where)]
+            source = group if f"index_{axis}" in group.complex else template
+            values = split_numbers(complex_args(source, f"index_{axis}", where), f"{where}: index_{axis}")
+            axes.append((variable, values))
+        rows = [split_numbers([row], f"{where}: values") for row in complex_args(group, "values", where)]
         if len(axes) != 2:
             raise FigureError(f"{where}: expected a two-axis table, found {len(axes)} axes")
         if len(rows) != len(axes[0][1]) or any(len(row) != len(axes[1][1]) for row in rows):
@@ -316,15 +193,15 @@ def slew_and_load(axes, where):
 
 
 def pin(cell, name, where):
-    return cell.child("pin", name, f"{where}: {cell.name()}")
+    return child(cell, "pin", name, f"{where}: {cell.title()}")
 
 
 def related(groups, kind_name, related_pin, where, timing_type=None):
     found = []
     for group in groups:
-        if group.attributes.get("related_pin", ("",))[0] != related_pin:
+        if group.attribute("related_pin") != related_pin:
             continue
-        if timing_type and group.attributes.get("timing_type", ("",))[0] != timing_type:
+        if timing_type and group.attribute("timing_type") != timing_type:
             continue
         found.append(group)
     what = f"{kind_name} related to {related_pin}" + (f" ({timing_type})" if timing_type else "")
@@ -599,7 +476,7 @@ def state_aliases(cell, where):
         for group in cell.children(kind):
             for name in group.args:
                 carriers = [p.args[0] for p in cell.children("pin")
-                            if p.attributes.get("function", ("",))[0].replace(" ", "") == name]
+                            if (p.attribute("function") or "").replace(" ", "") == name]
                 if len(carriers) != 1:
                     raise FigureError(f"{where}: no single output pin has function {name}")
                 aliases[name] = carriers[0]
@@ -650,9 +527,9 @@ def compare_leakage(library, parameters, outputs):
             raise FigureError(f"{where}: no leakage_power group with a when")
         simulated = []
         for group in named:
-            when = group.attribute("when", where)
+            when = attribute(group, "when", where)
             power = fitting_state(states, cell, when, where)
-            liberty = group.number("value", f"{where}: leakage_power {when}") * library.leakage
+            liberty = attribute_number(group, "value", f"{where}: leakage_power {when}") * library.leakage
             results.append(Result("leakage", f"{cell_name} {when}", liberty, power,
                                   LEAKAGE_TOLERANCE * abs(liberty), "pW", 1e-12))
             simulated.append((when, power))
@@ -673,7 +550,7 @@ def compare_energy(library, parameters, outputs):
     leakage = {}
     for group in cell.children("leakage_power"):
         if "when" in group.attributes:
-            literals = tuple(sorted(parse_when(group.attribute("when", where), where)))
+            literals = tuple(sorted(parse_when(attribute(group, "when", where), where)))
             leakage[literals] = group
     records = {record.get("input"): record
                for record in kind_records(parse_output(deck, outputs[deck]), "energy", deck)}
@@ -694,7 +571,7 @@ def compare_energy(library, parameters, outputs):
         if state not in leakage:
             raise FigureError(f"{where}: no leakage_power with when '{'' if level else '!'}A'")
         window = record.get("window")
-        held = leakage[state].number("value", where) * library.leakage * window
+        held = attribute_number(leakage[state], "value", where) * library.leakage * window
         expected = internal + held + (load * vdd ** 2 if output_edge == "rise" else 0.0)
         simulated = -record.get("charge") * vdd
         label = (f"{INVERTER} Y {output_edge} at {slew * 1e12:.4g} ps, {load * 1e15:.4g} fF "
@@ -738,7 +615,7 @@ def compare_pincap(library, parameters, outputs):
     where = f"{library.path}: {LATCH} pin D"
     vdd = library.vdd
     data = pin(library.cell(LATCH), "D", str(library.path))
-    liberty = data.number("capacitance", where) * library.capacitance
+    liberty = attribute_number(data, "capacitance", where) * library.capacitance
 
     points = {True: [], False: []}
     for record in kind_records(parse_output(deck, outputs[deck]), "pincap", deck):
@@ -786,7 +663,7 @@ def compare_setup(library, parameters, outputs):
         if record.get("steps") != SETUP_STEPS:
             raise FigureError(f"{at}: bisection made {record.get('steps'):g} of {SETUP_STEPS} steps")
         table = only(setup.children(f"{edge}_constraint"), f"{edge}_constraint", where)
-        values = split_numbers(table.complex_args("values", where), f"{where} {edge}_constraint")
+        values = split_numbers(complex_args(table, "values", where), f"{where} {edge}_constraint")
         if len(values) != 1:
             raise FigureError(f"{where}: {edge}_constraint has {len(values)} values, expected one")
         liberty = values[0] * library.time
