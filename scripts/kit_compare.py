@@ -2,11 +2,14 @@
 """Compare cells of our Liberty file with the kit's on area, pins, delay, energy, leakage and constraints."""
 
 import argparse
-import bisect
 import math
 import re
 import sys
 from pathlib import Path
+
+# the scripts folder is on the path only when this file is run, not when a test loads it
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from liberty import LibertyError, read_library
 
 DEFAULT_POINTS = ((0.1, 2.0), (0.1, 10.0))
 DEFAULT_CONSTRAINT_SLEW = 0.05
@@ -44,171 +47,6 @@ SNAP = 1e-9
 
 class CompareError(Exception):
     pass
-
-
-# Tokens
-
-TOKEN = re.compile(r"""
-    (?P<space>(?:[ \t\r\n]+|\\[ \t]*\r?\n)+)
-  | (?P<comment>/\*.*?\*/)
-  | (?P<string>"[^"\\]*(?:\\.[^"\\]*)*")
-  | (?P<punct>[(){}:;,])
-  | (?P<word>[^\s(){}:;,"\\]+)
-""", re.S | re.X)
-
-
-class Lines:
-    def __init__(self, text):
-        self.starts = [found.end() for found in re.finditer("\n", text)]
-
-    def __call__(self, position):
-        return bisect.bisect_right(self.starts, position) + 1
-
-
-def tokenize(text, name, line_of):
-    tokens = []
-    position = 0
-    end = len(text)
-    match = TOKEN.match
-    while position < end:
-        found = match(text, position)
-        if not found:
-            problem = "an unterminated string" if text[position] == '"' else f"stray {text[position]!r}"
-            raise CompareError(f"{name}:{line_of(position)}: garbled Liberty, {problem}")
-        kind = found.lastgroup
-        if kind == "word":
-            word = found.group()
-            if "/*" in word:
-                raise CompareError(f"{name}:{line_of(position)}: garbled Liberty, an unterminated comment")
-            tokens.append(("word", word, position))
-        elif kind == "string":
-            tokens.append(("string", found.group()[1:-1], position))
-        elif kind == "punct":
-            tokens.append((found.group(), None, position))
-        position = found.end()
-    return tokens
-
-
-# Groups
-
-class Group:
-    def __init__(self, kind, args, line):
-        self.kind = kind
-        self.args = args
-        self.line = line
-        self.simple = {}
-        self.complex = {}
-        self.groups = []
-
-    def name(self):
-        return self.args[0] if self.args else ""
-
-    def attribute(self, key):
-        values = self.simple.get(key)
-        if not values:
-            return None
-        if len(set(values)) > 1:
-            raise CompareError(f"{self.kind} ({self.name()}) at line {self.line}: {key} is given twice "
-                               f"with different values")
-        return values[0]
-
-    def children(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-
-class Parser:
-    def __init__(self, text, name):
-        self.line_of = Lines(text)
-        self.name = name
-        self.tokens = tokenize(text, name, self.line_of)
-        self.index = 0
-
-    def fail(self, message, token=None):
-        if token is None:
-            token = self.tokens[self.index] if self.index < len(self.tokens) else None
-        where = f"line {self.line_of(token[2])}" if token else "end of file"
-        raise CompareError(f"{self.name}: garbled Liberty at {where}, {message}")
-
-    def take(self):
-        if self.index >= len(self.tokens):
-            self.fail("the file ends inside a statement")
-        token = self.tokens[self.index]
-        self.index += 1
-        return token
-
-    def library(self):
-        if not self.tokens:
-            self.fail("the file is empty")
-        first = self.tokens[0]
-        group = self.statement(None)
-        if not isinstance(group, Group) or group.kind != "library":
-            self.fail("the file does not start with a library group", first)
-        if self.index != len(self.tokens):
-            self.fail("text after the end of the library group")
-        return group
-
-    def statement(self, parent):
-        kind, key, position = self.take()
-        if kind != "word":
-            self.fail(f"expected an attribute or group name, found {self.show((kind, key, position))}",
-                      (kind, key, position))
-        token = self.take()
-
-        if token[0] == ":":
-            words = []
-            while True:
-                token = self.take()
-                if token[0] == ";":
-                    break
-                if token[0] not in ("word", "string"):
-                    self.fail(f"unexpected {self.show(token)} in the value of {key}", token)
-                words.append(token[1])
-            if not words:
-                self.fail(f"{key} has no value", token)
-            if parent is not None:
-                parent.simple.setdefault(key, []).append(" ".join(words))
-            return None
-
-        if token[0] != "(":
-            self.fail(f"expected ':' or '(' after {key}, found {self.show(token)}", token)
-        args = []
-        expect_value = True
-        while True:
-            token = self.take()
-            if token[0] == ")":
-                if expect_value and args:
-                    self.fail(f"a trailing comma in the arguments of {key}", token)
-                break
-            if expect_value and token[0] in ("word", "string"):
-                args.append(token[1])
-                expect_value = False
-            elif not expect_value and token[0] == ",":
-                expect_value = True
-            else:
-                self.fail(f"unexpected {self.show(token)} in the arguments of {key}", token)
-
-        token = self.take()
-        if token[0] == ";":
-            if parent is not None:
-                parent.complex.setdefault(key, []).append(args)
-            return None
-        if token[0] != "{":
-            self.fail(f"expected ';' or '{{' after {key} (...), found {self.show(token)}", token)
-        group = Group(key, args, self.line_of(position))
-        while True:
-            if self.index >= len(self.tokens):
-                self.fail(f"group {key} ({', '.join(args)}) from line {group.line} is not closed")
-            if self.tokens[self.index][0] == "}":
-                self.index += 1
-                break
-            self.statement(group)
-        if parent is not None:
-            parent.groups.append(group)
-        return group
-
-    @staticmethod
-    def show(token):
-        return repr(token[1]) if token[1] is not None else repr(token[0])
 
 
 # Units
@@ -364,10 +202,9 @@ class Library:
     def __init__(self, path):
         self.path = Path(path)
         try:
-            text = self.path.read_text(encoding="utf-8")
-        except (OSError, UnicodeDecodeError) as error:
-            raise CompareError(f"{path}: cannot be read ({error})") from None
-        self.group = Parser(text, str(path)).library()
+            self.group = read_library(path)
+        except LibertyError as error:
+            raise CompareError(str(error)) from None
         self.name = self.group.name() or str(path)
         self.units = Units(self.group, self.name)
         self.templates = {}

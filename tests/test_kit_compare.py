@@ -267,7 +267,7 @@ class Failures(unittest.TestCase):
         path = self.variant("/* repeated exactly", "/ * repeated exactly")
         self.assert_fails(run(path, KIT, *PAIRS), "garbled Liberty at line 25, expected ':' or '(' after /")
         path = self.variant("as omber-char writes it for a second grid */", "as omber-char writes it")
-        self.assert_fails(run(path, KIT, *PAIRS), "garbled Liberty, an unterminated comment")
+        self.assert_fails(run(path, KIT, *PAIRS), "garbled Liberty at line 25, an unterminated comment")
 
     def test_unterminated_string(self):
         path = self.variant('function : "!A";', 'function : "!A;')
@@ -325,7 +325,7 @@ class Failures(unittest.TestCase):
         self.assert_fails(run(self.root / "nokit.lib", KIT, *PAIRS), "nokit.lib: cannot be read")
         empty = self.root / "empty.lib"
         empty.write_text("")
-        self.assert_fails(run(OURS, empty, *PAIRS), "garbled Liberty at end of file, the file is empty")
+        self.assert_fails(run(OURS, empty, *PAIRS), "garbled Liberty at end of file (line 1), the file is empty")
 
     def test_bad_point(self):
         result = run(OURS, KIT, *PAIRS, "--point", "0.1")
