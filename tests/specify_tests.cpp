@@ -214,8 +214,8 @@ void cellNotInLibrary() {
 }
 
 void unsupportedTiming() {
-    std::string pulse = edited(casesLib(), "timing_type : hold_rising;", "timing_type : min_pulse_width;");
-    EXPECT_ERROR(block(pulse, "spec_ff"), "timing_type min_pulse_width of CLK to E is not supported");
+    std::string recovery = edited(casesLib(), "timing_type : hold_rising;", "timing_type : recovery_rising;");
+    EXPECT_ERROR(block(recovery, "spec_ff"), "timing_type recovery_rising of CLK to E is not supported");
     std::string sense = edited(casesLib(), "timing_sense : negative_unate;\n                cell_rise (del_5x5) {\n"
                                            "                    values (\"0.111",
                                "timing_sense : sideways;\n                cell_rise (del_5x5) {\n"
@@ -261,6 +261,43 @@ void commentsInModel() {
     EXPECT_EQ(parsed.module, std::string("spec_latch"));
     EXPECT_EQ(parsed.text.substr(parsed.insertAt), std::string("endmodule\n"));
     EXPECT(parsed.ports.count("Q_N") == 1);
+}
+
+// pulse widths
+const std::string &pulseLib() {
+    static const std::string text = readText(kCases + "/pulse.lib");
+    return text;
+}
+
+std::string pulseBlock(const std::string &libText) {
+    specify::Model parsed = specify::parseModel(model("spec_latch"), "spec_latch.v");
+    return specify::specifyBlock(liberty::load(libText, "pulse.lib").cell("spec_latch"), parsed).text;
+}
+
+void pulseWidth() {
+    EXPECT_EQ(pulseBlock(pulseLib()), wrap({"$width(posedge GATE, 0.143);", "$width(negedge GATE, 0.257);"}));
+    std::string highOnly = edited(pulseLib(), "fall_constraint (scalar) { values (\"0.257\"); }", "");
+    EXPECT_EQ(pulseBlock(highOnly), wrap({"$width(posedge GATE, 0.143);"}));
+    std::string lowOnly = edited(pulseLib(), "rise_constraint (scalar) { values (\"0.143\"); }", "");
+    EXPECT_EQ(pulseBlock(lowOnly), wrap({"$width(negedge GATE, 0.257);"}));
+
+    fs::path folder = runFolder("pulse_width");
+    fs::path out = folder / "spec_latch.v";
+    EXPECT_EQ(runTool({"--lib", kCases + "/pulse.lib", "--model", kCases + "/spec_latch.v", "--out", out.string()}), 0);
+    EXPECT(compiles(out, folder));
+}
+
+void badPulseWidth() {
+    std::string table = edited(pulseLib(), "rise_constraint (scalar) { values (\"0.143\"); }",
+                               "rise_constraint (slew_3) { values (\"0.143, 0.5, 1.5\"); }");
+    EXPECT_ERROR(pulseBlock(table), "rise_constraint of min_pulse_width of GATE must be scalar, it is 3 x 1");
+    std::string empty = edited(edited(pulseLib(), "rise_constraint (scalar) { values (\"0.143\"); }", ""),
+                               "fall_constraint (scalar) { values (\"0.257\"); }", "");
+    EXPECT_ERROR(pulseBlock(empty), "min_pulse_width of GATE has neither a rise_constraint nor a fall_constraint");
+    std::string other = edited(pulseLib(), "related_pin : \"GATE\";", "related_pin : \"D\";");
+    EXPECT_ERROR(pulseBlock(other), "min_pulse_width of GATE is related to D, not to the pin itself");
+    std::string twice = edited(pulseLib(), "related_pin : \"GATE\";", "related_pin : \"GATE GATE\";");
+    EXPECT_ERROR(pulseBlock(twice), "second min_pulse_width of GATE");
 }
 
 // the command line
@@ -362,6 +399,8 @@ const check::Cases kCasesByName = {
     {"specify_missing_table", missingTable},
     {"specify_cell_not_in_library", cellNotInLibrary},
     {"specify_unsupported_timing", unsupportedTiming},
+    {"specify_pulse_width", pulseWidth},
+    {"specify_bad_pulse_width", badPulseWidth},
     {"specify_bad_models", badModels},
     {"specify_comments_in_model", commentsInModel},
     {"specify_command_line", commandLine},

@@ -170,7 +170,8 @@ Model parseModel(const std::string &text, const std::string &where) {
 // entry (n - 1) / 2 counted from 0, rounded down. On the 5 x 5 tables of
 // omber-char that is the third input slew and the third output load. Setup
 // and hold are the scalar rise_constraint (data rising) and fall_constraint
-// (data falling).
+// (data falling). A min_pulse_width gives $width, with the scalar
+// rise_constraint as the high pulse and fall_constraint as the low one.
 size_t middle(size_t count) { return count == 0 ? 0 : (count - 1) / 2; }
 
 namespace {
@@ -197,6 +198,8 @@ Block specifyBlock(const Cell &cell, const Model &model) {
     std::map<std::string, Check> checks;   // by "edge reference data"
     std::vector<std::string> order;
     std::set<std::string> paths;
+    std::vector<std::string> widths;
+    std::set<std::string> pulsed;
 
     for (const auto &pin : cell.pins) {
         for (const auto &timing : pin.timings) {
@@ -234,6 +237,20 @@ Block specifyBlock(const Cell &cell, const Model &model) {
                     const Timing *&slot = setup ? check.setup : check.hold;
                     if (slot) fail(timing.where + ": second " + type + " of " + pin.name + " against " + related);
                     slot = &timing;
+                } else if (type == "min_pulse_width") {
+                    if (related != pin.name)
+                        fail(timing.where + ": min_pulse_width of " + pin.name + " is related to " + related +
+                             ", not to the pin itself");
+                    if (!pulsed.insert(pin.name).second) fail(timing.where + ": second min_pulse_width of " + pin.name);
+                    if (!timing.tables.count("rise_constraint") && !timing.tables.count("fall_constraint"))
+                        fail(timing.where + ": min_pulse_width of " + pin.name +
+                             " has neither a rise_constraint nor a fall_constraint table");
+                    for (const char *edge : {"posedge", "negedge"}) {
+                        std::string kind = std::string(edge) == "posedge" ? "rise_constraint" : "fall_constraint";
+                        if (!timing.tables.count(kind)) continue;
+                        widths.push_back("        $width(" + std::string(edge) + " " + pin.name + ", " +
+                                         format(constraint(timing, kind, "min_pulse_width of " + pin.name)) + ");\n");
+                    }
                 } else {
                     fail(timing.where + ": timing_type " + type + " of " + arc + " is not supported");
                 }
@@ -262,6 +279,12 @@ Block specifyBlock(const Cell &cell, const Model &model) {
                       << format(constraint(*check.hold, kind, "hold of " + arc)) << ");\n";
             ++block.checks;
         }
+    }
+
+    // pulse widths, rise_constraint for the high pulse
+    for (const auto &line : widths) {
+        lines << line;
+        ++block.checks;
     }
 
     block.text = "    specify\n" + lines.str() + "    endspecify\n";
