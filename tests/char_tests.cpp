@@ -253,6 +253,107 @@ void holdGlitch() {
     EXPECT(!judgeStep(step(1.61), false, {{"Q_N", 1}}, 1.8, {}));
 }
 
+// pulse widths
+void pulseDescriptions() {
+    auto load = [](const std::string &name) { return parseCellSpec(fixture(name), name); };
+    CellSpec good = load("pulse_good.char");
+    EXPECT_EQ(good.pulses.size(), 1u);
+    EXPECT(good.pulses[0].pin == "GATE" && good.pulses[0].edge == Edge::Rise && good.pulses[0].line == 15);
+    EXPECT_EQ(good.pulses[0].sequence.vectors.size(), 5u);
+
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    EXPECT_EQ(latch.pulses.size(), 2u);
+    for (const auto &pulse : latch.pulses) EXPECT(pulse.pin == "GATE" && pulse.edge == Edge::Rise);
+
+    EXPECT_ERROR(load("pulse_garbled.char"), "pulse_garbled.char:15: 'wide' is not high or low");
+    std::string text = fixture("pulse_good.char");
+    std::string noColon = text.replace(text.find("high :"), 6, "high");
+    EXPECT_ERROR(parseCellSpec(noColon, "no_colon.char"), "no_colon.char:15: expected 'pulse PIN high|low : VECTORS'");
+    EXPECT_ERROR(load("pulse_not_ended.char"),
+                 "pulse_not_ended.char:15: the last vector does not end the high pulse of GATE");
+    EXPECT_ERROR(load("pulse_same_value.char"), "pulse_same_value.char:15: the high pulse of GATE writes no new value");
+}
+
+// The records of a pulse bisection of the latch writing Q=1, with a boundary
+// in ns; a step works from the boundary up
+std::vector<Record> pulseSteps(double boundary, int steps) {
+    std::vector<Record> records;
+    auto add = [&](int step, double width) {
+        bool works = width >= boundary;
+        std::ostringstream line;
+        line.precision(17);
+        line << "omber-char pulse.0 " << step << " 0 offset=" << width * 1e-9 << " works=" << works;
+        if (works)
+            line << " end.Q=1.8 cross.Q=4.8E-09 second.Q=-1 reach.Q=4.82E-09 back.Q=1.8 delay.Q=2.2E-10"
+                 << " end.Q_N=0 cross.Q_N=4.71E-09 second.Q_N=-1 reach.Q_N=4.73E-09 back.Q_N=0 delay.Q_N=1.26E-10";
+        else
+            line << " end.Q=0 cross.Q=-1 second.Q=-1 reach.Q=-1 back.Q=0 delay.Q=-1"
+                 << " end.Q_N=1.8 cross.Q_N=-1 second.Q_N=-1 reach.Q_N=-1 back.Q_N=1.8 delay.Q_N=-1";
+        records.push_back(record(line.str()));
+    };
+    double failing = shortestPulse(), working = setting::kPulseLongest;
+    add(-2, working);
+    add(-1, failing);
+    for (int k = 0; k < steps; ++k) {
+        double middle = (failing + working) / 2;
+        add(k, middle);
+        (middle >= boundary ? working : failing) = middle;
+    }
+    return records;
+}
+
+void pulseBisection() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    double found = pulseBoundary(latch, 0, pulseSteps(0.1257, 14), 1.8);
+    EXPECT(found >= 0.1257);
+    EXPECT_NEAR(found, 0.1257, (setting::kPulseLongest - shortestPulse()) / 16384);
+    EXPECT_ERROR(pulseBoundary(latch, 0, pulseSteps(0.1257, 13), 1.8),
+                 "high pulse of GATE (line 49): the bisection took 13 of its 14 steps, so it gives no value");
+    EXPECT_ERROR(pulseBoundary(latch, 0, {}, 1.8), "does not start by checking both ends");
+
+    // a step that ngspice passed but whose Q falls back past the droop limit
+    auto drooping = pulseSteps(0.1257, 14);
+    drooping[0].values["back.Q"] = 1.4;
+    EXPECT_ERROR(pulseBoundary(latch, 0, drooping, 1.8), "judge this step differently");
+}
+
+void pulsePublished() {
+    for (bool longFirst : {true, false}) {
+        std::vector<PulseResult> pulses;
+        addPulse(pulses, "GATE", Edge::Rise, longFirst ? "Q=0 Q_N=1" : "Q=1 Q_N=0", longFirst ? 0.20978 : 0.12569);
+        addPulse(pulses, "GATE", Edge::Rise, longFirst ? "Q=1 Q_N=0" : "Q=0 Q_N=1", longFirst ? 0.12569 : 0.20978);
+        EXPECT_EQ(pulses.size(), 1u);
+        EXPECT_NEAR(pulses[0].width, 0.211, 1e-12);
+        EXPECT_EQ(pulses[0].boundaries.size(), 2u);
+    }
+    std::vector<PulseResult> levels;
+    addPulse(levels, "GATE", Edge::Rise, "Q=1 Q_N=0", 0.12569);
+    addPulse(levels, "GATE", Edge::Fall, "Q=1 Q_N=0", 0.3);
+    EXPECT_EQ(levels.size(), 2u);
+    EXPECT_NEAR(levels[0].width, 0.127, 1e-12);
+}
+
+void pulseLiberty() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    CellResult result;
+    result.name = latch.name;
+    result.area = 24.4;
+    result.pins = {{"D", 0.009, 0.009, false, {}, {}}, {"GATE", 0.002, 0.002, false, {}, {}}};
+    addPulse(result.pulses, "GATE", Edge::Rise, "Q=1 Q_N=0", 0.12569);
+    addPulse(result.pulses, "GATE", Edge::Rise, "Q=0 Q_N=1", 0.20978);
+    std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
+
+    size_t gate = text.find("pin (GATE)");
+    size_t next = text.find("pin (", gate + 1);
+    size_t type = text.find("timing_type : min_pulse_width;");
+    EXPECT(gate != std::string::npos && gate < type && type < next);
+    EXPECT(text.find("timing_type : min_pulse_width;", type + 1) == std::string::npos);
+    std::string group = text.substr(text.rfind("timing ()", type), next - text.rfind("timing ()", type));
+    EXPECT(group.find("related_pin : \"GATE\";") != std::string::npos);
+    EXPECT(group.find("rise_constraint (scalar) {\n                    values (\"0.211\");") != std::string::npos);
+    EXPECT(group.find("fall_constraint") == std::string::npos);
+}
+
 // cell descriptions
 void committedDescriptions() {
     for (const char *name : {"omber12t__inv_1", "omber12t__cfglatch_1"}) {
@@ -352,6 +453,10 @@ const check::Cases kCases = {
     {"char_push_out", pushOut},
     {"char_setup_droop", setupDroop},
     {"char_hold_glitch", holdGlitch},
+    {"char_pulse_descriptions", pulseDescriptions},
+    {"char_pulse_bisection", pulseBisection},
+    {"char_pulse_published", pulsePublished},
+    {"char_pulse_liberty", pulseLiberty},
     {"char_committed_descriptions", committedDescriptions},
     {"char_latch_outputs", latchOutputs},
     {"char_bad_descriptions", badDescriptions},

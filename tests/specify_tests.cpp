@@ -360,7 +360,7 @@ void realLibrary() {
         {"omber12t__inv_1", {"(A -=> Y) = ("}},
         {"omber12t__cfglatch_1",
          {"(D +=> Q) = (", "(posedge GATE => (Q +: D)) = (", "(D -=> Q_N) = (", "(posedge GATE => (Q_N -: D)) = (",
-          "$setuphold(negedge GATE, posedge D, ", "$setuphold(negedge GATE, negedge D, "}},
+          "$setuphold(negedge GATE, posedge D, ", "$setuphold(negedge GATE, negedge D, ", "$width(posedge GATE, "}},
     };
     for (const auto &[cell, lines] : wanted) {
         fs::path out = folder / (cell + ".v");
@@ -377,11 +377,19 @@ void realLibrary() {
             expect(text.find("        " + line) != std::string::npos, cell + " has a line starting " + line, __LINE__);
         liberty::Library parsed = liberty::read(lib);
         for (const auto &pin : parsed.cell(cell).pins)
-            for (const auto &timing : pin.timings)
+            for (const auto &timing : pin.timings) {
                 for (const auto &[kind, table] : timing.tables)
                     if (kind == "cell_rise" || kind == "cell_fall")
                         expect(table.rows() == 5 && table.columns() == 5, table.where + ": " + kind + " is 5 x 5",
                                __LINE__);
+                if (timing.type != "min_pulse_width") continue;
+                std::string start = "$width(posedge " + pin.name + ", ";
+                size_t at = text.find(start);
+                EXPECT(at != std::string::npos);
+                if (at == std::string::npos) continue;
+                double written = std::stod(text.substr(at + start.size()));
+                EXPECT_EQ(written, timing.table("rise_constraint", "pulse").at(0, 0));
+            }
         EXPECT(compiles(out, folder));
     }
 }

@@ -20,6 +20,7 @@ module omber12t__cfglatch_1 (
         (posedge GATE => (Q_N -: D)) = (0.196135, 0.203947);
         $setuphold(negedge GATE, posedge D, 0.097, -0.025);
         $setuphold(negedge GATE, negedge D, 0.198, -0.065);
+        $width(posedge GATE, 0.211);
     endspecify
 endmodule
 `endcelldefine

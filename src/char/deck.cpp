@@ -22,6 +22,8 @@ const Grid &gridFor(const std::string &kind) {
     fail("no index grid '" + kind + "'");
 }
 
+double shortestPulse() { return setting::kConstraintSlew / 0.6; }
+
 std::vector<std::string> readPorts(const std::string &netlistPath, const std::string &cell) {
     std::ifstream file(netlistPath);
     if (!file) fail(netlistPath + ": cannot read the extracted netlist of " + cell);
@@ -250,37 +252,26 @@ struct DeckWriter {
         out << "destroy all\noption gmin=" << number(setting::kDefaultGmin) << "\n";
     }
 
-    void constraint(const Constraint &entry, size_t index) {
-        const std::string &grid = cell.pin(entry.pin).grid;
-        size_t last = entry.sequence.vectors.size() - 1;
-        bool setup = entry.kind == "setup";
-        std::string id = entry.kind + "." + std::to_string(index);
-        auto expected = cell.outputsAfter(entry.sequence, last);
-        double ramp = setting::kConstraintSlew * 1e-9 / 0.6;
-        double span = setting::kConstraintSpan * 1e-9;
-
-        out << "* " << entry.kind << " of " << entry.pin << " " << edgeName(entry.edge) << " against " << entry.related
-            << " " << edgeName(entry.relatedEdge) << ", line " << entry.line << "\n";
-        out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
-        loads("$&load");
-        for (const auto &pin : cell.outputs()) out << "set reference_" << node(pin) << " = \"1\"\n";
-        out << "let lower = " << number(-span) << "\nlet upper = " << number(span) << "\nlet step = -2\n";
+    // The bisection loop, from the safe end to the unsafe one. Each step
+    // simulates at 'offset' and echoes it with 'works'.
+    void openBisection(double unsafe, double safe) {
+        out << "let lower = " << number(unsafe) << "\nlet upper = " << number(safe) << "\nlet step = -2\n";
         out << "while step lt " << setting::kBisectionSteps << "\n";
         out << "let offset = (lower + upper) / 2\n";
         out << "if step eq -2\nlet offset = upper\nend\nif step eq -1\nlet offset = lower\nend\n";
+    }
 
-        // the related edge is centred at 'base'; the constrained one is offset from it
-        out << "let base = " << (last - 1) << " * settle + " << number(span + 0.2e-9) << "\n";
-        out << "let middle = base " << (setup ? "-" : "+") << " offset\n";
-        std::vector<std::string> start(last + 1), ramps(last + 1, number(ramp));
-        for (size_t k = 1; k + 1 < last; ++k) start[k] = std::to_string(k) + " * settle";
-        start[last - 1] = (setup ? "middle" : "base") + std::string(" - ") + number(ramp / 2);
-        start[last] = (setup ? "base" : "middle") + std::string(" - ") + number(ramp / 2);
-        stimulus(entry.sequence, start, ramps);
-        out << "let window = base - " << number(span + ramp) << "\n";
-        out << "let stop = base + " << number(span + ramp) << " + settle\nlet final = stop - 1e-12\n";
-        out << "tran 1e-12 $&stop 0 4e-12\n";
+    void closeBisection() {
+        out << "set decision = \"$&works\"\ndestroy all\n";
+        out << "if step ge 0\nif $decision\nlet upper = offset\nelse\nlet lower = offset\nend\nend\n";
+        out << "let step = step + 1\nend\n";
+    }
 
+    // Whether the outputs reach 'expected' cleanly, as a setup is judged, with
+    // each delay taken from 'cause' and held against that of the safe end; or
+    // with 'cause' empty, whether they stay near their rails, as a hold is.
+    void judge(const std::string &id, const std::map<std::string, int> &expected, const std::string &cause) {
+        bool clean = !cause.empty();
         std::string figures;
         std::vector<std::string> checks;
         for (const auto &pin : cell.outputs()) {
@@ -290,7 +281,7 @@ struct DeckWriter {
             checks.push_back("m_end_" + name + (high ? " lt " + fraction(1 - setting::kRailBand)
                                                        : " gt " + fraction(setting::kRailBand)));
             figures += " end." + pin + "=$&m_end_" + name;
-            if (setup) {
+            if (clean) {
                 std::string direction = high ? "rise" : "fall";
                 out << "let m_cross_" << name << " = -1\nmeas tran m_cross_" << name << " when v(" << name
                     << ")=" << fraction(0.5) << " td=$&window cross=1\n";
@@ -301,7 +292,7 @@ struct DeckWriter {
                 out << "let m_back_" << name << " = " << level(!high) << "\n";
                 out << "if m_reach_" << name << " gt 0\nmeas tran m_back_" << name << " " << (high ? "min" : "max")
                     << " v(" << name << ") from=$&m_reach_" << name << " to=$&stop\nend\n";
-                out << "let delay_" << name << " = m_cross_" << name << " - middle\n";
+                out << "let delay_" << name << " = m_cross_" << name << " - " << cause << "\n";
                 checks.push_back("m_cross_" + name + " lt 0");
                 checks.push_back("m_second_" + name + " gt 0");
                 checks.push_back("m_reach_" + name + " lt 0");
@@ -323,15 +314,76 @@ struct DeckWriter {
         out << "let works = 1\n";
         for (const auto &check : checks) out << "if " << check << "\nlet works = 0\nend\n";
         out << "echo \"omber-char " << id << " $&step 0 offset=$&offset works=$&works" << figures << "\"\n";
-        if (setup) {
+        if (clean) {
             out << "if step eq -2\n";
             for (const auto &pin : cell.outputs())
                 out << "set reference_" << node(pin) << " = \"$&delay_" << node(pin) << "\"\n";
             out << "end\n";
         }
-        out << "set decision = \"$&works\"\ndestroy all\n";
-        out << "if step ge 0\nif $decision\nlet upper = offset\nelse\nlet lower = offset\nend\nend\n";
-        out << "let step = step + 1\nend\n";
+    }
+
+    void resetReferences() {
+        for (const auto &pin : cell.outputs()) out << "set reference_" << node(pin) << " = \"1\"\n";
+    }
+
+    void constraint(const Constraint &entry, size_t index) {
+        const std::string &grid = cell.pin(entry.pin).grid;
+        size_t last = entry.sequence.vectors.size() - 1;
+        bool setup = entry.kind == "setup";
+        double ramp = setting::kConstraintSlew * 1e-9 / 0.6;
+        double span = setting::kConstraintSpan * 1e-9;
+
+        out << "* " << entry.kind << " of " << entry.pin << " " << edgeName(entry.edge) << " against " << entry.related
+            << " " << edgeName(entry.relatedEdge) << ", line " << entry.line << "\n";
+        out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
+        loads("$&load");
+        resetReferences();
+        openBisection(-span, span);
+
+        // the related edge is centred at 'base'; the constrained one is offset from it
+        out << "let base = " << (last - 1) << " * settle + " << number(span + 0.2e-9) << "\n";
+        out << "let middle = base " << (setup ? "-" : "+") << " offset\n";
+        std::vector<std::string> start(last + 1), ramps(last + 1, number(ramp));
+        for (size_t k = 1; k + 1 < last; ++k) start[k] = std::to_string(k) + " * settle";
+        start[last - 1] = (setup ? "middle" : "base") + std::string(" - ") + number(ramp / 2);
+        start[last] = (setup ? "base" : "middle") + std::string(" - ") + number(ramp / 2);
+        stimulus(entry.sequence, start, ramps);
+        out << "let window = base - " << number(span + ramp) << "\n";
+        out << "let stop = base + " << number(span + ramp) << " + settle\nlet final = stop - 1e-12\n";
+        out << "tran 1e-12 $&stop 0 4e-12\n";
+
+        judge(entry.kind + "." + std::to_string(index), cell.outputsAfter(entry.sequence, last),
+              setup ? "middle" : "");
+        closeBisection();
+    }
+
+    // The pulse starts at 'base' and lasts 'offset', both at 50%. It is judged
+    // as a setup, with the delays taken from the start of the pulse.
+    void pulse(const Pulse &entry, size_t index) {
+        const std::string &grid = cell.pin(entry.pin).grid;
+        size_t last = entry.sequence.vectors.size() - 1;
+        double ramp = setting::kConstraintSlew * 1e-9 / 0.6;
+        double longest = setting::kPulseLongest * 1e-9;
+
+        out << "* " << (entry.edge == Edge::Rise ? "high" : "low") << " pulse of " << entry.pin << ", line "
+            << entry.line << "\n";
+        out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
+        loads("$&load");
+        resetReferences();
+        openBisection(shortestPulse() * 1e-9, longest);
+
+        out << "let base = " << (last - 1) << " * settle\n";
+        std::vector<std::string> start(last + 1), ramps(last + 1, number(ramp));
+        for (size_t k = 1; k + 1 < last; ++k) start[k] = std::to_string(k) + " * settle";
+        start[last - 1] = "base - " + number(ramp / 2);
+        start[last] = "base + offset - " + number(ramp / 2);
+        stimulus(entry.sequence, start, ramps);
+        out << "let window = base - " << number(ramp) << "\n";
+        out << "let stop = base + " << number(longest + ramp) << " + settle\nlet final = stop - 1e-12\n";
+        out << "tran 1e-12 $&stop 0 4e-12\n";
+
+        judge("pulse." + std::to_string(index), cell.outputsAfter(entry.sequence, last), "base");
+        closeBisection();
     }
 };
 
@@ -397,6 +449,7 @@ std::string writeDeck(const CellSpec &cell, const Corner &corner, const std::str
     for (size_t k = 0; k < cell.delays.size(); ++k) writer.delay(cell.delays[k], k);
     for (size_t k = 0; k < cell.powers.size(); ++k) writer.power(cell.powers[k], k);
     for (size_t k = 0; k < cell.constraints.size(); ++k) writer.constraint(cell.constraints[k], k);
+    for (size_t k = 0; k < cell.pulses.size(); ++k) writer.pulse(cell.pulses[k], k);
     out << "echo \"omber-char done\"\nquit\n.endc\n.end\n";
     return out.str();
 }

@@ -32,12 +32,17 @@ constexpr double kLeakageGmin = 1e-15;     // S, while leakage is measured
 constexpr double kDefaultGmin = 1e-12;     // S, ngspice's own, for every other point
 constexpr double kConstraintSpan = 0.5;    // ns either side of the related edge
 constexpr int kBisectionSteps = 14;
+constexpr double kPulseLongest = 1.0;      // ns, the safe end of a pulse width
 constexpr double kPushOut = 0.01;          // of the delay at a long setup
 constexpr double kHoldGlitch = 0.1;        // of VDD, largest excursion of a held output
 constexpr double kSetupDroop = 0.1;        // of VDD, drop back after an output reaches 90%
 constexpr double kRailBand = 0.1;          // of VDD, an output at a rail is this close to it
 constexpr double kSettledBand = 0.02;      // of VDD, the same at the end of an energy window
 } // namespace setting
+
+// ns, the unsafe end of a pulse width: the shortest pulse whose ramps at
+// kConstraintSlew still reach the rail
+double shortestPulse();
 
 // Port order of the cell's .subckt line in an extracted netlist
 std::vector<std::string> readPorts(const std::string &netlistPath, const std::string &cell);

@@ -226,6 +226,20 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
                 w.close();
                 w.close();
             }
+            bool pulsed = false;
+            for (const auto &pulse : result.pulses) {
+                if (pulse.pin != pin.pin) continue;
+                if (!pulsed) {
+                    w.open("timing ()");
+                    w.line("related_pin : \"" + pin.pin + "\";");
+                    w.line("timing_type : min_pulse_width;");
+                    pulsed = true;
+                }
+                w.open(std::string(pulse.edge == Edge::Rise ? "rise" : "fall") + "_constraint (scalar)");
+                w.line("values (\"" + number(pulse.width) + "\");");
+                w.close();
+            }
+            if (pulsed) w.close();
             w.close();
         }
 

@@ -150,6 +150,14 @@ int run(const Arguments &args) {
                               (rise ? constraint.rise : constraint.fall) * 1e3);
                 summary << line;
             }
+        for (const auto &pulse : result.pulses)
+            for (const auto &[written, boundary] : pulse.boundaries) {
+                char line[200];
+                std::snprintf(line, sizeof line, "%s pulse of %s writing %s: boundary %.2f ps, published %.0f ps\n",
+                              pulse.edge == Edge::Rise ? "high" : "low", pulse.pin.c_str(), written.c_str(),
+                              boundary * 1e3, pulse.width * 1e3);
+                summary << line;
+            }
         std::printf("char: %s %s %.1f s\n", cell.name.c_str(), args.corner.name.c_str(), finished[k].seconds);
     }
 

@@ -103,7 +103,50 @@ bool judgeStep(const Record &record, bool setup, const std::map<std::string, int
     return true;
 }
 
+double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
+                      double vdd, double unsafe, double safe, const std::string &what) {
+    std::sort(steps.begin(), steps.end(), [](const Record *a, const Record *b) { return a->first < b->first; });
+    std::map<std::string, double> references;
+    std::vector<BisectionStep> record;
+    for (const Record *step : steps) {
+        bool works =
+            judgeStep(*step, setup, expected, vdd, step->first == -2 ? std::map<std::string, double>{} : references);
+        if (works != (step->at("works") == 1))
+            fail(what + " at step " + std::to_string(step->first) +
+                 ": ngspice and omber-char judge this step differently");
+        record.push_back({step->first, step->at("offset") * 1e9, works});
+        if (step->first == -2 && setup)
+            for (const auto &entry : expected) references[entry.first] = step->at("delay." + entry.first);
+    }
+    return bisectionBoundary(record, unsafe, safe, setting::kBisectionSteps, what);
+}
+
+double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Record> &records, double vdd) {
+    const Pulse &entry = cell.pulses.at(index);
+    std::string id = "pulse." + std::to_string(index);
+    std::vector<const Record *> steps;
+    for (const auto &record : records)
+        if (record.id == id) steps.push_back(&record);
+    auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
+    return judgedBoundary(steps, true, expected, vdd, shortestPulse(), setting::kPulseLongest,
+                          cell.name + ": " + describe(cell, id));
+}
+
 double publishedConstraint(double boundary) { return std::ceil((boundary + 0.0005) * 1000 - 1e-9) / 1000; }
+
+void addPulse(std::vector<PulseResult> &pulses, const std::string &pin, Edge edge, const std::string &written,
+              double boundary) {
+    auto group = std::find_if(pulses.begin(), pulses.end(),
+                              [&](const PulseResult &entry) { return entry.pin == pin && entry.edge == edge; });
+    if (group == pulses.end()) {
+        pulses.push_back({pin, edge, 0, {}});
+        group = pulses.end() - 1;
+    }
+    group->boundaries.push_back({written, boundary});
+    double largest = group->boundaries.front().second;
+    for (const auto &entry : group->boundaries) largest = std::max(largest, entry.second);
+    group->width = publishedConstraint(largest);
+}
 
 std::string describe(const CellSpec &cell, const std::string &id) {
     size_t dot = id.find('.');
@@ -130,6 +173,10 @@ std::string describe(const CellSpec &cell, const std::string &id) {
         const Constraint &entry = cell.constraints[index];
         return kind + " of " + entry.pin + " " + edgeName(entry.edge) + " against " + entry.related +
                line(entry.line);
+    }
+    if (kind == "pulse" && index < cell.pulses.size()) {
+        const Pulse &entry = cell.pulses[index];
+        return std::string(entry.edge == Edge::Rise ? "high" : "low") + " pulse of " + entry.pin + line(entry.line);
     }
     return id;
 }
@@ -248,25 +295,14 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         const Constraint &entry = cell.constraints[k];
         std::string id = entry.kind + "." + std::to_string(k);
         auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
-        bool setup = entry.kind == "setup";
-
-        std::map<std::string, double> references;
-        std::vector<BisectionStep> steps;
+        std::vector<const Record *> steps;
         auto found = byId.find(id);
         if (found != byId.end())
-            for (const auto &[position, record] : found->second) {
-                used.insert(id);
-                bool works = judgeStep(*record, setup, expected, vdd,
-                                       position.first == -2 ? std::map<std::string, double>{} : references);
-                if (works != (record->at("works") == 1))
-                    fail(context(id, position.first, 0) + ": ngspice and omber-char judge this step differently");
-                steps.push_back({position.first, record->at("offset") * 1e9, works});
-                if (position.first == -2 && setup)
-                    for (const auto &pin : outputs) references[pin] = record->at("delay." + pin);
-            }
+            for (const auto &step : found->second) steps.push_back(step.second);
+        used.insert(id);
         double span = setting::kConstraintSpan;
-        double boundary = bisectionBoundary(steps, -span, span, setting::kBisectionSteps,
-                                            cell.name + ": " + describe(cell, id));
+        double boundary = judgedBoundary(steps, entry.kind == "setup", expected, vdd, -span, span,
+                                         cell.name + ": " + describe(cell, id));
 
         auto group = std::find_if(result.constraints.begin(), result.constraints.end(), [&](const ConstraintResult &c) {
             return c.kind == entry.kind && c.pin == entry.pin && c.related == entry.related;
@@ -287,6 +323,18 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         if (std::isnan(group.rise) || std::isnan(group.fall))
             fail(cell.name + ": " + group.kind + " of " + group.pin + " against " + group.related +
                  " needs both edges of " + group.pin);
+
+    // pulses, judged as a setup, one bisection for each value written
+    for (size_t k = 0; k < cell.pulses.size(); ++k) {
+        const Pulse &entry = cell.pulses[k];
+        auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
+        std::string written;
+        for (const auto &[pin, level] : expected)
+            written += (written.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+        used.insert("pulse." + std::to_string(k));
+        double boundary = pulseBoundary(cell, k, records, vdd);
+        addPulse(result.pulses, entry.pin, entry.edge, written, boundary);
+    }
 
     for (const auto &entry : byId)
         if (!used.count(entry.first)) fail(cell.name + ": unexpected result " + entry.first);

@@ -37,6 +37,14 @@ double measureLeakage(const Record &record, double vdd, const std::map<std::stri
 bool judgeStep(const Record &record, bool setup, const std::map<std::string, int> &expected, double vdd,
                const std::map<std::string, double> &references);
 
+// The boundary of one bisection from the records of its steps, each judged
+// again here; setup-style steps hold their delays against those of step -2
+double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
+                      double vdd, double unsafe, double safe, const std::string &what);
+
+// The boundary of the cell's pulse 'index' in ns, judged as a setup
+double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Record> &records, double vdd);
+
 // A published constraint: the boundary moved to the safe side onto the next
 // whole picosecond, at least half a picosecond away
 double publishedConstraint(double boundary);
@@ -60,6 +68,19 @@ struct ConstraintResult {
     double riseBoundary = 0, fallBoundary = 0; // measured, ns
 };
 
+// A min_pulse_width of one pin and level, from every pulse line on it
+struct PulseResult {
+    std::string pin;
+    Edge edge = Edge::Rise; // Rise for a high pulse, Liberty's rise_constraint
+    double width = 0;       // published, ns
+    std::vector<std::pair<std::string, double>> boundaries; // what each line writes, its boundary in ns
+};
+
+// Adds one measured pulse to its group. The group publishes its largest
+// boundary, so the width holds for every value written.
+void addPulse(std::vector<PulseResult> &pulses, const std::string &pin, Edge edge, const std::string &written,
+              double boundary);
+
 struct CellResult {
     std::string name;
     double area = 0;
@@ -68,6 +89,7 @@ struct CellResult {
     std::vector<std::pair<std::string, double>> leakages;
     double leakage = 0; // mean of the states
     std::vector<ConstraintResult> constraints;
+    std::vector<PulseResult> pulses;
 };
 
 CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vector<Record> &records);

@@ -271,6 +271,11 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             expect(4, true, "setup|hold PIN RELATED EDGE : VECTORS");
             cell.constraints.push_back({keyword, head[1], head[2], reader.edge(head[3]), Edge::Rise,
                                         reader.sequence(content.substr(colon + 1)), reader.line});
+        } else if (keyword == "pulse") {
+            expect(3, true, "pulse PIN high|low : VECTORS");
+            if (head[2] != "high" && head[2] != "low") reader.error("'" + head[2] + "' is not high or low");
+            cell.pulses.push_back({head[1], head[2] == "high" ? Edge::Rise : Edge::Fall,
+                                   reader.sequence(content.substr(colon + 1)), reader.line});
         } else {
             reader.error("unknown keyword '" + keyword + "'");
         }
@@ -413,6 +418,20 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
                                          edgeName(constraint.edge));
         constraint.relatedEdge = edgeOf(constraint.sequence, setup ? last : last - 1, constraint.related);
         outputs(constraint.sequence, last, constraint.line);
+    }
+
+    for (const auto &pulse : cell.pulses) {
+        checkSequence(pulse.sequence, pulse.line, 3);
+        if (!cell.pin(pulse.pin).input) errorAt(pulse.line, pulse.pin + " is not an input");
+        size_t last = pulse.sequence.vectors.size() - 1;
+        std::string name = std::string(pulse.edge == Edge::Rise ? "high" : "low") + " pulse of " + pulse.pin;
+        Edge ending = pulse.edge == Edge::Rise ? Edge::Fall : Edge::Rise;
+        if (pulse.sequence.changedAt(last) != std::vector<std::string>{pulse.pin} ||
+            edgeOf(pulse.sequence, last, pulse.pin) != ending)
+            errorAt(pulse.line, "the last vector does not end the " + name);
+        lastChanges(pulse.sequence, last - 1, pulse.pin, pulse.line);
+        if (outputs(pulse.sequence, last - 2, pulse.line) == outputs(pulse.sequence, last, pulse.line))
+            errorAt(pulse.line, "the " + name + " writes no new value");
     }
     return cell;
 }

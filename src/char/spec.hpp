@@ -65,6 +65,14 @@ struct Constraint {
     int line;
 };
 
+// A pulse on an input: the last two vectors start and end it
+struct Pulse {
+    std::string pin;
+    Edge edge; // Rise for a high pulse
+    Sequence sequence;
+    int line;
+};
+
 struct CellSpec {
     std::string name, source;
     std::vector<Pin> pins;
@@ -74,6 +82,7 @@ struct CellSpec {
     std::vector<Switching> powers, capacitances;
     std::vector<Leakage> leakages;
     std::vector<Constraint> constraints;
+    std::vector<Pulse> pulses;
 
     const Pin &pin(const std::string &name) const;
     std::vector<std::string> inputs() const;
