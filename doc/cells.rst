@@ -80,9 +80,11 @@ Every path delay is taken from the middle of its Liberty tables. The rise
 delay is the ``cell_rise`` entry and the fall delay the ``cell_fall`` entry at
 index (n - 1) / 2 of each index, counted from 0 and rounded down for an even
 n. On the 5 x 5 tables of the characteriser that is the third input slew and
-the third output load. Setup and hold are scalar in our Liberty, and
-``rise_constraint`` goes with the data pin rising, ``fall_constraint`` with it
-falling. Values are written in ns, the unit of the models' ``timescale``.
+the third output load. Setup, hold and pulse width are scalar in our
+Liberty. For setup and hold, ``rise_constraint`` goes with the data pin
+rising and ``fall_constraint`` with it falling. For a pulse width,
+``rise_constraint`` is the high pulse and ``fall_constraint`` the low one.
+Values are written in ns, the unit of the models' ``timescale``.
 
 .. list-table::
    :header-rows: 1
@@ -97,13 +99,17 @@ falling. Values are written in ns, the unit of the models' ``timescale``.
    * - ``setup_falling`` and ``hold_falling`` of D against GATE
      - ``$setuphold(negedge GATE, posedge D, setup, hold);`` with the rise
        constraints, and the same for ``negedge D`` with the fall constraints
+   * - ``min_pulse_width`` of GATE
+     - ``$width(posedge GATE, rise);``, and ``$width(negedge GATE, fall);``
+       where a fall constraint is given
 
 A positive-unate arc is written with ``+=>`` and a non-unate one with ``=>``.
 An edge arc takes its data pin and polarity from the latch or ff group, so
 Q_N of the latch gets ``(Q_N -: D)``. A setup without a hold becomes
-``$setup`` and a hold without a setup ``$hold``. Other timing types, arcs with
-a ``when`` condition, and bus or bundle pins stop ``omber-specify`` with an
-error, as do an unreadable Liberty file, a missing table, a cell that is not
+``$setup`` and a hold without a setup ``$hold``. A pulse width must be related
+to its own pin and give at least one scalar constraint. Other timing types,
+arcs with a ``when`` condition, and bus or bundle pins stop ``omber-specify``
+with an error, as do an unreadable Liberty file, a missing table, a cell that is not
 in the Liberty and a model without ``endmodule``. Nothing is written then.
 
 Rules for the cells still to come

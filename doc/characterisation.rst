@@ -48,6 +48,9 @@ directly with it.
        ``cell_leakage_power`` is the mean of the named states
    * - Setup, hold
      - single values at 50 ps slews on both pins and 0.5 fF on every output
+   * - Minimum pulse width
+     - a single value at 50 ps slews and 0.5 fF on every output, from 50% of
+       the pulse's first edge to 50% of its second
 
 Data and clock pins use 5 slews (0.01 to 1 ns) by 5 loads (0.5 to 40 fF).
 Configuration pins will use 3 by 3. Every measured edge starts from a settled
@@ -108,11 +111,14 @@ vector changes some inputs. The last vector of a ``delay``, ``power`` or
      - a named leakage state
    * - ``setup PIN RELATED EDGE : VECTORS``, ``hold ...``
      - a constraint; the last two vectors are the timed pair
+   * - ``pulse PIN high|low : VECTORS``
+     - a minimum pulse width; the last two vectors start and end the pulse
 
 ``omber-char`` evaluates the functions and the latch along every vector list
 and rejects a list whose last vector does not give the stated edge, a power
 line that switches an output, a leakage list that does not reach its state,
-and a latch that closes in the vector that changes its data.
+a latch that closes in the vector that changes its data, and a pulse that
+is not ended by the last vector or writes no new value.
 
 Setup and hold
 --------------
@@ -155,6 +161,44 @@ side. Each run writes the measured boundaries beside the published values to
 
 The setup of D rising is set by the 1% push-out of Q_N, and that of D falling
 by the push-out of Q. The hold of both edges is set by a dip on Q_N.
+
+Minimum pulse width
+-------------------
+
+The word line that writes a configuration bit is a GATE high pulse, so the
+latch's Liberty gives a ``min_pulse_width`` on GATE. D is set a whole settle
+time before the pulse, and the pulse is the only thing that moves. The deck
+bisects the pulse width with the same loop as setup and hold, 14 halvings
+between 1 ns and the shortest pulse whose 50 ps ramps still reach the rail
+(83.3 ps). A step is judged as a setup is, with each output's delay taken
+from 50% of the GATE rising edge and held against its delay with the 1 ns
+pulse. As with setup, the run stops if the cell fails with the longest pulse
+or still works with the shortest. There is one ``pulse`` line for each value
+written, and the larger boundary is published as the ``rise_constraint`` of
+the group, rounded as a setup is. signoff's arcs check then probes it like a
+setup.
+
+These figures come from ``make lib`` on the ``pulse`` branch, at tt on the
+extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - omber12t__cfglatch_1
+     - Boundary (ps)
+     - Published (ps)
+   * - GATE high pulse writing 1
+     - 125.69
+     - 211
+   * - GATE high pulse writing 0
+     - 209.78
+     - 211
+
+Writing 1 is limited by the 1% push-out of Q_N and writing 0 by that of Q,
+the output that also sets the setup of D falling. At the published width the
+GATE falling edge starts before Q has crossed 50%, because Q follows the
+rising edge by 199 ps.
 
 Checks on the results
 ---------------------

@@ -153,7 +153,7 @@ D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      97.00   203
 D setup_falling against GATE fall_constraint, slews 0.05 ns  ps     198.00    38.74        5.11
 ===========================================================  ====  =======  =======  ==========
 
-- not compared: GATE to GATE min_pulse_width (sky130_fd_sc_hd__dlxbp_1)
+- not compared: GATE to GATE min_pulse_width (both)
 - leakage states: 6 in omber12t__cfglatch_1, 6 in sky130_fd_sc_hd__dlxbp_1
 - constraints of omber12t__cfglatch_1 are single values
 - constraint tables of sky130_fd_sc_hd__dlxbp_1 are read at 0.05 ns on GATE and D
@@ -232,5 +232,7 @@ set by the push-out of Q, as ``doc/characterisation.rst`` describes. We have
 not run the kit's latch under our criterion, so the share of the difference
 that comes from the criterion is not known.
 
-The kit's Liberty also gives a minimum pulse width on GATE, which ours does not
-have, so the script lists it as not compared.
+Both Liberty files give a minimum pulse width on GATE. The script compares
+setup and hold only, so it lists the pulse width as not compared. Ours is a
+single value of 211 ps at 50 ps slews, and the kit's is a table over the GATE
+slew that gives 186 ps at 10 ps and 833 ps at 500 ps.
