@@ -354,6 +354,23 @@ void pulseLiberty() {
     EXPECT(group.find("fall_constraint") == std::string::npos);
 }
 
+// the data and the clock grid are alike, so their templates are written once
+void templatesOnce() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    CellResult result;
+    result.name = latch.name;
+    result.area = 24.4;
+    std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
+    auto count = [&](const std::string &what) {
+        size_t found = 0;
+        for (size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++found;
+        return found;
+    };
+    EXPECT_EQ(count("lu_table_template (delay_5x5)"), 1u);
+    EXPECT_EQ(count("power_lut_template (power_5x5)"), 1u);
+    EXPECT_EQ(count("power_lut_template (power_5)"), 1u);
+}
+
 // cell descriptions
 void committedDescriptions() {
     for (const char *name : {"omber12t__inv_1", "omber12t__cfglatch_1"}) {
@@ -464,6 +481,7 @@ const check::Cases kCases = {
     {"char_deck_settings", deckSettings},
     {"char_library_names", libraryNames},
     {"char_lef_area", lefArea},
+    {"char_templates_once", templatesOnce},
 };
 
 } // namespace

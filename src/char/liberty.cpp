@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -59,10 +60,20 @@ struct Writer {
         close();
     }
 
+    // Grids of one size share a template name, so each is written once, and two
+    // grids that would need one name with different indices are refused.
+    std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> written;
+
     void templates(const std::string &kind, const std::vector<double> &rows, const std::vector<double> &columns) {
         bool power = kind == "power";
-        open(std::string(power ? "power_lut_template" : "lu_table_template") + " (" + gridName(kind, rows, columns) +
-             ")");
+        std::string name = gridName(kind, rows, columns);
+        auto [found, fresh] = written.emplace(name, std::make_pair(rows, columns));
+        if (!fresh) {
+            if (found->second != std::make_pair(rows, columns))
+                fail("two grids need the template " + name + " with different indices");
+            return;
+        }
+        open(std::string(power ? "power_lut_template" : "lu_table_template") + " (" + name + ")");
         line(std::string("variable_1 : ") + (power ? "input_transition_time;" : "input_net_transition;"));
         if (!columns.empty()) line("variable_2 : total_output_net_capacitance;");
         line("index_1 (\"" + list(rows) + "\");");
