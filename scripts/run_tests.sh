@@ -41,8 +41,25 @@ rm -rf build
 step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
 step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" > >(tee build/unit-tests.txt) 2>&1 || status=1
 
-# known misses are run and shown, and do not fail the run
-step "known misses" ctest --test-dir build/cmake -L known_miss --output-on-failure || true
+# known misses are run and shown, and do not fail the run. With none labelled,
+# ctest would close on "No tests were found", which reads as a run of no test.
+known_misses() {
+    local listed
+    listed=$(ctest --test-dir build/cmake -N -L known_miss | sed -nE 's/^Total Tests: ([0-9]+)$/\1/p')
+    if [ -z "$listed" ]; then
+        echo "known misses: ctest did not list the known_miss label" >&2
+        return 1
+    fi
+    if [ "$listed" -eq 0 ]; then
+        echo "known misses: none labelled"
+        return 0
+    fi
+    # the per-test lines only; ctest's closing count would read as the run's own
+    ctest --test-dir build/cmake -L known_miss --output-on-failure > build/known-misses.txt 2>&1
+    grep -E 'Test +#[0-9]+:' build/known-misses.txt
+    echo "known misses: $listed run, output in build/known-misses.txt"
+}
+step "known misses" known_misses || status=1
 
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
 step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
