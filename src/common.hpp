@@ -10,8 +10,8 @@ namespace omber {
 using Coord = long;
 constexpr double kUnitUm = 0.005;
 
-inline Coord toUnits(double um) { return static_cast<Coord>(std::llround(um / kUnitUm)); }
-inline double toUm(Coord units) { return units * kUnitUm; }
+// Magic holds coordinates in 32-bit ints, so no length may exceed this many units.
+constexpr Coord kMaxUnits = 2147483647;
 
 struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -25,5 +25,43 @@ inline std::string text(double value) {
     out << value;
     return out.str();
 }
+
+// A whole word as a finite number. The message names the word, and the caller
+// adds where it came from.
+inline double finiteNumber(const std::string &word) {
+    double value = 0;
+    try {
+        size_t used = 0;
+        value = std::stod(word, &used);
+        if (used != word.size()) fail("'" + word + "' is not a number");
+    } catch (const std::invalid_argument &) {
+        fail("'" + word + "' is not a number");
+    } catch (const std::out_of_range &) {
+        fail(word + " is out of range");
+    }
+    if (!std::isfinite(value)) fail(word + " is not a finite number");
+    return value;
+}
+
+// Checks a count before any cast to an integer type.
+inline long wholeNumber(double value, long low, long high) {
+    if (!std::isfinite(value)) fail(text(value) + " is not a finite number");
+    if (value != std::floor(value)) fail(text(value) + " is not a whole number");
+    if (value < low) fail(text(value) + " is below the minimum of " + std::to_string(low));
+    if (value > high) fail(text(value) + " is above the maximum of " + std::to_string(high));
+    return static_cast<long>(value);
+}
+
+inline bool fitsUnits(double um) { return std::fabs(um / kUnitUm) < kMaxUnits + 0.5; }
+
+inline std::string unitsLimit() { return "beyond the " + std::to_string(kMaxUnits) + " units that Magic can hold"; }
+
+inline Coord toUnits(double um) {
+    if (!std::isfinite(um)) fail("length " + text(um) + " um is not a finite number");
+    if (!fitsUnits(um)) fail("length " + text(um) + " um is " + unitsLimit());
+    return static_cast<Coord>(std::llround(um / kUnitUm));
+}
+
+inline double toUm(Coord units) { return units * kUnitUm; }
 
 } // namespace omber

@@ -7,6 +7,12 @@
 namespace omber {
 namespace {
 
+// long expressions are cut short in messages
+std::string shorten(const std::string &text) {
+    constexpr size_t kShown = 40;
+    return text.size() > kShown ? text.substr(0, kShown) + "..." : text;
+}
+
 class Parser {
 public:
     Parser(const std::string &text, const std::map<std::string, double> &names)
@@ -15,14 +21,30 @@ public:
     double run() {
         double value = sum();
         skipSpace();
-        if (pos_ != text_.size()) error("unexpected '" + text_.substr(pos_) + "'");
+        if (pos_ != text_.size()) error("unexpected '" + shorten(text_.substr(pos_)) + "'");
         return value;
     }
 
 private:
     [[noreturn]] void error(const std::string &why) {
-        fail("cannot evaluate '" + text_ + "': " + why);
+        fail("cannot evaluate '" + shorten(text_) + "': " + why);
     }
+
+    // Each level of nesting is a C++ call, so the depth is capped to keep a
+    // hostile expression from overflowing the stack.
+    class Level {
+    public:
+        explicit Level(Parser &parser) : parser_(parser) {
+            if (++parser_.depth_ > kMaxNesting)
+                parser_.error("nested more than " + std::to_string(kMaxNesting) + " levels deep");
+        }
+        ~Level() { --parser_.depth_; }
+        Level(const Level &) = delete;
+        Level &operator=(const Level &) = delete;
+
+    private:
+        Parser &parser_;
+    };
 
     void skipSpace() {
         while (pos_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[pos_]))) ++pos_;
@@ -59,8 +81,14 @@ private:
     }
 
     double unary() {
-        if (take('-')) return -unary();
-        if (take('+')) return unary();
+        if (take('-')) {
+            Level level(*this);
+            return -unary();
+        }
+        if (take('+')) {
+            Level level(*this);
+            return unary();
+        }
         return atom();
     }
 
@@ -70,6 +98,7 @@ private:
         char c = text_[pos_];
         if (c == '(') {
             ++pos_;
+            Level level(*this);
             double value = sum();
             if (!take(')')) error("missing ')'");
             return value;
@@ -98,11 +127,11 @@ private:
         try {
             size_t used = 0;
             value = std::stod(digits, &used);
-            if (used != digits.size()) error("bad number " + digits);
+            if (used != digits.size()) error("bad number " + shorten(digits));
         } catch (const std::invalid_argument &) {
-            error("bad number " + digits);
+            error("bad number " + shorten(digits));
         } catch (const std::out_of_range &) {
-            error("number out of range " + digits);
+            error("number out of range " + shorten(digits));
         }
 
         // SI suffixes; lengths are in um, so a bare number and 'u' mean the same
@@ -112,7 +141,7 @@ private:
         if (suffix.empty()) return value;
         if (suffix == "u" || suffix == "um") return value;
         if (suffix == "n" || suffix == "nm") return value * 1e-3;
-        error("unknown unit suffix '" + suffix + "'");
+        error("unknown unit suffix '" + shorten(suffix) + "'");
     }
 
     double nameOrCall() {
@@ -125,9 +154,10 @@ private:
         for (char c : name) lower += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
 
         if (take('(')) {
+            Level level(*this);
             std::vector<double> args{sum()};
             while (take(',')) args.push_back(sum());
-            if (!take(')')) error("missing ')' after arguments of " + name);
+            if (!take(')')) error("missing ')' after arguments of " + shorten(name));
             auto want = [&](size_t count) {
                 if (args.size() != count) error(name + " takes " + std::to_string(count) + " arguments");
             };
@@ -136,16 +166,17 @@ private:
             if (lower == "ceil") { want(1); return std::ceil(args[0]); }
             if (lower == "floor") { want(1); return std::floor(args[0]); }
             if (lower == "round") { want(1); return std::round(args[0]); }
-            error("unknown function " + name);
+            error("unknown function " + shorten(name));
         }
         auto found = names_.find(lower);
-        if (found == names_.end()) error("unknown parameter " + name);
+        if (found == names_.end()) error("unknown parameter " + shorten(name));
         return found->second;
     }
 
     const std::string &text_;
     const std::map<std::string, double> &names_;
     size_t pos_ = 0;
+    int depth_ = 0;
 };
 
 } // namespace

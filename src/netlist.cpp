@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cctype>
+#include <filesystem>
 #include <fstream>
 #include <map>
 #include <set>
@@ -89,12 +90,17 @@ std::string stripBraces(std::string value) {
     return value;
 }
 
-double located(const std::string &at, const std::string &text, const std::map<std::string, double> &params) {
+// what names the value in messages, such as ".param wn" or "w of XMN0"
+double located(const std::string &at, const std::string &what, const std::string &text,
+               const std::map<std::string, double> &params) {
+    double value = 0;
     try {
-        return evaluate(text, params);
+        value = evaluate(text, params);
     } catch (const Error &error) {
         fail(at + ": " + error.what());
     }
+    if (!std::isfinite(value)) fail(at + ": " + what + " is not a finite number (" + omber::text(value) + ")");
+    return value;
 }
 
 bool validName(const std::string &name) {
@@ -110,27 +116,42 @@ bool Cell::isPort(const std::string &net) const {
     return std::find(ports.begin(), ports.end(), net) != ports.end();
 }
 
+// The drive goes into the cell name with 'p' for the point. It is printed
+// with the fewest digits that read back as the same number, and a drive that
+// prints only with an exponent is refused.
 std::string driveName(double drive) {
-    std::ostringstream out;
-    if (drive == std::floor(drive)) out << static_cast<long>(drive);
-    else {
+    if (!std::isfinite(drive) || !(drive > 0)) fail("drive " + text(drive) + " is not a positive number");
+    for (int digits = 1; digits <= 17; ++digits) {
+        std::ostringstream out;
+        out.precision(digits);
         out << drive;
+        std::string name = out.str();
+        if (name.find_first_not_of("0123456789.") != std::string::npos || std::stod(name) != drive) continue;
+        std::replace(name.begin(), name.end(), '.', 'p');
+        return name;
     }
-    std::string text = out.str();
-    std::replace(text.begin(), text.end(), '.', 'p');
-    return text;
+    fail("drive " + text(drive) + " does not give a plain cell name");
 }
 
 Cell readNetlist(const std::string &path, double drive, const Template &tmpl) {
+    std::error_code code;
+    if (std::filesystem::is_directory(path, code)) fail("netlist " + path + " is a folder, not a file");
     std::ifstream in(path);
     if (!in) fail("cannot read netlist " + path);
     std::stringstream text;
     text << in.rdbuf();
+    if (in.bad()) fail("cannot read netlist " + path);
     return parseNetlist(text.str(), path, drive, tmpl);
 }
 
 Cell parseNetlist(const std::string &text, const std::string &where, double drive, const Template &tmpl) {
-    if (!(drive > 0)) fail(where + ": drive must be positive");
+    std::string suffix;
+    try {
+        suffix = driveName(drive);
+    } catch (const Error &error) {
+        fail(where + ": " + error.what());
+    }
+    double maxW = tmpl.um("device.max_w"), maxL = tmpl.um("device.max_l");
     Cell cell;
     std::map<std::string, double> params{{"drive", drive}};
     bool inside = false, ended = false;
@@ -191,7 +212,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
                 if (equal == std::string::npos || equal == 0) fail(at + ": expected name=value, got " + items[i]);
                 std::string name = lower(items[i].substr(0, equal));
                 if (name == "drive") fail(at + ": drive is set by the caller, not the netlist");
-                params[name] = located(at, stripBraces(items[i].substr(equal + 1)), params);
+                params[name] = located(at, ".param " + name, stripBraces(items[i].substr(equal + 1)), params);
             }
             continue;
         }
@@ -220,14 +241,20 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             auto equal = items[i].find('=');
             if (equal == std::string::npos) fail(at + ": expected name=value, got " + items[i]);
             std::string key = lower(items[i].substr(0, equal));
-            double value = located(at, stripBraces(items[i].substr(equal + 1)), params);
+            double value = located(at, key + " of " + device.name, stripBraces(items[i].substr(equal + 1)), params);
             if (key == "w") { device.w = value; haveW = true; }
             else if (key == "l") { device.l = value; haveL = true; }
             else fail(at + ": unknown device parameter " + key);
         }
         if (!haveW || !haveL) fail(at + ": device " + device.name + " needs w and l");
 
-        // model bins and the 5 nm grid, on the exact values
+        // maxima, the 5 nm grid and the model bins, all before any conversion to units
+        if (device.w > maxW + 1e-9)
+            fail(at + ": W of " + device.name + " (" + omber::text(device.w) + " um) is above the maximum of " +
+                 omber::text(maxW) + " um (device.max_w)");
+        if (device.l > maxL + 1e-9)
+            fail(at + ": L of " + device.name + " (" + omber::text(device.l) + " um) is above the maximum of " +
+                 omber::text(maxL) + " um (device.max_l)");
         auto onGrid = [](double um) { return std::fabs(um * 200 - std::round(um * 200)) < 1e-6; };
         if (!onGrid(device.w) || !onGrid(device.l))
             fail(at + ": W and L of " + device.name + " must be on the 5 nm grid");
@@ -260,7 +287,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
         if (!cell.isPort(port)) fail(where + ": .PININFO names " + port + ", which is not a port");
         if (!cell.directions.emplace(port, direction).second) fail(where + ": .PININFO lists " + port + " twice");
     }
-    cell.name = "omber12t__" + cell.family + "_" + driveName(drive);
+    cell.name = "omber12t__" + cell.family + "_" + suffix;
     return cell;
 }
 

@@ -1,13 +1,156 @@
 #include "template.hpp"
+#include <cctype>
+#include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
+#include <vector>
 
 namespace omber {
+namespace {
+
+struct Range {
+    long low, high;
+};
+
+// counts and their ranges
+const std::map<std::string, Range> kCounts = {
+    {"fold.max", {1, 64}},
+    {"met1.budget", {1, 100}},
+    {"route.rounds", {0, 1000}},
+};
+
+const std::set<std::string> kTexts = {"site.name"};
+
+// keys that the generator reads
+const std::vector<std::string> kRequired = {
+    "cell.height", "site.name", "site.width", "met1.pitch", "met1.offset", "li1.pitch", "li1.offset",
+    "rail.met1.width", "rail.li1.width", "signal.ymin", "signal.ymax", "met1.budget", "ndiff.ymin",
+    "ndiff.ymax", "pdiff.ymin", "pdiff.ymax", "gate.pitch", "gate.long_l", "nwell.ymin", "nwell.top_ext",
+    "nwell.side_ext", "tap.half", "fold.max", "route.rounds", "device.max_w", "device.max_l", "poly.space",
+    "poly.endcap", "licon.size", "licon.space", "licon.enc_diff", "licon.enc_diff_end", "licon.enc_poly",
+    "licon.enc_poly_end", "licon.space_gate", "licon.poly_space_diff", "li1.width", "li1.enc_licon_end",
+    "mcon.size", "met1.width", "met1.enc_mcon", "met1.enc_mcon_end",
+};
+
+// bands that must not be empty or reversed, as lower key, upper key and whether they may be equal
+struct Band {
+    const char *low, *high;
+    bool equalAllowed;
+};
+const Band kBands[] = {
+    {"ndiff.ymin", "ndiff.ymax", false},
+    {"pdiff.ymin", "pdiff.ymax", false},
+    {"signal.ymin", "signal.ymax", true},
+};
+
+enum class Kind { Text, Count, Area, Positive, Length };
+
+// Areas, pitches, heights, widths, sizes, spacings and maxima must be
+// positive. Other lengths (offsets, enclosures, extensions) may be zero.
+Kind kindOf(const std::string &key) {
+    if (kTexts.count(key)) return Kind::Text;
+    if (kCounts.count(key)) return Kind::Count;
+    std::set<std::string> words;
+    std::string word;
+    for (char c : key + ".") {
+        if (c == '.' || c == '_') {
+            words.insert(word);
+            word.clear();
+        } else {
+            word += c;
+        }
+    }
+    if (words.count("area")) return Kind::Area;
+    for (const char *positive : {"pitch", "height", "width", "size", "space", "max"})
+        if (words.count(positive)) return Kind::Positive;
+    return Kind::Length;
+}
+
+bool onGrid(double um) { return std::fabs(um * 200 - std::round(um * 200)) < 1e-6; }
+
+// A word that does not start like a number is the source column of a line
+// whose value was left out.
+bool looksNumeric(const std::string &word) {
+    char first = word[0];
+    return std::isdigit(static_cast<unsigned char>(first)) || first == '.' || first == '+' || first == '-';
+}
+
+double number(const std::string &where, const std::string &what, const std::string &word) {
+    try {
+        return finiteNumber(word);
+    } catch (const Error &error) {
+        fail(where + ": " + what + " " + error.what());
+    }
+}
+
+void checkValue(Template &result, const std::string &key, const std::string &word, const std::string &where) {
+    Kind kind = kindOf(key);
+    if (kind == Kind::Text) {
+        for (char c : word)
+            if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_')
+                fail(where + ": " + key + " '" + word + "' is not a plain name");
+        return;
+    }
+
+    double value = 0;
+    try {
+        value = finiteNumber(word);
+    } catch (const Error &error) {
+        if (!looksNumeric(word) && std::string(error.what()).find("not a number") != std::string::npos)
+            fail(where + ": the number of " + key + " is missing, found '" + word + "'");
+        fail(where + ": " + key + " value " + error.what());
+    }
+
+    if (kind == Kind::Count) {
+        const Range &range = kCounts.at(key);
+        try {
+            wholeNumber(value, range.low, range.high);
+        } catch (const Error &error) {
+            fail(where + ": " + key + " " + error.what());
+        }
+    } else if (kind == Kind::Length && value < 0) {
+        fail(where + ": " + key + " must not be negative, not " + word);
+    } else if (kind != Kind::Length && !(value > 0)) {
+        fail(where + ": " + key + " must be positive, not " + word);
+    }
+    if (kind == Kind::Positive || kind == Kind::Length) {
+        if (!fitsUnits(value)) fail(where + ": " + key + " " + word + " um is " + unitsLimit());
+        if (!onGrid(value)) fail(where + ": " + key + " " + word + " is not on the 5 nm grid");
+    }
+    result.numbers[key] = value;
+}
+
+void readModel(Template &result, std::istringstream &words, const std::string &where) {
+    DeviceModel model;
+    std::string polarity, minW, minL;
+    if (!(words >> model.name >> polarity >> minW >> minL) || (polarity != "n" && polarity != "p"))
+        fail(where + ": model line needs name, n or p, minimum W and minimum L");
+    model.polarity = polarity[0];
+    model.minW = number(where, "minimum W of " + model.name, minW);
+    model.minL = number(where, "minimum L of " + model.name, minL);
+    if (!(model.minW > 0) || !(model.minL > 0))
+        fail(where + ": minimum W and L of " + model.name + " must be positive, not " + minW + " and " + minL);
+    if (!result.models.emplace(model.name, model).second) fail(where + ": model " + model.name + " is given twice");
+}
+
+} // namespace
 
 Template Template::load(const std::string &path) {
+    std::error_code code;
+    if (std::filesystem::is_directory(path, code)) fail("template " + path + " is a folder, not a file");
     std::ifstream in(path);
     if (!in) fail("cannot read template " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    if (in.bad()) fail("cannot read template " + path);
+    return parse(text.str(), path);
+}
+
+Template Template::parse(const std::string &text, const std::string &path) {
     Template result;
+    result.path = path;
+    std::istringstream in(text);
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
@@ -19,39 +162,45 @@ Template Template::load(const std::string &path) {
         if (!(words >> key)) continue;
         std::string where = path + ":" + std::to_string(number);
         if (key == "model") {
-            DeviceModel model;
-            std::string polarity;
-            if (!(words >> model.name >> polarity >> model.minW >> model.minL) ||
-                (polarity != "n" && polarity != "p"))
-                fail(where + ": model line needs name, n or p, minimum W and minimum L");
-            model.polarity = polarity[0];
-            result.models[model.name] = model;
+            readModel(result, words, where);
             continue;
         }
         std::string value;
-        if (!(words >> value)) fail(where + ": " + key + " has no value");
+        if (!(words >> value)) fail(where + ": the value of " + key + " is missing");
         if (result.values.count(key)) fail(where + ": " + key + " is given twice");
+        checkValue(result, key, value, where);
         result.values[key] = value;
+        result.lines[key] = number;
+    }
+
+    for (const auto &key : kRequired)
+        if (!result.values.count(key)) fail(path + ": " + key + " is missing");
+    for (const auto &band : kBands) {
+        double low = result.numbers.at(band.low), high = result.numbers.at(band.high);
+        if (low < high || (band.equalAllowed && low == high)) continue;
+        fail(path + ":" + std::to_string(result.lines.at(band.high)) + ": " + band.high + " (" +
+             result.values.at(band.high) + ") must be " + (band.equalAllowed ? "at or above " : "above ") +
+             band.low + " (" + result.values.at(band.low) + ")");
     }
     return result;
 }
 
 std::string Template::text(const std::string &key) const {
     auto found = values.find(key);
-    if (found == values.end()) fail("template has no value for " + key);
+    if (found == values.end()) fail(path + ": " + key + " is missing");
     return found->second;
 }
 
 double Template::um(const std::string &key) const {
+    auto found = numbers.find(key);
+    if (found != numbers.end()) return found->second;
     std::string value = text(key);
-    try {
-        size_t used = 0;
-        double number = std::stod(value, &used);
-        if (used != value.size()) throw std::invalid_argument(value);
-        return number;
-    } catch (const std::exception &) {
-        fail("template value of " + key + " is not a number: " + value);
-    }
+    fail(path + ":" + std::to_string(lines.at(key)) + ": " + key + " is not a number: " + value);
+}
+
+long Template::count(const std::string &key) const {
+    if (!kCounts.count(key)) fail("internal error: " + key + " is not a count of the template");
+    return static_cast<long>(um(key));
 }
 
 const DeviceModel *Template::model(const std::string &name) const {

@@ -12,16 +12,23 @@ struct DeviceModel {
     double minL = 0;
 };
 
+// Every value is checked as the template is read, so later lookups of the keys
+// that the generator needs cannot fail.
 class Template {
 public:
     static Template load(const std::string &path);
+    static Template parse(const std::string &text, const std::string &path);
 
     double um(const std::string &key) const;
     Coord units(const std::string &key) const { return toUnits(um(key)); }
+    long count(const std::string &key) const;
     std::string text(const std::string &key) const;
     const DeviceModel *model(const std::string &name) const;
 
+    std::string path;
     std::map<std::string, std::string> values;
+    std::map<std::string, double> numbers;
+    std::map<std::string, int> lines;
     std::map<std::string, DeviceModel> models;
 };
 
