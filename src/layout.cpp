@@ -168,33 +168,78 @@ private:
 
     Coord diffEnd() const { return tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_diff"); }
 
+    Coord padHalfWidth(const Column &column) const {
+        Coord half = tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_poly_end");
+        for (int f : {column.n, column.p})
+            if (f >= 0) half = std::max(half, placement_.fingers[f].l / 2);
+        return half;
+    }
+
+    Rect padBox(const Column &column, Coord y) const {
+        Coord halfY = tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_poly");
+        return around(grid_.x(column.position), y, padHalfWidth(column), halfY);
+    }
+
+    std::vector<Rect> diffusionBoxes() const {
+        std::vector<Rect> boxes;
+        for (const auto &column : placement_.columns)
+            for (int f : {column.n, column.p}) {
+                if (f < 0) continue;
+                const Finger &finger = placement_.fingers[f];
+                Coord bottom = finger.row == 'n' ? tmpl_.units("ndiff.ymin") : tmpl_.units("pdiff.ymax") - finger.w;
+                boxes.push_back({(column.position - column.span) * grid_.dx - diffEnd(), bottom,
+                                 (column.position + column.span) * grid_.dx + diffEnd(), bottom + finger.w});
+            }
+        return boxes;
+    }
+
+    // Same-net pads in neighbouring columns are either joined by one bar or kept
+    // poly.2 apart, and every bar keeps poly.2 from the pads and bars of other
+    // nets. A pad whose bar would not fit is staggered, and li1 joins the two.
     void placePolyContacts() {
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord keep = tmpl_.units("licon.poly_space_diff");
-        Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
         Coord polySpace = tmpl_.units("poly.space");
+        Coord diffSpace = tmpl_.units("poly.space_diff");
         double middle = (tmpl_.um("ndiff.ymax") + tmpl_.um("pdiff.ymin")) / 2;
         int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
+        std::vector<Rect> diffusion = diffusionBoxes();
 
         std::vector<int> order(rows_);
         for (int j = 0; j < rows_; ++j) order[j] = j;
         std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return std::abs(a - home) < std::abs(b - home); });
 
+        std::vector<NetShape> shapes;
         for (size_t c = 0; c < placement_.columns.size(); ++c) {
             const Column &column = placement_.columns[c];
             int i = column.position;
             auto [nTop, pBottom] = diffusionNear(grid_.x(i), halfLicon + keep);
             int chosen = -1;
+            std::vector<Rect> bars;
             for (int j : order) {
                 Coord y = grid_.y(j);
                 if (nTop != std::numeric_limits<Coord>::min() && y - halfLicon < nTop + keep) continue;
                 if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keep) continue;
-                bool fits = clearFor(column.gate, i, j);
+                if (!clearFor(column.gate, i, j)) continue;
+                Rect pad = padBox(column, y);
+                if (!keepsSpace(pad, column.gate, shapes, polySpace)) continue;
+
+                bool fits = true;
+                bars.clear();
                 for (const auto &other : placement_.polyContacts) {
-                    int otherI = placement_.columns[other.column].position;
-                    if (std::abs(otherI - i) > 2 || other.net == column.gate) continue;
-                    Coord gap = std::abs(other.y - y) - 2 * padHalfY;
-                    if (gap < polySpace) fits = false;
+                    const Column &otherColumn = placement_.columns[other.column];
+                    if (other.net != column.gate) continue;
+                    Rect otherPad = padBox(otherColumn, other.y);
+                    if (boxGap(pad, otherPad) >= polySpace) continue;
+                    Rect bar = hull(pad, otherPad);
+                    bool clear = keepsSpace(bar, column.gate, shapes, polySpace);
+                    for (const auto &box : diffusion)
+                        if (boxGap(bar, box) < diffSpace) clear = false;
+                    if (!clear) {
+                        fits = false;
+                        break;
+                    }
+                    bars.push_back(bar);
                 }
                 if (fits) {
                     chosen = j;
@@ -206,6 +251,11 @@ private:
                      std::to_string(toUm(grid_.x(i))) + " um");
             PolyContact contact{static_cast<int>(c), column.gate, grid_.y(chosen)};
             placement_.polyContacts.push_back(contact);
+            shapes.push_back({padBox(column, contact.y), column.gate});
+            for (const auto &bar : bars) {
+                shapes.push_back({bar, column.gate});
+                placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, column.gate});
+            }
             addTerminal(column.gate, {{i, chosen}});
         }
     }
@@ -241,7 +291,6 @@ private:
     void drawDevices() {
         Coord endcap = tmpl_.units("poly.endcap");
         Coord halfLicon = tmpl_.units("licon.size") / 2;
-        Coord padHalfX = halfLicon + tmpl_.units("licon.enc_poly_end");
         Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
 
         for (size_t c = 0; c < placement_.columns.size(); ++c) {
@@ -271,22 +320,13 @@ private:
             }
             // connector between the rows and the contact pad
             layout_.add("poly", {x - narrow, polyLow, x + narrow, polyHigh});
-            Coord padX = std::max(padHalfX, narrow);
-            Rect pad = around(x, contact.y, padX, padHalfY);
-            layout_.add("poly", pad);
+            layout_.add("poly", padBox(column, contact.y));
             layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
 
             // li1 reaches past the contact sideways (li.5); the spacing halo keeps both sides free
             layout_.add("locali", around(x, contact.y, halfLicon + tmpl_.units("li1.enc_licon_end"), grid_.half));
-
-            // same-net neighbours share one poly bar
-            for (size_t d = 0; d < c; ++d) {
-                const PolyContact &other = placement_.polyContacts[d];
-                int otherPosition = placement_.columns[d].position;
-                if (other.net != contact.net || std::abs(otherPosition - column.position) > 2) continue;
-                layout_.add("poly", hull(pad, around(grid_.x(otherPosition), other.y, padHalfX, padHalfY)));
-            }
         }
+        for (const auto &bar : placement_.polyBars) layout_.add("poly", {bar.x1, bar.y1, bar.x2, bar.y2});
 
         for (const auto &stack : placement_.contacts) {
             std::string type = stack.row == 'n' ? "ndiffc" : "pdiffc";
@@ -410,6 +450,18 @@ private:
 };
 
 } // namespace
+
+Coord boxGap(const Rect &a, const Rect &b) {
+    Coord dx = std::max(a.x1 - b.x2, b.x1 - a.x2);
+    Coord dy = std::max(a.y1 - b.y2, b.y1 - a.y2);
+    return std::max(dx, dy);
+}
+
+bool keepsSpace(const Rect &box, const std::string &net, const std::vector<NetShape> &shapes, Coord space) {
+    for (const auto &shape : shapes)
+        if (shape.net != net && boxGap(box, shape.box) < space) return false;
+    return true;
+}
 
 Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options) {
     Builder builder(cell, placement, tmpl, options);

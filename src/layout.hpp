@@ -37,6 +37,17 @@ struct Options {
 
 Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options);
 
+// Gap between two boxes as a spacing rule sees it: the larger of the x and y
+// gaps, negative where they overlap on both axes.
+Coord boxGap(const Rect &a, const Rect &b);
+
+// True when every shape of another net keeps `space` from `box`.
+struct NetShape {
+    Rect box;
+    std::string net;
+};
+bool keepsSpace(const Rect &box, const std::string &net, const std::vector<NetShape> &shapes, Coord space);
+
 // Magic device type of a model in a standard cell
 std::string magicDevice(const std::string &model);
 

@@ -12,6 +12,7 @@ namespace {
 constexpr int kExactLimit = 12;     // columns; more than this takes the heuristic
 constexpr int kRestarts = 200;
 constexpr unsigned kSeed = 1;
+constexpr int kVtSteps = 64;        // one-site moves for an implant rule
 
 const Finger *fingerOf(const Placement &placement, int index) {
     return index < 0 ? nullptr : &placement.fingers[index];
@@ -174,6 +175,60 @@ Coord fingerBottom(const Template &tmpl, const Finger &finger) {
 
 } // namespace
 
+// Threshold implants. Magic draws HVTP around pfet_01v8_hvt gates and LVTN
+// around *_lvt gates, grown by vt.enclose. The rules between gates of other
+// flavours and between islands of one flavour are kept here, as distances
+// between gate edges.
+Implant implantOf(const std::string &model) {
+    auto endsWith = [&](const std::string &tail) {
+        return model.size() >= tail.size() && model.compare(model.size() - tail.size(), tail.size(), tail) == 0;
+    };
+    if (endsWith("_lvt")) return Implant::lvt;
+    if (endsWith("_hvt")) return Implant::hvt;
+    return Implant::none;
+}
+
+bool defaultVt(const Finger &finger, const Template &tmpl) {
+    return finger.model == tmpl.text(finger.row == 'n' ? "vt.default_n" : "vt.default_p");
+}
+
+static Coord fingerLeft(const Finger &finger, int position, Coord halfPitch) { return position * halfPitch - finger.l / 2; }
+
+VtGap vtGap(const Finger &a, int positionA, const Finger &b, int positionB, const Template &tmpl) {
+    Coord half = toUnits(tmpl.um("gate.pitch") / 2);
+    VtGap gap;
+    Coord ax = positionA * half, bx = positionB * half;
+    gap.dx = std::abs(ax - bx) - (a.l + b.l) / 2;
+    Coord aBottom = fingerBottom(tmpl, a), bBottom = fingerBottom(tmpl, b);
+    gap.dy = std::max(aBottom - (bBottom + b.w), bBottom - (aBottom + a.w));
+    return gap;
+}
+
+std::string vtProblem(const Finger &a, int positionA, const Finger &b, int positionB, const Template &tmpl) {
+    Implant ia = implantOf(a.model), ib = implantOf(b.model);
+    VtGap gap = vtGap(a, positionA, b, positionB, tmpl);
+    Coord distance = std::max(gap.dx, gap.dy);
+    bool sourceDrain = gap.dy < 0;   // side by side in one row
+
+    if (ia == ib) {
+        if (ia == Implant::none) return "";
+        // one island, or two kept apart
+        Coord apart = distance - 2 * tmpl.units("vt.enclose");
+        std::string space = ia == Implant::hvt ? "hvtp.space" : "lvtn.space";
+        if (apart <= tmpl.units("vt.merge") || apart >= tmpl.units(space)) return "";
+        return space;
+    }
+    std::string rule;
+    if ((ia == Implant::lvt && ib == Implant::hvt) || (ia == Implant::hvt && ib == Implant::lvt))
+        rule = "lvt.space_hvtp";
+    else if (ia == Implant::lvt || ib == Implant::lvt)
+        rule = sourceDrain ? "vt.space_sd" : "vt.space";
+    else if (a.row == 'p' && b.row == 'p')
+        rule = "vt.space";
+    if (rule.empty() || distance >= tmpl.units(rule)) return "";
+    return rule;
+}
+
 // Half pitches from a gate's centre to its contacts: licon.11 must clear the gate,
 // and the template gives long gates two whatever their length.
 int gateSpan(double l, const Template &tmpl) {
@@ -214,6 +269,12 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
                                  " um");
             device.w = toUm(drawn);
         }
+        Implant implant = implantOf(device.model);
+        if (implant != Implant::none) {
+            std::string width = implant == Implant::hvt ? "hvtp.width" : "lvtn.width";
+            if (toUnits(device.l) + 2 * tmpl.units("vt.enclose") < tmpl.units(width))
+                fail(cell.name + ": the implant around " + device.name + " is narrower than " + width);
+        }
         for (int k = 0; k < count; ++k) {
             Finger finger;
             finger.device = static_cast<int>(index);
@@ -231,7 +292,7 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
     return fingers;
 }
 
-void positionColumns(Placement &placement) {
+void positionColumns(Placement &placement, const Template &tmpl) {
     struct RowState {
         int contact = -1;     // right contact of the last finger in the row
         int column = -1;
@@ -239,6 +300,8 @@ void positionColumns(Placement &placement) {
     };
     RowState rows[2];
     int previousGate = 0, previousSpan = 0, widest = 0;
+    Coord half = toUnits(tmpl.um("gate.pitch") / 2);
+    Coord edge = tmpl.units("vt.edge");
 
     for (size_t c = 0; c < placement.columns.size(); ++c) {
         Column &column = placement.columns[c];
@@ -265,6 +328,38 @@ void positionColumns(Placement &placement) {
                 }
             if (stable) break;
         }
+
+        // A gate of another flavour moves right in steps of one site until
+        // every implant rule holds against the gates already placed and the
+        // left cell edge. A move ends any diffusion shared with the left.
+        auto vtClash = [&](int at) -> std::string {
+            for (int r = 0; r < 2; ++r) {
+                const Finger *finger = members[r];
+                if (!finger) continue;
+                if (!defaultVt(*finger, tmpl) && fingerLeft(*finger, at, half) < edge) return "vt.edge";
+                for (size_t d = 0; d < c; ++d)
+                    for (int f : {placement.columns[d].n, placement.columns[d].p}) {
+                        if (f < 0) continue;
+                        std::string rule = vtProblem(*finger, at, placement.fingers[f], placement.columns[d].position, tmpl);
+                        if (!rule.empty()) return rule;
+                    }
+            }
+            if (members[0] && members[1]) {
+                std::string rule = vtProblem(*members[0], at, *members[1], at, tmpl);
+                if (!rule.empty()) fail("the n and p gates of " + column.gate + " break " + rule + " across the channel");
+            }
+            return "";
+        };
+        std::string clash = vtClash(gate);
+        if (!clash.empty()) {
+            for (int r = 0; r < 2; ++r)
+                if (members[r] && rows[r].finger) gate = std::max(gate, rows[r].contact + 4 + s);
+            for (int step = 0; !(clash = vtClash(gate)).empty(); ++step) {
+                if (step >= kVtSteps) fail("gate " + column.gate + " finds no place that keeps " + clash);
+                gate += 2;
+            }
+        }
+
         column.position = gate;
         for (int r = 0; r < 2; ++r)
             if (members[r]) rows[r] = {gate + s, static_cast<int>(c), members[r]};
@@ -272,7 +367,24 @@ void positionColumns(Placement &placement) {
         previousSpan = s;
         widest = std::max(widest, gate + s);
     }
-    placement.widthHalfPitches = widest + 2;
+
+    // right cell edge
+    int width = widest + 2;
+    auto rightClear = [&]() {
+        for (const auto &column : placement.columns)
+            for (int f : {column.n, column.p}) {
+                if (f < 0) continue;
+                const Finger &finger = placement.fingers[f];
+                if (!defaultVt(finger, tmpl) && width * half - (column.position * half + finger.l / 2) < edge)
+                    return false;
+            }
+        return true;
+    };
+    for (int step = 0; !rightClear(); ++step) {
+        if (step >= kVtSteps) fail("no cell width keeps vt.edge at the right edge");
+        width += 2;
+    }
+    placement.widthHalfPitches = width;
 }
 
 Placement place(Cell &cell, const Template &tmpl) {
@@ -312,7 +424,7 @@ Placement place(Cell &cell, const Template &tmpl) {
         ordered.push_back(column);
     }
     placement.columns = ordered;
-    positionColumns(placement);
+    positionColumns(placement, tmpl);
 
     // diffusion contact sites
     struct Site {

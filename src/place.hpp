@@ -38,11 +38,18 @@ struct PolyContact {
     Coord y = 0;         // licon centre
 };
 
+// poly joining two pads of one gate net
+struct PolyBar {
+    Coord x1 = 0, y1 = 0, x2 = 0, y2 = 0;
+    std::string net;
+};
+
 struct Placement {
     std::vector<Finger> fingers;
     std::vector<Column> columns;
     std::vector<ContactStack> contacts;
     std::vector<PolyContact> polyContacts;
+    std::vector<PolyBar> polyBars;
     int widthHalfPitches = 0;
     int sites() const { return widthHalfPitches / 2; }
     bool exactOrder = true;
@@ -53,6 +60,17 @@ Placement place(Cell &cell, const Template &tmpl);
 // Exposed for tests
 std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);
 int gateSpan(double l, const Template &tmpl);
-void positionColumns(Placement &placement);
+void positionColumns(Placement &placement, const Template &tmpl);
+
+// threshold implants
+enum class Implant { none, hvt, lvt };
+Implant implantOf(const std::string &model);
+bool defaultVt(const Finger &finger, const Template &tmpl);
+struct VtGap {
+    Coord dx = 0, dy = 0;   // between gate edges; negative where they overlap
+};
+VtGap vtGap(const Finger &a, int positionA, const Finger &b, int positionB, const Template &tmpl);
+// the template rule that two gates at these positions break, or ""
+std::string vtProblem(const Finger &a, int positionA, const Finger &b, int positionB, const Template &tmpl);
 
 } // namespace omber

@@ -503,6 +503,164 @@ void latchPortDirections() {
     }
 }
 
+// poly pads and bars
+void polyGapAtLimit() {
+    Coord space = kit().units("poly.space");
+    Rect pad{0, 0, 66, 50};
+    std::vector<NetShape> right = {{{66 + space, 0, 200, 50}, "B"}};
+    std::vector<NetShape> tooClose = {{{66 + space - 1, 0, 200, 50}, "B"}};
+    EXPECT(keepsSpace(pad, "A", right, space));
+    EXPECT(!keepsSpace(pad, "A", tooClose, space));
+    EXPECT(keepsSpace(pad, "B", tooClose, space));
+
+    // both orders, and a corner that is short on both axes
+    Rect above{0, 50 + space, 66, 120}, corner{66 + space - 1, 50 + space - 1, 200, 200};
+    EXPECT_EQ(boxGap(pad, above), space);
+    EXPECT_EQ(boxGap(above, pad), space);
+    EXPECT_EQ(boxGap(pad, corner), space - 1);
+    EXPECT_EQ(boxGap(corner, pad), space - 1);
+    EXPECT(boxGap(pad, pad) < 0);
+}
+
+// A NAND2 folded at drives 2 and 4 pairs the pads of A and B in neighbouring
+// columns. Every pad and bar keeps poly.2 from those of the other net, and two
+// pads of one net closer than poly.2 are joined by a bar.
+void foldedPolyBars() {
+    Coord space = kit().units("poly.space");
+    Coord dx = toUnits(kit().um("gate.pitch") / 2);
+    Coord halfX = kit().units("licon.size") / 2 + kit().units("licon.enc_poly_end");
+    Coord halfY = kit().units("licon.size") / 2 + kit().units("licon.enc_poly");
+    size_t bars = 0;
+    for (double drive : {2.0, 4.0}) {
+        Cell cell = readNetlist(kSource + "/tests/cases/folded_nand2.sp", drive, kit());
+        Placement placement = place(cell, kit());
+        Layout layout = build(cell, placement, kit(), Options{});
+        EXPECT(layout.routing.opens.empty());
+
+        std::vector<NetShape> pads, shapes;
+        for (const auto &contact : placement.polyContacts) {
+            Coord x = placement.columns[contact.column].position * dx;
+            pads.push_back({{x - halfX, contact.y - halfY, x + halfX, contact.y + halfY}, contact.net});
+        }
+        shapes = pads;
+        for (const auto &bar : placement.polyBars) shapes.push_back({{bar.x1, bar.y1, bar.x2, bar.y2}, bar.net});
+        bars += placement.polyBars.size();
+        for (const auto &shape : shapes) EXPECT(keepsSpace(shape.box, shape.net, shapes, space));
+
+        for (size_t a = 0; a < pads.size(); ++a)
+            for (size_t b = a + 1; b < pads.size(); ++b) {
+                if (pads[a].net != pads[b].net || boxGap(pads[a].box, pads[b].box) >= space) continue;
+                Rect joined{std::min(pads[a].box.x1, pads[b].box.x1), std::min(pads[a].box.y1, pads[b].box.y1),
+                            std::max(pads[a].box.x2, pads[b].box.x2), std::max(pads[a].box.y2, pads[b].box.y2)};
+                EXPECT(std::any_of(placement.polyBars.begin(), placement.polyBars.end(), [&](const PolyBar &bar) {
+                    return bar.x1 == joined.x1 && bar.y1 == joined.y1 && bar.x2 == joined.x2 && bar.y2 == joined.y2;
+                }));
+            }
+    }
+    EXPECT(bars > 0);
+}
+
+// threshold implants
+Finger vtFinger(char row, const std::string &model, double w, double l = 0.15) {
+    Finger finger;
+    finger.row = row;
+    finger.model = model;
+    finger.w = toUnits(w);
+    finger.l = toUnits(l);
+    return finger;
+}
+
+Template withValue(const std::string &key, const std::string &value) {
+    Template changed = kit();
+    changed.values[key] = value;
+    return changed;
+}
+
+// Each rule at the distance two gates have and one 5 nm step past it, with the
+// two gates given in both orders. Gates at half pitches 1 and 3 with L = 0.15
+// are 0.31 um apart, and full-width rows leave 0.74 um across the channel.
+void vtRulesAtLimits() {
+    Finger lvtN = vtFinger('n', "nfet_01v8_lvt", 0.42), stdN = vtFinger('n', "nfet_01v8", 0.42);
+    Finger hvtP = vtFinger('p', "pfet_01v8_hvt", 0.42), stdP = vtFinger('p', "pfet_01v8", 0.42);
+    Finger wideLvtN = vtFinger('n', "nfet_01v8_lvt", 1.07), wideHvtP = vtFinger('p', "pfet_01v8_hvt", 1.46);
+    Finger wideStdP = vtFinger('p', "pfet_01v8", 1.46);
+    struct Case {
+        std::string rule;
+        const Finger *a, *b;
+        int positionB;
+        std::string at, past;
+    };
+    std::vector<Case> cases = {
+        {"vt.space_sd", &lvtN, &stdN, 3, "0.31", "0.315"},
+        {"vt.space", &hvtP, &stdP, 3, "0.31", "0.315"},
+        {"vt.space", &wideLvtN, &wideStdP, 1, "0.74", "0.745"},
+        {"lvt.space_hvtp", &wideLvtN, &wideHvtP, 1, "0.74", "0.745"},
+    };
+    for (const auto &item : cases) {
+        Template at = withValue(item.rule, item.at), past = withValue(item.rule, item.past);
+        EXPECT_EQ(vtProblem(*item.a, 1, *item.b, item.positionB, at), std::string());
+        EXPECT_EQ(vtProblem(*item.b, item.positionB, *item.a, 1, at), std::string());
+        EXPECT_EQ(vtProblem(*item.a, 1, *item.b, item.positionB, past), item.rule);
+        EXPECT_EQ(vtProblem(*item.b, item.positionB, *item.a, 1, past), item.rule);
+    }
+
+    // HVTP has no rule against an nfet, and one flavour has no rule against itself
+    EXPECT_EQ(vtProblem(wideHvtP, 1, stdN, 1, withValue("vt.space", "2")), std::string());
+    EXPECT_EQ(vtProblem(lvtN, 1, lvtN, 3, kit()), std::string());
+
+    // two islands of one flavour: merged, or a whole hvtp.space apart
+    Finger hvtA = vtFinger('p', "pfet_01v8_hvt", 0.42);
+    Template gap = kit();   // gates 1.23 um apart leave 0.87 um between their implants
+    gap.values["vt.merge"] = "0.5";
+    gap.values["hvtp.space"] = "0.87";
+    EXPECT_EQ(vtProblem(hvtA, 1, hvtA, 7, gap), std::string());
+    gap.values["hvtp.space"] = "0.875";
+    EXPECT_EQ(vtProblem(hvtA, 1, hvtA, 7, gap), std::string("hvtp.space"));
+    gap.values["vt.merge"] = "0.87";
+    EXPECT_EQ(vtProblem(hvtA, 7, hvtA, 1, gap), std::string());
+}
+
+int columnOf(const Placement &placement, const std::string &gate) {
+    for (const auto &column : placement.columns)
+        if (column.gate == gate) return column.position;
+    return -1;
+}
+
+// The lvt and standard n gates sit 6 half pitches apart (a diffusion break,
+// 1.23 um between gate edges). A rule one step over that moves B by one site.
+void vtGateMovesOneSite() {
+    auto spread = [](const Template &tmpl) {
+        Cell cell = readNetlist(kSource + "/tests/cases/vt_row.sp", 1, tmpl);
+        Placement placement = place(cell, tmpl);
+        return std::abs(columnOf(placement, "B") - columnOf(placement, "A"));
+    };
+    EXPECT_EQ(spread(kit()), 6);
+    EXPECT_EQ(spread(withValue("vt.space_sd", "1.23")), 6);
+    EXPECT_EQ(spread(withValue("vt.space_sd", "1.235")), 8);
+}
+
+// An lvt gate in the first column has its edge 0.615 um from both cell edges.
+void vtEdge() {
+    auto layoutOf = [](const Template &tmpl) {
+        Cell cell = readNetlist(kSource + "/tests/cases/vt_column.sp", 1, tmpl);
+        Placement placement = place(cell, tmpl);
+        return std::make_pair(placement.columns.at(0).position, placement.widthHalfPitches);
+    };
+    EXPECT(layoutOf(withValue("vt.edge", "0.615")) == std::make_pair(3, 6));
+    EXPECT(layoutOf(withValue("vt.edge", "0.62")) == std::make_pair(5, 10));
+}
+
+// Full-width rows leave exactly lvt.space_hvtp between an lvt nfet and an hvt
+// pfet on one gate. A rule one step larger cannot be met by moving the column.
+void vtAcrossChannel() {
+    Cell cell = readNetlist(kSource + "/tests/cases/vt_column.sp", 1, kit());
+    Placement placement = place(cell, kit());
+    EXPECT_EQ(placement.columns.size(), static_cast<size_t>(1));
+    Template past = withValue("lvt.space_hvtp", "0.745");
+    Cell again = readNetlist(kSource + "/tests/cases/vt_column.sp", 1, past);
+    EXPECT_ERROR(place(again, past), "break lvt.space_hvtp across the channel");
+}
+
 const check::Cases kCases = {
     {"expr_precedence", exprPrecedence},
     {"expr_unary_minus", exprUnaryMinus},
@@ -519,6 +677,12 @@ const check::Cases kCases = {
     {"inverter_drive_1", inverterDrive1},
     {"latch_break_boundaries", latchBreakBoundaries},
     {"latch_port_directions", latchPortDirections},
+    {"poly_gap_at_limit", polyGapAtLimit},
+    {"folded_poly_bars", foldedPolyBars},
+    {"vt_rules_at_limits", vtRulesAtLimits},
+    {"vt_gate_moves_one_site", vtGateMovesOneSite},
+    {"vt_edge", vtEdge},
+    {"vt_across_channel", vtAcrossChannel},
 };
 
 } // namespace
