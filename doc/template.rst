@@ -73,6 +73,15 @@ every diffusion within reach. It stops with an error when no height fits. In a
 NAND2 with 0.65 um n devices, for example, the two contacts land at 1.87 and
 1.36 um.
 
+A folded device puts gates of one net in neighbouring columns. Their pads may
+then sit at different heights closer than poly.2, and they are joined by one
+poly bar over both. Such a bar reaches past the pads of both columns, so it is
+kept like a pad: at least 0.21 um from every pad and bar of another net, and
+0.075 um from diffusion (poly.4). Where the bar would come too close, the second
+pad moves instead to a height at least 0.21 um from the first, and li1 joins the
+two as it joins any two terminals of a net. Without this check a NAND2 at drive
+2 had a bar 0.13 um from the next column's pad.
+
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
 reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
@@ -165,14 +174,29 @@ Vertically, the rows are 0.74 um apart, so an lvt nfet may sit directly under an
 hvt pfet. Along a row, two 0.15 um gates in neighbouring columns are only
 0.31 um apart, so the placer never lets devices of different flavour share a
 diffusion. It ends the diffusion and starts the next island two contact columns
-later, which puts the gates 1.38 um apart and meets all three rules.
+later, which puts the gates 1.38 um apart (1.23 um between gate edges) and
+meets all three rules. A change of flavour therefore costs a diffusion break,
+and the ordering that minimises breaks also groups like flavours.
+
+The placer still checks every rule of the table for each gate against every gate
+already placed, in its own row and across the channel, with the distance taken
+as the larger of the horizontal and vertical gaps between gate edges. hvtp.4
+applies between pfets only. Islands of one flavour must either merge in the GDS
+(Magic grows each implant 0.18 um past its gate and closes gaps up to 0.37 um) or
+stay hvtp.2 or lvtn.2 (0.38 um) apart. A gate that breaks a rule moves right by
+one site at a time, and an n and p gate of one column that break a rule across
+the channel stop the generator with an error. With the template's values no
+gate has to move. The checks matter when a value of the template changes, and
+the unit tests move each rule one 5 nm step past the distance that the grid
+gives.
 
 Across a cell edge, every non-default device keeps its gate at least 0.37 um
 from the left and right edges. Two such gates in abutted cells are then at
 least 0.74 um apart, the largest of the three spacings, whatever the flavours
 and whichever way the cells are mirrored. The grid already keeps every gate at
-least 0.615 um from the edge, because the first gate column is at 0.69 um. The rule therefore costs no
-area, and an hvt pfet next to the edge also gives its share of lvtn.9. Between
+least 0.615 um from the edge, because the first gate column is at 0.69 um. The
+placer moves a first gate or widens the cell by a site where a template would
+leave less. The rule therefore costs no area, and an hvt pfet next to the edge also gives its share of lvtn.9. Between
 rows, flipped cells put their n rows 0.82 um apart across VGND and their p rows
 0.80 um apart across VPWR. Every abutment is therefore legal for any mix of
 flavours.
