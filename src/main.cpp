@@ -87,7 +87,8 @@ void makeFolders(const fs::path &folder, std::vector<fs::path> &made) {
     }
     for (auto step = missing.rbegin(); step != missing.rend(); ++step) {
         std::error_code code;
-        if (!fs::create_directory(*step, code) && code) fail("cannot make folder " + step->string() + ": " + code.message());
+        if (!fs::create_directory(*step, code) && code)
+            fail("cannot make folder " + step->string() + ": " + code.message());
         made.push_back(*step);
     }
 }

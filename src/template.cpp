@@ -20,7 +20,9 @@ const std::map<std::string, Range> kCounts = {
     {"route.rounds", {0, 1000}},
 };
 
-const std::set<std::string> kTexts = {"site.name"};
+// text keys; the two default flavours must name models of the template
+const std::set<std::string> kTexts = {"site.name", "vt.default_n", "vt.default_p"};
+const std::map<std::string, char> kFlavours = {{"vt.default_n", 'n'}, {"vt.default_p", 'p'}};
 
 // keys that the generator reads
 const std::vector<std::string> kRequired = {
@@ -30,7 +32,9 @@ const std::vector<std::string> kRequired = {
     "nwell.side_ext", "tap.half", "fold.max", "route.rounds", "device.max_w", "device.max_l", "poly.space",
     "poly.endcap", "licon.size", "licon.space", "licon.enc_diff", "licon.enc_diff_end", "licon.enc_poly",
     "licon.enc_poly_end", "licon.space_gate", "licon.poly_space_diff", "li1.width", "li1.enc_licon_end",
-    "mcon.size", "met1.width", "met1.enc_mcon", "met1.enc_mcon_end",
+    "mcon.size", "met1.width", "met1.enc_mcon", "met1.enc_mcon_end", "vt.edge", "vt.default_n", "vt.default_p",
+    "vt.enclose", "vt.merge", "vt.space", "vt.space_sd", "hvtp.width", "hvtp.space", "lvtn.width", "lvtn.space",
+    "lvt.space_hvtp", "poly.space_diff",
 };
 
 // bands that must not be empty or reversed, as lower key, upper key and whether they may be equal
@@ -84,7 +88,7 @@ double number(const std::string &where, const std::string &what, const std::stri
     }
 }
 
-void checkValue(Template &result, const std::string &key, const std::string &word, const std::string &where) {
+void checkValue(const std::string &key, const std::string &word, const std::string &where) {
     Kind kind = kindOf(key);
     if (kind == Kind::Text) {
         for (char c : word)
@@ -118,7 +122,6 @@ void checkValue(Template &result, const std::string &key, const std::string &wor
         if (!fitsUnits(value)) fail(where + ": " + key + " " + word + " um is " + unitsLimit());
         if (!onGrid(value)) fail(where + ": " + key + " " + word + " is not on the 5 nm grid");
     }
-    result.numbers[key] = value;
 }
 
 void readModel(Template &result, std::istringstream &words, const std::string &where) {
@@ -168,15 +171,21 @@ Template Template::parse(const std::string &text, const std::string &path) {
         std::string value;
         if (!(words >> value)) fail(where + ": the value of " + key + " is missing");
         if (result.values.count(key)) fail(where + ": " + key + " is given twice");
-        checkValue(result, key, value, where);
+        checkValue(key, value, where);
         result.values[key] = value;
         result.lines[key] = number;
     }
 
     for (const auto &key : kRequired)
         if (!result.values.count(key)) fail(path + ": " + key + " is missing");
+    for (const auto &[key, polarity] : kFlavours) {
+        const DeviceModel *flavour = result.model(result.values.at(key));
+        if (!flavour || flavour->polarity != polarity)
+            fail(path + ":" + std::to_string(result.lines.at(key)) + ": " + key + " " + result.values.at(key) +
+                 " does not name a model of polarity " + polarity + " in the template");
+    }
     for (const auto &band : kBands) {
-        double low = result.numbers.at(band.low), high = result.numbers.at(band.high);
+        double low = result.um(band.low), high = result.um(band.high);
         if (low < high || (band.equalAllowed && low == high)) continue;
         fail(path + ":" + std::to_string(result.lines.at(band.high)) + ": " + band.high + " (" +
              result.values.at(band.high) + ") must be " + (band.equalAllowed ? "at or above " : "above ") +
@@ -192,15 +201,24 @@ std::string Template::text(const std::string &key) const {
 }
 
 double Template::um(const std::string &key) const {
-    auto found = numbers.find(key);
-    if (found != numbers.end()) return found->second;
     std::string value = text(key);
-    fail(path + ":" + std::to_string(lines.at(key)) + ": " + key + " is not a number: " + value);
+    try {
+        return finiteNumber(value);
+    } catch (const Error &error) {
+        auto line = lines.find(key);
+        std::string where = line == lines.end() ? path : path + ":" + std::to_string(line->second);
+        fail(where + ": " + key + " value " + error.what());
+    }
 }
 
 long Template::count(const std::string &key) const {
-    if (!kCounts.count(key)) fail("internal error: " + key + " is not a count of the template");
-    return static_cast<long>(um(key));
+    auto range = kCounts.find(key);
+    if (range == kCounts.end()) fail("internal error: " + key + " is not a count of the template");
+    try {
+        return wholeNumber(um(key), range->second.low, range->second.high);
+    } catch (const Error &error) {
+        fail(path + ": " + key + " " + error.what());
+    }
 }
 
 const DeviceModel *Template::model(const std::string &name) const {

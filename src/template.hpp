@@ -12,8 +12,8 @@ struct DeviceModel {
     double minL = 0;
 };
 
-// Every value is checked as the template is read, so later lookups of the keys
-// that the generator needs cannot fail.
+// Every value is checked as the template is read, so lookups of the keys that
+// the generator needs do not fail on a template from load or parse.
 class Template {
 public:
     static Template load(const std::string &path);
@@ -27,7 +27,6 @@ public:
 
     std::string path;
     std::map<std::string, std::string> values;
-    std::map<std::string, double> numbers;
     std::map<std::string, int> lines;
     std::map<std::string, DeviceModel> models;
 };

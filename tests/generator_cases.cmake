@@ -3,24 +3,37 @@
 set(omber_template "${PROJECT_SOURCE_DIR}/template/omber12t.tmpl")
 set(omber_cases "${CMAKE_CURRENT_SOURCE_DIR}/cases")
 
-# generator_case(NAME NETLIST file [DRIVE n] [MESSAGE regex] [ARGS ...] [KNOWN_MISS])
-# A case with MESSAGE must fail with exit 1 and that message and write nothing.
+# generator_case(NAME NETLIST file [DRIVE n] [MESSAGE regex] [ARGS ...] [KNOWN_MISS] [TEMPLATE file]
+#                [TEMPLATE_SET "key value"] [TEMPLATE_DROP key] [NEST depth] [PREPARE file:path|folder:path ...])
+# A case with MESSAGE must fail with exit 1 and that message and leave the output folder as it was.
 # A case without one must write the three views with every net routed.
+# TEMPLATE_SET and TEMPLATE_DROP run on a copy of the template with that line changed or dropped,
+# NEST puts that many parentheses at @OPEN@ and @CLOSE@ of the netlist, PREPARE puts files and
+# folders in the output folder first, and @OUT@ in ARGS is the output folder.
 function(generator_case name)
-  cmake_parse_arguments(PARSE_ARGV 1 case "KNOWN_MISS" "NETLIST;DRIVE;MESSAGE" "ARGS")
+  cmake_parse_arguments(PARSE_ARGV 1 case "KNOWN_MISS" "NETLIST;DRIVE;MESSAGE;TEMPLATE;TEMPLATE_SET;TEMPLATE_DROP;NEST"
+    "ARGS;PREPARE")
   if(NOT DEFINED case_DRIVE)
     set(case_DRIVE 1)
   endif()
+  if(NOT DEFINED case_TEMPLATE)
+    set(case_TEMPLATE ${omber_template})
+  endif()
   string(JOIN " " extra ${case_ARGS})
+  string(JOIN " " prepare ${case_PREPARE})
   add_test(NAME ${name}
     COMMAND ${CMAKE_COMMAND}
       -DGENERATOR=$<TARGET_FILE:omber-gen>
-      -DTEMPLATE=${omber_template}
+      -DTEMPLATE=${case_TEMPLATE}
       -DNETLIST=${case_NETLIST}
       -DDRIVE=${case_DRIVE}
       -DOUT=${CMAKE_CURRENT_BINARY_DIR}/out/${name}
       -DMESSAGE=${case_MESSAGE}
       -DEXTRA=${extra}
+      -DTEMPLATE_SET=${case_TEMPLATE_SET}
+      -DTEMPLATE_DROP=${case_TEMPLATE_DROP}
+      -DNEST=${case_NEST}
+      -DPREPARE=${prepare}
       -P ${CMAKE_CURRENT_SOURCE_DIR}/run_generator.cmake)
   set(labels generator)
   if(case_KNOWN_MISS)
@@ -99,3 +112,137 @@ generator_case(nand2_routes NETLIST ${omber_cases}/nand2.sp)
 generator_case(tg_latch_routes NETLIST ${omber_cases}/tg_latch.sp)
 generator_case(cfglatch_routes NETLIST ${PROJECT_SOURCE_DIR}/cells/cfglatch.sp)
 generator_case(inv_drive_2_routes NETLIST ${PROJECT_SOURCE_DIR}/cells/inv.sp DRIVE 2)
+
+# nesting depth of expressions, with the netlist made by the test
+generator_case(nesting_at_limit NETLIST ${omber_cases}/nested_w.sp NEST 64)
+generator_case(nesting_over_limit NETLIST ${omber_cases}/nested_w.sp NEST 65
+  MESSAGE "\\.sp:3: cannot evaluate '\\(+\\.\\.\\.': nested more than 64 levels deep")
+generator_case(nesting_100000 NETLIST ${omber_cases}/nested_w.sp NEST 100000
+  MESSAGE "\\.sp:3: cannot evaluate '\\(+\\.\\.\\.': nested more than 64 levels deep")
+
+# W and L maxima of the template and values that are not finite
+generator_case(w_at_max NETLIST ${omber_cases}/w_at_max.sp MESSAGE "XMN0 needs 94 fingers.*${too_wide}")
+generator_case(w_over_max NETLIST ${omber_cases}/w_over_max.sp
+  MESSAGE "w_over_max.sp:3: W of XMN0 \\(100.005 um\\) is above the maximum of 100 um \\(device.max_w\\)")
+generator_case(w_huge NETLIST ${omber_cases}/w_huge.sp
+  MESSAGE "w_huge.sp:3: W of XMN0 \\(1e\\+300 um\\) is above the maximum of 100 um")
+generator_case(w_infinite NETLIST ${omber_cases}/w_infinite.sp
+  MESSAGE "w_infinite.sp:3: w of XMN0 is not a finite number \\(inf\\)")
+generator_case(l_at_max NETLIST ${omber_cases}/l_at_max.sp)
+generator_case(l_over_max NETLIST ${omber_cases}/l_over_max.sp
+  MESSAGE "l_over_max.sp:3: L of XMN0 \\(1.005 um\\) is above the maximum of 1 um \\(device.max_l\\)")
+generator_case(l_huge NETLIST ${omber_cases}/l_huge.sp
+  MESSAGE "l_huge.sp:3: L of XMN0 \\(1000 um\\) is above the maximum of 1 um")
+generator_case(param_nan NETLIST ${omber_cases}/param_nan.sp
+  MESSAGE "param_nan.sp:3: .param wn is not a finite number \\(-?nan\\)")
+generator_case(param_infinite NETLIST ${omber_cases}/param_infinite.sp
+  MESSAGE "param_infinite.sp:3: .param wn is not a finite number \\(inf\\)")
+generator_case(netlist_is_folder NETLIST ${omber_cases} MESSAGE "netlist .*/cases is a folder, not a file")
+
+# command-line values
+set(inverter ${PROJECT_SOURCE_DIR}/cells/inv.sp)
+generator_case(drive_zero NETLIST ${inverter} DRIVE 0 MESSAGE "--drive must be positive, not 0")
+generator_case(drive_negative NETLIST ${inverter} DRIVE -1 MESSAGE "--drive must be positive, not -1")
+generator_case(drive_nan NETLIST ${inverter} DRIVE nan MESSAGE "--drive nan is not a finite number")
+generator_case(drive_infinite NETLIST ${inverter} DRIVE inf MESSAGE "--drive inf is not a finite number")
+generator_case(drive_garbled NETLIST ${inverter} DRIVE 1x MESSAGE "--drive '1x' is not a number")
+generator_case(drive_without_name NETLIST ${omber_cases}/w_at_bin.sp DRIVE 1e300
+  MESSAGE "w_at_bin.sp: drive 1e\\+300 does not give a plain cell name")
+generator_case(repeat_at_max NETLIST ${inverter} ARGS --repeat 1000)
+generator_case(repeat_over_max NETLIST ${inverter} ARGS --repeat 1001
+  MESSAGE "--repeat 1001 is above the maximum of 1000")
+generator_case(repeat_zero NETLIST ${inverter} ARGS --repeat 0 MESSAGE "--repeat 0 is below the minimum of 1")
+generator_case(max_rounds_zero NETLIST ${inverter} ARGS --max-rounds 0)
+generator_case(max_rounds_negative NETLIST ${inverter} ARGS --max-rounds -1
+  MESSAGE "--max-rounds -1 is below the minimum of 0")
+generator_case(max_rounds_huge NETLIST ${inverter} ARGS --max-rounds 1e12
+  MESSAGE "--max-rounds 1e\\+12 is above the maximum of 1000")
+generator_case(max_rounds_fraction NETLIST ${inverter} ARGS --max-rounds 2.5
+  MESSAGE "--max-rounds 2.5 is not a whole number")
+
+# output folders in the way: a failed write removes what it wrote and made
+generator_case(out_gen_is_file NETLIST ${inverter} PREPARE file:gen
+  MESSAGE "cannot write .*/gen/omber12t__inv_1.route: .*/gen is not a folder")
+generator_case(out_route_is_folder NETLIST ${inverter} PREPARE folder:gen/omber12t__inv_1.route/kept
+  MESSAGE "cannot write .*/gen/omber12t__inv_1.route: cannot rename .*/gen/omber12t__inv_1.route.tmp")
+generator_case(out_is_file NETLIST ${inverter} PREPARE file:plain ARGS --out @OUT@/plain
+  MESSAGE "cannot write .*/plain/mag/omber12t__inv_1.mag: .*/plain is not a folder")
+
+# template values, each on a copy of the template with one line changed
+set(positive_keys
+  cell.height site.width met1.pitch li1.pitch met2.pitch rail.met1.width rail.li1.width gate.pitch
+  device.max_w device.max_l diff.width diff.space nwell.space_ndiff nwell.width nwell.space poly.width
+  poly.space poly.space_diff licon.size licon.space licon.space_gate licon.poly_space_diff li1.width
+  li1.space li1.area mcon.size mcon.space met1.width met1.space met1.area hvtp.width hvtp.space lvtn.width
+  lvtn.space vt.space vt.space_sd lvt.space_hvtp)
+set(length_keys
+  met1.offset li1.offset met2.offset signal.ymin signal.ymax ndiff.ymin ndiff.ymax pdiff.ymin pdiff.ymax
+  gate.long_l diff.edge nwell.ymin nwell.top_ext nwell.side_ext tap.half vt.edge nwell.enc_pdiff
+  nwell.enc_ntap poly.ext_diff poly.endcap licon.enc_diff licon.enc_diff_end licon.enc_poly
+  licon.enc_poly_end npc.enc_licon li1.enc_licon_end met1.enc_mcon met1.enc_mcon_end vt.enclose vt.merge)
+foreach(key IN LISTS positive_keys)
+  string(REPLACE "." "\\." pattern "${key}")
+  generator_case(template_${key}_zero NETLIST ${inverter} TEMPLATE_SET "${key} 0"
+    MESSAGE "\\.tmpl:[0-9]+: ${pattern} must be positive, not 0")
+  generator_case(template_${key}_negative NETLIST ${inverter} TEMPLATE_SET "${key} -0.005"
+    MESSAGE "\\.tmpl:[0-9]+: ${pattern} must be positive, not -0\\.005")
+endforeach()
+foreach(key IN LISTS length_keys)
+  string(REPLACE "." "\\." pattern "${key}")
+  generator_case(template_${key}_negative NETLIST ${inverter} TEMPLATE_SET "${key} -0.005"
+    MESSAGE "\\.tmpl:[0-9]+: ${pattern} must not be negative, not -0\\.005")
+endforeach()
+
+# template counts, missing and garbled values
+generator_case(template_route_rounds_at_max NETLIST ${inverter} TEMPLATE_SET "route.rounds 1000")
+generator_case(template_route_rounds_over_max NETLIST ${inverter} TEMPLATE_SET "route.rounds 1001"
+  MESSAGE "\\.tmpl:[0-9]+: route\\.rounds 1001 is above the maximum of 1000")
+generator_case(template_route_rounds_huge NETLIST ${inverter} TEMPLATE_SET "route.rounds 1e12"
+  MESSAGE "\\.tmpl:[0-9]+: route\\.rounds 1e\\+12 is above the maximum of 1000")
+generator_case(template_route_rounds_zero NETLIST ${inverter} TEMPLATE_SET "route.rounds 0")
+generator_case(template_route_rounds_negative NETLIST ${inverter} TEMPLATE_SET "route.rounds -1"
+  MESSAGE "\\.tmpl:[0-9]+: route\\.rounds -1 is below the minimum of 0")
+generator_case(template_fold_max_zero NETLIST ${inverter} TEMPLATE_SET "fold.max 0"
+  MESSAGE "\\.tmpl:[0-9]+: fold\\.max 0 is below the minimum of 1")
+generator_case(template_fold_max_negative NETLIST ${inverter} TEMPLATE_SET "fold.max -1"
+  MESSAGE "\\.tmpl:[0-9]+: fold\\.max -1 is below the minimum of 1")
+generator_case(template_fold_max_fraction NETLIST ${inverter} TEMPLATE_SET "fold.max 4.5"
+  MESSAGE "\\.tmpl:[0-9]+: fold\\.max 4\\.5 is not a whole number")
+generator_case(template_fold_max_at_max NETLIST ${inverter} TEMPLATE_SET "fold.max 64")
+generator_case(template_fold_max_over_max NETLIST ${inverter} TEMPLATE_SET "fold.max 65"
+  MESSAGE "\\.tmpl:[0-9]+: fold\\.max 65 is above the maximum of 64")
+generator_case(template_met1_budget_zero NETLIST ${inverter} TEMPLATE_SET "met1.budget 0"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.budget 0 is below the minimum of 1")
+generator_case(template_met1_budget_negative NETLIST ${inverter} TEMPLATE_SET "met1.budget -1"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.budget -1 is below the minimum of 1")
+generator_case(template_met1_budget_at_max NETLIST ${inverter} TEMPLATE_SET "met1.budget 100")
+generator_case(template_met1_budget_over_max NETLIST ${inverter} TEMPLATE_SET "met1.budget 101"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.budget 101 is above the maximum of 100")
+generator_case(template_key_missing NETLIST ${inverter} TEMPLATE_DROP gate.pitch
+  MESSAGE "\\.tmpl: gate\\.pitch is missing")
+generator_case(template_value_missing NETLIST ${inverter} TEMPLATE_SET "gate.pitch"
+  MESSAGE "\\.tmpl:[0-9]+: the value of gate\\.pitch is missing")
+generator_case(template_number_missing NETLIST ${inverter} TEMPLATE_SET "gate.pitch template"
+  MESSAGE "\\.tmpl:[0-9]+: the number of gate\\.pitch is missing, found 'template'")
+generator_case(template_number_garbled NETLIST ${inverter} TEMPLATE_SET "gate.pitch 0.4x6"
+  MESSAGE "\\.tmpl:[0-9]+: gate\\.pitch value '0\\.4x6' is not a number")
+generator_case(template_number_nan NETLIST ${inverter} TEMPLATE_SET "met1.pitch nan"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.pitch value nan is not a finite number")
+generator_case(template_number_infinite NETLIST ${inverter} TEMPLATE_SET "met1.pitch inf"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.pitch value inf is not a finite number")
+generator_case(template_off_grid NETLIST ${inverter} TEMPLATE_SET "gate.pitch 0.463"
+  MESSAGE "\\.tmpl:[0-9]+: gate\\.pitch 0\\.463 is not on the 5 nm grid")
+generator_case(template_beyond_units NETLIST ${inverter} TEMPLATE_SET "cell.height 1e9"
+  MESSAGE "\\.tmpl:[0-9]+: cell\\.height 1e9 um is beyond the 2147483647 units that Magic can hold")
+generator_case(template_empty_n_row NETLIST ${inverter} TEMPLATE_SET "ndiff.ymax 0.41"
+  MESSAGE "\\.tmpl:[0-9]+: ndiff\\.ymax \\(0\\.41\\) must be above ndiff\\.ymin \\(0\\.41\\)")
+generator_case(template_reversed_p_row NETLIST ${inverter} TEMPLATE_SET "pdiff.ymin 3.69"
+  MESSAGE "\\.tmpl:[0-9]+: pdiff\\.ymax \\(3\\.68\\) must be above pdiff\\.ymin \\(3\\.69\\)")
+generator_case(template_reversed_signal NETLIST ${inverter} TEMPLATE_SET "signal.ymin 3.575"
+  MESSAGE "\\.tmpl:[0-9]+: signal\\.ymax \\(3\\.57\\) must be at or above signal\\.ymin \\(3\\.575\\)")
+generator_case(template_site_name NETLIST ${inverter} TEMPLATE_SET "site.name unit-12t"
+  MESSAGE "\\.tmpl:[0-9]+: site\\.name 'unit-12t' is not a plain name")
+generator_case(template_default_flavour NETLIST ${inverter} TEMPLATE_SET "vt.default_p nfet_01v8"
+  MESSAGE "\\.tmpl:[0-9]+: vt\\.default_p nfet_01v8 does not name a model of polarity p in the template")
+generator_case(template_is_folder NETLIST ${inverter} TEMPLATE ${PROJECT_SOURCE_DIR}/template
+  MESSAGE "template .*/template is a folder, not a file")

@@ -11,6 +11,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -661,6 +662,312 @@ void vtAcrossChannel() {
     EXPECT_ERROR(place(again, past), "break lvt.space_hvtp across the channel");
 }
 
+// hostile input: nesting depth of expressions
+std::string nested(int depth) { return std::string(depth, '(') + "0.42" + std::string(depth, ')'); }
+
+void exprNestingLimit() {
+    EXPECT_NEAR(value(nested(kMaxNesting)), 0.42);
+    EXPECT_ERROR(value(nested(kMaxNesting + 1)), "nested more than 64 levels deep");
+    EXPECT_ERROR(value(nested(100000)), "nested more than 64 levels deep");
+
+    EXPECT_NEAR(value(std::string(kMaxNesting, '-') + "1"), 1);
+    EXPECT_ERROR(value(std::string(kMaxNesting + 1, '-') + "1"), "nested more than 64 levels deep");
+    EXPECT_ERROR(value(std::string(100000, '+') + "1"), "nested more than 64 levels deep");
+
+    std::string calls;
+    for (int k = 0; k < kMaxNesting; ++k) calls += "max(";
+    calls += "1";
+    for (int k = 0; k < kMaxNesting; ++k) calls += ", 2)";
+    EXPECT_NEAR(value(calls), 2);
+    EXPECT_ERROR(value("max(" + calls + ", 3)"), "nested more than 64 levels deep");
+
+    // signs and parentheses count alike: 32 of each, then one more sign
+    std::string mixed;
+    for (int k = 0; k < kMaxNesting / 2; ++k) mixed += "-(";
+    EXPECT_NEAR(value(mixed + "1" + std::string(kMaxNesting / 2, ')')), 1);
+    EXPECT_ERROR(value(mixed + "-1" + std::string(kMaxNesting / 2, ')')), "nested more than 64 levels deep");
+
+    // a long expression is cut short in the message
+    try {
+        value(nested(100000));
+    } catch (const Error &error) {
+        EXPECT(std::string(error.what()).size() < 200);
+    }
+    EXPECT_ERROR(value(std::string(100000, '7')), "number out of range 7777");
+    try {
+        value(std::string(100000, '7'));
+    } catch (const Error &error) {
+        EXPECT(std::string(error.what()).size() < 200);
+    }
+}
+
+// Magic's 32-bit coordinates bound every length
+void toUnitsLimits() {
+    EXPECT_EQ(toUnits(0.46), 92L);
+    EXPECT_EQ(toUnits(-0.46), -92L);
+    EXPECT_EQ(toUnits(kMaxUnits * kUnitUm), kMaxUnits);
+    EXPECT_EQ(toUnits(-kMaxUnits * kUnitUm), -kMaxUnits);
+    EXPECT_ERROR(toUnits((kMaxUnits + 1) * kUnitUm), "beyond the 2147483647 units that Magic can hold");
+    EXPECT_ERROR(toUnits(-(kMaxUnits + 1) * kUnitUm), "beyond the 2147483647 units");
+    EXPECT_ERROR(toUnits(1e300), "length 1e+300 um is beyond");
+    EXPECT_ERROR(toUnits(std::nan("")), "is not a finite number");
+    EXPECT_ERROR(toUnits(HUGE_VAL), "length inf um is not a finite number");
+    EXPECT_ERROR(toUnits(-HUGE_VAL), "length -inf um is not a finite number");
+}
+
+void numberChecks() {
+    EXPECT_NEAR(finiteNumber("0.46"), 0.46);
+    EXPECT_NEAR(finiteNumber("-1e3"), -1000);
+    EXPECT_ERROR(finiteNumber(""), "'' is not a number");
+    EXPECT_ERROR(finiteNumber("0.4x6"), "'0.4x6' is not a number");
+    EXPECT_ERROR(finiteNumber("template"), "'template' is not a number");
+    EXPECT_ERROR(finiteNumber("nan"), "nan is not a finite number");
+    EXPECT_ERROR(finiteNumber("inf"), "inf is not a finite number");
+    EXPECT_ERROR(finiteNumber("-inf"), "-inf is not a finite number");
+    EXPECT_ERROR(finiteNumber("1e999"), "1e999 is out of range");
+
+    EXPECT_EQ(wholeNumber(0, 0, 1000), 0L);
+    EXPECT_EQ(wholeNumber(1000, 0, 1000), 1000L);
+    EXPECT_ERROR(wholeNumber(1001, 0, 1000), "1001 is above the maximum of 1000");
+    EXPECT_ERROR(wholeNumber(-1, 0, 1000), "-1 is below the minimum of 0");
+    EXPECT_ERROR(wholeNumber(2.5, 0, 1000), "2.5 is not a whole number");
+    EXPECT_ERROR(wholeNumber(1e12, 0, 1000), "1e+12 is above the maximum of 1000");
+    EXPECT_ERROR(wholeNumber(1e300, 0, 1000), "1e+300 is above the maximum of 1000");
+    EXPECT_ERROR(wholeNumber(std::nan(""), 0, 1000), "is not a finite number");
+}
+
+// hostile input: template values
+const std::string &kitText() {
+    static const std::string text = [] {
+        std::ifstream in(kSource + "/template/omber12t.tmpl");
+        std::stringstream read;
+        read << in.rdbuf();
+        return read.str();
+    }();
+    return text;
+}
+
+// The template with the line of key replaced by replacement, or dropped when
+// replacement is empty. A key without a line fails the case.
+std::string withLine(const std::string &key, const std::string &replacement) {
+    std::istringstream in(kitText());
+    std::string line, result;
+    bool found = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == key) {
+            found = true;
+            if (replacement.empty()) continue;
+            line = replacement;
+        }
+        result += line + "\n";
+    }
+    if (!found) throw std::runtime_error("the template has no line for " + key);
+    return result;
+}
+
+Template edited(const std::string &key, const std::string &value) {
+    return Template::parse(withLine(key, key + " " + value), "edited.tmpl");
+}
+
+// Every key of the template is in exactly one of these lists, so that a new key
+// gets its own cases here.
+const std::vector<std::string> kPositiveKeys = {
+    "cell.height", "site.width", "met1.pitch", "li1.pitch", "met2.pitch", "rail.met1.width", "rail.li1.width",
+    "gate.pitch", "device.max_w", "device.max_l", "diff.width", "diff.space", "nwell.space_ndiff", "nwell.width",
+    "nwell.space", "poly.width", "poly.space", "poly.space_diff", "licon.size", "licon.space", "licon.space_gate",
+    "licon.poly_space_diff", "li1.width", "li1.space", "li1.area", "mcon.size", "mcon.space", "met1.width",
+    "met1.space", "met1.area", "hvtp.width", "hvtp.space", "lvtn.width", "lvtn.space", "vt.space", "vt.space_sd",
+    "lvt.space_hvtp",
+};
+const std::vector<std::string> kLengthKeys = {
+    "met1.offset", "li1.offset", "met2.offset", "signal.ymin", "signal.ymax", "ndiff.ymin", "ndiff.ymax",
+    "pdiff.ymin", "pdiff.ymax", "gate.long_l", "diff.edge", "nwell.ymin", "nwell.top_ext", "nwell.side_ext",
+    "tap.half", "vt.edge", "nwell.enc_pdiff", "nwell.enc_ntap", "poly.ext_diff", "poly.endcap", "licon.enc_diff",
+    "licon.enc_diff_end", "licon.enc_poly", "licon.enc_poly_end", "npc.enc_licon", "li1.enc_licon_end",
+    "met1.enc_mcon", "met1.enc_mcon_end", "vt.enclose", "vt.merge",
+};
+const std::vector<std::string> kCountKeys = {"fold.max", "met1.budget", "route.rounds"};
+const std::vector<std::string> kTextKeys = {"site.name", "vt.default_n", "vt.default_p"};
+
+void templateKeysListed() {
+    for (const auto &[key, unused] : kit().values) {
+        int lists = 0;
+        for (const auto *list : {&kPositiveKeys, &kLengthKeys, &kCountKeys, &kTextKeys})
+            lists += static_cast<int>(std::count(list->begin(), list->end(), key));
+        expect(lists == 1, "template key " + key + " is in " + std::to_string(lists) + " lists of this test",
+               __LINE__);
+    }
+}
+
+void templatePositiveKeys() {
+    for (const auto &key : kPositiveKeys) {
+        EXPECT_ERROR(edited(key, "0"), "edited.tmpl:");
+        EXPECT_ERROR(edited(key, "0"), key + " must be positive, not 0");
+        EXPECT_ERROR(edited(key, "-0.005"), key + " must be positive, not -0.005");
+        EXPECT_ERROR(edited(key, "-0"), key + " must be positive, not -0");
+        EXPECT_NEAR(edited(key, "0.005").um(key), 0.005);
+    }
+}
+
+// Lengths other than the positive ones may be zero. At zero the top of a band
+// falls below its bottom, which the band check refuses.
+void templateLengthKeys() {
+    const std::vector<std::string> tops = {"signal.ymax", "ndiff.ymax", "pdiff.ymax"};
+    for (const auto &key : kLengthKeys) {
+        EXPECT_ERROR(edited(key, "-0.005"), key + " must not be negative, not -0.005");
+        if (std::count(tops.begin(), tops.end(), key)) EXPECT_ERROR(edited(key, "0"), key + " (0) must be");
+        else EXPECT_NEAR(edited(key, "0").um(key), 0);
+    }
+}
+
+void templateCounts() {
+    struct Limit {
+        std::string key;
+        long low, high;
+    };
+    for (const auto &[key, low, high] : std::vector<Limit>{{"fold.max", 1, 64}, {"met1.budget", 1, 100},
+                                                             {"route.rounds", 0, 1000}}) {
+        EXPECT_EQ(edited(key, std::to_string(low)).count(key), low);
+        EXPECT_EQ(edited(key, std::to_string(high)).count(key), high);
+        std::string below = std::to_string(low - 1), above = std::to_string(high + 1);
+        EXPECT_ERROR(edited(key, below), key + " " + below + " is below the minimum of " + std::to_string(low));
+        EXPECT_ERROR(edited(key, above), key + " " + above + " is above the maximum of " + std::to_string(high));
+        EXPECT_ERROR(edited(key, "1e12"), key + " 1e+12 is above the maximum of " + std::to_string(high));
+        EXPECT_ERROR(edited(key, "-1e12"), key + " -1e+12 is below the minimum of " + std::to_string(low));
+        EXPECT_ERROR(edited(key, "2.5"), key + " 2.5 is not a whole number");
+        EXPECT_ERROR(edited(key, "nan"), key + " value nan is not a finite number");
+    }
+    EXPECT_EQ(edited("route.rounds", "1e3").count("route.rounds"), 1000L);
+    EXPECT_ERROR(kit().count("gate.pitch"), "gate.pitch is not a count");
+}
+
+void templateGarbled() {
+    EXPECT_ERROR(Template::parse(withLine("gate.pitch", ""), "edited.tmpl"), "edited.tmpl: gate.pitch is missing");
+    EXPECT_ERROR(Template::parse(withLine("gate.pitch", "gate.pitch"), "edited.tmpl"),
+                 "the value of gate.pitch is missing");
+    EXPECT_ERROR(edited("gate.pitch", "template"), "the number of gate.pitch is missing, found 'template'");
+    EXPECT_ERROR(edited("gate.pitch", "0.4x6"), "gate.pitch value '0.4x6' is not a number");
+    EXPECT_ERROR(edited("gate.pitch", ".46.0"), "gate.pitch value '.46.0' is not a number");
+    EXPECT_ERROR(edited("gate.pitch", "nan"), "gate.pitch value nan is not a finite number");
+    EXPECT_ERROR(edited("gate.pitch", "-inf"), "gate.pitch value -inf is not a finite number");
+    EXPECT_ERROR(edited("gate.pitch", "1e999"), "gate.pitch value 1e999 is out of range");
+    EXPECT_ERROR(edited("gate.pitch", "0.463"), "gate.pitch 0.463 is not on the 5 nm grid");
+    EXPECT_NEAR(edited("gate.pitch", "0.465").um("gate.pitch"), 0.465);
+    EXPECT_NEAR(edited("li1.area", "0.0563").um("li1.area"), 0.0563);
+    EXPECT_NEAR(edited("cell.height", "10737418.235").um("cell.height"), 10737418.235);
+    EXPECT_ERROR(edited("cell.height", "10737418.24"), "cell.height 10737418.24 um is beyond the 2147483647 units");
+    EXPECT_ERROR(edited("site.name", "unit-12t"), "site.name 'unit-12t' is not a plain name");
+    EXPECT_EQ(edited("vt.default_n", "nfet_01v8_lvt").text("vt.default_n"), std::string("nfet_01v8_lvt"));
+    EXPECT_ERROR(edited("vt.default_n", "pfet_01v8"),
+                 "vt.default_n pfet_01v8 does not name a model of polarity n in the template");
+    EXPECT_ERROR(edited("vt.default_p", "nfet_01v8"),
+                 "vt.default_p nfet_01v8 does not name a model of polarity p in the template");
+    EXPECT_ERROR(edited("vt.default_p", "nokit_pfet"), "vt.default_p nokit_pfet does not name a model of polarity p");
+    EXPECT_ERROR(edited("vt.default_n", "0.42"), "vt.default_n '0.42' is not a plain name");
+    EXPECT_ERROR(Template::parse(kitText() + "gate.pitch 0.46\n", "edited.tmpl"), "gate.pitch is given twice");
+
+    // the line of a value is given
+    int line = kit().lines.at("gate.pitch");
+    EXPECT_ERROR(edited("gate.pitch", "0"), "edited.tmpl:" + std::to_string(line) + ": gate.pitch");
+}
+
+// the template with its nfet_01v8 model line replaced
+Template withModel(const std::string &line) {
+    const std::string original = "model nfet_01v8      n 0.42 0.15";
+    std::string text = kitText();
+    auto found = text.find(original);
+    if (found == std::string::npos) throw std::runtime_error("the template has no line '" + original + "'");
+    return Template::parse(text.replace(found, original.size(), line), "edited.tmpl");
+}
+
+void templateModels() {
+    EXPECT_NEAR(withModel("model nfet_01v8 n 0.005 0.005").model("nfet_01v8")->minW, 0.005);
+    EXPECT_ERROR(withModel("model nfet_01v8 n 0 0.15"),
+                 "minimum W and L of nfet_01v8 must be positive, not 0 and 0.15");
+    EXPECT_ERROR(withModel("model nfet_01v8 n 0.42 -0.15"), "must be positive, not 0.42 and -0.15");
+    EXPECT_ERROR(withModel("model nfet_01v8 n nan 0.15"), "minimum W of nfet_01v8 nan is not a finite number");
+    EXPECT_ERROR(withModel("model nfet_01v8 n 0.4x2 0.15"), "minimum W of nfet_01v8 '0.4x2' is not a number");
+    EXPECT_ERROR(withModel("model nfet_01v8 x 0.42 0.15"), "model line needs name, n or p");
+    EXPECT_ERROR(withModel("model nfet_01v8 n 0.42"), "model line needs name, n or p");
+    EXPECT_ERROR(withModel("model pfet_01v8 p 0.42 0.15"), "model pfet_01v8 is given twice");
+}
+
+// The band checks compare each pair in both orders and at equal values.
+void templateBands() {
+    EXPECT_ERROR(edited("ndiff.ymax", "0.41"), "ndiff.ymax (0.41) must be above ndiff.ymin (0.41)");
+    EXPECT_NEAR(edited("ndiff.ymax", "0.415").um("ndiff.ymax"), 0.415);
+    EXPECT_ERROR(edited("ndiff.ymin", "1.485"), "ndiff.ymax (1.48) must be above ndiff.ymin (1.485)");
+    EXPECT_ERROR(edited("pdiff.ymin", "3.68"), "pdiff.ymax (3.68) must be above pdiff.ymin (3.68)");
+    EXPECT_NEAR(edited("pdiff.ymin", "3.675").um("pdiff.ymin"), 3.675);
+    EXPECT_NEAR(edited("signal.ymin", "3.57").um("signal.ymin"), 3.57);
+    EXPECT_ERROR(edited("signal.ymin", "3.575"), "signal.ymax (3.57) must be at or above signal.ymin (3.575)");
+    EXPECT_ERROR(edited("signal.ymax", "0.505"), "signal.ymax (0.505) must be at or above signal.ymin (0.51)");
+}
+
+// hostile input: netlist values
+Cell oneDevice(const std::string &lines, double drive = 1) {
+    std::string text = ".subckt one A Y VPWR VGND\n" + lines +
+                       "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                       ".ends\n";
+    return parseNetlist(text, "one.sp", drive, kit());
+}
+
+std::string nDevice(const std::string &w, const std::string &l) {
+    return "XMN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=" + w + " l=" + l + "\n";
+}
+
+void netlistMaxima() {
+    EXPECT_NEAR(oneDevice(nDevice("100", "0.15")).devices[0].w, 100);
+    EXPECT_ERROR(oneDevice(nDevice("100.005", "0.15")),
+                 "one.sp:2: W of XMN0 (100.005 um) is above the maximum of 100 um (device.max_w)");
+    EXPECT_ERROR(oneDevice(nDevice("1e300", "0.15")), "W of XMN0 (1e+300 um) is above the maximum of 100 um");
+    EXPECT_NEAR(oneDevice(nDevice("0.42", "1.0")).devices[0].l, 1.0);
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "1.005")),
+                 "one.sp:2: L of XMN0 (1.005 um) is above the maximum of 1 um (device.max_l)");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "1000")), "L of XMN0 (1000 um) is above the maximum of 1 um");
+
+    // W at the maximum is refused by the row fit, before any overflow
+    Cell wide = oneDevice(nDevice("100", "0.15"));
+    EXPECT_ERROR(foldDevices(wide, kit()), "XMN0 needs 94 fingers");
+}
+
+void netlistNotFinite() {
+    EXPECT_ERROR(oneDevice(nDevice("{1e200 * 1e200}", "0.15")), "one.sp:2: w of XMN0 is not a finite number (inf)");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "{-1e200 * 1e200}")), "one.sp:2: l of XMN0 is not a finite number (-inf)");
+    EXPECT_ERROR(oneDevice(nDevice("{1e200 * 1e200 - 1e200 * 1e200}", "0.15")), "w of XMN0 is not a finite number");
+    EXPECT_ERROR(oneDevice(".param wn = {1e200 * 1e200 - 1e200 * 1e200}\n" + nDevice("{wn}", "0.15")),
+                 "one.sp:2: .param wn is not a finite number");
+    EXPECT_ERROR(oneDevice(".param wn = {1e200 * 1e200}\n" + nDevice("{wn}", "0.15")),
+                 "one.sp:2: .param wn is not a finite number (inf)");
+}
+
+void driveNames() {
+    EXPECT_EQ(driveName(1), std::string("1"));
+    EXPECT_EQ(driveName(10), std::string("10"));
+    EXPECT_EQ(driveName(1234567), std::string("1234567"));
+    EXPECT_EQ(driveName(0.5), std::string("0p5"));
+    EXPECT_EQ(driveName(5.845), std::string("5p845"));
+    EXPECT_EQ(driveName(1.0000001), std::string("1p0000001"));
+    EXPECT_ERROR(driveName(1e300), "drive 1e+300 does not give a plain cell name");
+    EXPECT_ERROR(driveName(1e-7), "drive 1e-07 does not give a plain cell name");
+    EXPECT_ERROR(driveName(0), "drive 0 is not a positive number");
+    EXPECT_ERROR(driveName(-1), "drive -1 is not a positive number");
+    EXPECT_ERROR(driveName(std::nan("")), "is not a positive number");
+    EXPECT_ERROR(driveName(HUGE_VAL), "drive inf is not a positive number");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "0.15"), 0), "one.sp: drive 0 is not a positive number");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "0.15"), 1e300), "one.sp: drive 1e+300 does not give a plain cell name");
+}
+
+void readFolders() {
+    EXPECT_ERROR(readNetlist(kSource + "/tests/cases", 1, kit()), "/tests/cases is a folder, not a file");
+    EXPECT_ERROR(Template::load(kSource + "/template"), "/template is a folder, not a file");
+    EXPECT_ERROR(Template::load(kSource + "/template/nokit.tmpl"), "cannot read template");
+    EXPECT_ERROR(readNetlist(kSource + "/cells/nokit.sp", 1, kit()), "cannot read netlist");
+}
+
 const check::Cases kCases = {
     {"expr_precedence", exprPrecedence},
     {"expr_unary_minus", exprUnaryMinus},
@@ -683,6 +990,20 @@ const check::Cases kCases = {
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
     {"vt_across_channel", vtAcrossChannel},
+    {"expr_nesting_limit", exprNestingLimit},
+    {"to_units_limits", toUnitsLimits},
+    {"number_checks", numberChecks},
+    {"template_keys_listed", templateKeysListed},
+    {"template_positive_keys", templatePositiveKeys},
+    {"template_length_keys", templateLengthKeys},
+    {"template_counts", templateCounts},
+    {"template_garbled", templateGarbled},
+    {"template_models", templateModels},
+    {"template_bands", templateBands},
+    {"netlist_maxima", netlistMaxima},
+    {"netlist_not_finite", netlistNotFinite},
+    {"drive_names", driveNames},
+    {"read_folders", readFolders},
 };
 
 } // namespace

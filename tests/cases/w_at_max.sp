@@ -1,0 +1,5 @@
+* n width at device.max_w, refused only by the row fit
+.subckt inv A Y VPWR VGND
+XMN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=100 l=0.15
+XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+.ends
