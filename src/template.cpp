@@ -1,5 +1,6 @@
 #include "template.hpp"
 #include <cctype>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <set>
@@ -73,13 +74,6 @@ Kind kindOf(const std::string &key) {
 
 bool onGrid(double um) { return std::fabs(um * 200 - std::round(um * 200)) < 1e-6; }
 
-// A word that does not start like a number is the source column of a line
-// whose value was left out.
-bool looksNumeric(const std::string &word) {
-    char first = word[0];
-    return std::isdigit(static_cast<unsigned char>(first)) || first == '.' || first == '+' || first == '-';
-}
-
 double number(const std::string &where, const std::string &what, const std::string &word) {
     try {
         return finiteNumber(word);
@@ -97,14 +91,12 @@ void checkValue(const std::string &key, const std::string &word, const std::stri
         return;
     }
 
-    double value = 0;
-    try {
-        value = finiteNumber(word);
-    } catch (const Error &error) {
-        if (!looksNumeric(word) && std::string(error.what()).find("not a number") != std::string::npos)
-            fail(where + ": the number of " + key + " is missing, found '" + word + "'");
-        fail(where + ": " + key + " value " + error.what());
-    }
+    // A word with no number at its start is taken as the source column of a
+    // line whose value was left out.
+    char *end = nullptr;
+    std::strtod(word.c_str(), &end);
+    if (end == word.c_str()) fail(where + ": the number of " + key + " is missing, found '" + word + "'");
+    double value = number(where, key + " value", word);
 
     if (kind == Kind::Count) {
         const Range &range = kCounts.at(key);
