@@ -851,6 +851,7 @@ void templateGarbled() {
     EXPECT_ERROR(edited("gate.pitch", "template"), "the number of gate.pitch is missing, found 'template'");
     EXPECT_ERROR(edited("gate.pitch", "0.4x6"), "gate.pitch value '0.4x6' is not a number");
     EXPECT_ERROR(edited("gate.pitch", ".46.0"), "gate.pitch value '.46.0' is not a number");
+    EXPECT_ERROR(edited("gate.pitch", "inferno"), "gate.pitch value 'inferno' is not a number");
     EXPECT_ERROR(edited("gate.pitch", "nan"), "gate.pitch value nan is not a finite number");
     EXPECT_ERROR(edited("gate.pitch", "-inf"), "gate.pitch value -inf is not a finite number");
     EXPECT_ERROR(edited("gate.pitch", "1e999"), "gate.pitch value 1e999 is out of range");
