@@ -215,6 +215,21 @@ it (design review, row 10). For
 example, after a contact at 0.46 um and a long gate, the next contact is at
 1.38 um rather than 1.09 um.
 
+Input limits
+------------
+
+The generator refuses input it cannot draw before it converts any length to
+Magic's 5 nm units, and names the file, line and value at fault. Every pitch,
+height, width and rule value of the template must be a positive number on the
+5 nm grid, and the counts must be whole numbers in range (``fold.max`` 1 to 64,
+``met1.budget`` 1 to 100, ``route.rounds`` 0 to 1000). A device's W may not pass
+``device.max_w`` (100 um, the widest model bin) and its L may not pass
+``device.max_l`` (1.0 um, the longest gate we draw in a 12-track cell). L must be
+a multiple of 10 nm, so that a gate centred on its column has both edges on the
+grid. Expressions nest at most 64 levels deep. On the command line ``--repeat``
+takes 1 to 1000 and ``--max-rounds`` 0 to the template's ``route.rounds``. A
+write that fails removes every file and folder that the run had started.
+
 Placing cells in a block
 ------------------------
 

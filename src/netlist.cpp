@@ -222,6 +222,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
         if (items.size() < 6) fail(at + ": device line needs drain, gate, source, body and model");
         Device device;
         device.name = items[0];
+        device.where = at;
         if (!names.insert(lower(device.name)).second) fail(at + ": device " + device.name + " is listed twice");
         device.drain = items[1];
         device.gate = items[2];
@@ -264,6 +265,10 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
         if (device.l < known->minL - 1e-9)
             fail(at + ": L of " + device.name + " (" + std::to_string(device.l) + " um) is below the bin of " +
                  model + " (" + std::to_string(known->minL) + " um)");
+
+        // a gate is centred on its column, so half of L must be on the grid too
+        if (!onGrid(device.l / 2))
+            fail(at + ": L of " + device.name + " (" + omber::text(device.l) + " um) must be a multiple of 10 nm");
 
         std::string wantBody = device.polarity == 'n' ? "VGND" : "VPWR";
         if (device.body != wantBody)

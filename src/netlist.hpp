@@ -12,6 +12,7 @@ struct Device {
     std::string model;   // without the sky130_fd_pr__ prefix
     char polarity = 'n';
     double w = 0, l = 0; // um
+    std::string where;   // file:line, for messages
 };
 
 struct Cell {

@@ -249,7 +249,7 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
         Coord w = toUnits(device.w);
         int fewest = static_cast<int>((w + room - 1) / room);
         if (fewest > most)
-            fail(cell.name + ": " + device.name + " needs " + std::to_string(fewest) + " fingers of at most " +
+            fail(device.where + ": " + cell.name + ": " + device.name + " needs " + std::to_string(fewest) + " fingers of at most " +
                  std::to_string(toUm(room)) + " um, more than the " + std::to_string(most) +
                  " that the template allows, so this drive does not fit the rows");
 
@@ -273,7 +273,7 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
         if (implant != Implant::none) {
             std::string width = implant == Implant::hvt ? "hvtp.width" : "lvtn.width";
             if (toUnits(device.l) + 2 * tmpl.units("vt.enclose") < tmpl.units(width))
-                fail(cell.name + ": the implant around " + device.name + " is narrower than " + width);
+                fail(device.where + ": " + cell.name + ": the implant around " + device.name + " is narrower than " + width);
         }
         for (int k = 0; k < count; ++k) {
             Finger finger;
@@ -292,7 +292,7 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
     return fingers;
 }
 
-void positionColumns(Placement &placement, const Template &tmpl) {
+void positionColumns(Placement &placement, const Template &tmpl, const Cell &cell) {
     struct RowState {
         int contact = -1;     // right contact of the last finger in the row
         int column = -1;
@@ -346,7 +346,8 @@ void positionColumns(Placement &placement, const Template &tmpl) {
             }
             if (members[0] && members[1]) {
                 std::string rule = vtProblem(*members[0], at, *members[1], at, tmpl);
-                if (!rule.empty()) fail("the n and p gates of " + column.gate + " break " + rule + " across the channel");
+                if (!rule.empty()) fail(cell.devices[members[0]->device].where + ": the n and p gates of " + column.gate + " break " + rule +
+                                          " across the channel");
             }
             return "";
         };
@@ -355,7 +356,7 @@ void positionColumns(Placement &placement, const Template &tmpl) {
             for (int r = 0; r < 2; ++r)
                 if (members[r] && rows[r].finger) gate = std::max(gate, rows[r].contact + 4 + s);
             for (int step = 0; !(clash = vtClash(gate)).empty(); ++step) {
-                if (step >= kVtSteps) fail("gate " + column.gate + " finds no place that keeps " + clash);
+                if (step >= kVtSteps) fail(cell.name + ": gate " + column.gate + " finds no place that keeps " + clash);
                 gate += 2;
             }
         }
@@ -381,7 +382,7 @@ void positionColumns(Placement &placement, const Template &tmpl) {
         return true;
     };
     for (int step = 0; !rightClear(); ++step) {
-        if (step >= kVtSteps) fail("no cell width keeps vt.edge at the right edge");
+        if (step >= kVtSteps) fail(cell.name + ": no cell width keeps vt.edge at the right edge");
         width += 2;
     }
     placement.widthHalfPitches = width;
@@ -424,7 +425,7 @@ Placement place(Cell &cell, const Template &tmpl) {
         ordered.push_back(column);
     }
     placement.columns = ordered;
-    positionColumns(placement, tmpl);
+    positionColumns(placement, tmpl, cell);
 
     // diffusion contact sites
     struct Site {

@@ -60,7 +60,7 @@ Placement place(Cell &cell, const Template &tmpl);
 // Exposed for tests
 std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);
 int gateSpan(double l, const Template &tmpl);
-void positionColumns(Placement &placement, const Template &tmpl);
+void positionColumns(Placement &placement, const Template &tmpl, const Cell &cell);
 
 // threshold implants
 enum class Implant { none, hvt, lvt };

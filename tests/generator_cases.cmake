@@ -63,6 +63,8 @@ generator_case(w_below_bin NETLIST ${omber_cases}/w_below_bin.sp
 generator_case(w_off_grid_below_bin NETLIST ${omber_cases}/w_off_grid_below_bin.sp
   MESSAGE "(below the bin|5 nm grid)")
 generator_case(l_at_bin NETLIST ${omber_cases}/long_gate.sp)
+generator_case(l_odd_step NETLIST ${omber_cases}/l_odd_step.sp
+  MESSAGE "l_odd_step.sp:3: L of XMN0 \\(0.155 um\\) must be a multiple of 10 nm")
 generator_case(l_below_bin NETLIST ${omber_cases}/l_below_bin.sp
   MESSAGE "L of XMP2 \\(0.345000 um\\) is below the bin of sky130_fd_pr__pfet_01v8_lvt")
 

@@ -659,7 +659,7 @@ void vtAcrossChannel() {
     EXPECT_EQ(placement.columns.size(), static_cast<size_t>(1));
     Template past = withValue("lvt.space_hvtp", "0.745");
     Cell again = readNetlist(kSource + "/tests/cases/vt_column.sp", 1, past);
-    EXPECT_ERROR(place(again, past), "break lvt.space_hvtp across the channel");
+    EXPECT_ERROR(place(again, past), "vt_column.sp:3: the n and p gates of A break lvt.space_hvtp across the channel");
 }
 
 // hostile input: nesting depth of expressions
