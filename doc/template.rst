@@ -222,7 +222,10 @@ The generator refuses input it cannot draw before it converts any length to
 Magic's 5 nm units, and names the file, line and value at fault. Every pitch,
 height, width and rule value of the template must be a positive number on the
 5 nm grid, and the counts must be whole numbers in range (``fold.max`` 1 to 64,
-``met1.budget`` 1 to 100, ``route.rounds`` 0 to 1000). A device's W may not pass
+``met1.budget`` 1 to 100, ``route.rounds`` 0 to 1000, ``cell.tracks`` 1 to
+100). The values must also fit together. The cell height must be
+``cell.tracks`` times the met1 pitch, and the n row, the p row and the signal
+band must lie in that order inside the cell. A device's W may not pass
 ``device.max_w`` (100 um, the widest model bin) and its L may not pass
 ``device.max_l`` (1.0 um, the longest gate we draw in a 12-track cell). L must be
 a multiple of 10 nm, so that a gate centred on its column has both edges on the

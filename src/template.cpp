@@ -19,6 +19,7 @@ const std::map<std::string, Range> kCounts = {
     {"fold.max", {1, 64}},
     {"met1.budget", {1, 100}},
     {"route.rounds", {0, 1000}},
+    {"cell.tracks", {1, 100}},
 };
 
 // text keys; the two default flavours must name models of the template
@@ -27,7 +28,7 @@ const std::map<std::string, char> kFlavours = {{"vt.default_n", 'n'}, {"vt.defau
 
 // keys that the generator reads
 const std::vector<std::string> kRequired = {
-    "cell.height", "site.name", "site.width", "met1.pitch", "met1.offset", "li1.pitch", "li1.offset",
+    "cell.height", "cell.tracks", "site.name", "site.width", "met1.pitch", "met1.offset", "li1.pitch", "li1.offset",
     "rail.met1.width", "rail.li1.width", "signal.ymin", "signal.ymax", "met1.budget", "ndiff.ymin",
     "ndiff.ymax", "pdiff.ymin", "pdiff.ymax", "gate.pitch", "gate.long_l", "nwell.ymin", "nwell.top_ext",
     "nwell.side_ext", "tap.half", "fold.max", "route.rounds", "device.max_w", "device.max_l", "poly.space",
@@ -47,6 +48,9 @@ const Band kBands[] = {
     {"ndiff.ymin", "ndiff.ymax", false},
     {"pdiff.ymin", "pdiff.ymax", false},
     {"signal.ymin", "signal.ymax", true},
+    {"ndiff.ymax", "pdiff.ymin", false},
+    {"pdiff.ymax", "cell.height", false},
+    {"signal.ymax", "cell.height", false},
 };
 
 enum class Kind { Text, Count, Area, Positive, Length };
@@ -183,6 +187,14 @@ Template Template::parse(const std::string &text, const std::string &path) {
              result.values.at(band.high) + ") must be " + (band.equalAllowed ? "at or above " : "above ") +
              band.low + " (" + result.values.at(band.low) + ")");
     }
+
+    // the track count ties the height to the met1 pitch
+    Coord height = result.units("cell.height"), pitch = result.units("met1.pitch");
+    long tracks = result.count("cell.tracks");
+    if (height != tracks * pitch)
+        fail(path + ":" + std::to_string(result.lines.at("cell.height")) + ": cell.height (" +
+             result.values.at("cell.height") + ") must be cell.tracks (" + result.values.at("cell.tracks") +
+             ") times met1.pitch (" + result.values.at("met1.pitch") + ")");
     return result;
 }
 

@@ -789,7 +789,7 @@ const std::vector<std::string> kLengthKeys = {
     "licon.enc_diff_end", "licon.enc_poly", "licon.enc_poly_end", "npc.enc_licon", "li1.enc_licon_end",
     "met1.enc_mcon", "met1.enc_mcon_end", "vt.enclose", "vt.merge",
 };
-const std::vector<std::string> kCountKeys = {"fold.max", "met1.budget", "route.rounds"};
+const std::vector<std::string> kCountKeys = {"fold.max", "met1.budget", "route.rounds", "cell.tracks"};
 const std::vector<std::string> kTextKeys = {"site.name", "vt.default_n", "vt.default_p"};
 
 void templateKeysListed() {
@@ -808,14 +808,17 @@ void templatePositiveKeys() {
         EXPECT_ERROR(edited(key, "0"), key + " must be positive, not 0");
         EXPECT_ERROR(edited(key, "-0.005"), key + " must be positive, not -0.005");
         EXPECT_ERROR(edited(key, "-0"), key + " must be positive, not -0");
-        EXPECT_NEAR(edited(key, "0.005").um(key), 0.005);
+        // the rows and the track count tie these two to the other keys
+        if (key == "cell.height") EXPECT_ERROR(edited(key, "0.005"), "cell.height (0.005) must be above");
+        else if (key == "met1.pitch") EXPECT_ERROR(edited(key, "0.005"), "must be cell.tracks");
+        else EXPECT_NEAR(edited(key, "0.005").um(key), 0.005);
     }
 }
 
 // Lengths other than the positive ones may be zero. At zero the top of a band
 // falls below its bottom, which the band check refuses.
 void templateLengthKeys() {
-    const std::vector<std::string> tops = {"signal.ymax", "ndiff.ymax", "pdiff.ymax"};
+    const std::vector<std::string> tops = {"signal.ymax", "ndiff.ymax", "pdiff.ymax", "pdiff.ymin"};
     for (const auto &key : kLengthKeys) {
         EXPECT_ERROR(edited(key, "-0.005"), key + " must not be negative, not -0.005");
         if (std::count(tops.begin(), tops.end(), key)) EXPECT_ERROR(edited(key, "0"), key + " (0) must be");
@@ -844,6 +847,20 @@ void templateCounts() {
     EXPECT_ERROR(kit().count("gate.pitch"), "gate.pitch is not a count");
 }
 
+// values that are each fine alone but do not fit together
+void templateAcrossKeys() {
+    EXPECT_ERROR(edited("cell.height", "4.075"), "cell.height (4.075) must be cell.tracks (12) times met1.pitch (0.34)");
+    EXPECT_ERROR(edited("cell.height", "4080"), "cell.height (4080) must be cell.tracks");
+    EXPECT_ERROR(edited("cell.tracks", "11"), "must be cell.tracks (11) times met1.pitch");
+    EXPECT_ERROR(edited("cell.tracks", "0"), "cell.tracks 0 is below the minimum of 1");
+    EXPECT_ERROR(edited("cell.tracks", "101"), "cell.tracks 101 is above the maximum of 100");
+    EXPECT_ERROR(edited("ndiff.ymax", "2.22"), "pdiff.ymin (2.22) must be above ndiff.ymax (2.22)");
+    EXPECT_NEAR(edited("ndiff.ymax", "2.215").um("ndiff.ymax"), 2.215);
+    EXPECT_ERROR(edited("pdiff.ymax", "4.08"), "cell.height (4.08) must be above pdiff.ymax (4.08)");
+    EXPECT_NEAR(edited("pdiff.ymax", "4.075").um("pdiff.ymax"), 4.075);
+    EXPECT_ERROR(edited("signal.ymax", "4.08"), "cell.height (4.08) must be above signal.ymax (4.08)");
+}
+
 void templateGarbled() {
     EXPECT_ERROR(Template::parse(withLine("gate.pitch", ""), "edited.tmpl"), "edited.tmpl: gate.pitch is missing");
     EXPECT_ERROR(Template::parse(withLine("gate.pitch", "gate.pitch"), "edited.tmpl"),
@@ -858,7 +875,7 @@ void templateGarbled() {
     EXPECT_ERROR(edited("gate.pitch", "0.463"), "gate.pitch 0.463 is not on the 5 nm grid");
     EXPECT_NEAR(edited("gate.pitch", "0.465").um("gate.pitch"), 0.465);
     EXPECT_NEAR(edited("li1.area", "0.0563").um("li1.area"), 0.0563);
-    EXPECT_NEAR(edited("cell.height", "10737418.235").um("cell.height"), 10737418.235);
+    EXPECT_ERROR(edited("cell.height", "10737418.235"), "cell.height (10737418.235) must be cell.tracks");
     EXPECT_ERROR(edited("cell.height", "10737418.24"), "cell.height 10737418.24 um is beyond the 2147483647 units");
     EXPECT_ERROR(edited("site.name", "unit-12t"), "site.name 'unit-12t' is not a plain name");
     EXPECT_EQ(edited("vt.default_n", "nfet_01v8_lvt").text("vt.default_n"), std::string("nfet_01v8_lvt"));
@@ -985,6 +1002,7 @@ const check::Cases kCases = {
     {"inverter_drive_1", inverterDrive1},
     {"latch_break_boundaries", latchBreakBoundaries},
     {"latch_port_directions", latchPortDirections},
+    {"template_across_keys", templateAcrossKeys},
     {"poly_gap_at_limit", polyGapAtLimit},
     {"folded_poly_bars", foldedPolyBars},
     {"vt_rules_at_limits", vtRulesAtLimits},
