@@ -1,0 +1,20 @@
+* generator test cell: footerless standard dual-Vt domino OR of 4 legs, Y = CLK & ((M0 & D0) | ... | (M3 & D3))
+.subckt gdor4 CLK M0 M1 M2 M3 D0 D1 D2 D3 Y VPWR VGND
+*.PININFO CLK:I M0:I M1:I M2:I M3:I D0:I D1:I D2:I D3:I Y:O VPWR:B VGND:B
+.param wpre = {0.84 * drive} wkeep = {0.42 * drive} weval = {0.65 * drive} wno = {0.42 * drive} wpo = {1.26 * drive}
+* precharge and keeper onto the dynamic node
+XMP1 DYN CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w={wpre} l=0.15
+XMP2 DYN Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w={wkeep} l=0.15
+* legs, static input nearest the dynamic node, no clocked foot
+XMM0 DYN M0 L0 VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMD0 L0 D0 VGND VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMM1 DYN M1 L1 VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMD1 L1 D1 VGND VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMM2 DYN M2 L2 VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMD2 L2 D2 VGND VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMM3 DYN M3 L3 VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+XMD3 L3 D3 VGND VGND sky130_fd_pr__nfet_01v8_lvt w={weval} l=0.15
+* output inverter
+XMN3 Y DYN VGND VGND sky130_fd_pr__nfet_01v8 w={wno} l=0.15
+XMP3 Y DYN VPWR VPWR sky130_fd_pr__pfet_01v8 w={wpo} l=0.15
+.ends
