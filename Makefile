@@ -3,6 +3,7 @@
 #   make        tools, every cell's layout, GDS, LEF, schematic and Verilog, the tile and the Liberty
 #   make test   unit tests, a full rebuild from source, signoff run and the pending list
 #   make bench  omber-gen on every cell 20 times
+#   make gentest  the generator's test cells at drives 1, 2 and 4, with GDS and LEF
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -35,6 +36,7 @@ BUILT_LIBERTY := $(BUILD)/$(LIBERTY)
 
 TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
+include tests/generator.mk
 
 .PHONY: all tools library views verilog lib lib-update unit-tests test bench lef-update verilog-update check-figures clean
 all: tools library verilog tile lib

@@ -1,0 +1,27 @@
+# Generator test cells, drawn from tests/cases/generator/FAMILY.sp into build/gentest
+
+GENTEST_FAMILIES := gnand2 gaoi21 gxor2 gmux2 gtglatch gdor4 gdor8 glector4 glector8 gmixvt
+GENTEST_DRIVES   := 1 2 4
+GENTEST_DIR      := $(BUILD)/gentest
+GENTEST_NETLISTS := tests/cases/generator
+
+GENTEST_CELLS := $(foreach family,$(GENTEST_FAMILIES),$(foreach drive,$(GENTEST_DRIVES),$(LIBRARY)__$(family)_$(drive)))
+GENTEST_MAGS  := $(GENTEST_CELLS:%=$(GENTEST_DIR)/mag/%.mag)
+GENTEST_GDS   := $(GENTEST_CELLS:%=$(GENTEST_DIR)/gds/%.gds)
+GENTEST_LEFS  := $(GENTEST_CELLS:%=$(GENTEST_DIR)/lef/%.lef)
+
+.PHONY: gentest
+gentest: $(GENTEST_MAGS) $(GENTEST_GDS) $(GENTEST_LEFS)
+
+# layout, schematic and route report of one family at one drive
+define gentest_rules
+$(GENTEST_DIR)/mag/$(LIBRARY)__$(1)_%.mag: $(GENTEST_NETLISTS)/$(1).sp $(TEMPLATE) $(OMBER_GEN)
+	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $$* --out $(GENTEST_DIR)
+endef
+$(foreach family,$(GENTEST_FAMILIES),$(eval $(call gentest_rules,$(family))))
+
+# GDS and LEF from Magic
+$(GENTEST_DIR)/gds/%.gds $(GENTEST_DIR)/lef/%.lef &: $(GENTEST_DIR)/mag/%.mag scripts/mag2views.tcl
+	@mkdir -p $(GENTEST_DIR)/views
+	CELL=$* MAGDIR=$(GENTEST_DIR)/mag OUTDIR=$(GENTEST_DIR) $(MAGIC) scripts/mag2views.tcl > $(GENTEST_DIR)/views/$*.log 2>&1 \
+		|| { tail -n 20 $(GENTEST_DIR)/views/$*.log; exit 1; }
