@@ -62,6 +62,17 @@ known_misses() {
 step "known misses" known_misses || status=1
 
 step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
+
+# generator test cells; -k so that signoff still judges every cell that was drawn
+generator_cells() {
+    local rc=0
+    make --no-print-directory -k -j "$cores" gentest NUM_CORES="$cores" || rc=1
+    signoff run signoff/generator.toml --only drc,lvs,lef,abutment -j "$cores" || rc=1
+    return $rc
+}
+check "generator cells" generator_cells
+step "generator table" python3 scripts/generator_table.py || status=1
+
 step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
 char_start=$SECONDS
