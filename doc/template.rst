@@ -69,7 +69,10 @@ Two neighbouring gates 0.46 um apart cannot take contacts at the same height,
 because their pads would be 0.13 um apart against poly.2 (0.21 um). The
 generator then moves the second contact three grid rows (0.51 um) up or down,
 into the part of the rows that short devices leave free, and keeps licon.14 to
-every diffusion within reach. It stops with an error when no height fits. In a
+every diffusion within reach. Columns are taken from left to right, and a
+column that finds no height sends the search back to move the one before (an
+XOR2 at drive 2 needs that, because its wide inverters leave only four heights).
+It stops with an error when no height fits. In a
 NAND2 with 0.65 um n devices, for example, the two contacts land at 1.87 and
 1.36 um.
 

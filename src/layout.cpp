@@ -18,6 +18,8 @@ std::string magicDevice(const std::string &model) {
 
 namespace {
 
+constexpr long kPadSteps = 100000;   // column tries in the search for poly contact heights
+
 struct Grid {
     Coord dx, dy, half;
     Coord x(int i) const { return i * dx; }
@@ -196,6 +198,8 @@ private:
     // Same-net pads in neighbouring columns are either joined by one bar or kept
     // poly.2 apart, and every bar keeps poly.2 from the pads and bars of other
     // nets. A pad whose bar would not fit is staggered, and li1 joins the two.
+    // Heights are tried nearest the channel centre first, column by column, and
+    // a column that finds no height sends the search back to the one before.
     void placePolyContacts() {
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord keep = tmpl_.units("licon.poly_space_diff");
@@ -204,59 +208,83 @@ private:
         double middle = (tmpl_.um("ndiff.ymax") + tmpl_.um("pdiff.ymin")) / 2;
         int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
         std::vector<Rect> diffusion = diffusionBoxes();
+        const auto &columns = placement_.columns;
+        size_t count = columns.size();
 
         std::vector<int> order(rows_);
         for (int j = 0; j < rows_; ++j) order[j] = j;
         std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return std::abs(a - home) < std::abs(b - home); });
 
-        std::vector<NetShape> shapes;
-        for (size_t c = 0; c < placement_.columns.size(); ++c) {
-            const Column &column = placement_.columns[c];
-            int i = column.position;
+        // heights that keep licon.14 to the diffusion and sit clear of other nets' contacts
+        std::vector<std::vector<int>> candidates(count);
+        for (size_t c = 0; c < count; ++c) {
+            int i = columns[c].position;
             auto [nTop, pBottom] = diffusionNear(grid_.x(i), halfLicon + keep);
-            int chosen = -1;
-            std::vector<Rect> bars;
             for (int j : order) {
                 Coord y = grid_.y(j);
                 if (nTop != std::numeric_limits<Coord>::min() && y - halfLicon < nTop + keep) continue;
                 if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keep) continue;
-                if (!clearFor(column.gate, i, j)) continue;
+                if (clearFor(columns[c].gate, i, j)) candidates[c].push_back(j);
+            }
+        }
+
+        std::vector<size_t> pick(count, 0);
+        std::vector<size_t> mark(count + 1, 0);   // shapes placed before each column
+        std::vector<std::vector<Rect>> bars(count);
+        std::vector<NetShape> shapes;
+        size_t deepest = 0;
+        long steps = 0;
+        size_t c = 0;
+        while (c < count) {
+            if (++steps > kPadSteps)
+                fail(cell_.name + ": no poly contact heights found in " + std::to_string(kPadSteps) + " steps");
+            shapes.resize(mark[c]);
+            const Column &column = columns[c];
+            bool placed = false;
+            for (; pick[c] < candidates[c].size(); ++pick[c]) {
+                Coord y = grid_.y(candidates[c][pick[c]]);
                 Rect pad = padBox(column, y);
                 if (!keepsSpace(pad, column.gate, shapes, polySpace)) continue;
-
                 bool fits = true;
-                bars.clear();
-                for (const auto &other : placement_.polyContacts) {
-                    const Column &otherColumn = placement_.columns[other.column];
-                    if (other.net != column.gate) continue;
-                    Rect otherPad = padBox(otherColumn, other.y);
+                bars[c].clear();
+                for (size_t d = 0; d < c && fits; ++d) {
+                    if (columns[d].gate != column.gate) continue;
+                    Rect otherPad = padBox(columns[d], grid_.y(candidates[d][pick[d]]));
                     if (boxGap(pad, otherPad) >= polySpace) continue;
                     Rect bar = hull(pad, otherPad);
-                    bool clear = keepsSpace(bar, column.gate, shapes, polySpace);
+                    fits = keepsSpace(bar, column.gate, shapes, polySpace);
                     for (const auto &box : diffusion)
-                        if (boxGap(bar, box) < diffSpace) clear = false;
-                    if (!clear) {
-                        fits = false;
-                        break;
-                    }
-                    bars.push_back(bar);
+                        if (boxGap(bar, box) < diffSpace) fits = false;
+                    bars[c].push_back(bar);
                 }
                 if (fits) {
-                    chosen = j;
+                    placed = true;
                     break;
                 }
             }
-            if (chosen < 0)
-                fail(cell_.name + ": no room for the poly contact of " + column.gate + " at x = " +
-                     std::to_string(toUm(grid_.x(i))) + " um");
-            PolyContact contact{static_cast<int>(c), column.gate, grid_.y(chosen)};
-            placement_.polyContacts.push_back(contact);
-            shapes.push_back({padBox(column, contact.y), column.gate});
-            for (const auto &bar : bars) {
-                shapes.push_back({bar, column.gate});
-                placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, column.gate});
+            if (placed) {
+                shapes.push_back({padBox(column, grid_.y(candidates[c][pick[c]])), column.gate});
+                for (const auto &bar : bars[c]) shapes.push_back({bar, column.gate});
+                mark[c + 1] = shapes.size();
+                ++c;
+                if (c < count) pick[c] = 0;
+                continue;
             }
-            addTerminal(column.gate, {{i, chosen}});
+            deepest = std::max(deepest, c);
+            if (c == 0)
+                fail(cell_.name + ": no room for the poly contact of " + columns[deepest].gate + " at x = " +
+                     std::to_string(toUm(grid_.x(columns[deepest].position))) + " um");
+            pick[c] = 0;
+            --c;
+            ++pick[c];
+        }
+
+        for (size_t k = 0; k < count; ++k) {
+            int j = candidates[k][pick[k]];
+            placement_.polyContacts.push_back({static_cast<int>(k), columns[k].gate, grid_.y(j)});
+            for (const auto &bar : bars[k])
+                placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, columns[k].gate});
+            addTerminal(columns[k].gate, {{columns[k].position, j}});
         }
     }
 

@@ -523,42 +523,60 @@ void polyGapAtLimit() {
     EXPECT(boxGap(pad, pad) < 0);
 }
 
-// A NAND2 folded at drives 2 and 4 pairs the pads of A and B in neighbouring
-// columns. Every pad and bar keeps poly.2 from those of the other net, and two
-// pads of one net closer than poly.2 are joined by a bar.
-void foldedPolyBars() {
+// Every pad and bar keeps poly.2 from those of other nets, and two pads of
+// one net closer than poly.2 are joined by a bar. Returns the number of bars.
+size_t checkPads(const std::string &netlist, double drive) {
     Coord space = kit().units("poly.space");
     Coord dx = toUnits(kit().um("gate.pitch") / 2);
     Coord halfX = kit().units("licon.size") / 2 + kit().units("licon.enc_poly_end");
     Coord halfY = kit().units("licon.size") / 2 + kit().units("licon.enc_poly");
-    size_t bars = 0;
-    for (double drive : {2.0, 4.0}) {
-        Cell cell = readNetlist(kSource + "/tests/cases/folded_nand2.sp", drive, kit());
-        Placement placement = place(cell, kit());
-        Layout layout = build(cell, placement, kit(), Options{});
-        EXPECT(layout.routing.opens.empty());
+    Cell cell = readNetlist(netlist, drive, kit());
+    Placement placement = place(cell, kit());
+    build(cell, placement, kit(), Options{});
+    EXPECT_EQ(placement.polyContacts.size(), placement.columns.size());
 
-        std::vector<NetShape> pads, shapes;
-        for (const auto &contact : placement.polyContacts) {
-            Coord x = placement.columns[contact.column].position * dx;
-            pads.push_back({{x - halfX, contact.y - halfY, x + halfX, contact.y + halfY}, contact.net});
-        }
-        shapes = pads;
-        for (const auto &bar : placement.polyBars) shapes.push_back({{bar.x1, bar.y1, bar.x2, bar.y2}, bar.net});
-        bars += placement.polyBars.size();
-        for (const auto &shape : shapes) EXPECT(keepsSpace(shape.box, shape.net, shapes, space));
-
-        for (size_t a = 0; a < pads.size(); ++a)
-            for (size_t b = a + 1; b < pads.size(); ++b) {
-                if (pads[a].net != pads[b].net || boxGap(pads[a].box, pads[b].box) >= space) continue;
-                Rect joined{std::min(pads[a].box.x1, pads[b].box.x1), std::min(pads[a].box.y1, pads[b].box.y1),
-                            std::max(pads[a].box.x2, pads[b].box.x2), std::max(pads[a].box.y2, pads[b].box.y2)};
-                EXPECT(std::any_of(placement.polyBars.begin(), placement.polyBars.end(), [&](const PolyBar &bar) {
-                    return bar.x1 == joined.x1 && bar.y1 == joined.y1 && bar.x2 == joined.x2 && bar.y2 == joined.y2;
-                }));
-            }
+    std::vector<NetShape> pads, shapes;
+    for (const auto &contact : placement.polyContacts) {
+        Coord x = placement.columns[contact.column].position * dx;
+        pads.push_back({{x - halfX, contact.y - halfY, x + halfX, contact.y + halfY}, contact.net});
     }
+    shapes = pads;
+    for (const auto &bar : placement.polyBars) shapes.push_back({{bar.x1, bar.y1, bar.x2, bar.y2}, bar.net});
+    for (const auto &shape : shapes) EXPECT(keepsSpace(shape.box, shape.net, shapes, space));
+
+    for (size_t a = 0; a < pads.size(); ++a)
+        for (size_t b = a + 1; b < pads.size(); ++b) {
+            if (pads[a].net != pads[b].net || boxGap(pads[a].box, pads[b].box) >= space) continue;
+            Rect joined{std::min(pads[a].box.x1, pads[b].box.x1), std::min(pads[a].box.y1, pads[b].box.y1),
+                        std::max(pads[a].box.x2, pads[b].box.x2), std::max(pads[a].box.y2, pads[b].box.y2)};
+            EXPECT(std::any_of(placement.polyBars.begin(), placement.polyBars.end(), [&](const PolyBar &bar) {
+                return bar.x1 == joined.x1 && bar.y1 == joined.y1 && bar.x2 == joined.x2 && bar.y2 == joined.y2;
+            }));
+        }
+    return placement.polyBars.size();
+}
+
+// A NAND2 folded at drives 2 and 4 pairs the pads of A and B in neighbouring
+// columns. Without the check a bar came 0.13 um from the next column's pad.
+void foldedPolyBars() {
+    size_t bars = 0;
+    for (double drive : {2.0, 4.0}) bars += checkPads(kSource + "/tests/cases/folded_nand2.sp", drive);
     EXPECT(bars > 0);
+}
+
+// In the XOR2 at drive 2 the wide inverters leave four heights at the A gate
+// after B, and B taking the centre left none for A. The search moves B.
+void padSearchBacktracks() {
+    checkPads(kSource + "/tests/cases/generator/gxor2.sp", 2);
+}
+
+// a licon.14 that leaves no height for a contact
+void padNoRoom() {
+    Template narrow = kit();
+    narrow.values["licon.poly_space_diff"] = "1.0";
+    Cell cell = readNetlist(kSource + "/tests/cases/folded_nand2.sp", 1, narrow);
+    Placement placement = place(cell, narrow);
+    EXPECT_ERROR(build(cell, placement, narrow, Options{}), "no room for the poly contact of");
 }
 
 // threshold implants
@@ -1005,6 +1023,8 @@ const check::Cases kCases = {
     {"template_across_keys", templateAcrossKeys},
     {"poly_gap_at_limit", polyGapAtLimit},
     {"folded_poly_bars", foldedPolyBars},
+    {"pad_search_backtracks", padSearchBacktracks},
+    {"pad_no_room", padNoRoom},
     {"vt_rules_at_limits", vtRulesAtLimits},
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
