@@ -83,7 +83,10 @@ kept like a pad: at least 0.21 um from every pad and bar of another net, and
 0.075 um from diffusion (poly.4). Where the bar would come too close, the second
 pad moves instead to a height at least 0.21 um from the first, and li1 joins the
 two as it joins any two terminals of a net. Without this check a NAND2 at drive
-2 had a bar 0.13 um from the next column's pad.
+2 had a bar 0.13 um from the next column's pad. The li1 over two such pads is
+0.13 um apart as well, against li.3 (0.17 um), so pads of one net two columns
+apart either share a height, with li1 on the grid node between them, or sit at
+least two grid rows apart.
 
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack

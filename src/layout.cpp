@@ -1,6 +1,7 @@
 #include "layout.hpp"
 #include <algorithm>
 #include <cmath>
+#include <functional>
 #include <limits>
 #include <map>
 #include <set>
@@ -182,6 +183,12 @@ private:
         return around(grid_.x(column.position), y, padHalfWidth(column), halfY);
     }
 
+    // li1 over a poly contact reaches past the licon sideways (li.5)
+    Rect liPadBox(const Column &column, Coord y) const {
+        Coord halfX = tmpl_.units("licon.size") / 2 + tmpl_.units("li1.enc_licon_end");
+        return around(grid_.x(column.position), y, halfX, grid_.half);
+    }
+
     std::vector<Rect> diffusionBoxes() const {
         std::vector<Rect> boxes;
         for (const auto &column : placement_.columns)
@@ -205,6 +212,7 @@ private:
         Coord keep = tmpl_.units("licon.poly_space_diff");
         Coord polySpace = tmpl_.units("poly.space");
         Coord diffSpace = tmpl_.units("poly.space_diff");
+        Coord liSpace = tmpl_.units("li1.space");
         double middle = (tmpl_.um("ndiff.ymax") + tmpl_.um("pdiff.ymin")) / 2;
         int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
         std::vector<Rect> diffusion = diffusionBoxes();
@@ -231,28 +239,42 @@ private:
         std::vector<size_t> pick(count, 0);
         std::vector<size_t> mark(count + 1, 0);   // shapes placed before each column
         std::vector<std::vector<Rect>> bars(count);
-        std::vector<NetShape> shapes;
+        std::vector<std::vector<size_t>> bridges(count);   // earlier columns joined on li1
+        std::vector<NetShape> shapes, liShapes;
         size_t deepest = 0;
         long steps = 0;
         size_t c = 0;
+        auto heightOf = [&](size_t k) { return grid_.y(candidates[k][pick[k]]); };
         while (c < count) {
             if (++steps > kPadSteps)
                 fail(cell_.name + ": no poly contact heights found in " + std::to_string(kPadSteps) + " steps");
             shapes.resize(mark[c]);
+            liShapes.resize(c);
             const Column &column = columns[c];
             bool placed = false;
             for (; pick[c] < candidates[c].size(); ++pick[c]) {
-                Coord y = grid_.y(candidates[c][pick[c]]);
+                Coord y = heightOf(c);
                 Rect pad = padBox(column, y);
+                Rect li = liPadBox(column, y);
                 if (!keepsSpace(pad, column.gate, shapes, polySpace)) continue;
+                if (!keepsSpace(li, column.gate, liShapes, liSpace)) continue;
                 bool fits = true;
                 bars[c].clear();
+                bridges[c].clear();
                 for (size_t d = 0; d < c && fits; ++d) {
                     if (columns[d].gate != column.gate) continue;
-                    Rect otherPad = padBox(columns[d], grid_.y(candidates[d][pick[d]]));
+
+                    // li1 pads of one net closer than li.3 must be one shape
+                    if (boxGap(li, liShapes[d].box) < liSpace) {
+                        int between = (columns[d].position + column.position) / 2;
+                        fits = heightOf(d) == y && column.position - columns[d].position == 2 &&
+                               clearFor(column.gate, between, candidates[c][pick[c]]);
+                        bridges[c].push_back(d);
+                    }
+                    Rect otherPad = padBox(columns[d], heightOf(d));
                     if (boxGap(pad, otherPad) >= polySpace) continue;
                     Rect bar = hull(pad, otherPad);
-                    fits = keepsSpace(bar, column.gate, shapes, polySpace);
+                    if (!keepsSpace(bar, column.gate, shapes, polySpace)) fits = false;
                     for (const auto &box : diffusion)
                         if (boxGap(bar, box) < diffSpace) fits = false;
                     bars[c].push_back(bar);
@@ -263,8 +285,9 @@ private:
                 }
             }
             if (placed) {
-                shapes.push_back({padBox(column, grid_.y(candidates[c][pick[c]])), column.gate});
+                shapes.push_back({padBox(column, heightOf(c)), column.gate});
                 for (const auto &bar : bars[c]) shapes.push_back({bar, column.gate});
+                liShapes.push_back({liPadBox(column, heightOf(c)), column.gate});
                 mark[c + 1] = shapes.size();
                 ++c;
                 if (c < count) pick[c] = 0;
@@ -279,13 +302,23 @@ private:
             ++pick[c];
         }
 
+        // bridged pads become one terminal with the node between them
+        std::vector<size_t> group(count);
+        for (size_t k = 0; k < count; ++k) group[k] = k;
+        std::function<size_t(size_t)> root = [&](size_t k) { return group[k] == k ? k : group[k] = root(group[k]); };
+        for (size_t k = 0; k < count; ++k)
+            for (size_t d : bridges[k]) group[root(k)] = root(d);
+        std::map<size_t, std::vector<GridNode>> terminals;
         for (size_t k = 0; k < count; ++k) {
             int j = candidates[k][pick[k]];
             placement_.polyContacts.push_back({static_cast<int>(k), columns[k].gate, grid_.y(j)});
             for (const auto &bar : bars[k])
                 placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, columns[k].gate});
-            addTerminal(columns[k].gate, {{columns[k].position, j}});
+            auto &nodes = terminals[root(k)];
+            nodes.push_back({columns[k].position, j});
+            for (size_t d : bridges[k]) nodes.push_back({(columns[k].position + columns[d].position) / 2, j});
         }
+        for (const auto &[first, nodes] : terminals) addTerminal(columns[first].gate, nodes);
     }
 
     void routeCell() {
@@ -352,7 +385,7 @@ private:
             layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
 
             // li1 reaches past the contact sideways (li.5); the spacing halo keeps both sides free
-            layout_.add("locali", around(x, contact.y, halfLicon + tmpl_.units("li1.enc_licon_end"), grid_.half));
+            layout_.add("locali", liPadBox(column, contact.y));
         }
         for (const auto &bar : placement_.polyBars) layout_.add("poly", {bar.x1, bar.y1, bar.x2, bar.y2});
 

@@ -532,7 +532,7 @@ size_t checkPads(const std::string &netlist, double drive) {
     Coord halfY = kit().units("licon.size") / 2 + kit().units("licon.enc_poly");
     Cell cell = readNetlist(netlist, drive, kit());
     Placement placement = place(cell, kit());
-    build(cell, placement, kit(), Options{});
+    Layout layout = build(cell, placement, kit(), Options{});
     EXPECT_EQ(placement.polyContacts.size(), placement.columns.size());
 
     std::vector<NetShape> pads, shapes;
@@ -553,6 +553,31 @@ size_t checkPads(const std::string &netlist, double drive) {
                 return bar.x1 == joined.x1 && bar.y1 == joined.y1 && bar.x2 == joined.x2 && bar.y2 == joined.y2;
             }));
         }
+
+    // li1 over the pads: closer than li.3 only where one net's pads share a height
+    Coord liSpace = kit().units("li1.space");
+    Coord liHalfX = kit().units("licon.size") / 2 + kit().units("li1.enc_licon_end");
+    Coord liHalfY = kit().units("li1.width") / 2;
+    for (size_t a = 0; a < placement.polyContacts.size(); ++a)
+        for (size_t b = a + 1; b < placement.polyContacts.size(); ++b) {
+            const PolyContact &first = placement.polyContacts[a], &second = placement.polyContacts[b];
+            Coord xa = placement.columns[first.column].position * dx, xb = placement.columns[second.column].position * dx;
+            Rect la{xa - liHalfX, first.y - liHalfY, xa + liHalfX, first.y + liHalfY};
+            Rect lb{xb - liHalfX, second.y - liHalfY, xb + liHalfX, second.y + liHalfY};
+            if (boxGap(la, lb) >= liSpace) continue;
+            EXPECT_EQ(first.net, second.net);
+            EXPECT_EQ(first.y, second.y);
+
+            // and li1 on the node between them
+            Coord dy = toUnits(kit().um("met1.pitch") / 2);
+            GridNode between{(placement.columns[first.column].position + placement.columns[second.column].position) / 2,
+                             static_cast<int>(first.y / dy)};
+            auto name = std::find(layout.routeNets.begin(), layout.routeNets.end(), first.net);
+            EXPECT(name != layout.routeNets.end());
+            if (name == layout.routeNets.end()) continue;
+            const auto &li = layout.routing.nets[name - layout.routeNets.begin()].li;
+            EXPECT(std::find(li.begin(), li.end(), between) != li.end());
+        }
     return placement.polyBars.size();
 }
 
@@ -568,6 +593,13 @@ void foldedPolyBars() {
 // after B, and B taking the centre left none for A. The search moves B.
 void padSearchBacktracks() {
     checkPads(kSource + "/tests/cases/generator/gxor2.sp", 2);
+}
+
+// At drive 4 two A pads two columns apart came one grid row apart, their li1
+// 0.13 um apart against li.3. One net's pads that close share a height and a
+// li1 bridge.
+void padLiBridges() {
+    checkPads(kSource + "/tests/cases/generator/gxor2.sp", 4);
 }
 
 // a licon.14 that leaves no height for a contact
@@ -1025,6 +1057,7 @@ const check::Cases kCases = {
     {"folded_poly_bars", foldedPolyBars},
     {"pad_search_backtracks", padSearchBacktracks},
     {"pad_no_room", padNoRoom},
+    {"pad_li_bridges", padLiBridges},
     {"vt_rules_at_limits", vtRulesAtLimits},
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
