@@ -155,15 +155,23 @@ def read_pending(path, problems):
     return rows
 
 
-def check(reports_folder, pending_path):
+def check(reports_folders, pending_path):
     problems = []
 
-    # Route reports
-    if not reports_folder.is_dir():
-        return [f"reports folder {reports_folder} does not exist"], None
-    paths = sorted(path for path in reports_folder.glob("*.route") if path.is_file())
-    if not paths:
-        return [f"reports folder {reports_folder} holds no .route files"], None
+    # Route reports, from every folder, since one pending list holds the rows of all
+    paths = []
+    for reports_folder in reports_folders:
+        if not reports_folder.is_dir():
+            return [f"reports folder {reports_folder} does not exist"], None
+        found = sorted(path for path in reports_folder.glob("*.route") if path.is_file())
+        if not found:
+            return [f"reports folder {reports_folder} holds no .route files"], None
+        paths += found
+    cells = {}
+    for path in paths:
+        if path.stem in cells:
+            problems.append(f"{path}: cell {path.stem} has a report in {cells[path.stem].parent} too")
+        cells[path.stem] = path
     reports = [read_report(path, problems) for path in paths]
 
     # Pending list
@@ -196,11 +204,12 @@ def plural(count, word):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--reports", type=Path, default=ROOT / "build" / "gen", help="folder of CELL.route files")
+    parser.add_argument("--reports", type=Path, action="append",
+                        help="folder of CELL.route files, given once for each folder (default build/gen)")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending", help="the pending list")
     args = parser.parse_args()
 
-    problems, counts = check(args.reports, args.pending)
+    problems, counts = check(args.reports or [ROOT / "build" / "gen"], args.pending)
     if problems:
         for problem in problems:
             print(f"check_opens: {problem}", file=sys.stderr)

@@ -79,7 +79,7 @@ char_start=$SECONDS
 step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || exit 1
 check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "second simulations" make --no-print-directory check-figures
-check "router opens" python3 scripts/check_opens.py --reports build/gen --pending signoff/pending
+check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
 step "signoff run" signoff run signoff/omber12t.toml || status=1
 check "corner naming" python3 scripts/check_corners.py build/signoff/omber12t/spec/values.csv
 check "tile timing" make --no-print-directory tile-sta

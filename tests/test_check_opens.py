@@ -52,10 +52,12 @@ class CheckOpens(unittest.TestCase):
             (root / "gen" / f"{cell}.route").write_text(text)
         (root / "pending").write_text(OTHER_ROWS + rows)
 
-    def run_check(self, reports=None, pending=None):
+    def run_check(self, reports=None, pending=None, more=()):
         command = [sys.executable, str(SCRIPT),
                    "--reports", str(reports or self.reports),
                    "--pending", str(pending or self.pending)]
+        for folder in more:
+            command += ["--reports", str(folder)]
         return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
     def assert_pass(self, result, summary):
@@ -70,6 +72,40 @@ class CheckOpens(unittest.TestCase):
         self.assertEqual(result.stdout, "")
 
     # Normal results
+
+    # Two folders share one pending list
+
+    def write_second(self, reports):
+        folder = self.root / "gentest"
+        folder.mkdir(exist_ok=True)
+        for cell, text in reports:
+            (folder / f"{cell}.route").write_text(text)
+        return folder
+
+    def test_two_folders_rows_of_both(self):
+        self.write([(INVERTER, report(INVERTER, opens=("Y",)))], f"route:{INVERTER}:Y  left open\n"
+                   f"route:{MUX}:S0  left open\n")
+        second = self.write_second([(MUX, report(MUX, opens=("S0",)))])
+        self.assert_pass(self.run_check(more=[second]), "2 reports, 2 open nets")
+
+    def test_two_folders_row_of_the_second_is_stale_without_it(self):
+        self.write([(INVERTER, report(INVERTER))], f"route:{MUX}:S0  left open\n")
+        self.write_second([(MUX, report(MUX, opens=("S0",)))])
+        self.assert_fail(self.run_check(), f"stale row 'route:{MUX}:S0'")
+
+    def test_two_folders_open_without_row(self):
+        self.write([(INVERTER, report(INVERTER))])
+        second = self.write_second([(MUX, report(MUX, opens=("S0",)))])
+        self.assert_fail(self.run_check(more=[second]), f"no row 'route:{MUX}:S0'")
+
+    def test_two_folders_same_cell(self):
+        self.write([(INVERTER, report(INVERTER))])
+        second = self.write_second([(INVERTER, report(INVERTER))])
+        self.assert_fail(self.run_check(more=[second]), f"cell {INVERTER} has a report in")
+
+    def test_second_folder_missing(self):
+        self.write([(INVERTER, report(INVERTER))])
+        self.assert_fail(self.run_check(more=[self.root / "nowhere"]), "does not exist")
 
     def test_clean_pass(self):
         self.write([(INVERTER, report(INVERTER))])
