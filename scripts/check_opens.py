@@ -19,13 +19,14 @@ PENDING_COMMENT = re.compile(r"(^|\s)#.*")
 
 
 class Report:
-    def __init__(self, path, cell, opens, tracks, budget):
+    def __init__(self, path, values, opens):
         self.path = path
-        self.cell = cell
+        self.values = values
+        self.cell = values["cell"]
         self.opens = opens
-        self.tracks = tracks
-        self.budget = budget
-        self.over_budget = tracks > budget
+        self.tracks = values["met1_tracks"]
+        self.budget = values["met1_budget"]
+        self.over_budget = self.tracks > self.budget
 
     def keys(self):
         keys = {f"route:{self.cell}:{net}": f"open net {net} of {self.cell}" for net in self.opens}
@@ -121,7 +122,7 @@ def read_report(path, problems):
     if found:
         problems.extend(found)
         return None
-    return Report(path, values["cell"], opens, values["met1_tracks"], values["met1_budget"])
+    return Report(path, values, opens)
 
 
 def read_pending(path, problems):

@@ -9,10 +9,11 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import check_opens  # noqa: E402
+
 SITE_AREA_UM2 = 0.46 * 4.08
 CHECKS = ("drc", "lvs", "lef", "abutment")
-COUNTS = ("sites", "nets", "routed", "rounds", "met1_tracks", "met1_budget")
-REQUIRED = ("cell", "order") + COUNTS
 STATUSES = ("pass", "fail", "error")
 
 # worst first; a fail or error on the pending list reads as open
@@ -38,43 +39,12 @@ def read_cells(config):
 
 
 def read_route(path):
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise Problem(f"{path}: cannot be read ({error})")
-    values, opens = {}, []
-    for number, raw in enumerate(text.splitlines(), 1):
-        fields = raw.split("#", 1)[0].split()
-        if not fields:
-            continue
-        where = f"{path}:{number}"
-        keyword, arguments = fields[0], fields[1:]
-        if keyword == "over_budget":
-            continue
-        if keyword not in REQUIRED and keyword != "open":
-            raise Problem(f"{where}: unknown keyword '{keyword}'")
-        if len(arguments) != 1:
-            raise Problem(f"{where}: '{keyword}' takes one value")
-        value = arguments[0]
-        if keyword == "open":
-            opens.append(value)
-            continue
-        if keyword in values:
-            raise Problem(f"{where}: second '{keyword}' line")
-        if keyword in COUNTS:
-            if not value.isdigit():
-                raise Problem(f"{where}: '{keyword}' needs a whole number, found '{value}'")
-            value = int(value)
-        values[keyword] = value
-
-    for keyword in REQUIRED:
-        if keyword not in values:
-            raise Problem(f"{path}: no '{keyword}' line")
-    if values["cell"] != path.stem:
-        raise Problem(f"{path}: cell is '{values['cell']}' but the file is named for '{path.stem}'")
-    if values["routed"] + len(opens) != values["nets"]:
-        raise Problem(f"{path}: routed {values['routed']} plus {len(opens)} open lines is not nets {values['nets']}")
-    values["opens"] = opens
+    problems = []
+    report = check_opens.read_report(path, problems)
+    if problems:
+        raise Problem("; ".join(problems))
+    values = dict(report.values)
+    values["opens"] = report.opens
     return values
 
 
