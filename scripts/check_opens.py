@@ -7,9 +7,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-COUNTS = ("sites", "nets", "routed", "rounds", "met1_tracks", "met1_budget")
-REQUIRED = ("cell", "order") + COUNTS
+COUNTS = ("devices", "sites", "lower_bound", "placements", "widths", "nets", "routed", "rounds", "met1_tracks",
+          "met1_budget")
+REQUIRED = ("cell", "order", "stop") + COUNTS
 ORDERS = ("exact", "heuristic")
+STOPS = ("routed", "no_progress", "round_limit")
 BUDGET_ITEM = "met1_budget"
 OVER_BUDGET = re.compile(r"met1 (\d+) tracks at column (\d+)")
 COUNT = re.compile(r"\d+")
@@ -99,6 +101,9 @@ def read_report(path, problems):
             continue
         if keyword == "order" and value not in ORDERS:
             found.append(f"{where}: order is '{value}', expected exact or heuristic")
+            continue
+        if keyword == "stop" and value not in STOPS:
+            found.append(f"{where}: stop is '{value}', expected one of {', '.join(STOPS)}")
             continue
         values[keyword] = int(value) if keyword in COUNTS else value
 

@@ -20,6 +20,7 @@ std::string magicDevice(const std::string &model) {
 namespace {
 
 constexpr long kPadSteps = 100000;   // column tries in the search for poly contact heights
+constexpr int kLongSpanMin = 24;     // grid columns; nets this long or a third of the cell get a met1 track
 
 struct Grid {
     Coord dx, dy, half;
@@ -85,6 +86,8 @@ private:
         problem_.columns = columns_;
         problem_.rows = rows_;
         problem_.maxRounds = options_.maxRounds;
+        problem_.metalBudget = static_cast<int>(tmpl_.um("met1.budget"));
+        problem_.longSpan = std::max(kLongSpanMin, columns_ / 3);
         problem_.usable.assign(static_cast<size_t>(columns_) * rows_, false);
         for (int j = 1; j < rows_ - 1; ++j)
             for (int i = 1; i < columns_ - 1; ++i) problem_.usable[j * columns_ + i] = true;

@@ -1,3 +1,4 @@
+#include "generate.hpp"
 #include "layout.hpp"
 #include "netlist.hpp"
 #include "place.hpp"
@@ -145,23 +146,23 @@ int main(int argc, char **argv) {
             options.maxRounds = args.maxRounds;
         }
 
-        auto generate = [&]() {
+        auto run = [&]() {
             Cell cell = readNetlist(args.netlist, args.drive, tmpl);
-            Placement placement = place(cell, tmpl);
-            Layout layout = build(cell, placement, tmpl, options);
-            return std::make_pair(cell, layout);
+            return generate(cell, tmpl, options);
         };
 
         auto start = std::chrono::steady_clock::now();
-        auto [cell, layout] = generate();
-        for (int k = 1; k < args.repeat; ++k) generate();
+        Generated generated = run();
+        for (int k = 1; k < args.repeat; ++k) run();
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        const Cell &cell = generated.cell;
+        const Layout &layout = generated.layout;
 
         fs::path out(args.out);
         writeAll({
             {out / "mag" / (cell.name + ".mag"), magText(layout, tmpl)},
             {out / "schematic" / (cell.name + ".spice"), schematicText(cell, args.netlist)},
-            {out / "gen" / (cell.name + ".route"), routeReport(layout)},
+            {out / "gen" / (cell.name + ".route"), routeReport(generated)},
         });
 
         const RouteResult &routing = layout.routing;
@@ -175,9 +176,11 @@ int main(int argc, char **argv) {
             std::cerr << "omber-gen: " << cell.name << " needs " << routing.metalTracksMax
                       << " met1 tracks at one cut, over the budget of " << layout.metalBudget << "\n";
         if (args.repeat > 0)
-            std::printf("bench %s: %d runs, %.3f ms per run, %zu of %zu nets routed, %d rip-up rounds\n",
-                        cell.name.c_str(), args.repeat, 1000 * seconds / args.repeat, routed, routing.nets.size(),
-                        routing.rounds);
+            std::printf("bench %s: devices %zu, runs %d, ms %.1f, sites %d, lower_bound %d, rounds %d, placements %d, "
+                        "widths %d, routed %zu of %zu, met1 %d\n",
+                        cell.name.c_str(), cell.devices.size(), args.repeat, 1000 * seconds / args.repeat, layout.sites,
+                        generated.lowerBound, routing.rounds, generated.placements, generated.widths, routed,
+                        routing.nets.size(), routing.metalTracksMax);
     } catch (const Error &error) {
         std::cerr << "omber-gen: error: " << error.what() << "\n";
         return 1;

@@ -388,7 +388,8 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
     placement.widthHalfPitches = width;
 }
 
-Placement place(Cell &cell, const Template &tmpl) {
+Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
+    (void)options;
     Placement placement;
     placement.fingers = foldDevices(cell, tmpl);
 

@@ -53,9 +53,16 @@ struct Placement {
     int widthHalfPitches = 0;
     int sites() const { return widthHalfPitches / 2; }
     bool exactOrder = true;
+    int lowerBound = 0;  // sites that the fuller row alone needs
 };
 
-Placement place(Cell &cell, const Template &tmpl);
+struct PlaceOptions {
+    unsigned seed = 1;
+    int extraColumns = 0;   // empty columns added where most nets cross
+    bool split = true;      // n and p gates of different nets may share a column
+};
+
+Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options = {});
 
 // Exposed for tests
 std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);

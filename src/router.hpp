@@ -27,20 +27,26 @@ struct RouteProblem {
     std::vector<bool> accessRow;    // rows whose met1 tracks reach a pin
     std::vector<RouteNet> nets;
     int maxRounds = 50;
+    int stallRounds = 20;           // rounds without a new fewest-conflicts count before stopping
+    int metalBudget = 0;            // met1 tracks at any column, 0 for no limit
+    int longSpan = 0;               // nets spanning at least this many columns get a reserved track, 0 for none
 };
 
 struct NetRoute {
     std::vector<GridNode> li, metal, vias;  // li includes the terminals
     bool routed = false;
     int accessPoints = 0;
+    int reservedRow = -1;                   // met1 track reserved for the net, or -1
 };
 
 struct RouteResult {
     std::vector<NetRoute> nets;
     int rounds = 0;
+    std::string stop;                       // routed, no progress or round limit
     std::vector<std::string> opens;
     int metalTracksMax = 0;                 // most met1 tracks at one column
     int metalTracksColumn = -1;
+    std::vector<int> conflicts;             // conflicting grid resources after each pass, first pass included
 };
 
 RouteResult route(const RouteProblem &problem);

@@ -1,4 +1,5 @@
 #include "writers.hpp"
+#include <algorithm>
 #include <iomanip>
 #include <sstream>
 
@@ -55,16 +56,24 @@ std::string schematicText(const Cell &cell, const std::string &source) {
     return out.str();
 }
 
-std::string routeReport(const Layout &layout) {
+std::string routeReport(const Generated &generated) {
+    const Layout &layout = generated.layout;
     const RouteResult &routing = layout.routing;
+    std::string stop = routing.stop;
+    std::replace(stop.begin(), stop.end(), ' ', '_');
     std::ostringstream out;
     out << "# omber-gen route report\n";
     out << "cell " << layout.cell << "\n";
+    out << "devices " << generated.cell.devices.size() << "\n";
     out << "sites " << layout.sites << "\n";
+    out << "lower_bound " << generated.lowerBound << "\n";
     out << "order " << (layout.exactOrder ? "exact" : "heuristic") << "\n";
+    out << "placements " << generated.placements << "\n";
+    out << "widths " << generated.widths << "\n";
     out << "nets " << routing.nets.size() << "\n";
     out << "routed " << routing.nets.size() - routing.opens.size() << "\n";
     out << "rounds " << routing.rounds << "\n";
+    out << "stop " << stop << "\n";
     out << "met1_tracks " << routing.metalTracksMax << "\n";
     out << "met1_budget " << layout.metalBudget << "\n";
     if (routing.metalTracksMax > layout.metalBudget)

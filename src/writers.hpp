@@ -1,4 +1,5 @@
 #pragma once
+#include "generate.hpp"
 #include "layout.hpp"
 #include <string>
 
@@ -6,6 +7,6 @@ namespace omber {
 
 std::string magText(const Layout &layout, const Template &tmpl);
 std::string schematicText(const Cell &cell, const std::string &source);
-std::string routeReport(const Layout &layout);
+std::string routeReport(const Generated &generated);
 
 } // namespace omber

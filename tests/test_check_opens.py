@@ -23,11 +23,16 @@ def report(cell, nets=4, opens=(), tracks=0, budget=6, column=5):
     lines = [
         "# omber-gen route report",
         f"cell {cell}",
+        "devices 2",
         "sites 3",
+        "lower_bound 3",
         "order exact",
+        "placements 1",
+        "widths 1",
         f"nets {nets}",
         f"routed {nets - len(opens)}",
         "rounds 0",
+        f"stop {'routed' if not opens else 'no_progress'}",
         f"met1_tracks {tracks}",
         f"met1_budget {budget}",
     ]
@@ -230,6 +235,11 @@ class CheckOpens(unittest.TestCase):
             "decimal count": (clean.replace("sites 3", "sites 3.5"), "needs a whole number"),
             "negative count": (clean.replace("rounds 0", "rounds -1"), "needs a whole number"),
             "bad order": (clean.replace("order exact", "order random"), "order is 'random'"),
+            "bad stop": (clean.replace("stop no_progress", "stop tired"), "stop is 'tired'"),
+            "stop in two words": (clean.replace("stop no_progress", "stop no progress"), "takes one value"),
+            "no stop line": (clean.replace("stop no_progress\n", ""), "no 'stop' line"),
+            "no lower bound line": (clean.replace("lower_bound 3\n", ""), "no 'lower_bound' line"),
+            "word placements": (clean.replace("placements 1", "placements one"), "needs a whole number"),
             "no cell line": (clean.replace(f"cell {INVERTER}\n", ""), "no 'cell' line"),
             "no routed line": (clean.replace("routed 3\n", ""), "no 'routed' line"),
             "cell of another file": (clean.replace(f"cell {INVERTER}", f"cell {MUX}"), f"cell is '{MUX}'"),
@@ -263,7 +273,7 @@ class CheckOpens(unittest.TestCase):
     def test_garbled_report_among_clean_ones(self):
         self.write([(INVERTER, report(INVERTER)), (MUX, report(MUX, nets=12).replace("sites 3", "sites"))])
         result = self.run_check()
-        self.assert_fail(result, f"{MUX}.route:3: 'sites' has no value")
+        self.assert_fail(result, f"{MUX}.route:4: 'sites' has no value")
         self.assertEqual(len(result.stderr.splitlines()), 1, result.stderr)
 
     # Garbled pending rows

@@ -261,6 +261,33 @@ void routeBandTooTight() {
     expectNoShort(result, __LINE__);
 }
 
+// Five nets through a gap for four never settle. The router stops once
+// stallRounds rounds in a row have not beaten the fewest conflicts so far.
+void routeStopsWithoutProgress() {
+    RouteProblem problem = bandProblem(kSlots, kSlots + 1);
+    RouteResult result = route(problem);
+    EXPECT_EQ(result.stop, std::string("no progress"));
+    EXPECT(result.rounds < problem.maxRounds);
+    EXPECT_EQ(result.conflicts.size(), static_cast<size_t>(result.rounds + 1));
+    auto fewest = std::min_element(result.conflicts.begin(), result.conflicts.end());
+    int bestRound = static_cast<int>(fewest - result.conflicts.begin());
+    EXPECT(*fewest > 0);
+    EXPECT_EQ(result.rounds, bestRound + problem.stallRounds);
+    EXPECT(!result.opens.empty());
+    expectNoShort(result, __LINE__);
+
+    // one round more of patience, and a round limit just short of the stop
+    problem.stallRounds += 1;
+    RouteResult patient = route(problem);
+    EXPECT_EQ(patient.stop, std::string("no progress"));
+    EXPECT_EQ(patient.rounds, result.rounds + 1);
+    problem.stallRounds -= 1;
+    problem.maxRounds = result.rounds - 1;
+    RouteResult limited = route(problem);
+    EXPECT_EQ(limited.stop, std::string("round limit"));
+    EXPECT_EQ(limited.rounds, result.rounds - 1);
+}
+
 // Rip-up cases, each with the number of rounds R that negotiation needs
 // under the default limit. Stopped after R - 1 rounds, a net must stay open.
 struct RipCase {
@@ -310,6 +337,7 @@ void routeRipUp() {
         RouteProblem problem = fromMap(ripCase.map);
         RouteResult unlimited = route(problem);
         EXPECT_EQ(unlimited.rounds, ripCase.rounds);
+        EXPECT_EQ(unlimited.stop, std::string("routed"));
         EXPECT(unlimited.opens.empty());
         expectNoShort(unlimited, __LINE__);
 
@@ -355,11 +383,11 @@ void met1Budget() {
             expect(onLeft == (walls.left > walls.right), name + ": metalTracksColumn is at the fuller wall", __LINE__);
         }
 
-        Layout layout;
-        layout.cell = "walls";
-        layout.routing = result;
-        layout.metalBudget = budget;
-        std::string report = routeReport(layout);
+        Generated generated;
+        generated.layout.cell = "walls";
+        generated.layout.routing = result;
+        generated.layout.metalBudget = budget;
+        std::string report = routeReport(generated);
         bool over = most > budget;
         expect((report.find("over_budget") != std::string::npos) == over,
                name + ": over_budget line " + (over ? "missing" : "present") + " in\n" + report, __LINE__);
@@ -469,7 +497,10 @@ void inverterDrive1() {
     Placement again = place(cell, kit());
     Layout second = build(cell, again, kit(), options);
     EXPECT(magText(layout, kit()) == magText(second, kit()));
-    EXPECT(routeReport(layout) == routeReport(second));
+    Generated first, repeated;
+    first.layout = layout;
+    repeated.layout = second;
+    EXPECT(routeReport(first) == routeReport(repeated));
 }
 
 // The latch needs two diffusion breaks in each row. Placed so that the n and p
@@ -1044,6 +1075,7 @@ const check::Cases kCases = {
     {"expr_number_range", exprNumberRange},
     {"route_band_fits", routeBandFits},
     {"route_band_too_tight", routeBandTooTight},
+    {"route_stops_without_progress", routeStopsWithoutProgress},
     {"route_rip_up_rounds", routeRipUp},
     {"met1_budget", met1Budget},
     {"long_gate_columns", longGateColumns},
