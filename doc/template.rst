@@ -147,9 +147,30 @@ for the block router over every cell and keeps a second access point on every
 pin. The generator reports a cell that needs more. The design review (row 11)
 found that the dlut4 would otherwise take 9 of the 10 tracks at one cut.
 
-The router stops after 50 rip-up rounds. Nets it cannot finish are written to
-``build/gen/CELL.route`` and left open, so the cell fails LVS and the open nets
-go on ``signoff/pending``.
+The router negotiates congestion in the manner of PathFinder. li1 and met1 are
+two layers of one graph, with an mcon as the step between them, and each net is
+searched with A* from its tree so far to the nearest terminal it has not yet
+reached. A grid point costs its base length times one plus its history, times
+one plus the present factor for every other net within its spacing halo. Nets
+in conflict are ripped up and routed again each round. The present factor
+starts at 0.5 and grows by 1.5 times a round up to 32, and history grows by one
+at every point still in conflict at the end of a round. All multipliers are at
+least one, so the distance estimate of the search stays a lower bound. A met1
+wire that opens a new track in a column already at the budget counts as one
+more conflict, so the budget is negotiated like any other resource.
+
+Nets that span a third of the cell or more (24 grid columns at least) get a
+met1 track over their span before routing starts, and other nets pay three
+times the cost to use it. At most half the budget is reserved at any column.
+This keeps the predecode lines, the dynamic node and CLK of the wide cells on
+one straight track each.
+
+The router stops when no conflict is left, when 20 rounds in a row have not
+beaten the fewest conflicts seen so far, or at ``route.rounds`` (50). It then
+goes back to the round with the fewest conflicts and leaves the most crowded
+nets open until none is left. Open nets are written to ``build/gen/CELL.route``
+with the reason the router stopped, so the cell fails LVS and the open nets go
+on ``signoff/pending``.
 
 Threshold flavours
 ------------------

@@ -288,6 +288,34 @@ void routeStopsWithoutProgress() {
     EXPECT_EQ(limited.rounds, result.rounds - 1);
 }
 
+// Long nets get a met1 track before routing: one just at the span limit does,
+// one a column short does not, and no column holds more than half the budget.
+void routeReservedTracks() {
+    RouteProblem problem = emptyGrid(41, 15);
+    for (int j = 1; j < problem.rows - 1; ++j) problem.metalRow[j] = j % 2 == 1;
+    problem.metalBudget = 4;
+    problem.longSpan = 20;
+    problem.nets.push_back(twoPointNet("short", {10, 3}, {29, 3}));      // span 19
+    problem.nets.push_back(twoPointNet("limit", {5, 6}, {25, 6}));       // span 20
+    problem.nets.push_back(twoPointNet("longest", {2, 9}, {38, 9}));     // span 36
+    problem.nets.push_back(twoPointNet("third", {8, 12}, {28, 12}));     // span 20, after limit, no room left
+    RouteResult result = route(problem);
+    EXPECT(result.opens.empty());
+    EXPECT_EQ(result.nets[0].reservedRow, -1);
+    EXPECT(result.nets[1].reservedRow >= 0);
+    EXPECT(result.nets[2].reservedRow >= 0);
+    EXPECT_EQ(result.nets[3].reservedRow, -1);
+    EXPECT(result.nets[1].reservedRow != result.nets[2].reservedRow);
+    expectNoShort(result, __LINE__);
+
+    // the same nets in the other order reserve the same tracks
+    std::swap(problem.nets[1], problem.nets[2]);
+    RouteResult swapped = route(problem);
+    EXPECT_EQ(swapped.nets[2].reservedRow, result.nets[1].reservedRow);
+    EXPECT_EQ(swapped.nets[1].reservedRow, result.nets[2].reservedRow);
+    EXPECT_EQ(swapped.nets[3].reservedRow, -1);
+}
+
 // Rip-up cases, each with the number of rounds R that negotiation needs
 // under the default limit. Stopped after R - 1 rounds, a net must stay open.
 struct RipCase {
@@ -1076,6 +1104,7 @@ const check::Cases kCases = {
     {"route_band_fits", routeBandFits},
     {"route_band_too_tight", routeBandTooTight},
     {"route_stops_without_progress", routeStopsWithoutProgress},
+    {"route_reserved_tracks", routeReservedTracks},
     {"route_rip_up_rounds", routeRipUp},
     {"met1_budget", met1Budget},
     {"long_gate_columns", longGateColumns},
