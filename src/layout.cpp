@@ -219,7 +219,13 @@ private:
         double middle = (tmpl_.um("ndiff.ymax") + tmpl_.um("pdiff.ymin")) / 2;
         int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
         std::vector<Rect> diffusion = diffusionBoxes();
-        const auto &columns = placement_.columns;
+        std::vector<Column> columns;
+        std::vector<int> placed;   // index in the placement, past the empty columns
+        for (size_t c = 0; c < placement_.columns.size(); ++c)
+            if (placement_.columns[c].n >= 0 || placement_.columns[c].p >= 0) {
+                columns.push_back(placement_.columns[c]);
+                placed.push_back(static_cast<int>(c));
+            }
         size_t count = columns.size();
 
         std::vector<int> order(rows_);
@@ -314,7 +320,7 @@ private:
         std::map<size_t, std::vector<GridNode>> terminals;
         for (size_t k = 0; k < count; ++k) {
             int j = candidates[k][pick[k]];
-            placement_.polyContacts.push_back({static_cast<int>(k), columns[k].gate, grid_.y(j)});
+            placement_.polyContacts.push_back({placed[k], columns[k].gate, grid_.y(j)});
             for (const auto &bar : bars[k])
                 placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, columns[k].gate});
             auto &nodes = terminals[root(k)];
@@ -357,10 +363,9 @@ private:
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
 
-        for (size_t c = 0; c < placement_.columns.size(); ++c) {
-            const Column &column = placement_.columns[c];
+        for (const PolyContact &contact : placement_.polyContacts) {
+            const Column &column = placement_.columns[contact.column];
             Coord x = grid_.x(column.position);
-            const PolyContact &contact = placement_.polyContacts[c];
             Coord polyLow = contact.y - padHalfY, polyHigh = contact.y + padHalfY;
             Coord narrow = std::numeric_limits<Coord>::max();
             for (int f : {column.n, column.p}) {

@@ -1,17 +1,15 @@
 #include "place.hpp"
+#include "arrange.hpp"
 #include <algorithm>
 #include <cmath>
 #include <limits>
 #include <map>
-#include <random>
 #include <set>
 
 namespace omber {
 namespace {
 
-constexpr int kExactLimit = 12;     // columns; more than this takes the heuristic
-constexpr int kRestarts = 200;
-constexpr unsigned kSeed = 1;
+constexpr int kExactLimit = 12;     // columns; more than this take the search alone
 constexpr int kVtSteps = 64;        // one-site moves for an implant rule
 
 const Finger *fingerOf(const Placement &placement, int index) {
@@ -124,46 +122,6 @@ Order exactOrder(const Placement &placement) {
     std::reverse(order.columns.begin(), order.columns.end());
     std::reverse(order.codes.begin(), order.codes.end());
     return order;
-}
-
-// Greedy chains from random starts; the seed is fixed so the layout is repeatable.
-Order heuristicOrder(const Placement &placement) {
-    const auto &columns = placement.columns;
-    int count = static_cast<int>(columns.size());
-    std::mt19937 random(kSeed);
-    Order best;
-    for (int restart = 0; restart < kRestarts; ++restart) {
-        Order order;
-        order.cost = 0;
-        std::vector<bool> used(count, false);
-        int first = restart == 0 ? 0 : static_cast<int>(random() % count);
-        int firstCode = orientationCode(columns[first], static_cast<int>(random() % orientations(columns[first])));
-        order.columns.push_back(first);
-        order.codes.push_back(firstCode);
-        used[first] = true;
-        for (int step = 1; step < count; ++step) {
-            Oriented a = orient(placement, columns[order.columns.back()], order.codes.back());
-            int bestCost = std::numeric_limits<int>::max(), bestColumn = -1, bestCode = 0;
-            for (int next = 0; next < count; ++next) {
-                if (used[next]) continue;
-                for (int k = 0; k < orientations(columns[next]); ++k) {
-                    int code = orientationCode(columns[next], k);
-                    int cost = breaks(a, orient(placement, columns[next], code)) * 4 + static_cast<int>(random() % 2);
-                    if (cost < bestCost) {
-                        bestCost = cost;
-                        bestColumn = next;
-                        bestCode = code;
-                    }
-                }
-            }
-            used[bestColumn] = true;
-            order.columns.push_back(bestColumn);
-            order.codes.push_back(bestCode);
-            order.cost += bestCost / 4;
-        }
-        if (order.cost < best.cost) best = order;
-    }
-    return best;
 }
 
 double rowTop(const Template &tmpl, char row) { return row == 'n' ? tmpl.um("ndiff.ymax") : tmpl.um("pdiff.ymax"); }
@@ -300,12 +258,27 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
     };
     RowState rows[2];
     int previousGate = 0, previousSpan = 0, widest = 0;
+    int clear = 0;   // leftmost contact after an empty column
     Coord half = toUnits(tmpl.um("gate.pitch") / 2);
     Coord edge = tmpl.units("vt.edge");
 
     for (size_t c = 0; c < placement.columns.size(); ++c) {
         Column &column = placement.columns[c];
         int s = column.span;
+
+        // An empty column keeps a site from the contacts on either side, so it widens a break by one site
+        if (column.n < 0 && column.p < 0) {
+            int gate = c == 0 ? 2 + s : previousGate + previousSpan + s;
+            for (const auto &row : rows)
+                if (row.finger) gate = std::max(gate, row.contact + 2 + s);
+            column.position = gate;
+            clear = gate + s + 2;
+            previousGate = gate;
+            previousSpan = s;
+            widest = std::max(widest, gate + s);
+            continue;
+        }
+
         const Finger *members[2] = {fingerOf(placement, column.n), fingerOf(placement, column.p)};
         bool share[2] = {false, false};
         for (int r = 0; r < 2; ++r)
@@ -314,7 +287,7 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
 
         int gate = 0;
         for (;;) {
-            gate = c == 0 ? 2 + s : previousGate + previousSpan + s;
+            gate = std::max(c == 0 ? 2 + s : previousGate + previousSpan + s, clear + s);
             for (int r = 0; r < 2; ++r) {
                 if (!members[r] || !rows[r].finger) continue;
                 if (share[r]) gate = std::max(gate, rows[r].contact + s);
@@ -389,9 +362,9 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
 }
 
 Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
-    (void)options;
     Placement placement;
     placement.fingers = foldDevices(cell, tmpl);
+    placement.lowerBound = lowerBoundSites(placement.fingers, tmpl);
 
     // pair n and p fingers on one gate net into columns
     std::vector<std::string> gates;
@@ -415,17 +388,21 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
         }
     }
 
-    // order for diffusion sharing
+    // order for diffusion sharing, then for wiring
     placement.exactOrder = static_cast<int>(placement.columns.size()) < kExactLimit;
-    Order order = placement.exactOrder ? exactOrder(placement) : heuristicOrder(placement);
-    std::vector<Column> ordered;
-    for (size_t k = 0; k < order.columns.size(); ++k) {
-        Column column = placement.columns[order.columns[k]];
-        if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
-        if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
-        ordered.push_back(column);
+    if (placement.exactOrder) {
+        Order order = exactOrder(placement);
+        std::vector<Column> ordered;
+        for (size_t k = 0; k < order.columns.size(); ++k) {
+            Column column = placement.columns[order.columns[k]];
+            if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
+            if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
+            ordered.push_back(column);
+        }
+        placement.columns = ordered;
     }
-    placement.columns = ordered;
+    arrangeColumns(placement, cell, tmpl, options, placement.exactOrder);
+    addEmptyColumns(placement, options.extraColumns);
     positionColumns(placement, tmpl, cell);
 
     // diffusion contact sites
@@ -452,7 +429,8 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
                 site.top = std::max(site.top, bottom + finger.w);
             }
         }
-    for (const auto &column : placement.columns) ++uses[column.gate];
+    for (const auto &column : placement.columns)
+        if (!column.gate.empty()) ++uses[column.gate];
 
     // licon stacks keep out of the channel nodes so that li1 can cross there
     Coord pitch = toUnits(tmpl.um("met1.pitch") / 2);
