@@ -1,4 +1,5 @@
 // Unit tests of the omber library, one named case per ctest entry
+#include "arrange.hpp"
 #include "check.hpp"
 #include "expr.hpp"
 #include "layout.hpp"
@@ -15,6 +16,8 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <random>
+#include <set>
 #include <sstream>
 #include <string>
 #include <typeinfo>
@@ -771,6 +774,300 @@ void vtAcrossChannel() {
     EXPECT_ERROR(place(again, past), "vt_column.sp:3: the n and p gates of A break lvt.space_hvtp across the channel");
 }
 
+// placement search
+Finger diffusion(char row, const std::string &left, const std::string &right, double w = 0.42, int span = 1) {
+    Finger finger;
+    finger.row = row;
+    finger.left = left;
+    finger.right = right;
+    finger.gate = "G";
+    finger.w = toUnits(w);
+    finger.model = row == 'n' ? "nfet_01v8" : "pfet_01v8_hvt";
+    finger.span = span;
+    return finger;
+}
+
+int bound(const std::vector<Finger> &fingers) { return lowerBoundSites(fingers, kit()); }
+
+void lowerBoundCases() {
+    // edges and gates of one chain: a lone finger is 3 sites, k fingers k + 2
+    EXPECT_EQ(bound({diffusion('n', "A", "B")}), 3);
+    EXPECT_EQ(bound({diffusion('n', "A", "B"), diffusion('n', "B", "C"), diffusion('n', "C", "D")}), 5);
+    EXPECT_EQ(bound({diffusion('n', "A", "B", 0.42, 2)}), 4);
+
+    // fingers of two widths, or of two models, never share, so one break of 2 sites
+    EXPECT_EQ(bound({diffusion('n', "A", "B", 0.42), diffusion('n', "B", "C", 0.65)}), 6);
+    Finger lvt = diffusion('n', "B", "C");
+    lvt.model = "nfet_01v8_lvt";
+    EXPECT_EQ(bound({diffusion('n', "A", "B"), lvt}), 6);
+
+    // X with four fingers leaves four odd ends (A to D), so two chains
+    EXPECT_EQ(bound({diffusion('n', "X", "A"), diffusion('n', "X", "B"), diffusion('n', "X", "C"), diffusion('n', "X", "D")}), 8);
+    // and with a fifth finger X is odd too: still two chains
+    EXPECT_EQ(bound({diffusion('n', "X", "A"), diffusion('n', "X", "B"), diffusion('n', "X", "C"), diffusion('n', "A", "B")}), 6);
+    // two parts of one class that meet nowhere
+    EXPECT_EQ(bound({diffusion('n', "A", "B"), diffusion('n', "C", "D")}), 6);
+
+    // the fuller row decides, in either row, and a row of fewer fingers can be the fuller one
+    std::vector<Finger> nChain = {diffusion('n', "A", "B"), diffusion('n', "B", "C"), diffusion('n', "C", "D")};
+    std::vector<Finger> pChain = {diffusion('p', "A", "B"), diffusion('p', "B", "C"), diffusion('p', "C", "D")};
+    std::vector<Finger> mixed = nChain;
+    mixed.push_back(diffusion('p', "A", "B"));
+    EXPECT_EQ(bound(mixed), 5);
+    mixed = pChain;
+    mixed.push_back(diffusion('n', "A", "B"));
+    EXPECT_EQ(bound(mixed), 5);
+    mixed = nChain;
+    mixed.push_back(diffusion('p', "A", "B", 0.42));
+    mixed.push_back(diffusion('p', "B", "C", 0.84));
+    EXPECT_EQ(bound(mixed), 6);
+
+    // garbled input
+    EXPECT_ERROR(bound({}), "no fingers");
+    EXPECT_ERROR(bound({diffusion('x', "A", "B")}), "row 'x'");
+    EXPECT_ERROR(bound({diffusion('n', "A", "B", 0.42, 0)}), "span 0");
+}
+
+// Default flavours only, so that positionColumns moves no gate for an implant,
+// with a folded device and a long gate.
+Cell defaultFlavours() {
+    std::string text = ".subckt flavours A B C Y VPWR VGND\n"
+                       "XMN0 n1 A VGND VGND sky130_fd_pr__nfet_01v8 w=1.3 l=0.15\n"
+                       "XMN1 Y B n1 VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.35\n"
+                       "XMN2 Y C VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                       "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15\n"
+                       "XMP1 p1 B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15\n"
+                       "XMP2 Y C p1 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15\n"
+                       ".ends\n";
+    return parseNetlist(text, "flavours", 1, kit());
+}
+
+// The search's width is that of positionColumns for any order, orientation and empty columns.
+void arrangeWidthMatches() {
+    Cell cell = defaultFlavours();
+    Placement base = place(cell, kit());
+    std::mt19937 random(7);
+    for (int trial = 0; trial < 300; ++trial) {
+        Placement placement = base;
+        std::shuffle(placement.columns.begin(), placement.columns.end(), random);
+        for (auto &finger : placement.fingers)
+            if (random() % 2) std::swap(finger.left, finger.right);
+        for (unsigned empty = random() % 3; empty > 0; --empty)
+            placement.columns.insert(placement.columns.begin() + random() % (placement.columns.size() + 1), Column{});
+        int width = arrangeCost(placement).width;
+        positionColumns(placement, kit(), cell);
+        EXPECT_EQ(width, placement.widthHalfPitches);
+    }
+}
+
+// 32 legs in one diffusion chain, the foot at its end, then a break and the output inverter
+void searchBoundDomino() {
+    for (unsigned seed : {1u, 2u, 3u}) {
+        Cell cell = readNetlist(kSource + "/tests/cases/dor32.sp", 1, kit());
+        PlaceOptions options;
+        options.seed = seed;
+        Placement placement = place(cell, kit(), options);
+        EXPECT(!placement.exactOrder);
+        EXPECT_EQ(placement.lowerBound, 70);
+        EXPECT_EQ(placement.sites(), 70);
+
+        auto groups = repeatedSlices(placement);
+        EXPECT(std::any_of(groups.begin(), groups.end(), [](const auto &group) {
+            return group.size() == 32 && std::all_of(group.begin(), group.end(), [](const auto &slice) { return slice.size() == 2; });
+        }));
+    }
+}
+
+// 32 inverters share their supplies in pairs: 16 chains of two, 15 breaks
+void searchBoundInverters() {
+    for (unsigned seed : {1u, 2u, 3u}) {
+        Cell cell = readNetlist(kSource + "/tests/cases/inv_chain.sp", 1, kit());
+        PlaceOptions options;
+        options.seed = seed;
+        Placement placement = place(cell, kit(), options);
+        EXPECT_EQ(placement.lowerBound, 64);
+        EXPECT_EQ(placement.sites(), 64);
+    }
+}
+
+std::string placementText(const Placement &placement) {
+    std::ostringstream out;
+    for (const auto &column : placement.columns) {
+        out << column.position << " " << column.gate;
+        for (int f : {column.n, column.p})
+            if (f >= 0) out << " " << placement.fingers[f].left << "/" << placement.fingers[f].right;
+        out << "\n";
+    }
+    return out.str();
+}
+
+void searchSeeds() {
+    auto placed = [](unsigned seed) {
+        Cell cell = readNetlist(kSource + "/tests/cases/generator/gdor8.sp", 2, kit());
+        PlaceOptions options;
+        options.seed = seed;
+        return placementText(place(cell, kit(), options));
+    };
+    EXPECT(placed(1) == placed(1));
+    EXPECT(placed(3) == placed(3));
+    std::set<std::string> seen;
+    for (unsigned seed = 1; seed <= 4; ++seed) seen.insert(placed(seed));
+    EXPECT(seen.size() > 1);
+}
+
+// Width first, then span plus the busiest boundary, each way round. On a
+// four-stage inverter chain the placement is the best of every order and
+// orientation, counted here one by one.
+void wiringCost() {
+    ArrangeCost narrow{10, 500, 9}, wide{12, 0, 0};
+    EXPECT(narrow < wide);
+    EXPECT(!(wide < narrow));
+    ArrangeCost shortSpan{10, 20, 3}, longSpan{10, 24, 3};
+    EXPECT(shortSpan < longSpan);
+    EXPECT(!(longSpan < shortSpan));
+    ArrangeCost calm{10, 20, 2}, busy{10, 20, 3};
+    EXPECT(calm < busy);
+    EXPECT(!(busy < calm));
+
+    std::string text = ".subckt chain4 A Y VPWR VGND\n";
+    for (int stage = 1; stage <= 4; ++stage) {
+        std::string in = stage == 1 ? "A" : "N" + std::to_string(stage - 1), out = stage == 4 ? "Y" : "N" + std::to_string(stage);
+        text += "XN" + std::to_string(stage) + " " + out + " " + in + " VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+        text += "XP" + std::to_string(stage) + " " + out + " " + in + " VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\n";
+    }
+    text += ".ends\n";
+    Cell cell = parseNetlist(text, "chain4", 1, kit());
+    Placement placement = place(cell, kit());
+    ArrangeCost found = arrangeCost(placement);
+
+    Placement trial = placement;
+    std::vector<int> order = {0, 1, 2, 3};
+    ArrangeCost best = found;
+    int sameWidth = 0;
+    do {
+        for (int flips = 0; flips < 256; ++flips) {
+            trial.columns.clear();
+            for (int k = 0; k < 4; ++k) {
+                Column column = placement.columns[order[k]];
+                trial.columns.push_back(column);
+                for (int row = 0; row < 2; ++row) {
+                    int f = row ? column.p : column.n;
+                    trial.fingers[f] = placement.fingers[f];
+                    if (flips >> (2 * k + row) & 1) std::swap(trial.fingers[f].left, trial.fingers[f].right);
+                }
+            }
+            ArrangeCost cost = arrangeCost(trial);
+            if (cost < best) best = cost;
+            if (cost.width == found.width && cost.wiring() > found.wiring()) ++sameWidth;
+        }
+    } while (std::next_permutation(order.begin(), order.end()));
+    EXPECT_EQ(best.width, found.width);
+    EXPECT_EQ(best.wiring(), found.wiring());
+    EXPECT(sameWidth > 0);
+}
+
+// Four columns of n fingers that never share. V and X cross the first
+// boundary, Y the last, and nothing the middle one.
+Placement crowded(bool mirrored) {
+    Placement placement;
+    auto add = [&](const std::string &left, const std::string &right, const std::string &gate) {
+        Finger finger = diffusion('n', left, right);
+        finger.gate = gate;
+        finger.device = static_cast<int>(placement.fingers.size());
+        placement.fingers.push_back(finger);
+        Column column;
+        column.n = finger.device;
+        column.gate = gate;
+        placement.columns.push_back(column);
+    };
+    add("V", "b", "X");
+    add("c", "V", "X");
+    add("e", "f", "Y");
+    add("h", "i", "Y");
+    if (mirrored) {
+        std::reverse(placement.columns.begin(), placement.columns.end());
+        for (auto &finger : placement.fingers) std::swap(finger.left, finger.right);
+    }
+    return placement;
+}
+
+std::string emptyAt(const Placement &placement) {
+    std::string marks;
+    for (const auto &column : placement.columns) marks += column.n < 0 && column.p < 0 ? 'E' : 'c';
+    return marks;
+}
+
+void emptyColumns() {
+    Cell none;
+    Placement left = crowded(false), right = crowded(true);
+    addEmptyColumns(left, 1);
+    addEmptyColumns(right, 1);
+    EXPECT_EQ(emptyAt(left), std::string("cEccc"));
+    EXPECT_EQ(emptyAt(right), std::string("cccEc"));
+
+    // a second one waits beside the first and takes the next most crowded boundary
+    Placement two = crowded(false);
+    addEmptyColumns(two, 2);
+    EXPECT_EQ(emptyAt(two), std::string("cEccEc"));
+    addEmptyColumns(two, 0);
+    EXPECT_EQ(emptyAt(two), std::string("cEccEc"));
+
+    // one site at a break
+    Placement before = crowded(false), after = crowded(false);
+    addEmptyColumns(after, 1);
+    positionColumns(before, kit(), none);
+    positionColumns(after, kit(), none);
+    EXPECT_EQ(after.widthHalfPitches - before.widthHalfPitches, 2);
+
+    // Between equally crowded boundaries the one that breaks already wins,
+    // and a shared one costs three sites.
+    Placement shared;
+    for (const auto &[l, r, g] : std::vector<std::tuple<std::string, std::string, std::string>>{
+             {"a", "s", "X"}, {"s", "d", "X"}, {"e", "f", "Y"}, {"h", "i", "Y"}}) {
+        Finger finger = diffusion('n', l, r);
+        finger.gate = g;
+        finger.device = static_cast<int>(shared.fingers.size());
+        shared.fingers.push_back(finger);
+        Column column;
+        column.n = finger.device;
+        column.gate = g;
+        shared.columns.push_back(column);
+    }
+    Placement atBreak = shared;
+    addEmptyColumns(atBreak, 1);
+    EXPECT_EQ(emptyAt(atBreak), std::string("cccEc"));
+    Placement forced = shared;
+    forced.columns.insert(forced.columns.begin() + 1, Column{});
+    positionColumns(shared, kit(), none);
+    positionColumns(forced, kit(), none);
+    EXPECT_EQ(forced.widthHalfPitches - shared.widthHalfPitches, 6);
+}
+
+// An empty column gets no poly contact and no device, and the cell still routes.
+void emptyColumnLayout() {
+    Cell cell = readNetlist(kSource + "/tests/cases/nand2.sp", 1, kit());
+    PlaceOptions options;
+    options.extraColumns = 1;
+    Placement placement = place(cell, kit(), options);
+    Options routing;
+    routing.maxRounds = static_cast<int>(kit().um("route.rounds"));
+    Layout layout = build(cell, placement, kit(), routing);
+    size_t empty = 0;
+    for (size_t c = 0; c < placement.columns.size(); ++c) {
+        const Column &column = placement.columns[c];
+        if (column.n >= 0 || column.p >= 0) continue;
+        ++empty;
+        for (const auto &contact : placement.polyContacts) EXPECT(contact.column != static_cast<int>(c));
+    }
+    EXPECT_EQ(empty, static_cast<size_t>(1));
+    EXPECT_EQ(placement.polyContacts.size(), placement.columns.size() - 1);
+    EXPECT(layout.routing.opens.empty());
+
+    // both rows share at every boundary, so the empty column cuts them
+    Placement plain = place(cell, kit());
+    EXPECT_EQ(placement.sites() - plain.sites(), 3);
+}
+
 // hostile input: nesting depth of expressions
 std::string nested(int depth) { return std::string(depth, '(') + "0.42" + std::string(depth, ')'); }
 
@@ -1123,6 +1420,14 @@ const check::Cases kCases = {
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
     {"vt_across_channel", vtAcrossChannel},
+    {"lower_bound_sites", lowerBoundCases},
+    {"arrange_width_matches", arrangeWidthMatches},
+    {"search_bound_domino", searchBoundDomino},
+    {"search_bound_inverters", searchBoundInverters},
+    {"search_seeds", searchSeeds},
+    {"wiring_cost", wiringCost},
+    {"empty_columns", emptyColumns},
+    {"empty_column_layout", emptyColumnLayout},
     {"expr_nesting_limit", exprNestingLimit},
     {"to_units_limits", toUnitsLimits},
     {"number_checks", numberChecks},
