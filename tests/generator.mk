@@ -1,11 +1,20 @@
 # Generator test cells, drawn from tests/cases/generator/FAMILY.sp into build/gentest
 
-GENTEST_FAMILIES := gnand2 gaoi21 gxor2 gmux2 gtglatch gdor4 gdor8 glector4 glector8 gmixvt
-GENTEST_DRIVES   := 1 2 4
+GENTEST_FAMILIES := gnand2 gaoi21 gxor2 gmux2 gtglatch gdor4 gdor8 glector4 glector8 gmixvt \
+                    gmux4s gmux8s ginv64 glut4
 GENTEST_DIR      := $(BUILD)/gentest
 GENTEST_NETLISTS := tests/cases/generator
 
-GENTEST_CELLS := $(foreach family,$(GENTEST_FAMILIES),$(foreach drive,$(GENTEST_DRIVES),$(LIBRARY)__$(family)_$(drive)))
+# drives of each family, 1, 2 and 4 unless listed here
+GENTEST_DRIVES        := 1 2 4
+GENTEST_DRIVES_gmux4s := 1
+GENTEST_DRIVES_gmux8s := 1
+GENTEST_DRIVES_ginv64 := 1
+GENTEST_DRIVES_glut4  := 1
+gentest_drives = $(or $(GENTEST_DRIVES_$(1)),$(GENTEST_DRIVES))
+
+GENTEST_CELLS := $(foreach family,$(GENTEST_FAMILIES),\
+                   $(foreach drive,$(call gentest_drives,$(family)),$(LIBRARY)__$(family)_$(drive)))
 GENTEST_MAGS  := $(GENTEST_CELLS:%=$(GENTEST_DIR)/mag/%.mag)
 GENTEST_GDS   := $(GENTEST_CELLS:%=$(GENTEST_DIR)/gds/%.gds)
 GENTEST_LEFS  := $(GENTEST_CELLS:%=$(GENTEST_DIR)/lef/%.lef)
