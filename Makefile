@@ -2,8 +2,8 @@
 #
 #   make        tools, every cell's layout, GDS, LEF, schematic and Verilog, the tile and the Liberty
 #   make test   unit tests, a full rebuild from source, signoff run and the pending list
-#   make bench  omber-gen on every cell 20 times
-#   make gentest  the generator's test cells at drives 1, 2 and 4, with GDS and LEF
+#   make bench  omber-gen timed on one core on every library and generator test cell, as a table
+#   make gentest  the generator's test cells (drives 1, 2 and 4, the large ones 1), with GDS and LEF
 
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
@@ -102,12 +102,26 @@ test:
 check-figures:
 	python3 scripts/check_figures.py --pending signoff/pending
 
+# The bench runs on one core: every omber-gen run is pinned to CPU 0 with taskset where
+# taskset exists. The number of runs follows the devices of the netlist times the drive,
+# since the folded fingers grow with the drive: 3 runs from 60, 5 from 20, 20 below.
+BENCH_DIR  := $(BUILD)/bench
+BENCH_PIN  := $(if $(shell command -v taskset 2>/dev/null),taskset -c 0)
+BENCH_JOBS := $(foreach cell,$(CELLS),cells/$(word 1,$(subst _, ,$(cell))).sp:$(word 2,$(subst _, ,$(cell)))) \
+              $(foreach family,$(GENTEST_FAMILIES),\
+                $(foreach drive,$(call gentest_drives,$(family)),$(GENTEST_NETLISTS)/$(family).sp:$(drive)))
+
 bench: tools
-	@for cell in $(CELLS); do \
-		family=$${cell%_*}; drive=$${cell##*_}; \
-		$(OMBER_GEN) --template $(TEMPLATE) --netlist cells/$$family.sp --drive $$drive \
-			--out $(BUILD)/bench --repeat 20 | grep '^bench' || exit 1; \
-	done
+	@mkdir -p $(BENCH_DIR)
+	@set -o pipefail; \
+	for job in $(BENCH_JOBS); do \
+		netlist=$${job%:*}; drive=$${job##*:}; \
+		devices=$$(grep -ciE '^[xm]' $$netlist) || { echo "bench: no devices in $$netlist" >&2; exit 1; }; \
+		size=$$((devices * drive)); \
+		if [ $$size -ge 60 ]; then runs=3; elif [ $$size -ge 20 ]; then runs=5; else runs=20; fi; \
+		$(BENCH_PIN) $(OMBER_GEN) --template $(TEMPLATE) --netlist $$netlist --drive $$drive \
+			--out $(BENCH_DIR) --repeat $$runs || exit 1; \
+	done | tee $(BENCH_DIR)/bench.txt | grep '^bench ' | python3 scripts/bench_table.py --rst $(BENCH_DIR)/bench.rst
 
 clean:
 	rm -rf $(BUILD)
