@@ -67,6 +67,7 @@ public:
                     partners[f].push_back(g);
         low_.assign(nets.size(), INT_MAX);
         high_.assign(nets.size(), INT_MIN);
+        weight.assign(nets.size(), 1);
     }
 
     int leftOf(int f, bool flip) const { return flip ? right[f] : left[f]; }
@@ -154,7 +155,7 @@ public:
         across.assign(count + 1, 0);
         int total = 0;
         for (int net : touched_) {
-            total += high_[net] - low_[net];
+            total += weight[net] * (high_[net] - low_[net]);
             int first = low_[net] / 2 + 1, last = (high_[net] - 1) / 2;
             if (first <= last) {
                 ++across[first];
@@ -183,6 +184,7 @@ public:
     }
 
     std::vector<int> left, right, gate, klass, span;
+    std::vector<int> weight;   // of each net's span
     std::vector<bool> supply;
     std::vector<std::vector<int>> partners;   // fingers of one row and class that meet on a diffusion net
 
@@ -646,10 +648,18 @@ std::vector<std::vector<std::vector<int>>> repeatedSlices(const Placement &place
 
 void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl, const PlaceOptions &options,
                     bool fromCurrent) {
-    if (placement.columns.empty()) return;
+    // Seed 2 keeps a given order as it is. That is the exact order, blind to
+    // wiring, which the router has finished in cells where the orders of
+    // least wiring were left with open nets (gaoi21 and gtglatch at drive 2).
+    if (placement.columns.empty() || (fromCurrent && options.seed == 2)) return;
     Problem problem(placement);
     std::mt19937 random(options.seed);
     Search search(problem, tmpl, options.split, random);
+
+    // Seed 1 weighs every net's span alike. Later seeds weigh each net by 1
+    // to 3, so that a retry gets another order of the same width.
+    if (options.seed != 1)
+        for (auto &weight : problem.weight) weight = 1 + below(random, 3);
 
     std::vector<Slot> start = fromCurrent ? slotsOf(placement) : sliceSeed(placement, problem, search);
     long moves = kMovesPerColumn * static_cast<long>(start.size());

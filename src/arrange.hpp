@@ -23,8 +23,9 @@ struct ArrangeCost {
 ArrangeCost arrangeCost(const Placement &placement);
 
 // Orders and orients placement.columns, and may pair their fingers anew. With
-// fromCurrent the search starts from the present order and never ends wider;
-// otherwise it starts from the repeated slices of the cell.
+// fromCurrent the search starts from the present order and never ends wider,
+// and seed 2 leaves that order alone. Otherwise it starts from the repeated
+// slices of the cell.
 void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl, const PlaceOptions &options,
                     bool fromCurrent);
 

@@ -913,6 +913,18 @@ void searchSeeds() {
     std::set<std::string> seen;
     for (unsigned seed = 1; seed <= 4; ++seed) seen.insert(placed(seed));
     EXPECT(seen.size() > 1);
+
+    // below the exact limit every seed keeps the width of the exact order
+    std::set<int> widths;
+    for (unsigned seed = 1; seed <= 4; ++seed) {
+        Cell cell = readNetlist(kSource + "/tests/cases/generator/gaoi21.sp", 2, kit());
+        PlaceOptions options;
+        options.seed = seed;
+        Placement placement = place(cell, kit(), options);
+        EXPECT(placement.exactOrder);
+        widths.insert(placement.widthHalfPitches);
+    }
+    EXPECT_EQ(widths.size(), static_cast<size_t>(1));
 }
 
 // Width first, then span plus the busiest boundary, each way round. On a
