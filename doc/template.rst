@@ -94,6 +94,62 @@ reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
 the five grid rows of the channel (y = 1.53 to 2.21 um), so li1 can always cross
 between the rows there.
 
+Column order
+------------
+
+Fingers of one gate net pair into columns, an n finger over a p finger, and the
+placer then chooses the order of the columns and which way round each finger
+sits. Two neighbouring fingers share a contact when they meet on one net and
+have the same W and model. Otherwise the diffusion breaks, which costs 0.92 um
+(two sites), and an order is judged first by the cell width this gives and then
+by its wiring. The wiring is the sum of the net spans plus 8 times the most nets
+that cross any one column boundary. A finger's diffusion nets count at the two
+sides of its column and its gate at the column, in half columns, and VPWR and
+VGND do not count. For example, an inverter chain placed stage by stage has
+every internal net within two columns, while the same chain with its first
+stage moved to the far end has the net after it span the cell.
+
+Below 12 columns an exact search finds the order with the fewest breaks, and a
+search for wiring then starts from it and never ends wider. Larger cells start
+from their repeated slices. Nets with more than four device diffusions (the
+rails, the dynamic node, a shared node such as G0 of the LUT) are set aside, and
+the columns that the remaining diffusion nets join form the slices, so that each
+leg of a wide OR is a slice of two columns. Slices with the same sequence of
+model, W, gate length and gate role (a gate net of the slice alone, or shared)
+repeat each other. The first of them gets its order from a short search, the
+rest take the same order, and they are laid side by side, each turned to share
+its end with the one before. The search then improves the whole row.
+
+The search is simulated annealing with a fixed number of moves, 1500 for every
+column, so its result depends on the seed alone. A move reverses a run of
+columns (which turns every finger in it and keeps their sharing), moves a run
+elsewhere, swaps two columns, turns one finger, moves a run next to a finger it
+can share with, or swaps the p fingers of two columns of one gate. One half
+pitch of width weighs 1000 against the wiring, and the temperature falls from
+500 to 0.5, so a move that adds a break is almost never taken while the wiring
+still settles. The best order seen is kept. The width it counts leaves out the
+moves for threshold implants, so the placer keeps the starting order where
+those moves would make the result wider.
+
+The generator retries a cell that does not route with seeds 2, 3 and 4. Seed 1
+weighs every net alike. Seed 2 of a cell below 12 columns keeps the exact order
+as it is, blind to wiring, because the router finished gaoi21 and gtglatch at
+drive 2 in that order and not in the orders of least wiring. Other seeds weigh
+each net's span by 1 to 3 at random, which gives another order of the same
+width. After that the generator adds an empty column, which keeps one site of
+free space between the contacts on its two sides. It goes to the boundary that
+the most nets cross, and among equals to the one where the cell widens least: a
+site where the diffusion breaks already, three sites where it is shared.
+
+The route report gives the lower bound that the cell is measured against: the
+width that the fuller row needs alone, with its edges, its gates and one break
+for every diffusion chain past the first. A row needs at least half as many
+chains as its diffusion graph (nets joined by fingers of one W and model) has
+nets of odd degree, and one for each part of that graph without any. In the run
+of ``make gentest`` at commit b7f5bfe the LUT4 test cell (92 devices) took 87
+sites against a bound of 84. The greedy order that the search replaced gave it
+114 sites (omber-gen at commit f387c81).
+
 Rails and taps
 --------------
 
