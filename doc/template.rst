@@ -110,8 +110,10 @@ every internal net within two columns, while the same chain with its first
 stage moved to the far end has the net after it span the cell.
 
 Below 12 columns an exact search finds the order with the fewest breaks, and a
-search for wiring then starts from it and never ends wider. Larger cells start
-from their repeated slices. Nets with more than four device diffusions (the
+search for wiring starts from it and never ends wider. Fewest breaks is not
+quite least width (a column with a finger in one row only still takes a gate
+pitch), so the search finds 15 sites for gdor4 at drive 1 where the exact order
+takes 17. Larger cells start from their repeated slices. Nets with more than four device diffusions (the
 rails, the dynamic node, a shared node such as G0 of the LUT) are set aside, and
 the columns that the remaining diffusion nets join form the slices, so that each
 leg of a wide OR is a slice of two columns. Slices with the same sequence of
@@ -131,12 +133,13 @@ still settles. The best order seen is kept. The width it counts leaves out the
 moves for threshold implants, so the placer keeps the starting order where
 those moves would make the result wider.
 
-The generator retries a cell that does not route with seeds 2, 3 and 4. Seed 1
-weighs every net alike. Seed 2 of a cell below 12 columns keeps the exact order
-as it is, blind to wiring, because the router finished gaoi21 and gtglatch at
-drive 2 in that order and not in the orders of least wiring. Other seeds weigh
-each net's span by 1 to 3 at random, which gives another order of the same
-width. After that the generator adds an empty column, which keeps one site of
+The generator retries a cell that does not route with seeds 2, 3 and 4. On the
+first try a small cell keeps the exact order where the search finds none
+narrower, blind to wiring as it is, because the library cells were
+characterised in it and the router finished gaoi21 and gtglatch at drive 2 in
+that order and not in the orders of least wiring. Seeds 1 and 2 weigh every net
+alike, and later seeds weigh each net's span by 1 to 3 at random, which gives
+another order of the same width. After that the generator adds an empty column, which keeps one site of
 free space between the contacts on its two sides. It goes to the boundary that
 the most nets cross, and among equals to the one where the cell widens least: a
 site where the diffusion breaks already, three sites where it is shared.

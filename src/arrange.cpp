@@ -648,28 +648,30 @@ std::vector<std::vector<std::vector<int>>> repeatedSlices(const Placement &place
 
 void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl, const PlaceOptions &options,
                     bool fromCurrent) {
-    // Seed 2 keeps a given order as it is. That is the exact order, blind to
-    // wiring, which the router has finished in cells where the orders of
-    // least wiring were left with open nets (gaoi21 and gtglatch at drive 2).
-    if (placement.columns.empty() || (fromCurrent && options.seed == 2)) return;
+    if (placement.columns.empty()) return;
     Problem problem(placement);
     std::mt19937 random(options.seed);
     Search search(problem, tmpl, options.split, random);
 
-    // Seed 1 weighs every net's span alike. Later seeds weigh each net by 1
-    // to 3, so that a retry gets another order of the same width.
-    if (options.seed != 1)
+    // Seeds 1 and 2 weigh every net's span alike. Later seeds weigh each net
+    // by 1 to 3, so that a retry gets another order of the same width.
+    if (options.seed > 2)
         for (auto &weight : problem.weight) weight = 1 + below(random, 3);
 
     std::vector<Slot> start = fromCurrent ? slotsOf(placement) : sliceSeed(placement, problem, search);
     long moves = kMovesPerColumn * static_cast<long>(start.size());
     std::vector<Slot> best = search.run(start, moves, true);
 
-    // The search does not see implant moves, so it keeps its start where those make it wider.
+    // The search does not see implant moves, so it keeps its start where those
+    // make it wider. Seed 1 also keeps a given start of equal width: that is
+    // the exact order, blind to wiring, which the library cells were
+    // characterised in and which the router finished where the orders of least
+    // wiring were left with open nets (gaoi21 and gtglatch at drive 2).
     Placement found = applied(placement, best);
     Placement first = applied(placement, start);
     int foundWidth = placedWidth(found, cell, tmpl), firstWidth = placedWidth(first, cell, tmpl);
-    bool better = foundWidth >= 0 && (firstWidth < 0 || foundWidth <= firstWidth);
+    bool keep = fromCurrent && options.seed == 1;
+    bool better = foundWidth >= 0 && (firstWidth < 0 || foundWidth < firstWidth || (!keep && foundWidth == firstWidth));
     placement = better ? found : first;
 }
 

@@ -24,8 +24,8 @@ ArrangeCost arrangeCost(const Placement &placement);
 
 // Orders and orients placement.columns, and may pair their fingers anew. With
 // fromCurrent the search starts from the present order and never ends wider,
-// and seed 2 leaves that order alone. Otherwise it starts from the repeated
-// slices of the cell.
+// and seed 1 keeps that order unless the search finds a narrower one.
+// Otherwise the search starts from the repeated slices of the cell.
 void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl, const PlaceOptions &options,
                     bool fromCurrent);
 

@@ -928,8 +928,8 @@ void searchSeeds() {
 }
 
 // Width first, then span plus the busiest boundary, each way round. On a
-// four-stage inverter chain the placement is the best of every order and
-// orientation, counted here one by one.
+// four-stage inverter chain the first search (seed 2 below the exact limit)
+// finds the best of every order and orientation, counted here one by one.
 void wiringCost() {
     ArrangeCost narrow{10, 500, 9}, wide{12, 0, 0};
     EXPECT(narrow < wide);
@@ -949,7 +949,9 @@ void wiringCost() {
     }
     text += ".ends\n";
     Cell cell = parseNetlist(text, "chain4", 1, kit());
-    Placement placement = place(cell, kit());
+    PlaceOptions searched;
+    searched.seed = 2;
+    Placement placement = place(cell, kit(), searched);
     ArrangeCost found = arrangeCost(placement);
 
     Placement trial = placement;
