@@ -149,7 +149,7 @@ width that the fuller row needs alone, with its edges, its gates and one break
 for every diffusion chain past the first. A row needs at least half as many
 chains as its diffusion graph (nets joined by fingers of one W and model) has
 nets of odd degree, and one for each part of that graph without any. In the run
-of ``make gentest`` at commit b7f5bfe the LUT4 test cell (92 devices) took 87
+of ``make gentest`` at commit 37ec817 the LUT4 test cell (92 devices) took 88
 sites against a bound of 84. The greedy order that the search replaced gave it
 114 sites (omber-gen at commit f387c81).
 
