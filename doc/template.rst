@@ -113,7 +113,8 @@ Below 12 columns an exact search finds the order with the fewest breaks, and a
 search for wiring starts from it and never ends wider. Fewest breaks is not
 quite least width (a column with a finger in one row only still takes a gate
 pitch), so the search finds 15 sites for gdor4 at drive 1 where the exact order
-takes 17. Larger cells start from their repeated slices. Nets with more than four device diffusions (the
+takes 17 (``make gentest`` at commit 37ec817, against omber-gen at f387c81).
+Larger cells start from their repeated slices. Nets with more than four device diffusions (the
 rails, the dynamic node, a shared node such as G0 of the LUT) are set aside, and
 the columns that the remaining diffusion nets join form the slices, so that each
 leg of a wide OR is a slice of two columns. Slices with the same sequence of
