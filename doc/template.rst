@@ -106,22 +106,23 @@ by its wiring. The wiring is the sum of the net spans plus 8 times the most nets
 that cross any one column boundary. A finger's diffusion nets count at the two
 sides of its column and its gate at the column, in half columns, and VPWR and
 VGND do not count. For example, an inverter chain placed stage by stage has
-every internal net within two columns, while the same chain with its first
-stage moved to the far end has the net after it span the cell.
+every internal net within two columns, while the same chain with its first stage
+moved to the far end has the net after it span the cell.
 
 Below 12 columns an exact search finds the order with the fewest breaks, and a
 search for wiring starts from it and never ends wider. Fewest breaks is not
 quite least width (a column with a finger in one row only still takes a gate
 pitch), so the search finds 15 sites for gdor4 at drive 1 where the exact order
 takes 17 (``make gentest`` at commit 37ec817, against omber-gen at f387c81).
-Larger cells start from their repeated slices. Nets with more than four device diffusions (the
-rails, the dynamic node, a shared node such as G0 of the LUT) are set aside, and
-the columns that the remaining diffusion nets join form the slices, so that each
-leg of a wide OR is a slice of two columns. Slices with the same sequence of
-model, W, gate length and gate role (a gate net of the slice alone, or shared)
-repeat each other. The first of them gets its order from a short search, the
-rest take the same order, and they are laid side by side, each turned to share
-its end with the one before. The search then improves the whole row.
+Larger cells start from their repeated slices. Nets with more than four device
+diffusions (the rails, the dynamic node, a shared node such as G0 of the LUT)
+are set aside, and the columns that the remaining diffusion nets join form the
+slices, so that each leg of a wide OR is a slice of two columns. Slices with the
+same sequence of model, W, gate length and gate role (a gate net of the slice
+alone, or shared) repeat each other. The first of them gets its order from a
+short search, the rest take the same order, and they are laid side by side, each
+turned to share its end with the one before. The search then improves the whole
+row.
 
 The search is simulated annealing with a fixed number of moves, 1500 for every
 column, so its result depends on the seed alone. A move reverses a run of
@@ -131,19 +132,20 @@ can share with, or swaps the p fingers of two columns of one gate. One half
 pitch of width weighs 1000 against the wiring, and the temperature falls from
 500 to 0.5, so a move that adds a break is almost never taken while the wiring
 still settles. The best order seen is kept. The width it counts leaves out the
-moves for threshold implants, so the placer keeps the starting order where
-those moves would make the result wider.
+moves for threshold implants, so the placer keeps the starting order where those
+moves would make the result wider.
 
 The generator retries a cell that does not route with seeds 2, 3 and 4. On the
 first try a small cell keeps the exact order where the search finds none
-narrower, blind to wiring as it is, because the library cells were
-characterised in it and the router finished gaoi21 and gtglatch at drive 2 in
-that order and not in the orders of least wiring. Seeds 1 and 2 weigh every net
-alike, and later seeds weigh each net's span by 1 to 3 at random, which gives
-another order of the same width. After that the generator adds an empty column, which keeps one site of
-free space between the contacts on its two sides. It goes to the boundary that
-the most nets cross, and among equals to the one where the cell widens least: a
-site where the diffusion breaks already, three sites where it is shared.
+narrower, blind to wiring as it is, because the library cells were characterised
+in it and the router finished gaoi21 and gtglatch at drive 2 in that order and
+not in the orders of least wiring. Seeds 1 and 2 weigh every net alike, and
+later seeds weigh each net's span by 1 to 3 at random, which gives another order
+of the same width. After that the generator adds an empty column, which keeps
+one site of free space between the contacts on its two sides. It goes to the
+boundary that the most nets cross, and among equals to the one where the cell
+widens least: a site where the diffusion breaks already, three sites where it is
+shared.
 
 The route report gives the lower bound that the cell is measured against: the
 width that the fuller row needs alone, with its edges, its gates and one break
