@@ -2,6 +2,7 @@
 #include "arrange.hpp"
 #include "check.hpp"
 #include "expr.hpp"
+#include "generate.hpp"
 #include "layout.hpp"
 #include "netlist.hpp"
 #include "place.hpp"
@@ -532,6 +533,37 @@ void inverterDrive1() {
     first.layout = layout;
     repeated.layout = second;
     EXPECT(routeReport(first) == routeReport(repeated));
+}
+
+// The TG MUX2 at drive 1 leaves a net open at its first width whatever the
+// seed, and routes once generate() adds an empty column.
+void retryRemovesOpen() {
+    Cell cell = readNetlist(kSource + "/tests/cases/generator/gmux2.sp", 1, kit());
+    Options options;
+    Retries one;
+    one.seeds = 1;
+    one.widths = 1;
+    Generated first = generate(cell, kit(), options, one);
+    EXPECT(!first.layout.routing.opens.empty());
+    EXPECT_EQ(first.placements, 1);
+    EXPECT_EQ(first.widths, 1);
+
+    Retries seedsOnly;
+    seedsOnly.widths = 1;
+    Generated seeds = generate(cell, kit(), options, seedsOnly);
+    EXPECT(!seeds.layout.routing.opens.empty());
+    EXPECT_EQ(seeds.placements, seedsOnly.seeds);
+
+    Generated retried = generate(cell, kit(), options);
+    EXPECT(retried.clean());
+    EXPECT_EQ(retried.widths, 2);
+    EXPECT(retried.placements > seedsOnly.seeds);
+    EXPECT(retried.layout.sites > first.layout.sites);
+    EXPECT(retried.lowerBound > 0 && retried.lowerBound <= retried.layout.sites);
+
+    Retries none;
+    none.seeds = 0;
+    EXPECT_ERROR(generate(cell, kit(), options, none), "at least one seed");
 }
 
 // The latch needs two diffusion breaks in each row. Placed so that the n and p
@@ -1439,6 +1471,7 @@ const check::Cases kCases = {
     {"search_bound_domino", searchBoundDomino},
     {"search_bound_inverters", searchBoundInverters},
     {"search_seeds", searchSeeds},
+    {"retry_removes_open", retryRemovesOpen},
     {"wiring_cost", wiringCost},
     {"empty_columns", emptyColumns},
     {"empty_column_layout", emptyColumnLayout},
