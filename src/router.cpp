@@ -4,7 +4,6 @@
 #include <cmath>
 #include <limits>
 #include <map>
-#include <queue>
 
 namespace omber {
 namespace {
@@ -47,6 +46,12 @@ public:
         columnTracks_.assign(columns_, 0);
         columnHistory_.assign(columns_, 0.0);
         treeStamp_.assign(size, 0);
+        columnOf_.resize(size);
+        rowOf_.resize(size);
+        for (int n = 0; n < static_cast<int>(size); ++n) {
+            columnOf_[n] = n % columns_;
+            rowOf_[n] = n / columns_;
+        }
         targetStamp_.assign(size, 0);
         size_t states = 5 * size;
         best_.assign(states, 0.0);
@@ -216,7 +221,7 @@ private:
     }
 
     struct Step {
-        double cost;
+        double cost, reached;   // estimated total, and cost so far
         int state;
         bool operator>(const Step &other) const { return cost > other.cost; }
     };
@@ -274,30 +279,33 @@ private:
             jHigh = std::max(jHigh, g.j);
         }
         auto estimate = [&](int s) {
-            GridNode g = node(s < nodes_ ? s : (s - nodes_) / 4);
-            int dx = g.i < iLow ? iLow - g.i : g.i > iHigh ? g.i - iHigh : 0;
-            int dy = g.j < jLow ? jLow - g.j : g.j > jHigh ? g.j - jHigh : 0;
+            int n = s < nodes_ ? s : (s - nodes_) >> 2;
+            int i = columnOf_[n], j = rowOf_[n];
+            int dx = i < iLow ? iLow - i : i > iHigh ? i - iHigh : 0;
+            int dy = j < jLow ? jLow - j : j > jHigh ? j - jHigh : 0;
             return dx * kStepX + dy * kStepY;
         };
-        heap_ = {};
+        heap_.clear();
         auto relax = [&](int from, int s, double cost, int via) {
             if (seen_[s] == generation_ && best_[s] <= cost + 1e-9) return;
             seen_[s] = generation_;
             best_[s] = cost;
             parent_[s] = from;
             lastVia_[s] = via;
-            heap_.push({cost + estimate(s), s});
+            heap_.push_back({cost + estimate(s), cost, s});
+            std::push_heap(heap_.begin(), heap_.end(), std::greater<Step>());
         };
         for (int n : sourceLi) relax(-1, n, 0, -1);
         for (int n : sourceMetal)
             for (int direction = 0; direction < 2; ++direction) relax(-1, metalState(n, direction, 1), 0, -1);
 
         while (!heap_.empty()) {
-            Step step = heap_.top();
-            heap_.pop();
+            std::pop_heap(heap_.begin(), heap_.end(), std::greater<Step>());
+            Step step = heap_.back();
+            heap_.pop_back();
             int s = step.state;
             double g = best_[s];
-            if (step.cost > g + estimate(s) + 1e-9) continue;
+            if (step.reached > g + 1e-9) continue;
             if (s < nodes_ && targetStamp_[s] == targetGeneration_) return s;
 
             if (s < nodes_) {
@@ -648,7 +656,8 @@ private:
     std::vector<double> best_;
     std::vector<int> parent_, lastVia_, seen_, treeStamp_, targetStamp_, targets_;
     int generation_ = 0, treeGeneration_ = 0, targetGeneration_ = 0;
-    std::priority_queue<Step, std::vector<Step>, std::greater<Step>> heap_;
+    std::vector<Step> heap_;
+    std::vector<int> columnOf_, rowOf_;
 };
 
 } // namespace
