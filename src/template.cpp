@@ -36,7 +36,8 @@ const std::vector<std::string> kRequired = {
     "licon.enc_poly_end", "licon.space_gate", "licon.poly_space_diff", "li1.width", "li1.enc_licon_end",
     "mcon.size", "met1.width", "met1.enc_mcon", "met1.enc_mcon_end", "vt.edge", "vt.default_n", "vt.default_p",
     "vt.enclose", "vt.merge", "vt.space", "vt.space_sd", "hvtp.width", "hvtp.space", "lvtn.width", "lvtn.space",
-    "lvt.space_hvtp", "poly.space_diff",
+    "lvt.space_hvtp", "poly.space_diff", "npc.enc_licon", "npc.space",
+    "licon.poly_space_pdiff",
 };
 
 // bands that must not be empty or reversed, as lower key, upper key and whether they may be equal

@@ -830,7 +830,7 @@ const std::vector<std::string> kPositiveKeys = {
     "nwell.space", "poly.width", "poly.space", "poly.space_diff", "licon.size", "licon.space", "licon.space_gate",
     "licon.poly_space_diff", "li1.width", "li1.space", "li1.area", "mcon.size", "mcon.space", "met1.width",
     "met1.space", "met1.area", "hvtp.width", "hvtp.space", "lvtn.width", "lvtn.space", "vt.space", "vt.space_sd",
-    "lvt.space_hvtp",
+    "lvt.space_hvtp", "npc.space", "licon.poly_space_pdiff",
 };
 const std::vector<std::string> kLengthKeys = {
     "met1.offset", "li1.offset", "met2.offset", "signal.ymin", "signal.ymax", "ndiff.ymin", "ndiff.ymax",
