@@ -68,6 +68,14 @@ public:
         return layout_;
     }
 
+    // The pad search alone, on the pads of columns first to last. Returns the
+    // column of the deepest pad that found no height, or -1 when every pad has one.
+    int padFailure(size_t first, size_t last) {
+        collectNets();
+        fixStacks();
+        return placePolyContacts(false, first, last);
+    }
+
 private:
     int netIndex(const std::string &net) {
         auto found = index_.find(net);
@@ -153,7 +161,7 @@ private:
         return true;
     }
 
-    // diffusion tops and bottoms that a poly contact at x must keep licon.14 from
+    // diffusion tops and bottoms that a poly contact at x must keep licon.14 and licon.9 from
     std::pair<Coord, Coord> diffusionNear(Coord x, Coord reach) const {
         Coord nTop = std::numeric_limits<Coord>::min(), pBottom = std::numeric_limits<Coord>::max();
         for (const auto &column : placement_.columns)
@@ -171,16 +179,38 @@ private:
 
     Coord diffEnd() const { return tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_diff"); }
 
-    Coord padHalfWidth(const Column &column) const {
+    // fingers that a pad in this row serves
+    std::vector<int> padFingers(const Column &column, char row) const {
+        std::vector<int> fingers;
+        if (column.n >= 0 && row != 'p') fingers.push_back(column.n);
+        if (column.p >= 0 && row != 'n') fingers.push_back(column.p);
+        return fingers;
+    }
+
+    Coord padHalfWidth(const Column &column, char row) const {
         Coord half = tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_poly_end");
-        for (int f : {column.n, column.p})
-            if (f >= 0) half = std::max(half, placement_.fingers[f].l / 2);
+        for (int f : padFingers(column, row)) half = std::max(half, placement_.fingers[f].l / 2);
         return half;
     }
 
-    Rect padBox(const Column &column, Coord y) const {
-        Coord halfY = tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_poly");
-        return around(grid_.x(column.position), y, padHalfWidth(column), halfY);
+    Coord padHalfHeight() const { return tmpl_.units("licon.size") / 2 + tmpl_.units("licon.enc_poly"); }
+
+    Rect padBox(const Column &column, char row, Coord y) const {
+        return around(grid_.x(column.position), y, padHalfWidth(column, row), padHalfHeight());
+    }
+
+    // vertical poly from the served fingers' diffusion to the pad
+    Rect connectorBox(const Column &column, char row, Coord y) const {
+        Coord low = y - padHalfHeight(), high = y + padHalfHeight();
+        Coord narrow = std::numeric_limits<Coord>::max();
+        for (int f : padFingers(column, row)) {
+            const Finger &finger = placement_.fingers[f];
+            narrow = std::min(narrow, finger.l / 2);
+            if (finger.row == 'n') low = std::min(low, tmpl_.units("ndiff.ymin") + finger.w);
+            else high = std::max(high, tmpl_.units("pdiff.ymax") - finger.w);
+        }
+        Coord x = grid_.x(column.position);
+        return {x - narrow, low, x + narrow, high};
     }
 
     // li1 over a poly contact reaches past the licon sideways (li.5)
@@ -203,13 +233,16 @@ private:
     }
 
     // Same-net pads in neighbouring columns are either joined by one bar or kept
-    // poly.2 apart, and every bar keeps poly.2 from the pads and bars of other
-    // nets. A pad whose bar would not fit is staggered, and li1 joins the two.
-    // Heights are tried nearest the channel centre first, column by column, and
-    // a column that finds no height sends the search back to the one before.
-    void placePolyContacts() {
+    // poly.2 apart, and every bar keeps poly.2 from the pads, bars and
+    // connectors of other nets. A pad whose bar would not fit is staggered, and
+    // li1 joins the two. A split column has two pads, the n pad below the p
+    // pad, each of its own net. Heights are tried nearest the channel centre
+    // first, pad by pad, and a pad that finds no height sends the search back to
+    // the one before.
+    int placePolyContacts(bool strict = true, size_t first = 0, size_t last = std::numeric_limits<size_t>::max()) {
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord keep = tmpl_.units("licon.poly_space_diff");
+        Coord keepP = std::max(keep, tmpl_.units("licon.poly_space_pdiff"));
         Coord polySpace = tmpl_.units("poly.space");
         Coord diffSpace = tmpl_.units("poly.space_diff");
         Coord liSpace = tmpl_.units("li1.space");
@@ -217,7 +250,39 @@ private:
         int home = static_cast<int>(std::lround(toUnits(middle) / static_cast<double>(grid_.dy)));
         std::vector<Rect> diffusion = diffusionBoxes();
         const auto &columns = placement_.columns;
-        size_t count = columns.size();
+
+        struct Pad {
+            size_t column;
+            char row;
+            std::string net;
+            int i;
+        };
+        std::vector<Pad> pads;
+        for (size_t c = first; c < columns.size() && c <= last; ++c) {
+            const Column &column = columns[c];
+            if (column.split) {
+                pads.push_back({c, 'n', gateNet(placement_, column, 'n'), column.position});
+                pads.push_back({c, 'p', gateNet(placement_, column, 'p'), column.position});
+            } else {
+                pads.push_back({c, 'b', column.gate, column.position});
+            }
+        }
+        size_t count = pads.size();
+
+        // Magic bridges NPC between pads on a diagonal closer than npc.2, and a
+        // bridge can come within npc.2 of a third pad. Pads of split columns
+        // and of their neighbours keep npc.2 on the diagonal.
+        Coord npcHalf = halfLicon + tmpl_.units("npc.enc_licon");
+        Coord npcSpace = tmpl_.units("npc.space");
+        auto npcGap = [&](const Pad &a, Coord ya, const Pad &b, Coord yb) {
+            return boxGap(around(grid_.x(a.i), ya, npcHalf, npcHalf), around(grid_.x(b.i), yb, npcHalf, npcHalf));
+        };
+        std::vector<bool> nearSplit(columns.size(), false);
+        for (size_t c = 0; c < columns.size(); ++c)
+            for (size_t s = 0; s < columns.size(); ++s)
+                if (columns[s].split &&
+                    std::abs(grid_.x(columns[c].position) - grid_.x(columns[s].position)) - 2 * npcHalf < npcSpace)
+                    nearSplit[c] = true;
 
         std::vector<int> order(rows_);
         for (int j = 0; j < rows_; ++j) order[j] = j;
@@ -225,100 +290,135 @@ private:
 
         // heights that keep licon.14 to the diffusion and sit clear of other nets' contacts
         std::vector<std::vector<int>> candidates(count);
-        for (size_t c = 0; c < count; ++c) {
-            int i = columns[c].position;
-            auto [nTop, pBottom] = diffusionNear(grid_.x(i), halfLicon + keep);
+        for (size_t k = 0; k < count; ++k) {
+            auto [nTop, pBottom] = diffusionNear(grid_.x(pads[k].i), halfLicon + keepP);
             for (int j : order) {
                 Coord y = grid_.y(j);
                 if (nTop != std::numeric_limits<Coord>::min() && y - halfLicon < nTop + keep) continue;
-                if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keep) continue;
-                if (clearFor(columns[c].gate, i, j)) candidates[c].push_back(j);
+                if (pBottom != std::numeric_limits<Coord>::max() && y + halfLicon > pBottom - keepP) continue;
+                if (clearFor(pads[k].net, pads[k].i, j)) candidates[k].push_back(j);
             }
         }
 
         std::vector<size_t> pick(count, 0);
-        std::vector<size_t> mark(count + 1, 0);   // shapes placed before each column
+        std::vector<size_t> mark(count + 1, 0);   // shapes placed before each pad
         std::vector<std::vector<Rect>> bars(count);
-        std::vector<std::vector<size_t>> bridges(count);   // earlier columns joined on li1
+        std::vector<std::vector<size_t>> bridges(count);   // earlier pads joined on li1
         std::vector<NetShape> shapes, liShapes;
+
+        // Poly of one net that is not joined to the new pad, connector or bars,
+        // directly or through other shapes, must keep poly.2 from them as well.
+        auto joinsOrKeeps = [&](const std::vector<Rect> &group, const std::string &net) {
+            std::vector<bool> joined(shapes.size(), false);
+            std::vector<Rect> reached = group;
+            for (size_t next = 0; next < reached.size(); ++next)
+                for (size_t m = 0; m < shapes.size(); ++m)
+                    if (!joined[m] && shapes[m].net == net && boxGap(reached[next], shapes[m].box) <= 0) {
+                        joined[m] = true;
+                        reached.push_back(shapes[m].box);
+                    }
+            for (size_t m = 0; m < shapes.size(); ++m) {
+                if (shapes[m].net != net || joined[m]) continue;
+                for (const auto &box : group) {
+                    Coord gap = boxGap(box, shapes[m].box);
+                    if (gap > 0 && gap < polySpace) return false;
+                }
+            }
+            return true;
+        };
         size_t deepest = 0;
         long steps = 0;
-        size_t c = 0;
-        auto heightOf = [&](size_t k) { return grid_.y(candidates[k][pick[k]]); };
-        while (c < count) {
-            if (++steps > kPadSteps)
+        size_t k = 0;
+        auto heightOf = [&](size_t m) { return grid_.y(candidates[m][pick[m]]); };
+        while (k < count) {
+            if (++steps > kPadSteps) {
+                if (!strict) return static_cast<int>(pads[std::max(deepest, k)].column);
                 fail(cell_.name + ": no poly contact heights found in " + std::to_string(kPadSteps) + " steps");
-            shapes.resize(mark[c]);
-            liShapes.resize(c);
-            const Column &column = columns[c];
+            }
+            shapes.resize(mark[k]);
+            liShapes.resize(k);
+            const Pad &pad = pads[k];
+            const Column &column = columns[pad.column];
             bool placed = false;
-            for (; pick[c] < candidates[c].size(); ++pick[c]) {
-                Coord y = heightOf(c);
-                Rect pad = padBox(column, y);
+            for (; pick[k] < candidates[k].size(); ++pick[k]) {
+                Coord y = heightOf(k);
+                if (pad.row == 'p' && y <= heightOf(k - 1)) continue;
+                Rect box = padBox(column, pad.row, y);
                 Rect li = liPadBox(column, y);
-                if (!keepsSpace(pad, column.gate, shapes, polySpace)) continue;
-                if (!keepsSpace(li, column.gate, liShapes, liSpace)) continue;
+                Rect connector = connectorBox(column, pad.row, y);
+                if (!keepsSpace(box, pad.net, shapes, polySpace)) continue;
+                if (!keepsSpace(connector, pad.net, shapes, polySpace)) continue;
+                if (!keepsSpace(li, pad.net, liShapes, liSpace)) continue;
                 bool fits = true;
-                bars[c].clear();
-                bridges[c].clear();
-                for (size_t d = 0; d < c && fits; ++d) {
-                    if (columns[d].gate != column.gate) continue;
+                bars[k].clear();
+                bridges[k].clear();
+                for (size_t d = 0; d < k && fits; ++d) {
+                    if ((nearSplit[pad.column] || nearSplit[pads[d].column]) && pads[d].i != pad.i &&
+                        heightOf(d) != y && npcGap(pad, y, pads[d], heightOf(d)) < npcSpace)
+                        fits = false;
+                    if (pads[d].net != pad.net) continue;
 
                     // li1 pads of one net closer than li.3 must be one shape
                     if (boxGap(li, liShapes[d].box) < liSpace) {
-                        int between = (columns[d].position + column.position) / 2;
-                        fits = heightOf(d) == y && column.position - columns[d].position == 2 &&
-                               clearFor(column.gate, between, candidates[c][pick[c]]);
-                        bridges[c].push_back(d);
+                        int between = (pads[d].i + pad.i) / 2;
+                        fits = heightOf(d) == y && pad.i - pads[d].i == 2 &&
+                               clearFor(pad.net, between, candidates[k][pick[k]]);
+                        bridges[k].push_back(d);
                     }
-                    Rect otherPad = padBox(columns[d], heightOf(d));
-                    if (boxGap(pad, otherPad) >= polySpace) continue;
-                    Rect bar = hull(pad, otherPad);
-                    if (!keepsSpace(bar, column.gate, shapes, polySpace)) fits = false;
-                    for (const auto &box : diffusion)
-                        if (boxGap(bar, box) < diffSpace) fits = false;
-                    bars[c].push_back(bar);
+                    Rect otherPad = padBox(columns[pads[d].column], pads[d].row, heightOf(d));
+                    if (boxGap(box, otherPad) >= polySpace) continue;
+                    Rect bar = hull(box, otherPad);
+                    if (!keepsSpace(bar, pad.net, shapes, polySpace)) fits = false;
+                    for (const auto &diff : diffusion)
+                        if (boxGap(bar, diff) < diffSpace) fits = false;
+                    bars[k].push_back(bar);
                 }
-                if (fits) {
+                std::vector<Rect> group = {box, connector};
+                group.insert(group.end(), bars[k].begin(), bars[k].end());
+                if (fits && joinsOrKeeps(group, pad.net)) {
                     placed = true;
                     break;
                 }
             }
             if (placed) {
-                shapes.push_back({padBox(column, heightOf(c)), column.gate});
-                for (const auto &bar : bars[c]) shapes.push_back({bar, column.gate});
-                liShapes.push_back({liPadBox(column, heightOf(c)), column.gate});
-                mark[c + 1] = shapes.size();
-                ++c;
-                if (c < count) pick[c] = 0;
+                Coord y = heightOf(k);
+                shapes.push_back({padBox(column, pad.row, y), pad.net});
+                shapes.push_back({connectorBox(column, pad.row, y), pad.net});
+                for (const auto &bar : bars[k]) shapes.push_back({bar, pad.net});
+                liShapes.push_back({liPadBox(column, y), pad.net});
+                mark[k + 1] = shapes.size();
+                ++k;
+                if (k < count) pick[k] = 0;
                 continue;
             }
-            deepest = std::max(deepest, c);
-            if (c == 0)
-                fail(cell_.name + ": no room for the poly contact of " + columns[deepest].gate + " at x = " +
-                     std::to_string(toUm(grid_.x(columns[deepest].position))) + " um");
-            pick[c] = 0;
-            --c;
-            ++pick[c];
+            deepest = std::max(deepest, k);
+            if (k == 0 && !strict) return static_cast<int>(pads[deepest].column);
+            if (k == 0)
+                fail(cell_.name + ": no room for the poly contact of " + pads[deepest].net + " at x = " +
+                     std::to_string(toUm(grid_.x(pads[deepest].i))) + " um");
+            pick[k] = 0;
+            --k;
+            ++pick[k];
         }
 
         // bridged pads become one terminal with the node between them
         std::vector<size_t> group(count);
-        for (size_t k = 0; k < count; ++k) group[k] = k;
-        std::function<size_t(size_t)> root = [&](size_t k) { return group[k] == k ? k : group[k] = root(group[k]); };
-        for (size_t k = 0; k < count; ++k)
-            for (size_t d : bridges[k]) group[root(k)] = root(d);
+        for (size_t m = 0; m < count; ++m) group[m] = m;
+        std::function<size_t(size_t)> root = [&](size_t m) { return group[m] == m ? m : group[m] = root(group[m]); };
+        for (size_t m = 0; m < count; ++m)
+            for (size_t d : bridges[m]) group[root(m)] = root(d);
         std::map<size_t, std::vector<GridNode>> terminals;
-        for (size_t k = 0; k < count; ++k) {
-            int j = candidates[k][pick[k]];
-            placement_.polyContacts.push_back({static_cast<int>(k), columns[k].gate, grid_.y(j)});
-            for (const auto &bar : bars[k])
-                placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, columns[k].gate});
-            auto &nodes = terminals[root(k)];
-            nodes.push_back({columns[k].position, j});
-            for (size_t d : bridges[k]) nodes.push_back({(columns[k].position + columns[d].position) / 2, j});
+        for (size_t m = 0; m < count; ++m) {
+            int j = candidates[m][pick[m]];
+            placement_.polyContacts.push_back({static_cast<int>(pads[m].column), pads[m].net, grid_.y(j), pads[m].row});
+            for (const auto &bar : bars[m])
+                placement_.polyBars.push_back({bar.x1, bar.y1, bar.x2, bar.y2, pads[m].net});
+            auto &nodes = terminals[root(m)];
+            nodes.push_back({pads[m].i, j});
+            for (size_t d : bridges[m]) nodes.push_back({(pads[m].i + pads[d].i) / 2, j});
         }
-        for (const auto &[first, nodes] : terminals) addTerminal(columns[first].gate, nodes);
+        for (const auto &[first, nodes] : terminals) addTerminal(pads[first].net, nodes);
+        return -1;
     }
 
     void routeCell() {
@@ -352,14 +452,10 @@ private:
     void drawDevices() {
         Coord endcap = tmpl_.units("poly.endcap");
         Coord halfLicon = tmpl_.units("licon.size") / 2;
-        Coord padHalfY = halfLicon + tmpl_.units("licon.enc_poly");
 
         for (size_t c = 0; c < placement_.columns.size(); ++c) {
             const Column &column = placement_.columns[c];
             Coord x = grid_.x(column.position);
-            const PolyContact &contact = placement_.polyContacts[c];
-            Coord polyLow = contact.y - padHalfY, polyHigh = contact.y + padHalfY;
-            Coord narrow = std::numeric_limits<Coord>::max();
             for (int f : {column.n, column.p}) {
                 if (f < 0) continue;
                 const Finger &finger = placement_.fingers[f];
@@ -367,7 +463,6 @@ private:
                 Coord bottom = finger.row == 'n' ? tmpl_.units("ndiff.ymin") : tmpl_.units("pdiff.ymax") - finger.w;
                 Coord top = bottom + finger.w;
                 Coord halfL = finger.l / 2;
-                narrow = std::min(narrow, halfL);
                 std::string diff = finger.row == 'n' ? "ndiff" : "pdiff";
                 Coord left = (column.position - column.span) * grid_.dx - diffEnd();
                 Coord right = (column.position + column.span) * grid_.dx + diffEnd();
@@ -376,16 +471,18 @@ private:
                 layout_.add(magicDevice(finger.model), {x - halfL, bottom, x + halfL, top});
                 layout_.add("poly", {x - halfL, bottom - endcap, x + halfL, bottom});
                 layout_.add("poly", {x - halfL, top, x + halfL, top + endcap});
-                polyLow = std::min(polyLow, finger.row == 'n' ? top : contact.y);
-                polyHigh = std::max(polyHigh, finger.row == 'n' ? contact.y : bottom);
             }
-            // connector between the rows and the contact pad
-            layout_.add("poly", {x - narrow, polyLow, x + narrow, polyHigh});
-            layout_.add("poly", padBox(column, contact.y));
-            layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
 
-            // li1 reaches past the contact sideways (li.5); the spacing halo keeps both sides free
-            layout_.add("locali", liPadBox(column, contact.y));
+            // connector from the diffusion to each pad of the column
+            for (const auto &contact : placement_.polyContacts) {
+                if (contact.column != static_cast<int>(c)) continue;
+                layout_.add("poly", connectorBox(column, contact.row, contact.y));
+                layout_.add("poly", padBox(column, contact.row, contact.y));
+                layout_.add("polycont", around(x, contact.y, halfLicon, halfLicon));
+
+                // li1 reaches past the contact sideways (li.5); the spacing halo keeps both sides free
+                layout_.add("locali", liPadBox(column, contact.y));
+            }
         }
         for (const auto &bar : placement_.polyBars) layout_.add("poly", {bar.x1, bar.y1, bar.x2, bar.y2});
 
@@ -522,6 +619,14 @@ bool keepsSpace(const Rect &box, const std::string &net, const std::vector<NetSh
     for (const auto &shape : shapes)
         if (shape.net != net && boxGap(box, shape.box) < space) return false;
     return true;
+}
+
+int padFailure(const Cell &cell, const Placement &placement, const Template &tmpl, size_t first, size_t last) {
+    Placement copy = placement;
+    copy.polyContacts.clear();
+    copy.polyBars.clear();
+    Builder builder(cell, copy, tmpl, Options{});
+    return builder.padFailure(first, last);
 }
 
 Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options) {

@@ -2,6 +2,7 @@
 #include "netlist.hpp"
 #include "place.hpp"
 #include "router.hpp"
+#include <limits>
 #include <map>
 #include <string>
 #include <vector>
@@ -36,6 +37,12 @@ struct Options {
 };
 
 Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options);
+
+// Column of the deepest poly contact that build's pad search finds no height
+// for, or -1 when every pad has one. The search can be kept to the pads of
+// columns first to last.
+int padFailure(const Cell &cell, const Placement &placement, const Template &tmpl, size_t first = 0,
+               size_t last = std::numeric_limits<size_t>::max());
 
 // Gap between two boxes as a spacing rule sees it: the larger of the x and y
 // gaps, negative where they overlap on both axes.

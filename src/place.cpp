@@ -1,4 +1,5 @@
 #include "place.hpp"
+#include "layout.hpp"
 #include <algorithm>
 #include <cmath>
 #include <limits>
@@ -388,11 +389,47 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
     placement.widthHalfPitches = width;
 }
 
-Placement place(Cell &cell, const Template &tmpl) {
-    Placement placement;
-    placement.fingers = foldDevices(cell, tmpl);
+std::string gateNet(const Placement &placement, const Column &column, char row) {
+    if (row != 'n' && row != 'p') fail("gateNet: row must be n or p, not '" + std::string(1, row) + "'");
+    if (row == 'p' && column.split) return placement.fingers.at(column.p).gate;
+    return column.gate;
+}
 
-    // pair n and p fingers on one gate net into columns
+static Coord floorDiv(Coord a, Coord b) { return a / b - (a % b != 0 && (a < 0) != (b < 0)); }
+static Coord ceilDiv(Coord a, Coord b) { return -floorDiv(-a, b); }
+
+bool splitFits(const Finger &n, const Finger &p, const Template &tmpl) {
+    if (n.row != 'n' || p.row != 'p') fail("splitFits: wants an n finger and a p finger, in that order");
+    Coord dy = toUnits(tmpl.um("met1.pitch") / 2);
+    Coord halfLicon = tmpl.units("licon.size") / 2;
+    Coord keep = tmpl.units("licon.poly_space_diff");
+    Coord keepP = std::max(keep, tmpl.units("licon.poly_space_pdiff"));
+    Coord nTop = tmpl.units("ndiff.ymin") + n.w;
+    Coord pBottom = tmpl.units("pdiff.ymax") - p.w;
+
+    // lowest n pad and highest p pad that keep licon.14, and licon.9 to the p diffusion
+    Coord lowest = ceilDiv(nTop + keep + halfLicon, dy);
+    Coord highest = floorDiv(pBottom - keepP - halfLicon, dy);
+
+    // rows between the two pads for poly.2, and for li.3 between their li1
+    Coord padHeight = 2 * (halfLicon + tmpl.units("licon.enc_poly"));
+    Coord steps = std::max(ceilDiv(padHeight + tmpl.units("poly.space"), dy),
+                           ceilDiv(tmpl.units("li1.width") + tmpl.units("li1.space"), dy));
+    return highest - lowest >= steps;
+}
+
+namespace {
+
+int sharedDiffusion(const Finger &a, const Finger &b) {
+    int count = 0;
+    for (const auto &net : std::set<std::string>{a.left, a.right})
+        if (net == b.left || net == b.right) ++count;
+    return count;
+}
+
+// n and p fingers on one gate net share a column
+std::vector<Column> pairByGate(const Placement &placement) {
+    std::vector<Column> columns;
     std::vector<std::string> gates;
     std::map<std::string, std::vector<int>> nByGate, pByGate;
     for (size_t f = 0; f < placement.fingers.size(); ++f) {
@@ -410,24 +447,76 @@ Placement place(Cell &cell, const Template &tmpl) {
             column.p = k < ps.size() ? ps[k] : -1;
             for (int f : {column.n, column.p})
                 if (f >= 0) column.span = std::max(column.span, placement.fingers[f].span);
-            placement.columns.push_back(column);
+            columns.push_back(column);
         }
     }
+    return columns;
+}
 
-    // order for diffusion sharing
-    placement.exactOrder = static_cast<int>(placement.columns.size()) < kExactLimit;
-    Order order = placement.exactOrder ? exactOrder(placement) : heuristicOrder(placement);
-    std::vector<Column> ordered;
-    for (size_t k = 0; k < order.columns.size(); ++k) {
-        Column column = placement.columns[order.columns[k]];
-        if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
-        if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
-        ordered.push_back(column);
+// Leftover n-only and p-only columns become split columns, partners that share
+// both diffusion nets first, then one, then any in order.
+void joinSplitColumns(Placement &placement, const Template &tmpl, const std::set<int> &whole) {
+    std::vector<size_t> nOnly, pOnly;
+    for (size_t c = 0; c < placement.columns.size(); ++c) {
+        const Column &column = placement.columns[c];
+        if (column.n >= 0 && column.p < 0) nOnly.push_back(c);
+        if (column.p >= 0 && column.n < 0) pOnly.push_back(c);
     }
-    placement.columns = ordered;
-    positionColumns(placement, tmpl, cell);
+    std::vector<bool> gone(placement.columns.size(), false);
+    for (int wanted : {2, 1, 0})
+        for (size_t a : nOnly) {
+            Column &column = placement.columns[a];
+            if (column.p >= 0) continue;
+            const Finger &n = placement.fingers[column.n];
+            for (size_t b : pOnly) {
+                if (gone[b]) continue;
+                const Column &other = placement.columns[b];
+                const Finger &p = placement.fingers[other.p];
+                if (wanted > 0 && sharedDiffusion(n, p) != wanted) continue;
+                if (whole.count(column.n) || whole.count(other.p)) continue;
+                if (!splitFits(n, p, tmpl) || !vtProblem(n, 0, p, 0, tmpl).empty()) continue;
+                column.p = other.p;
+                column.span = std::max(column.span, other.span);
+                column.split = true;
+                gone[b] = true;
+                break;
+            }
+        }
+    std::vector<Column> kept;
+    for (size_t c = 0; c < placement.columns.size(); ++c)
+        if (!gone[c]) kept.push_back(placement.columns[c]);
+    placement.columns = kept;
+}
 
-    // diffusion contact sites
+// Two neighbouring split columns put four pads in one stretch of channel, more
+// than it holds unless both rows' gates match. Of such a pair, the one whose
+// fingers share fewer diffusion nets is returned.
+const Column *crowdedSplit(const Placement &placement, const Template &tmpl) {
+    Coord half = toUnits(tmpl.um("gate.pitch") / 2);
+    Coord padHalf = tmpl.units("licon.size") / 2 + tmpl.units("licon.enc_poly_end");
+    auto padHalfWidth = [&](const Column &column) {
+        Coord widest = padHalf;
+        for (int f : {column.n, column.p})
+            if (f >= 0) widest = std::max(widest, placement.fingers[f].l / 2);
+        return widest;
+    };
+    const auto &columns = placement.columns;
+    for (size_t c = 1; c < columns.size(); ++c) {
+        const Column &left = columns[c - 1], &right = columns[c];
+        if (!left.split || !right.split) continue;
+        Coord gap = (right.position - left.position) * half - padHalfWidth(left) - padHalfWidth(right);
+        if (gap >= tmpl.units("poly.space")) continue;
+        if (left.gate == right.gate && gateNet(placement, left, 'p') == gateNet(placement, right, 'p')) continue;
+        auto shared = [&](const Column &column) {
+            return sharedDiffusion(placement.fingers[column.n], placement.fingers[column.p]);
+        };
+        return shared(right) <= shared(left) ? &right : &left;
+    }
+    return nullptr;
+}
+
+// diffusion contact sites
+void placeDiffusionContacts(Placement &placement, const Template &tmpl, const Cell &cell) {
     struct Site {
         std::string net;
         Coord bottom = std::numeric_limits<Coord>::max(), top = std::numeric_limits<Coord>::min();
@@ -451,7 +540,10 @@ Placement place(Cell &cell, const Template &tmpl) {
                 site.top = std::max(site.top, bottom + finger.w);
             }
         }
-    for (const auto &column : placement.columns) ++uses[column.gate];
+    for (const auto &column : placement.columns) {
+        ++uses[column.gate];
+        if (column.split) ++uses[gateNet(placement, column, 'p')];
+    }
 
     // licon stacks keep out of the channel nodes so that li1 can cross there
     Coord pitch = toUnits(tmpl.um("met1.pitch") / 2);
@@ -487,6 +579,69 @@ Placement place(Cell &cell, const Template &tmpl) {
         Coord start = low + (high - low - total) / 2;
         for (int k = 0; k < count; ++k) stack.centres.push_back(start + licon / 2 + k * (licon + space));
         placement.contacts.push_back(stack);
+    }
+}
+
+// the split column nearest a column, preferring one whose fingers share fewer diffusion nets
+const Column *nearestSplit(const Placement &placement, int near) {
+    const Column *best = nullptr;
+    int position = placement.columns.at(near).position;
+    auto score = [&](const Column &column) {
+        return std::make_pair(std::abs(column.position - position),
+                              sharedDiffusion(placement.fingers[column.n], placement.fingers[column.p]));
+    };
+    for (const auto &column : placement.columns)
+        if (column.split && (!best || score(column) <= score(*best))) best = &column;
+    return best;
+}
+
+} // namespace
+
+Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
+    Placement placement;
+    const std::vector<Finger> folded = foldDevices(cell, tmpl);
+
+    // A split column that leaves a neighbour's pads no room is undone, and the
+    // columns are paired and ordered again with its two fingers kept whole.
+    std::set<int> whole;
+    for (;;) {
+        placement.fingers = folded;
+        placement.columns = pairByGate(placement);
+        if (options.splitColumns) joinSplitColumns(placement, tmpl, whole);
+
+        // order for diffusion sharing
+        placement.exactOrder = static_cast<int>(placement.columns.size()) < kExactLimit;
+        Order order = placement.exactOrder ? exactOrder(placement) : heuristicOrder(placement);
+        std::vector<Column> ordered;
+        for (size_t k = 0; k < order.columns.size(); ++k) {
+            Column column = placement.columns[order.columns[k]];
+            if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
+            if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
+            ordered.push_back(column);
+        }
+        placement.columns = ordered;
+        positionColumns(placement, tmpl, cell);
+        placement.contacts.clear();
+        placeDiffusionContacts(placement, tmpl, cell);
+
+        bool anySplit = std::any_of(placement.columns.begin(), placement.columns.end(),
+                                    [](const Column &column) { return column.split; });
+        if (!anySplit) break;
+        const Column *crowded = crowdedSplit(placement, tmpl);
+
+        // the pads of each split column and two columns either side, quicker to refute than the whole cell
+        for (size_t c = 0; c < placement.columns.size() && !crowded; ++c) {
+            if (!placement.columns[c].split) continue;
+            if (padFailure(cell, placement, tmpl, c < 2 ? 0 : c - 2, c + 2) >= 0) crowded = &placement.columns[c];
+        }
+        if (!crowded) {
+            int failed = padFailure(cell, placement, tmpl);
+            if (failed < 0) break;
+            crowded = nearestSplit(placement, failed);
+            if (!crowded) break;
+        }
+        whole.insert(crowded->n);
+        whole.insert(crowded->p);
     }
     return placement;
 }

@@ -17,11 +17,14 @@ struct Finger {
     int span = 1;        // 1, or 2 for L of 0.35 um and more
 };
 
+// A split column holds an n and a p gate of different nets, with the poly cut
+// in the channel. Its gate is the n finger's, and the p finger keeps its own.
 struct Column {
     int n = -1, p = -1;  // finger indices
     std::string gate;
     int span = 1;
     int position = 0;    // gate centre, in half pitches
+    bool split = false;
 };
 
 struct ContactStack {
@@ -32,10 +35,12 @@ struct ContactStack {
     Coord diffBottom = 0, diffTop = 0;
 };
 
+// 'b' serves both fingers of the column; 'n' or 'p' one finger of a split column
 struct PolyContact {
     int column = -1;
     std::string net;
     Coord y = 0;         // licon centre
+    char row = 'b';
 };
 
 // poly joining two pads of one gate net
@@ -55,7 +60,19 @@ struct Placement {
     bool exactOrder = true;
 };
 
-Placement place(Cell &cell, const Template &tmpl);
+struct PlaceOptions {
+    bool splitColumns = true;
+};
+
+Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options = {});
+
+// gate net of the n or p finger of a column
+std::string gateNet(const Placement &placement, const Column &column, char row);
+
+// Whether the two pads of a split column and the poly cut between them can fit
+// between these two fingers' diffusion on the row grid. Neighbouring columns'
+// diffusion is left to the pad search.
+bool splitFits(const Finger &n, const Finger &p, const Template &tmpl);
 
 // Exposed for tests
 std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);
