@@ -533,7 +533,19 @@ size_t checkPads(const std::string &netlist, double drive) {
     Cell cell = readNetlist(netlist, drive, kit());
     Placement placement = place(cell, kit());
     Layout layout = build(cell, placement, kit(), Options{});
-    EXPECT_EQ(placement.polyContacts.size(), placement.columns.size());
+
+    // one pad a column, two in a split column with the n pad below the p pad
+    std::vector<std::string> rows(placement.columns.size());
+    std::vector<Coord> heights(placement.columns.size() * 2, -1);
+    for (const auto &contact : placement.polyContacts) {
+        rows.at(contact.column) += contact.row;
+        heights.at(contact.column * 2 + (contact.row == 'p')) = contact.y;
+    }
+    for (size_t c = 0; c < placement.columns.size(); ++c) {
+        const Column &column = placement.columns[c];
+        EXPECT_EQ(rows[c], std::string(column.split ? "np" : "b"));
+        if (column.split) EXPECT(heights[c * 2] < heights[c * 2 + 1]);
+    }
 
     std::vector<NetShape> pads, shapes;
     for (const auto &contact : placement.polyContacts) {
@@ -625,6 +637,208 @@ Template withValue(const std::string &key, const std::string &value) {
     Template changed = kit();
     changed.values[key] = value;
     return changed;
+}
+
+// split columns
+Finger rowFinger(char row, double w) {
+    Finger finger;
+    finger.row = row;
+    finger.w = toUnits(w);
+    finger.l = toUnits(0.15);
+    return finger;
+}
+
+// On the 0.17 um grid the lowest n pad keeps licon.14 above the n diffusion,
+// the highest p pad keeps licon.9 (0.235 um) below the p diffusion, and the two
+// pads need three rows between them for poly.2. Each pair is at the limit, and
+// 5 nm more on the side that moves is past it. The first two have the wider p,
+// the last two the wider n.
+void splitFitsAtLimit() {
+    struct Case {
+        double n, p, nPast, pPast;
+    };
+    std::vector<Case> cases = {
+        {0.675, 1.46, 0.68, 1.46},
+        {0.7, 1.32, 0.7, 1.325},
+        {1.07, 0.98, 1.07, 0.985},
+        {1.015, 1.0, 1.02, 1.0},
+    };
+    for (const auto &item : cases) {
+        std::string name = std::to_string(item.n) + " / " + std::to_string(item.p);
+        expect(splitFits(rowFinger('n', item.n), rowFinger('p', item.p), kit()), name + " fits", __LINE__);
+        expect(!splitFits(rowFinger('n', item.nPast), rowFinger('p', item.pPast), kit()), name + " past the limit",
+               __LINE__);
+    }
+
+    // the rule values move the limit
+    EXPECT(!splitFits(rowFinger('n', 0.675), rowFinger('p', 1.46), withValue("poly.space", "0.245")));
+    EXPECT(!splitFits(rowFinger('n', 0.7), rowFinger('p', 1.32), withValue("licon.poly_space_pdiff", "0.24")));
+
+    // rows swapped
+    EXPECT_ERROR(splitFits(rowFinger('p', 0.42), rowFinger('n', 0.42), kit()), "wants an n finger and a p finger");
+    EXPECT_ERROR(splitFits(rowFinger('n', 0.42), rowFinger('n', 0.42), kit()), "wants an n finger and a p finger");
+}
+
+std::string tgPath(bool pullUpFirst, const std::string &wn = "0.42", const std::string &wp = "0.63") {
+    std::string pullUp = "XPU Y EN VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
+    std::string path = "XN Y S A VGND sky130_fd_pr__nfet_01v8 w=" + wn + " l=0.15\n"
+                       "XP Y SN A VPWR sky130_fd_pr__pfet_01v8_hvt w=" + wp + " l=0.15\n";
+    return ".subckt tgpath A S EN Y VPWR VGND\n"
+           "XNS SN S VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+           "XPS SN S VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15\n" +
+           (pullUpFirst ? pullUp + path : path + pullUp) + ".ends\n";
+}
+
+std::vector<std::pair<std::string, std::string>> splitDevices(const Cell &cell, const Placement &placement) {
+    std::vector<std::pair<std::string, std::string>> joined;
+    for (const auto &column : placement.columns)
+        if (column.split)
+            joined.push_back({cell.devices[placement.fingers[column.n].device].name,
+                              cell.devices[placement.fingers[column.p].device].name});
+    return joined;
+}
+
+// The TG's n (gate S) and p (gate SN) are left over after pairing by gate net,
+// as is the pull-up on EN. The TG p shares both diffusion nets with the TG n,
+// the pull-up only Y, so the TG pair is joined whichever comes first.
+void splitJoinsTgPath() {
+    using Pairs = std::vector<std::pair<std::string, std::string>>;
+    for (bool pullUpFirst : {true, false}) {
+        Cell cell = parseNetlist(tgPath(pullUpFirst), "tg_path", 1, kit());
+        Placement placement = place(cell, kit());
+        EXPECT(splitDevices(cell, placement) == Pairs({{"XN", "XP"}}));
+        for (const auto &column : placement.columns)
+            if (column.split) {
+                EXPECT_EQ(column.gate, std::string("S"));
+                EXPECT_EQ(gateNet(placement, column, 'n'), std::string("S"));
+                EXPECT_EQ(gateNet(placement, column, 'p'), std::string("SN"));
+            }
+        EXPECT_EQ(placement.columns.size(), static_cast<size_t>(3));
+    }
+
+    // turned off, and a row that gateNet does not know
+    Cell cell = parseNetlist(tgPath(true), "tg_path", 1, kit());
+    PlaceOptions off;
+    off.splitColumns = false;
+    Placement whole = place(cell, kit(), off);
+    EXPECT(splitDevices(cell, whole).empty());
+    EXPECT_EQ(whole.columns.size(), static_cast<size_t>(4));
+    EXPECT_ERROR(gateNet(whole, whole.columns.front(), 'b'), "row must be n or p");
+}
+
+// TG fingers of 1.0 and 1.46 um leave no room for two pads between them, and
+// the pull-up (0.42 um) with the 1.0 um n has room but shares one net only.
+void splitTooWideStaysApart() {
+    using Pairs = std::vector<std::pair<std::string, std::string>>;
+    Cell cell = parseNetlist(tgPath(false, "1.0", "1.46"), "tg_path", 1, kit());
+    EXPECT(!splitFits(rowFinger('n', 1.0), rowFinger('p', 1.46), kit()));
+    Placement placement = place(cell, kit());
+    EXPECT(splitDevices(cell, placement) == Pairs({{"XN", "XPU"}}));
+}
+
+// Drawn poly and gates, with the group of touching shapes that each belongs to
+struct DrawnPoly {
+    std::vector<Rect> rects;
+    std::vector<size_t> group;
+};
+
+DrawnPoly drawnPoly(Layout &layout) {
+    DrawnPoly poly;
+    poly.rects = layout.layers["poly"];
+    for (const char *device : {"scnmos", "scpmoshvt", "scpmos", "nmoslvt", "pmoslvt"})
+        for (const auto &rect : layout.layers[device]) poly.rects.push_back(rect);
+    size_t count = poly.rects.size();
+    poly.group.resize(count);
+    for (size_t a = 0; a < count; ++a) poly.group[a] = a;
+    for (bool merged = true; merged;) {
+        merged = false;
+        for (size_t a = 0; a < count; ++a)
+            for (size_t b = 0; b < count; ++b)
+                if (poly.group[a] != poly.group[b] && boxGap(poly.rects[a], poly.rects[b]) <= 0) {
+                    poly.group[a] = poly.group[b] = std::min(poly.group[a], poly.group[b]);
+                    merged = true;
+                }
+    }
+    return poly;
+}
+
+// Poly that is not joined keeps poly.2 whatever its net, and each poly contact
+// keeps licon.14 from all diffusion and licon.9 from p diffusion.
+void checkPolyDrawn(Layout &layout, const std::string &name) {
+    DrawnPoly poly = drawnPoly(layout);
+    Coord space = kit().units("poly.space");
+    for (size_t a = 0; a < poly.rects.size(); ++a)
+        for (size_t b = a + 1; b < poly.rects.size(); ++b)
+            if (poly.group[a] != poly.group[b])
+                expect(boxGap(poly.rects[a], poly.rects[b]) >= space, name + ": poly.2", __LINE__);
+
+    Coord keep = kit().units("licon.poly_space_diff"), keepP = kit().units("licon.poly_space_pdiff");
+    for (const auto &contact : layout.layers["polycont"]) {
+        for (const char *diff : {"ndiff", "scnmos", "nmoslvt"})
+            for (const auto &rect : layout.layers[diff])
+                expect(boxGap(contact, rect) >= keep, name + ": licon.14", __LINE__);
+        for (const char *diff : {"pdiff", "scpmoshvt", "scpmos", "pmoslvt"})
+            for (const auto &rect : layout.layers[diff])
+                expect(boxGap(contact, rect) >= keepP, name + ": licon.9", __LINE__);
+    }
+}
+
+// the TG path cell with its one split column, whose two pads are not joined
+void checkSplitDrawn(Cell cell) {
+    Placement placement = place(cell, kit());
+    Layout layout = build(cell, placement, kit(), Options{});
+    EXPECT(layout.routing.opens.empty());
+    EXPECT_EQ(splitDevices(cell, placement).size(), static_cast<size_t>(1));
+    checkPolyDrawn(layout, cell.name);
+
+    const Column *split = nullptr;
+    for (const auto &column : placement.columns)
+        if (column.split) split = &column;
+    EXPECT(split != nullptr);
+    if (!split) return;
+    DrawnPoly poly = drawnPoly(layout);
+    Coord x = split->position * toUnits(kit().um("gate.pitch") / 2);
+    std::vector<size_t> padGroups;
+    for (const auto &contact : layout.layers["polycont"])
+        if ((contact.x1 + contact.x2) / 2 == x)
+            for (size_t a = 0; a < poly.rects.size(); ++a)
+                if (boxGap(contact, poly.rects[a]) < 0) {
+                    padGroups.push_back(poly.group[a]);
+                    break;
+                }
+    EXPECT_EQ(padGroups.size(), static_cast<size_t>(2));
+    if (padGroups.size() == 2) EXPECT(padGroups[0] != padGroups[1]);
+}
+
+// A 1.365 um TG p leaves its diffusion 0.045 um past a grid row from licon.14,
+// so licon.9 takes the p pad one row lower than licon.14 alone would.
+void splitPadsDrawn() {
+    checkSplitDrawn(readNetlist(kSource + "/tests/cases/tg_path.sp", 1, kit()));
+    checkSplitDrawn(parseNetlist(tgPath(false, "0.42", "1.365"), "tg_path", 1, kit()));
+    checkPads(kSource + "/tests/cases/tg_path.sp", 1);
+}
+
+// Domino cells with split columns, drawn. At drive 4 the LECTOR OR4 put a bar
+// 0.13 um from a pad of its own net that it did not join.
+void splitDominoDrawn() {
+    for (const char *family : {"gdor4", "glector4"})
+        for (double drive : {1.0, 2.0, 4.0}) {
+            Cell cell = readNetlist(kSource + "/tests/cases/generator/" + family + ".sp", drive, kit());
+            Placement placement = place(cell, kit());
+            Layout layout = build(cell, placement, kit(), Options{});
+            checkPolyDrawn(layout, cell.name);
+        }
+}
+
+// The domino OR cells have more leftover n fingers than p fingers. Every split
+// column that place keeps leaves room for all pads.
+void splitPadsFit() {
+    for (double drive : {1.0, 2.0}) {
+        Cell cell = readNetlist(kSource + "/tests/cases/generator/gdor4.sp", drive, kit());
+        Placement placement = place(cell, kit());
+        EXPECT_EQ(padFailure(cell, placement, kit()), -1);
+        if (drive == 1.0) EXPECT(!splitDevices(cell, placement).empty());
+    }
 }
 
 // Each rule at the distance two gates have and one 5 nm step past it, with the
@@ -1058,6 +1272,12 @@ const check::Cases kCases = {
     {"pad_search_backtracks", padSearchBacktracks},
     {"pad_no_room", padNoRoom},
     {"pad_li_bridges", padLiBridges},
+    {"split_fits_at_limit", splitFitsAtLimit},
+    {"split_joins_tg_path", splitJoinsTgPath},
+    {"split_too_wide_stays_apart", splitTooWideStaysApart},
+    {"split_pads_drawn", splitPadsDrawn},
+    {"split_pads_fit", splitPadsFit},
+    {"split_domino_drawn", splitDominoDrawn},
     {"vt_rules_at_limits", vtRulesAtLimits},
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
