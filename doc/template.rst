@@ -88,6 +88,40 @@ two as it joins any two terminals of a net. Without this check a NAND2 at drive
 apart either share a height, with li1 on the grid node between them, or sit at
 least two grid rows apart.
 
+A poly contact near the p row keeps 0.235 um from the p diffusion rather than
+the 0.19 um of licon.14, because Magic also checks licon.9 with the psdm
+enclosure of psdm.5a. Poly of one net that is not joined to a new pad, its
+connector or its bars, directly or through other shapes, is kept poly.2 away
+from them as if it were another net. Without that a LECTOR OR4 at drive 4 had a
+bar 0.13 um from a pad of its own net.
+
+Split columns
+-------------
+
+After the n and p fingers of one gate net are paired into columns, an n finger
+and a p finger that are left alone can share a column as a split column. Each
+keeps its own gate, the poly is cut in the channel, and the column has two
+poly contacts on its gate's track: the n pad below the p pad, each with a
+connector to its own diffusion. Partners that share both diffusion nets are
+joined first (the n and p of one transmission gate), then those that share
+one, then any in order. A pair is joined only when two pads fit between the
+fingers on the grid: the n pad keeps licon.14 above the n diffusion, the p pad
+keeps 0.235 um below the p diffusion, and the pads are three rows (0.51 um)
+apart for poly.2. For example a 0.65 um n finger and a 1.46 um p finger fit,
+with the pads at 1.36 and 1.87 um, but a 1.0 um n finger and a 1.46 um p finger
+do not.
+
+Two split columns side by side would need four pads in one stretch of
+channel, so they are only kept when both their gates match. Magic bridges the
+NPC layer between two contacts on a diagonal closer than npc.2 (0.27 um), and
+such a bridge can come within 0.27 um of a third contact, so the pads of a
+split column and of its neighbours are either at one height or keep 0.27 um
+between their NPC on the diagonal. Placement then runs the pad search, first
+on each split column with two columns either side and then on the whole
+cell. A split column that leaves any pad without a height is undone, its two
+fingers stay in columns of their own, and the columns are ordered again. The
+pairing can be turned off with ``PlaceOptions::splitColumns``.
+
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
 reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
