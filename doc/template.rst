@@ -120,13 +120,77 @@ between their NPC on the diagonal. Placement then runs the pad search, first
 on each split column with two columns either side and then on the whole
 cell. A split column that leaves any pad without a height is undone, its two
 fingers stay in columns of their own, and the columns are ordered again. The
-pairing can be turned off with ``PlaceOptions::splitColumns``.
+placement search below may also pair fingers of different gates where the two
+pads fit, and its split columns go through the same checks. Split columns are
+turned off with ``PlaceOptions::split``.
 
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
 reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
 the five grid rows of the channel (y = 1.53 to 2.21 um), so li1 can always cross
 between the rows there.
+
+Column order
+------------
+
+Fingers of one gate net pair into columns, an n finger over a p finger, and the
+placer then chooses the order of the columns and which way round each finger
+sits. Two neighbouring fingers share a contact when they meet on one net and
+have the same W and model. Otherwise the diffusion breaks, which costs 0.92 um
+(two sites), and an order is judged first by the cell width this gives and then
+by its wiring. The wiring is the sum of the net spans plus 8 times the most nets
+that cross any one column boundary. A finger's diffusion nets count at the two
+sides of its column and its gate at the column, in half columns, and VPWR and
+VGND do not count. For example, an inverter chain placed stage by stage has
+every internal net within two columns, while the same chain with its first stage
+moved to the far end has the net after it span the cell.
+
+Below 12 columns an exact search finds the order with the fewest breaks, and a
+search for wiring starts from it and never ends wider. Fewest breaks is not
+quite least width (a column with a finger in one row only still takes a gate
+pitch), so the search finds 15 sites for gdor4 at drive 1 where the exact order
+takes 17 (``make gentest`` at commit 37ec817, against omber-gen at f387c81).
+Larger cells start from their repeated slices. Nets with more than four device
+diffusions (the rails, the dynamic node, a shared node such as G0 of the LUT)
+are set aside, and the columns that the remaining diffusion nets join form the
+slices, so that each leg of a wide OR is a slice of two columns. Slices with the
+same sequence of model, W, gate length and gate role (a gate net of the slice
+alone, or shared) repeat each other. The first of them gets its order from a
+short search, the rest take the same order, and they are laid side by side, each
+turned to share its end with the one before. The search then improves the whole
+row.
+
+The search is simulated annealing with a fixed number of moves, 1500 for every
+column, so its result depends on the seed alone. A move reverses a run of
+columns (which turns every finger in it and keeps their sharing), moves a run
+elsewhere, swaps two columns, turns one finger, moves a run next to a finger it
+can share with, or swaps the p fingers of two columns of one gate. One half
+pitch of width weighs 1000 against the wiring, and the temperature falls from
+500 to 0.5, so a move that adds a break is almost never taken while the wiring
+still settles. The best order seen is kept. The width it counts leaves out the
+moves for threshold implants, so the placer keeps the starting order where those
+moves would make the result wider.
+
+The generator retries a cell that does not route with seeds 2, 3 and 4. On the
+first try a small cell keeps the exact order where the search finds none
+narrower, blind to wiring as it is, because the library cells were characterised
+in it and the router finished gaoi21 and gtglatch at drive 2 in that order and
+not in the orders of least wiring. Seeds 1 and 2 weigh every net alike, and
+later seeds weigh each net's span by 1 to 3 at random, which gives another order
+of the same width. After that the generator adds an empty column, which keeps
+one site of free space between the contacts on its two sides. It goes to the
+boundary that the most nets cross, and among equals to the one where the cell
+widens least: a site where the diffusion breaks already, three sites where it is
+shared.
+
+The route report gives the lower bound that the cell is measured against: the
+width that the fuller row needs alone, with its edges, its gates and one break
+for every diffusion chain past the first. A row needs at least half as many
+chains as its diffusion graph (nets joined by fingers of one W and model) has
+nets of odd degree, and one for each part of that graph without any. In the run
+of ``make gentest`` at commit 37ec817 the LUT4 test cell (92 devices) took 88
+sites against a bound of 84. The greedy order that the search replaced gave it
+114 sites (omber-gen at commit f387c81).
 
 Rails and taps
 --------------
@@ -181,9 +245,30 @@ for the block router over every cell and keeps a second access point on every
 pin. The generator reports a cell that needs more. The design review (row 11)
 found that the dlut4 would otherwise take 9 of the 10 tracks at one cut.
 
-The router stops after 50 rip-up rounds. Nets it cannot finish are written to
-``build/gen/CELL.route`` and left open, so the cell fails LVS and the open nets
-go on ``signoff/pending``.
+The router negotiates congestion in the manner of PathFinder. li1 and met1 are
+two layers of one graph, with an mcon as the step between them, and each net is
+searched with A* from its tree so far to the nearest terminal it has not yet
+reached. A grid point costs its base length times one plus its history, times
+one plus the present factor for every other net within its spacing halo. Nets
+in conflict are ripped up and routed again each round. The present factor
+starts at 0.5 and grows by 1.5 times a round up to 32, and history grows by one
+at every point still in conflict at the end of a round. All multipliers are at
+least one, so the distance estimate of the search stays a lower bound. A met1
+wire that opens a new track in a column already at the budget counts as one
+more conflict, so the budget is negotiated like any other resource.
+
+Nets that span a third of the cell or more (24 grid columns at least) get a
+met1 track over their span before routing starts, and other nets pay three
+times the cost to use it. At most half the budget is reserved at any column.
+This keeps the predecode lines, the dynamic node and CLK of the wide cells on
+one straight track each.
+
+The router stops when no conflict is left, when 20 rounds in a row have not
+beaten the fewest conflicts seen so far, or at ``route.rounds`` (50). It then
+goes back to the round with the fewest conflicts and leaves the most crowded
+nets open until none is left. Open nets are written to ``build/gen/CELL.route``
+with the reason the router stopped, so the cell fails LVS and the open nets go
+on ``signoff/pending``.
 
 Threshold flavours
 ------------------

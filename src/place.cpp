@@ -1,18 +1,16 @@
 #include "place.hpp"
+#include "arrange.hpp"
 #include "layout.hpp"
 #include <algorithm>
 #include <cmath>
 #include <limits>
 #include <map>
-#include <random>
 #include <set>
 
 namespace omber {
 namespace {
 
-constexpr int kExactLimit = 12;     // columns; more than this takes the heuristic
-constexpr int kRestarts = 200;
-constexpr unsigned kSeed = 1;
+constexpr int kExactLimit = 12;     // columns; more than this take the search alone
 constexpr int kVtSteps = 64;        // one-site moves for an implant rule
 
 const Finger *fingerOf(const Placement &placement, int index) {
@@ -125,46 +123,6 @@ Order exactOrder(const Placement &placement) {
     std::reverse(order.columns.begin(), order.columns.end());
     std::reverse(order.codes.begin(), order.codes.end());
     return order;
-}
-
-// Greedy chains from random starts; the seed is fixed so the layout is repeatable.
-Order heuristicOrder(const Placement &placement) {
-    const auto &columns = placement.columns;
-    int count = static_cast<int>(columns.size());
-    std::mt19937 random(kSeed);
-    Order best;
-    for (int restart = 0; restart < kRestarts; ++restart) {
-        Order order;
-        order.cost = 0;
-        std::vector<bool> used(count, false);
-        int first = restart == 0 ? 0 : static_cast<int>(random() % count);
-        int firstCode = orientationCode(columns[first], static_cast<int>(random() % orientations(columns[first])));
-        order.columns.push_back(first);
-        order.codes.push_back(firstCode);
-        used[first] = true;
-        for (int step = 1; step < count; ++step) {
-            Oriented a = orient(placement, columns[order.columns.back()], order.codes.back());
-            int bestCost = std::numeric_limits<int>::max(), bestColumn = -1, bestCode = 0;
-            for (int next = 0; next < count; ++next) {
-                if (used[next]) continue;
-                for (int k = 0; k < orientations(columns[next]); ++k) {
-                    int code = orientationCode(columns[next], k);
-                    int cost = breaks(a, orient(placement, columns[next], code)) * 4 + static_cast<int>(random() % 2);
-                    if (cost < bestCost) {
-                        bestCost = cost;
-                        bestColumn = next;
-                        bestCode = code;
-                    }
-                }
-            }
-            used[bestColumn] = true;
-            order.columns.push_back(bestColumn);
-            order.codes.push_back(bestCode);
-            order.cost += bestCost / 4;
-        }
-        if (order.cost < best.cost) best = order;
-    }
-    return best;
 }
 
 double rowTop(const Template &tmpl, char row) { return row == 'n' ? tmpl.um("ndiff.ymax") : tmpl.um("pdiff.ymax"); }
@@ -301,12 +259,27 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
     };
     RowState rows[2];
     int previousGate = 0, previousSpan = 0, widest = 0;
+    int clear = 0;   // leftmost contact after an empty column
     Coord half = toUnits(tmpl.um("gate.pitch") / 2);
     Coord edge = tmpl.units("vt.edge");
 
     for (size_t c = 0; c < placement.columns.size(); ++c) {
         Column &column = placement.columns[c];
         int s = column.span;
+
+        // An empty column keeps a site from the contacts on either side, so it widens a break by one site
+        if (column.n < 0 && column.p < 0) {
+            int gate = c == 0 ? 2 + s : previousGate + previousSpan + s;
+            for (const auto &row : rows)
+                if (row.finger) gate = std::max(gate, row.contact + 2 + s);
+            column.position = gate;
+            clear = gate + s + 2;
+            previousGate = gate;
+            previousSpan = s;
+            widest = std::max(widest, gate + s);
+            continue;
+        }
+
         const Finger *members[2] = {fingerOf(placement, column.n), fingerOf(placement, column.p)};
         bool share[2] = {false, false};
         for (int r = 0; r < 2; ++r)
@@ -315,7 +288,7 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
 
         int gate = 0;
         for (;;) {
-            gate = c == 0 ? 2 + s : previousGate + previousSpan + s;
+            gate = std::max(c == 0 ? 2 + s : previousGate + previousSpan + s, clear + s);
             for (int r = 0; r < 2; ++r) {
                 if (!members[r] || !rows[r].finger) continue;
                 if (share[r]) gate = std::max(gate, rows[r].contact + s);
@@ -541,7 +514,7 @@ void placeDiffusionContacts(Placement &placement, const Template &tmpl, const Ce
             }
         }
     for (const auto &column : placement.columns) {
-        ++uses[column.gate];
+        if (!column.gate.empty()) ++uses[column.gate];
         if (column.split) ++uses[gateNet(placement, column, 'p')];
     }
 
@@ -598,30 +571,35 @@ const Column *nearestSplit(const Placement &placement, int near) {
 } // namespace
 
 Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
-    Placement placement;
     const std::vector<Finger> folded = foldDevices(cell, tmpl);
 
     // A split column that leaves a neighbour's pads no room is undone, and the
     // columns are paired and ordered again with its two fingers kept whole.
-    std::set<int> whole;
+    PlaceOptions current = options;
+    Placement placement;
     for (;;) {
+        placement = Placement{};
         placement.fingers = folded;
+        placement.lowerBound = lowerBoundSites(placement.fingers, tmpl);
         placement.columns = pairByGate(placement);
-        if (options.splitColumns) joinSplitColumns(placement, tmpl, whole);
+        if (current.split) joinSplitColumns(placement, tmpl, current.whole);
 
-        // order for diffusion sharing
+        // order for diffusion sharing, then for wiring
         placement.exactOrder = static_cast<int>(placement.columns.size()) < kExactLimit;
-        Order order = placement.exactOrder ? exactOrder(placement) : heuristicOrder(placement);
-        std::vector<Column> ordered;
-        for (size_t k = 0; k < order.columns.size(); ++k) {
-            Column column = placement.columns[order.columns[k]];
-            if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
-            if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
-            ordered.push_back(column);
+        if (placement.exactOrder) {
+            Order order = exactOrder(placement);
+            std::vector<Column> ordered;
+            for (size_t k = 0; k < order.columns.size(); ++k) {
+                Column column = placement.columns[order.columns[k]];
+                if (column.n >= 0 && (order.codes[k] & 1)) flip(placement.fingers[column.n]);
+                if (column.p >= 0 && (order.codes[k] & 2)) flip(placement.fingers[column.p]);
+                ordered.push_back(column);
+            }
+            placement.columns = ordered;
         }
-        placement.columns = ordered;
+        arrangeColumns(placement, cell, tmpl, current, placement.exactOrder);
+        addEmptyColumns(placement, current.extraColumns);
         positionColumns(placement, tmpl, cell);
-        placement.contacts.clear();
         placeDiffusionContacts(placement, tmpl, cell);
 
         bool anySplit = std::any_of(placement.columns.begin(), placement.columns.end(),
@@ -640,8 +618,8 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
             crowded = nearestSplit(placement, failed);
             if (!crowded) break;
         }
-        whole.insert(crowded->n);
-        whole.insert(crowded->p);
+        current.whole.insert(crowded->n);
+        current.whole.insert(crowded->p);
     }
     return placement;
 }

@@ -1,6 +1,7 @@
 #pragma once
 #include "netlist.hpp"
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -58,10 +59,14 @@ struct Placement {
     int widthHalfPitches = 0;
     int sites() const { return widthHalfPitches / 2; }
     bool exactOrder = true;
+    int lowerBound = 0;  // sites that the fuller row alone needs
 };
 
 struct PlaceOptions {
-    bool splitColumns = true;
+    unsigned seed = 1;
+    int extraColumns = 0;   // empty columns added where most nets cross
+    bool split = true;      // n and p gates of different nets may share a column
+    std::set<int> whole;    // fingers that stay out of split columns
 };
 
 Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options = {});
