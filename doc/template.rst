@@ -111,12 +111,19 @@ apart for poly.2. For example a 0.65 um n finger and a 1.46 um p finger fit,
 with the pads at 1.36 and 1.87 um, but a 1.0 um n finger and a 1.46 um p finger
 do not.
 
+Magic draws NPC 0.10 um around each poly contact and bridges two contacts
+on a diagonal whose NPC is closer than npc.2 (0.27 um). In neighbouring
+columns three rows apart the bridge reaches about 0.27 um sideways and 0.07 um
+up and down past the gap between them. The pad search therefore keeps the NPC
+of every other contact 0.27 um from the gap grown by 0.27 um sideways and
+0.135 um up and down, unless that contact joins one of the two. Without this a
+domino OR8 at drive 4 had two such bridges 0.19 um apart across a column.
+
 Two split columns side by side would need four pads in one stretch of
-channel, so they are only kept when both their gates match. Magic bridges the
-NPC layer between two contacts on a diagonal closer than npc.2 (0.27 um), and
-such a bridge can come within 0.27 um of a third contact, so the pads of a
-split column and of its neighbours are either at one height or keep 0.27 um
-between their NPC on the diagonal. Placement then runs the pad search, first
+channel, so they are only kept when both their gates match. The pads of a
+split column and of its neighbours take no NPC bridge at all. They are either
+at one height or keep 0.27 um between their NPC on the diagonal. Placement
+then runs the pad search, first
 on each split column with two columns either side and then on the whole
 cell. A split column that leaves any pad without a height is undone, its two
 fingers stay in columns of their own, and the columns are ordered again. The
@@ -235,7 +242,11 @@ grid lines. Two neighbouring grid lines are too close for two nets (0.06 um
 apart in x, and touching in y), so a used point blocks the neighbouring grid
 points for other nets. Two lines apart the gap is 0.29 um in x and 0.17 um in y,
 which meets li.3 (0.17 um). Every wire the router lays is therefore legal by
-construction, and signoff's DRC checks it.
+construction, and signoff's DRC checks it. The one exception is a pin access
+point that the router reaches over met1, which leaves a single li1 square of
+0.029 um2 under the mcon against li.6 (0.0561 um2). The drawing gives such a
+square one neighbouring grid point that no other net comes near. The LECTOR
+OR4 at drive 1 with split columns had one.
 
 li1 runs vertically on the tracks and horizontally in the row channel and just
 inside the rails. met1 is used only where li1 cannot finish a net, because every

@@ -273,14 +273,29 @@ private:
         }
         size_t count = pads.size();
 
-        // Magic bridges NPC between pads on a diagonal closer than npc.2, and a
-        // bridge can come within npc.2 of a third pad. Pads of split columns
-        // and of their neighbours keep npc.2 on the diagonal.
+        // Magic joins the NPC of two contacts on a diagonal closer than npc.2
+        // with a bridge that reaches up to npc.2 sideways past the gap between
+        // them, and the NPC of a third contact must keep npc.2 from it unless
+        // it joins one of the two. Contacts at one height in neighbouring
+        // columns, or in one column, merge without a bridge. Pads of split
+        // columns and of their neighbours take no bridge at all.
         Coord npcHalf = halfLicon + tmpl_.units("npc.enc_licon");
         Coord npcSpace = tmpl_.units("npc.space");
-        auto npcGap = [&](const Pad &a, Coord ya, const Pad &b, Coord yb) {
-            return boxGap(around(grid_.x(a.i), ya, npcHalf, npcHalf), around(grid_.x(b.i), yb, npcHalf, npcHalf));
+        auto npcBox = [&](size_t m, Coord y) { return around(grid_.x(pads[m].i), y, npcHalf, npcHalf); };
+        auto npcGap = [&](size_t a, Coord ya, size_t b, Coord yb) { return boxGap(npcBox(a, ya), npcBox(b, yb)); };
+        auto npcJoined = [&](size_t a, Coord ya, size_t b, Coord yb) { return npcGap(a, ya, b, yb) < npcSpace; };
+        auto npcBridge = [&](size_t a, Coord ya, size_t b, Coord yb, Rect &reach) {
+            if (pads[a].i == pads[b].i || ya == yb || !npcJoined(a, ya, b, yb)) return false;
+            Rect p = npcBox(a, ya), q = npcBox(b, yb);
+            reach = {std::min(p.x2, q.x2) - npcSpace, std::min(p.y2, q.y2) - npcSpace / 2,
+                     std::max(p.x1, q.x1) + npcSpace, std::max(p.y1, q.y1) + npcSpace / 2};
+            return true;
         };
+        struct NpcBridge {
+            size_t a, b;
+            Rect reach;
+        };
+        std::vector<std::vector<NpcBridge>> npcBridges(count);   // made by each pad with earlier ones
         std::vector<bool> nearSplit(columns.size(), false);
         for (size_t c = 0; c < columns.size(); ++c)
             for (size_t s = 0; s < columns.size(); ++s)
@@ -356,10 +371,21 @@ private:
                 bool fits = true;
                 bars[k].clear();
                 bridges[k].clear();
+                npcBridges[k].clear();
                 for (size_t d = 0; d < k && fits; ++d) {
-                    if ((nearSplit[pad.column] || nearSplit[pads[d].column]) && pads[d].i != pad.i &&
-                        heightOf(d) != y && npcGap(pad, y, pads[d], heightOf(d)) < npcSpace)
-                        fits = false;
+                    Rect reach;
+                    if (npcBridge(k, y, d, heightOf(d), reach)) {
+                        if (nearSplit[pad.column] || nearSplit[pads[d].column]) fits = false;
+                        for (size_t e = 0; e < k && fits; ++e)
+                            if (e != d && !npcJoined(e, heightOf(e), d, heightOf(d)) && !npcJoined(e, heightOf(e), k, y) &&
+                                boxGap(npcBox(e, heightOf(e)), reach) < npcSpace)
+                                fits = false;
+                        npcBridges[k].push_back({k, d, reach});
+                    }
+                    for (const auto &bridge : npcBridges[d])
+                        if (!npcJoined(k, y, bridge.a, heightOf(bridge.a)) && !npcJoined(k, y, bridge.b, heightOf(bridge.b)) &&
+                            boxGap(npcBox(k, y), bridge.reach) < npcSpace)
+                            fits = false;
                     if (pads[d].net != pad.net) continue;
 
                     // li1 pads of one net closer than li.3 must be one shape
@@ -530,6 +556,29 @@ private:
                     else fail(cell_.name + ": li1 of " + layout_.routeNets[k] + " meets itself corner to corner with no room to join");
                 }
             for (const auto &corner : corners) nodes.insert(corner);
+
+            // The router can reach a pin's access point over met1 and leave a
+            // lone li1 square under the via, below li.6. Such a square takes
+            // one clean neighbour node.
+            std::set<std::pair<int, int>> terminal;
+            for (const auto &group : problem_.nets[k].terminals)
+                for (const auto &node : group) terminal.insert({node.i, node.j});
+            std::vector<std::pair<int, int>> grown;
+            for (const auto &[i, j] : nodes) {
+                if (terminal.count({i, j})) continue;
+                bool alone = true;
+                for (auto [di, dj] : {std::pair{1, 0}, std::pair{-1, 0}, std::pair{0, 1}, std::pair{0, -1}})
+                    if (nodes.count({i + di, j + dj})) alone = false;
+                if (!alone) continue;
+                for (auto [di, dj] : {std::pair{0, 1}, std::pair{0, -1}, std::pair{1, 0}, std::pair{-1, 0}})
+                    if (clean(i + di, j + dj, k)) {
+                        grown.push_back({i + di, j + dj});
+                        owner[{i + di, j + dj}] = k;
+                        break;
+                    }
+            }
+            for (const auto &node : grown) nodes.insert(node);
+
             for (const auto &[i, j] : nodes) {
                 Rect square = grid_.square(i, j);
                 if (j == 0 || j == rows_ - 1) {

@@ -845,6 +845,53 @@ void checkPolyDrawn(Layout &layout, const std::string &name) {
     }
 }
 
+// Area of the union of some rectangles, on the grid of their own edges
+double unionArea(const std::vector<Rect> &rects) {
+    std::vector<Coord> xs, ys;
+    for (const auto &rect : rects) {
+        xs.insert(xs.end(), {rect.x1, rect.x2});
+        ys.insert(ys.end(), {rect.y1, rect.y2});
+    }
+    std::sort(xs.begin(), xs.end());
+    std::sort(ys.begin(), ys.end());
+    double area = 0;
+    for (size_t a = 0; a + 1 < xs.size(); ++a)
+        for (size_t b = 0; b + 1 < ys.size(); ++b) {
+            Coord x = (xs[a] + xs[a + 1]) / 2, y = (ys[b] + ys[b + 1]) / 2;
+            bool covered = std::any_of(rects.begin(), rects.end(), [&](const Rect &rect) {
+                return x >= rect.x1 && x < rect.x2 && y >= rect.y1 && y < rect.y2;
+            });
+            if (covered) area += toUm(xs[a + 1] - xs[a]) * toUm(ys[b + 1] - ys[b]);
+        }
+    return area;
+}
+
+// Each piece of li1 that touches no other has at least li.6 area.
+void checkLiArea(Layout &layout, const std::string &name) {
+    const std::vector<Rect> &li = layout.layers["locali"];
+    std::vector<int> piece(li.size(), -1);
+    int pieces = 0;
+    for (size_t start = 0; start < li.size(); ++start) {
+        if (piece[start] >= 0) continue;
+        std::vector<size_t> members = {start};
+        piece[start] = pieces;
+        for (size_t next = 0; next < members.size(); ++next)
+            for (size_t other = 0; other < li.size(); ++other)
+                if (piece[other] < 0 && boxGap(li[members[next]], li[other]) <= 0) {
+                    piece[other] = pieces;
+                    members.push_back(other);
+                }
+        std::vector<Rect> rects;
+        for (size_t m : members) rects.push_back(li[m]);
+        double area = unionArea(rects);
+        expect(area + 1e-9 >= kit().um("li1.area"),
+               name + ": li1 piece at (" + std::to_string(toUm(li[start].x1)) + ", " + std::to_string(toUm(li[start].y1)) +
+                   ") of " + std::to_string(area) + " um2",
+               __LINE__);
+        ++pieces;
+    }
+}
+
 // the TG path cell with its one split column, whose two pads are not joined
 void checkSplitDrawn(Cell cell) {
     Placement placement = place(cell, kit());
@@ -889,7 +936,41 @@ void splitDominoDrawn() {
             Placement placement = place(cell, kit());
             Layout layout = build(cell, placement, kit(), Options{});
             checkPolyDrawn(layout, cell.name);
+            checkLiArea(layout, cell.name);
         }
+}
+
+// Two poly contacts in neighbouring columns whose NPC come closer than npc.2
+// on a diagonal are bridged by Magic past the gap between them, by up to
+// npc.2 sideways and half of it up and down. The NPC of any other contact
+// near that reach is joined to one of the two. In the domino OR8 at drive 4
+// two such bridges came 0.19 um apart across a column.
+void npcBridgesKept() {
+    Coord half = kit().units("licon.size") / 2 + kit().units("npc.enc_licon");
+    Coord space = kit().units("npc.space");
+    Cell cell = readNetlist(kSource + "/tests/cases/generator/gdor8.sp", 4, kit());
+    Placement placement = place(cell, kit());
+    Layout layout = build(cell, placement, kit(), Options{});
+    std::vector<Rect> npc;
+    for (const auto &contact : layout.layers["polycont"])
+        npc.push_back({contact.x1 - (half - (contact.x2 - contact.x1) / 2), contact.y1 - (half - (contact.y2 - contact.y1) / 2),
+                       contact.x2 + (half - (contact.x2 - contact.x1) / 2), contact.y2 + (half - (contact.y2 - contact.y1) / 2)});
+    auto joined = [&](const Rect &a, const Rect &b) { return boxGap(a, b) < space; };
+    int bridges = 0;
+    for (size_t a = 0; a < npc.size(); ++a)
+        for (size_t b = 0; b < npc.size(); ++b) {
+            const Rect &p = npc[a], &q = npc[b];
+            bool diagonal = p.x2 < q.x1 && p.y1 != q.y1 && joined(p, q);
+            if (!diagonal) continue;
+            ++bridges;
+            Rect reach{std::min(p.x2, q.x2) - space, std::min(p.y2, q.y2) - space / 2, std::max(p.x1, q.x1) + space,
+                       std::max(p.y1, q.y1) + space / 2};
+            for (size_t c = 0; c < npc.size(); ++c)
+                if (c != a && c != b && !joined(npc[c], p) && !joined(npc[c], q))
+                    expect(boxGap(npc[c], reach) >= space, "NPC of the contact at x = " + std::to_string(toUm(npc[c].x1 + half)) +
+                           " um near a bridge", __LINE__);
+        }
+    EXPECT(bridges > 0);
 }
 
 // The domino OR cells have more leftover n fingers than p fingers. Every split
@@ -1650,6 +1731,7 @@ const check::Cases kCases = {
     {"split_pads_drawn", splitPadsDrawn},
     {"split_pads_fit", splitPadsFit},
     {"split_domino_drawn", splitDominoDrawn},
+    {"npc_bridges_kept", npcBridgesKept},
     {"vt_rules_at_limits", vtRulesAtLimits},
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
     {"vt_edge", vtEdge},
