@@ -128,7 +128,9 @@ on each split column with two columns either side and then on the whole
 cell. A split column that leaves any pad without a height is undone, its two
 fingers stay in columns of their own, and the columns are ordered again. The
 placement search below may also pair fingers of different gates where the two
-pads fit, and its split columns go through the same checks. Split columns are
+pads fit, and its split columns go through the same checks. It does so in the
+first round only, so that a cell takes a few rounds at most (the LUT4 takes
+8.5 s against 4.5 s without split columns, on one core). Split columns are
 turned off with ``PlaceOptions::split``.
 
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the

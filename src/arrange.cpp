@@ -650,7 +650,7 @@ void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl
     if (placement.columns.empty()) return;
     Problem problem(placement);
     std::mt19937 random(options.seed);
-    Search search(problem, tmpl, options.split, options.whole, random);
+    Search search(problem, tmpl, options.split && options.searchSplits, options.whole, random);
 
     // Seeds 1 and 2 weigh every net's span alike. Later seeds weigh each net
     // by 1 to 3, so that a retry gets another order of the same width.

@@ -20,6 +20,7 @@ std::string magicDevice(const std::string &model) {
 namespace {
 
 constexpr long kPadSteps = 100000;   // column tries in the search for poly contact heights
+constexpr long kCheckSteps = 10000;  // the same when placement only asks whether the pads fit
 constexpr int kLongSpanMin = 24;     // grid columns; nets this long or a third of the cell get a met1 track
 
 struct Grid {
@@ -350,7 +351,7 @@ private:
         size_t k = 0;
         auto heightOf = [&](size_t m) { return grid_.y(candidates[m][pick[m]]); };
         while (k < count) {
-            if (++steps > kPadSteps) {
+            if (++steps > (strict ? kPadSteps : kCheckSteps)) {
                 if (!strict) return static_cast<int>(pads[std::max(deepest, k)].column);
                 fail(cell_.name + ": no poly contact heights found in " + std::to_string(kPadSteps) + " steps");
             }

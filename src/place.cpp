@@ -462,9 +462,9 @@ void joinSplitColumns(Placement &placement, const Template &tmpl, const std::set
 }
 
 // Two neighbouring split columns put four pads in one stretch of channel, more
-// than it holds unless both rows' gates match. Of such a pair, the one whose
-// fingers share fewer diffusion nets is returned.
-const Column *crowdedSplit(const Placement &placement, const Template &tmpl) {
+// than it holds unless both rows' gates match. Of each such pair, the one
+// whose fingers share fewer diffusion nets is returned.
+std::vector<const Column *> crowdedSplits(const Placement &placement, const Template &tmpl) {
     Coord half = toUnits(tmpl.um("gate.pitch") / 2);
     Coord padHalf = tmpl.units("licon.size") / 2 + tmpl.units("licon.enc_poly_end");
     auto padHalfWidth = [&](const Column &column) {
@@ -473,6 +473,7 @@ const Column *crowdedSplit(const Placement &placement, const Template &tmpl) {
             if (f >= 0) widest = std::max(widest, placement.fingers[f].l / 2);
         return widest;
     };
+    std::vector<const Column *> crowded;
     const auto &columns = placement.columns;
     for (size_t c = 1; c < columns.size(); ++c) {
         const Column &left = columns[c - 1], &right = columns[c];
@@ -483,9 +484,9 @@ const Column *crowdedSplit(const Placement &placement, const Template &tmpl) {
         auto shared = [&](const Column &column) {
             return sharedDiffusion(placement.fingers[column.n], placement.fingers[column.p]);
         };
-        return shared(right) <= shared(left) ? &right : &left;
+        crowded.push_back(shared(right) <= shared(left) ? &right : &left);
     }
-    return nullptr;
+    return crowded;
 }
 
 // diffusion contact sites
@@ -575,9 +576,12 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
 
     // A split column that leaves a neighbour's pads no room is undone, and the
     // columns are paired and ordered again with its two fingers kept whole.
+    // The search makes split columns of its own only in the first round, so
+    // that the rounds end after a few.
     PlaceOptions current = options;
     Placement placement;
-    for (;;) {
+    for (int round = 0;; ++round) {
+        if (round == 1) current.searchSplits = false;
         placement = Placement{};
         placement.fingers = folded;
         placement.lowerBound = lowerBoundSites(placement.fingers, tmpl);
@@ -605,21 +609,24 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
         bool anySplit = std::any_of(placement.columns.begin(), placement.columns.end(),
                                     [](const Column &column) { return column.split; });
         if (!anySplit) break;
-        const Column *crowded = crowdedSplit(placement, tmpl);
+        std::vector<const Column *> crowded = crowdedSplits(placement, tmpl);
 
         // the pads of each split column and two columns either side, quicker to refute than the whole cell
-        for (size_t c = 0; c < placement.columns.size() && !crowded; ++c) {
-            if (!placement.columns[c].split) continue;
-            if (padFailure(cell, placement, tmpl, c < 2 ? 0 : c - 2, c + 2) >= 0) crowded = &placement.columns[c];
-        }
-        if (!crowded) {
+        if (crowded.empty())
+            for (size_t c = 0; c < placement.columns.size(); ++c)
+                if (placement.columns[c].split && padFailure(cell, placement, tmpl, c < 2 ? 0 : c - 2, c + 2) >= 0)
+                    crowded.push_back(&placement.columns[c]);
+        if (crowded.empty()) {
             int failed = padFailure(cell, placement, tmpl);
             if (failed < 0) break;
-            crowded = nearestSplit(placement, failed);
-            if (!crowded) break;
+            const Column *nearest = nearestSplit(placement, failed);
+            if (!nearest) break;
+            crowded.push_back(nearest);
         }
-        current.whole.insert(crowded->n);
-        current.whole.insert(crowded->p);
+        for (const Column *column : crowded) {
+            current.whole.insert(column->n);
+            current.whole.insert(column->p);
+        }
     }
     return placement;
 }

@@ -67,6 +67,7 @@ struct PlaceOptions {
     int extraColumns = 0;   // empty columns added where most nets cross
     bool split = true;      // n and p gates of different nets may share a column
     std::set<int> whole;    // fingers that stay out of split columns
+    bool searchSplits = true;   // the placement search may make split columns as well
 };
 
 Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options = {});
