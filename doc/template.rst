@@ -129,9 +129,8 @@ cell. A split column that leaves any pad without a height is undone, its two
 fingers stay in columns of their own, and the columns are ordered again. The
 placement search below may also pair fingers of different gates where the two
 pads fit, and its split columns go through the same checks. It does so in the
-first round only, so that a cell takes a few rounds at most (the LUT4 takes
-8.5 s against 4.5 s without split columns, on one core). Split columns are
-turned off with ``PlaceOptions::split``.
+first round only, so that a cell takes a few rounds at most. Split columns
+are turned off with ``PlaceOptions::split``.
 
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
