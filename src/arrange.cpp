@@ -28,10 +28,6 @@ constexpr long kWidthWeight = 1000;
 constexpr long kCrossingWeight = 8;    // half columns of span worth one net at the busiest boundary
 constexpr double kStartTemperature = 500, kEndTemperature = 0.5;
 
-// Split columns (an n and a p finger of different gates) come with their own
-// check of the channel. Until it lands no such pair fits.
-bool splitFits(const Finger &, const Finger &, const Template &) { return false; }
-
 bool isSupply(const std::string &net) { return net == "VPWR" || net == "VGND"; }
 
 struct Slot {
@@ -211,8 +207,9 @@ void reverseSlots(std::vector<Slot> &slots, int first, int last) {
 // number of moves. The best arrangement seen is kept, width first.
 class Search {
 public:
-    Search(const Problem &problem, const Template &tmpl, bool split, std::mt19937 &random)
-        : problem_(problem), tmpl_(tmpl), split_(split), random_(random) {}
+    Search(const Problem &problem, const Template &tmpl, bool split, const std::set<int> &whole,
+           std::mt19937 &random)
+        : problem_(problem), tmpl_(tmpl), split_(split), whole_(whole), random_(random) {}
 
     std::vector<Slot> run(std::vector<Slot> slots, long moves, bool pairing) {
         pairing_ = pairing;
@@ -248,7 +245,8 @@ public:
 private:
     bool pairs(int n, int p) const {
         if (n < 0 || p < 0 || problem_.gate[n] == problem_.gate[p]) return true;
-        return split_ && splitFits(problem_.finger(n), problem_.finger(p), tmpl_);
+        return split_ && !whole_.count(n) && !whole_.count(p) &&
+               splitFits(problem_.finger(n), problem_.finger(p), tmpl_);
     }
 
     bool mutate(std::vector<Slot> &slots) {
@@ -354,6 +352,7 @@ private:
     const Problem &problem_;
     const Template &tmpl_;
     bool split_;
+    const std::set<int> &whole_;
     bool pairing_ = true;
     std::mt19937 &random_;
 };
@@ -486,8 +485,8 @@ Placement applied(const Placement &placement, const std::vector<Slot> &slots) {
         if (!slot.empty()) {
             const Finger &n = placement.fingers[slot.n >= 0 ? slot.n : slot.p];
             const Finger &p = placement.fingers[slot.p >= 0 ? slot.p : slot.n];
-            if (n.gate != p.gate) fail("internal error: the search paired gates " + n.gate + " and " + p.gate);
             column.gate = n.gate;
+            column.split = n.gate != p.gate;
         }
         for (auto [f, flip] : {std::pair{slot.n, slot.nFlip}, std::pair{slot.p, slot.pFlip}}) {
             if (f < 0) continue;
@@ -651,7 +650,7 @@ void arrangeColumns(Placement &placement, const Cell &cell, const Template &tmpl
     if (placement.columns.empty()) return;
     Problem problem(placement);
     std::mt19937 random(options.seed);
-    Search search(problem, tmpl, options.split, random);
+    Search search(problem, tmpl, options.split && options.searchSplits, options.whole, random);
 
     // Seeds 1 and 2 weigh every net's span alike. Later seeds weigh each net
     // by 1 to 3, so that a retry gets another order of the same width.
