@@ -324,32 +324,32 @@ workers.
      - 0.0208 pW
      - ok
    * - leakage cfglatch_1 D&GATE&Q&!Q_N
-     - 7.8216 pW
+     - 7.8215 pW
      - 7.8217 pW
      - 0.782 pW
      - ok
    * - leakage cfglatch_1 !D&!GATE&!Q&Q_N
-     - 10.483 pW
+     - 10.482 pW
      - 10.482 pW
      - 1.05 pW
      - ok
    * - leakage cfglatch_1 !D&GATE&!Q&Q_N
-     - 7.8627 pW
+     - 7.8625 pW
      - 7.8624 pW
      - 0.786 pW
      - ok
    * - leakage cfglatch_1 D&!GATE&Q&!Q_N
-     - 5.3473 pW
+     - 5.3474 pW
      - 5.3475 pW
      - 0.535 pW
      - ok
    * - leakage cfglatch_1 D&!GATE&!Q&Q_N
-     - 7.9796 pW
+     - 7.9794 pW
      - 7.9797 pW
      - 0.798 pW
      - ok
    * - leakage cfglatch_1 !D&!GATE&Q&!Q_N
-     - 7.9803 pW
+     - 7.9804 pW
      - 7.9804 pW
      - 0.798 pW
      - ok
@@ -363,31 +363,31 @@ workers.
      - 26.527 fJ
      - 2.65 fJ
      - ok
-   * - pincap cfglatch_1 D with GATE=1 (the larger state, no comment names one; GATE=0 gives 1.572 fF)
-     - 9.2987 fF
-     - 9.5133 fF
-     - 1.39 fF
+   * - pincap cfglatch_1 D with GATE=1 (the larger state, no comment names one; GATE=0 gives 1.543 fF)
+     - 9.1188 fF
+     - 9.3347 fF
+     - 1.37 fF
      - ok
    * - setup cfglatch_1 D rise setup, Q_N at 10 fF
-     - 97 ps
-     - 86.914 ps
-     - 9.7 ps
+     - 96 ps
+     - 85.156 ps
+     - 9.6 ps
      - miss, listed
    * - setup cfglatch_1 D fall setup, Q_N at 10 fF
      - 198 ps
-     - 195.51 ps
+     - 195.9 ps
      - 19.8 ps
      - ok
    * - capture cfglatch_1 D rise capture, Q_N at 10 fF against the light load
-     - 46.68 ps
-     - 44.141 ps
+     - 42.578 ps
+     - 40.82 ps
      - 1 ps
      - miss, listed
    * - capture cfglatch_1 D fall capture, Q_N at 10 fF against the light load
-     - 84.961 ps
-     - 83.008 ps
+     - 84.766 ps
+     - 83.203 ps
      - 1.7 ps
-     - miss, listed
+     - ok
 
 The spread of the leakage states is 13 times for the inverter and 1.96 times
 for the latch. A swap of the latch's largest and smallest state shows, but
@@ -402,16 +402,19 @@ figures for every state, and ours now match its 1e-15 S figures.
 The D capacitance is counted until the cell has settled. Counted over the
 40 ps input ramp alone it came to 4.345 fF, which is neither state, because
 the latch's inner nodes go on charging through the transmission gate after
-the ramp. signoff measures 9.295 fF with GATE high.
+the ramp. signoff measured 9.295 fF with GATE high on the latch as it was
+routed before the generator's negotiated router re-routed it.
 
 A run of the setup deck with 0.5 fF on Q_N, made while the deck was written,
 gave the characteriser's boundaries (95.7 against 95.58 ps for D rising, 197.1
 against 196.96 ps for D falling), and a sweep of a copy of the deck in 12.5 ps
 steps showed that Q_N's 1% push-out sets the light-load figure of D rising.
 With 10 fF on Q_N the setup of D falling hardly moves, but that of D rising
-drops to 86.9 ps, because the delay of a loaded Q_N depends less on how slowly
+drops to 85.2 ps, because the delay of a loaded Q_N depends less on how slowly
 the storage node moves. The capture boundary, judged on the stored
-value alone, moves too, by 2.5 ps for D rising and 2.0 ps for D falling,
+value alone, moves too, by 1.8 ps for D rising and 1.6 ps for D falling,
 because the Q_N inverter's gate sits on the storage node and couples it to
 Q_N. Both moves make the setup shorter, so the published light-load values
-stay on the safe side. The three misses are listed in ``signoff/pending``.
+stay on the safe side. The two misses are listed in ``signoff/pending``. On
+the latch as it was routed before the negotiated router, these were 86.9 ps,
+2.5 ps and 2.0 ps, and the falling capture missed as well.

@@ -208,8 +208,8 @@ until it arrives.
        published value and 30% short of it), and the second simulation of the
        setup with 10 fF on Q_N in ``scripts/check_figures.py``, which must
        agree with the published light-load value. It does not yet for D
-       rising (86.9 against 97 ps), and the capture boundary still moves by
-       2.0 to 2.5 ps with the load, so the row stays open on
+       rising (85.2 against 96 ps), and the capture boundary of D rising
+       still moves by 1.8 ps with the load, so the row stays open on
        ``signoff/pending``.
    * - 17
      - Four dmux4 in a chain take 545 ps to precharge at tt and 935 ps at sf,

@@ -91,65 +91,65 @@ mean of the leakage states                           pW     1.460   5.327       
 Figure                                                       Unit     Ours      Kit  Ours / kit
 ===========================================================  ====  =======  =======  ==========
 area                                                         um2   24.3984  18.7680        1.30
-D capacitance                                                fF      9.299    1.806        5.15
-D rise_capacitance                                           fF      9.285    1.897        4.89
-D fall_capacitance                                           fF      9.299    1.715        5.42
-GATE capacitance                                             fF      4.203    1.756        2.39
-GATE rise_capacitance                                        fF      4.191    1.833        2.29
-GATE fall_capacitance                                        fF      4.203    1.679        2.50
-D to Q combinational cell_rise, 0.1 ns, 2 fF                 ps     221.63   346.60        0.64
-D to Q combinational cell_rise, 0.1 ns, 10 fF                ps     315.11   400.76        0.79
-D to Q combinational cell_fall, 0.1 ns, 2 fF                 ps     218.29   260.92        0.84
-D to Q combinational cell_fall, 0.1 ns, 10 fF                ps     270.38   297.60        0.91
-D to Q combinational rise_transition, 0.1 ns, 2 fF           ps      59.03    38.18        1.55
-D to Q combinational rise_transition, 0.1 ns, 10 fF          ps     189.45   108.41        1.75
-D to Q combinational fall_transition, 0.1 ns, 2 fF           ps      39.24    27.67        1.42
-D to Q combinational fall_transition, 0.1 ns, 10 fF          ps      90.20    63.21        1.43
-D to Q_N combinational cell_rise, 0.1 ns, 2 fF               ps     131.00   315.70        0.41
-D to Q_N combinational cell_rise, 0.1 ns, 10 fF              ps     229.58   366.34        0.63
-D to Q_N combinational cell_fall, 0.1 ns, 2 fF               ps     123.72   394.20        0.31
-D to Q_N combinational cell_fall, 0.1 ns, 10 fF              ps     183.83   427.44        0.43
-D to Q_N combinational rise_transition, 0.1 ns, 2 fF         ps      57.47    32.35        1.78
-D to Q_N combinational rise_transition, 0.1 ns, 10 fF        ps     191.78   100.77        1.90
-D to Q_N combinational fall_transition, 0.1 ns, 2 fF         ps      44.53    23.75        1.87
-D to Q_N combinational fall_transition, 0.1 ns, 10 fF        ps     100.59    57.34        1.75
-GATE to Q rising_edge cell_rise, 0.1 ns, 2 fF                ps     259.29   331.12        0.78
-GATE to Q rising_edge cell_rise, 0.1 ns, 10 fF               ps     352.90   385.43        0.92
-GATE to Q rising_edge cell_fall, 0.1 ns, 2 fF                ps     229.42   300.53        0.76
-GATE to Q rising_edge cell_fall, 0.1 ns, 10 fF               ps     281.56   337.43        0.83
-GATE to Q rising_edge rise_transition, 0.1 ns, 2 fF          ps      58.82    38.12        1.54
-GATE to Q rising_edge rise_transition, 0.1 ns, 10 fF         ps     189.35   108.42        1.75
-GATE to Q rising_edge fall_transition, 0.1 ns, 2 fF          ps      38.95    27.74        1.40
-GATE to Q rising_edge fall_transition, 0.1 ns, 10 fF         ps      89.96    63.35        1.42
-GATE to Q_N rising_edge cell_rise, 0.1 ns, 2 fF              ps     138.81   355.57        0.39
-GATE to Q_N rising_edge cell_rise, 0.1 ns, 10 fF             ps     237.49   406.33        0.58
-GATE to Q_N rising_edge cell_fall, 0.1 ns, 2 fF              ps     163.32   378.83        0.43
-GATE to Q_N rising_edge cell_fall, 0.1 ns, 10 fF             ps     222.17   412.04        0.54
-GATE to Q_N rising_edge rise_transition, 0.1 ns, 2 fF        ps      57.28    32.44        1.77
-GATE to Q_N rising_edge rise_transition, 0.1 ns, 10 fF       ps     191.32   100.70        1.90
-GATE to Q_N rising_edge fall_transition, 0.1 ns, 2 fF        ps      42.02    23.64        1.78
-GATE to Q_N rising_edge fall_transition, 0.1 ns, 10 fF       ps      98.63    57.27        1.72
-D to Q rise + fall energy, 0.1 ns, 2 fF                      fJ     28.978    8.115        3.57
-D to Q rise + fall energy, 0.1 ns, 10 fF                     fJ     29.802   33.438        0.89
-D to Q_N rise + fall energy, 0.1 ns, 2 fF                    fJ     28.978    7.832        3.70
-D to Q_N rise + fall energy, 0.1 ns, 10 fF                   fJ     29.802   33.195        0.90
-GATE to Q rise + fall energy, 0.1 ns, 2 fF                   fJ     26.420    4.660        5.67
-GATE to Q rise + fall energy, 0.1 ns, 10 fF                  fJ     27.362   32.614        0.84
-GATE to Q_N rise + fall energy, 0.1 ns, 2 fF                 fJ     26.420    4.362        6.06
-GATE to Q_N rise + fall energy, 0.1 ns, 10 fF                fJ     27.362   32.385        0.84
-D rise + fall energy, sum over Q and Q_N, 0.1 ns, 2 fF       fJ     57.955   15.947        3.63
-D rise + fall energy, sum over Q and Q_N, 0.1 ns, 10 fF      fJ     59.605   66.633        0.89
-GATE rise + fall energy, sum over Q and Q_N, 0.1 ns, 2 fF    fJ     52.839    9.021        5.86
-GATE rise + fall energy, sum over Q and Q_N, 0.1 ns, 10 fF   fJ     54.724   64.999        0.84
-input D rise_power, 0.1 ns                                   fJ     -2.505    2.141           -
-input D fall_power, 0.1 ns                                   fJ      3.173    7.796        0.41
-input GATE rise_power, 0.1 ns                                fJ     -1.524    9.790           -
-input GATE fall_power, 0.1 ns                                fJ     12.961   17.071        0.76
+D capacitance                                                fF      9.119    1.806        5.05
+D rise_capacitance                                           fF      9.105    1.897        4.80
+D fall_capacitance                                           fF      9.119    1.715        5.32
+GATE capacitance                                             fF      4.506    1.756        2.57
+GATE rise_capacitance                                        fF      4.494    1.833        2.45
+GATE fall_capacitance                                        fF      4.506    1.679        2.68
+D to Q combinational cell_rise, 0.1 ns, 2 fF                 ps     219.18   346.60        0.63
+D to Q combinational cell_rise, 0.1 ns, 10 fF                ps     313.43   400.76        0.78
+D to Q combinational cell_fall, 0.1 ns, 2 fF                 ps     215.90   260.92        0.83
+D to Q combinational cell_fall, 0.1 ns, 10 fF                ps     268.33   297.60        0.90
+D to Q combinational rise_transition, 0.1 ns, 2 fF           ps      58.88    38.18        1.54
+D to Q combinational rise_transition, 0.1 ns, 10 fF          ps     189.38   108.41        1.75
+D to Q combinational fall_transition, 0.1 ns, 2 fF           ps      39.01    27.67        1.41
+D to Q combinational fall_transition, 0.1 ns, 10 fF          ps      89.86    63.21        1.42
+D to Q_N combinational cell_rise, 0.1 ns, 2 fF               ps     128.89   315.70        0.41
+D to Q_N combinational cell_rise, 0.1 ns, 10 fF              ps     226.90   366.34        0.62
+D to Q_N combinational cell_fall, 0.1 ns, 2 fF               ps     121.83   394.20        0.31
+D to Q_N combinational cell_fall, 0.1 ns, 10 fF              ps     181.79   427.44        0.43
+D to Q_N combinational rise_transition, 0.1 ns, 2 fF         ps      56.57    32.35        1.75
+D to Q_N combinational rise_transition, 0.1 ns, 10 fF        ps     190.73   100.77        1.89
+D to Q_N combinational fall_transition, 0.1 ns, 2 fF         ps      43.80    23.75        1.84
+D to Q_N combinational fall_transition, 0.1 ns, 10 fF        ps      99.89    57.34        1.74
+GATE to Q rising_edge cell_rise, 0.1 ns, 2 fF                ps     259.69   331.12        0.78
+GATE to Q rising_edge cell_rise, 0.1 ns, 10 fF               ps     354.02   385.43        0.92
+GATE to Q rising_edge cell_fall, 0.1 ns, 2 fF                ps     224.86   300.53        0.75
+GATE to Q rising_edge cell_fall, 0.1 ns, 10 fF               ps     277.27   337.43        0.82
+GATE to Q rising_edge rise_transition, 0.1 ns, 2 fF          ps      58.71    38.12        1.54
+GATE to Q rising_edge rise_transition, 0.1 ns, 10 fF         ps     189.25   108.42        1.75
+GATE to Q rising_edge fall_transition, 0.1 ns, 2 fF          ps      38.71    27.74        1.40
+GATE to Q rising_edge fall_transition, 0.1 ns, 10 fF         ps      89.70    63.35        1.42
+GATE to Q_N rising_edge cell_rise, 0.1 ns, 2 fF              ps     136.16   355.57        0.38
+GATE to Q_N rising_edge cell_rise, 0.1 ns, 10 fF             ps     234.22   406.33        0.58
+GATE to Q_N rising_edge cell_fall, 0.1 ns, 2 fF              ps     162.96   378.83        0.43
+GATE to Q_N rising_edge cell_fall, 0.1 ns, 10 fF             ps     221.72   412.04        0.54
+GATE to Q_N rising_edge rise_transition, 0.1 ns, 2 fF        ps      56.33    32.44        1.74
+GATE to Q_N rising_edge rise_transition, 0.1 ns, 10 fF       ps     190.31   100.70        1.89
+GATE to Q_N rising_edge fall_transition, 0.1 ns, 2 fF        ps      41.38    23.64        1.75
+GATE to Q_N rising_edge fall_transition, 0.1 ns, 10 fF       ps      98.06    57.27        1.71
+D to Q rise + fall energy, 0.1 ns, 2 fF                      fJ     28.470    8.115        3.51
+D to Q rise + fall energy, 0.1 ns, 10 fF                     fJ     29.271   33.438        0.88
+D to Q_N rise + fall energy, 0.1 ns, 2 fF                    fJ     28.470    7.832        3.64
+D to Q_N rise + fall energy, 0.1 ns, 10 fF                   fJ     29.271   33.195        0.88
+GATE to Q rise + fall energy, 0.1 ns, 2 fF                   fJ     24.904    4.660        5.34
+GATE to Q rise + fall energy, 0.1 ns, 10 fF                  fJ     25.799   32.614        0.79
+GATE to Q_N rise + fall energy, 0.1 ns, 2 fF                 fJ     24.904    4.362        5.71
+GATE to Q_N rise + fall energy, 0.1 ns, 10 fF                fJ     25.799   32.385        0.80
+D rise + fall energy, sum over Q and Q_N, 0.1 ns, 2 fF       fJ     56.941   15.947        3.57
+D rise + fall energy, sum over Q and Q_N, 0.1 ns, 10 fF      fJ     58.542   66.633        0.88
+GATE rise + fall energy, sum over Q and Q_N, 0.1 ns, 2 fF    fJ     49.807    9.021        5.52
+GATE rise + fall energy, sum over Q and Q_N, 0.1 ns, 10 fF   fJ     51.597   64.999        0.79
+input D rise_power, 0.1 ns                                   fJ     -2.473    2.141           -
+input D fall_power, 0.1 ns                                   fJ      3.121    7.796        0.40
+input GATE rise_power, 0.1 ns                                fJ     -1.626    9.790           -
+input GATE fall_power, 0.1 ns                                fJ     14.080   17.071        0.82
 cell_leakage_power                                           pW      7.912   12.356        0.64
 mean of the leakage states                                   pW      7.912   12.356        0.64
-D hold_falling against GATE rise_constraint, slews 0.05 ns   ps     -25.00  -189.77           -
+D hold_falling against GATE rise_constraint, slews 0.05 ns   ps     -22.00  -189.77           -
 D hold_falling against GATE fall_constraint, slews 0.05 ns   ps     -65.00   -26.30           -
-D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      97.00   203.93        0.48
+D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      96.00   203.93        0.47
 D setup_falling against GATE fall_constraint, slews 0.05 ns  ps     198.00    38.74        5.11
 ===========================================================  ====  =======  =======  ==========
 
@@ -193,9 +193,9 @@ The latch is 13 sites wide (5.98 um), narrower than the kit's 15 hd sites
 18.77 um\ :sup:`2` would be 10 of our sites, and that goal stays open on
 ``signoff/pending`` for the reasons given in ``doc/cells.rst``.
 
-At light load our latch is faster. D to Q takes 222 and 218 ps (rise and fall
-at 2 fF) against the kit's 347 and 261 ps, and D to Q_N takes 131 and 124 ps
-against 316 and 394 ps. At 2 fF, GATE to Q and Q_N are 22% to 61% shorter. The
+At light load our latch is faster. D to Q takes 219 and 216 ps (rise and fall
+at 2 fF) against the kit's 347 and 261 ps, and D to Q_N takes 129 and 122 ps
+against 316 and 394 ps. At 2 fF, GATE to Q and Q_N are 22% to 62% shorter. The
 reason is the number of stages. Our D reaches the storage node S through the transmission
 gate, Q_N is one inverter from S and Q two. In the kit's netlist D passes an
 inverter and a clocked inverter before the storage node, Q follows after two
@@ -204,27 +204,27 @@ more inverters and Q_N after three.
 Our outputs are weaker. Every device of our latch is 0.42 um (n) or 0.63 um
 (p, hvt) wide, while the kit's Q and Q_N inverters are 0.65 um and 1.0 um. Our
 output slews are therefore 1.4 to 1.9 times the kit's, and the delay advantage
-shrinks with load (D to Q rise goes from 0.64 of the kit's at 2 fF to 0.79 at
+shrinks with load (D to Q rise goes from 0.63 of the kit's at 2 fF to 0.78 at
 10 fF). The latch only drives a few gates of the LUT and MUX cells, so the
 light-load figures are the ones that matter in the tile.
 
-The input pins are much heavier. D is 9.3 fF against 1.8 fF, because our D
+The input pins are much heavier. D is 9.1 fF against 1.8 fF, because our D
 drives the storage node directly while the latch is transparent, and the
-kit's D sees only an inverter. GATE is 4.2 fF against 1.8 fF, because our GATE
+kit's D sees only an inverter. GATE is 4.5 fF against 1.8 fF, because our GATE
 drives the GN inverter, the n device of the transmission gate and a p device of
 the clocked feedback, where the kit's drives one inverter. The configuration
 bit line and the word line of every latch carry this load.
 
 The latch's energy cannot be compared from these tables. Ours is the whole
-energy of each edge, about 29 fJ for a rise and a fall of D and 26 fJ for GATE,
+energy of each edge, about 29 fJ for a rise and a fall of D and 25 fJ for GATE,
 and it hardly moves with the load. The kit's rise plus fall for D to Q is not
 flat in the load as its inverter's is. In the first row (0.01 ns) of its D to
 Q tables it goes from -1.28 fJ at 0.5 fF to 32.46 fJ at 8.98 fF and 63.27 fJ at
 161 fF. A fair figure needs both netlists in the same deck.
 
-The constraints differ most. Our setup is 97 ps for D rising and 198 ps for D
-falling, against the kit's 204 ps and 39 ps. Our hold is -25 and -65 ps,
-against -190 and -26 ps. The setup and hold together leave a window of 72 ps
+The constraints differ most. Our setup is 96 ps for D rising and 198 ps for D
+falling, against the kit's 204 ps and 39 ps. Our hold is -22 and -65 ps,
+against -190 and -26 ps. The setup and hold together leave a window of 74 ps
 (D rising) and 133 ps (D falling) in our latch, and 14 ps and 12 ps in the
 kit's. The pass criteria differ, as we accept a push-out of 1% of the D to
 output delay where the kit's groups name 10%. Our long setup of D falling is
@@ -234,5 +234,5 @@ that comes from the criterion is not known.
 
 Both Liberty files give a minimum pulse width on GATE. The script compares
 setup and hold only, so it lists the pulse width as not compared. Ours is a
-single value of 211 ps at 50 ps slews, and the kit's is a table over the GATE
+single value of 209 ps at 50 ps slews, and the kit's is a table over the GATE
 slew that gives 186 ps at 10 ps and 833 ps at 500 ps.

@@ -14,13 +14,13 @@ module omber12t__cfglatch_1 (
     assign Q_N = ~Q;
 
     specify
-        (D +=> Q) = (0.275245, 0.254658);
-        (posedge GATE => (Q +: D)) = (0.314292, 0.264899);
-        (D -=> Q_N) = (0.188626, 0.164028);
-        (posedge GATE => (Q_N -: D)) = (0.196135, 0.203947);
-        $setuphold(negedge GATE, posedge D, 0.097, -0.025);
+        (D +=> Q) = (0.273413, 0.252529);
+        (posedge GATE => (Q +: D)) = (0.315074, 0.26057);
+        (D -=> Q_N) = (0.186174, 0.162065);
+        (posedge GATE => (Q_N -: D)) = (0.193059, 0.203399);
+        $setuphold(negedge GATE, posedge D, 0.096, -0.022);
         $setuphold(negedge GATE, negedge D, 0.198, -0.065);
-        $width(posedge GATE, 0.211);
+        $width(posedge GATE, 0.209);
     endspecify
 endmodule
 `endcelldefine
