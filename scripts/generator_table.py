@@ -144,14 +144,17 @@ def rst_document(header, body, run):
         "",
         f"The table below comes from {run}.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
     ]
+    return "\n".join(lines + list_table(header, body)) + "\n"
+
+
+def list_table(header, body):
+    """RST list-table lines, with the first column of each body row as a literal."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + body:
         lines.append(f"   * - {row[0]}" if row is header else f"   * - ``{row[0]}``")
         lines.extend(f"     - {value}" if value else "     -" for value in row[1:])
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def describe_run(report):
