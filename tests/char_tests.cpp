@@ -9,17 +9,24 @@
 #include "common.hpp"
 
 #include <cmath>
+#include <cstdlib>
+#include <fcntl.h>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
 #include <map>
+#include <regex>
 #include <sstream>
 #include <string>
+#include <sys/wait.h>
 #include <typeinfo>
+#include <unistd.h>
 #include <vector>
 
 using namespace omber;
 using namespace omber::characterise;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -32,6 +39,11 @@ using check::expectNear;
 
 // fixtures
 const std::string kSource = OMBER_SOURCE_DIR;
+const std::string kCaseFolder = kSource + "/tests/cases/char";
+const std::string kOut = OMBER_TEST_OUT;
+const std::string kProgram = OMBER_CHAR;
+const std::string kFakeNgspice = kCaseFolder + "/fake_ngspice.sh";
+const std::string kInverter = kSource + "/char/omber12t__inv_1.char";
 
 std::string fixture(const std::string &name) {
     std::ifstream file(kSource + "/tests/cases/char/" + name);
@@ -445,6 +457,281 @@ void lefArea() {
     EXPECT_ERROR(readLefArea(kSource + "/lef/omber12t__inv_1.lef", "omber12t__nand2_1"), "no SIZE for MACRO");
 }
 
+// omber-char as a program, in a folder of its own for each case
+std::string readText(const fs::path &path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+fs::path runFolder(const std::string &name) {
+    fs::path folder = fs::path(kOut) / name;
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+struct Outcome {
+    int status = -1; // exit code, or 128 plus the signal
+    std::string out, errors;
+};
+
+// Runs omber-char in the folder. The fake ngspice notes each deck it is given
+// in trace.txt there, with what omber-char had printed by then.
+Outcome runProgram(const fs::path &folder, const std::vector<std::string> &args) {
+    fs::path out = folder / "stdout.txt", errors = folder / "stderr.txt";
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("cannot start " + kProgram);
+    if (child == 0) {
+        // the fake ngspice reads no models, so the kit folder need not exist
+        setenv("PDK_ROOT", (folder / "kit").c_str(), 1);
+        setenv("OMBER_TEST_STDOUT", out.c_str(), 1);
+        setenv("OMBER_TEST_TRACE", (folder / "trace.txt").c_str(), 1);
+        int outFile = open(out.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int errorFile = open(errors.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (outFile < 0 || errorFile < 0 || chdir(folder.c_str()) != 0) _exit(126);
+        dup2(outFile, 1);
+        dup2(errorFile, 2);
+        std::vector<char *> argv{const_cast<char *>(kProgram.c_str())};
+        for (const auto &arg : args) argv.push_back(const_cast<char *>(arg.c_str()));
+        argv.push_back(nullptr);
+        execv(kProgram.c_str(), argv.data());
+        _exit(127);
+    }
+    int status = 0;
+    if (waitpid(child, &status, 0) != child) throw std::runtime_error("lost " + kProgram);
+    Outcome outcome;
+    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+    outcome.out = readText(out);
+    outcome.errors = readText(errors);
+    return outcome;
+}
+
+// the options of a run with the fake ngspice, ahead of the descriptions
+std::vector<std::string> faked(std::vector<std::string> args) {
+    std::vector<std::string> all = {"--ngspice", kFakeNgspice, "--netlists", kCaseFolder, "--lef", kSource + "/lef",
+                                    "--work", "work", "--out", "lib"};
+    all.insert(all.end(), args.begin(), args.end());
+    return all;
+}
+
+void expectFailure(const Outcome &outcome, int status, const std::string &fragment, int line) {
+    std::string quoted = "'" + outcome.errors + "'";
+    check::expectEqual(outcome.status, status, "exit status with " + quoted, line);
+    bool oneLine = outcome.errors.rfind("omber-char: ", 0) == 0 && outcome.errors.find('\n') == outcome.errors.size() - 1;
+    check::expect(oneLine, "one line 'omber-char: ...' on stderr, got " + quoted, line);
+    check::expect(outcome.errors.find(fragment) != std::string::npos, quoted + " holds '" + fragment + "'", line);
+}
+
+#define EXPECT_FAILURE(outcome, status, fragment) expectFailure((outcome), (status), (fragment), __LINE__)
+
+bool simulated(const fs::path &folder) { return fs::exists(folder / "trace.txt"); }
+
+// names that become paths
+void cellOutsideWork() {
+    // a cell name that leads from work/tt to a file beside the work folder
+    fs::path folder = runFolder("cell_outside_work");
+    fs::remove(fs::path(kOut) / "victim.sp");
+    fs::create_directories(folder / "netlists" / "extracted");
+    fs::create_directories(folder / "work" / "tt");
+    std::ofstream(folder / "victim") << "kept\n";
+    fs::copy_file(kCaseFolder + "/cell_beside_work.spice", folder / "victim.spice");
+    Outcome outcome = runProgram(folder, {"--ngspice", kFakeNgspice, "--netlists", "netlists/extracted", "--work",
+                                          "work", "--out", "lib", kCaseFolder + "/cell_beside_work.char"});
+    EXPECT_FAILURE(outcome, 1, "cell name '../../victim'");
+    EXPECT(fs::is_regular_file(folder / "victim") && readText(folder / "victim") == "kept\n");
+    EXPECT(!fs::exists(fs::path(kOut) / "victim.sp"));
+    EXPECT(!simulated(folder));
+
+    // with the default folders, the cell name ../../.. leads to the folder omber-char runs in
+    fs::path root = runFolder("cell_at_root");
+    fs::create_directories(root / "build" / "char" / "tt");
+    fs::create_directories(root / "build" / "extracted");
+    std::ofstream(root / "kept.txt") << "kept\n";
+    fs::copy_file(kCaseFolder + "/cell_at_root.spice", root / "...spice");
+    outcome = runProgram(root, {"--ngspice", kFakeNgspice, kCaseFolder + "/cell_at_root.char"});
+    EXPECT_FAILURE(outcome, 1, "cell name '../../..'");
+    EXPECT(fs::exists(root / "kept.txt") && fs::exists(root / "...spice"));
+    EXPECT(!simulated(root));
+}
+
+void workLinkOutside() {
+    // work/tt is a link to a folder outside the work folder
+    fs::path folder = runFolder("work_link_outside");
+    fs::create_directories(folder / "elsewhere" / "omber12t__inv_1");
+    std::ofstream(folder / "elsewhere" / "omber12t__inv_1" / "kept.txt") << "kept\n";
+    fs::create_directories(folder / "work");
+    fs::create_directory_symlink("../elsewhere", folder / "work" / "tt");
+    Outcome outcome = runProgram(folder, faked({kInverter}));
+    EXPECT_FAILURE(outcome, 1, "work/tt leads outside work");
+    EXPECT(fs::exists(folder / "elsewhere" / "omber12t__inv_1" / "kept.txt"));
+    EXPECT(!simulated(folder));
+}
+
+void namesInPaths() {
+    fs::path folder = runFolder("names_in_paths");
+    Outcome outcome = runProgram(folder, faked({"--library", "../escaped", kInverter}));
+    EXPECT_FAILURE(outcome, 2, "--library '../escaped'");
+    outcome = runProgram(folder, faked({"--library", "", kInverter}));
+    EXPECT_FAILURE(outcome, 2, "--library ''");
+    outcome = runProgram(folder, faked({"--corner", "../escaped", "--process", "tt", kInverter}));
+    EXPECT_FAILURE(outcome, 2, "--corner '../escaped'");
+    EXPECT(!fs::exists(folder / "escaped__tt_025C_1v80.lib") && !fs::exists(folder / "escaped"));
+    EXPECT(!simulated(folder));
+}
+
+void sameCellTwice() {
+    // both runs would share one folder
+    fs::path folder = runFolder("same_cell_twice");
+    Outcome outcome = runProgram(folder, faked({"--jobs", "2", kInverter, kInverter}));
+    EXPECT_FAILURE(outcome, 1, "omber12t__inv_1 is described twice");
+    EXPECT(!simulated(folder));
+}
+
+// descriptions that crashed the parser
+void colonFirst() {
+    EXPECT_ERROR(parseCellSpec(fixture("colon_first.char"), "colon_first.char"),
+                 "colon_first.char:5: a line must begin with a keyword");
+    fs::path folder = runFolder("colon_first");
+    EXPECT_FAILURE(runProgram(folder, faked({kCaseFolder + "/colon_first.char"})), 1,
+                   "colon_first.char:5: a line must begin with a keyword");
+}
+
+std::string repeated(const std::string &text, int count) {
+    std::string result;
+    for (int k = 0; k < count; ++k) result += text;
+    return result;
+}
+
+std::string nested(int depth) {
+    std::string text = fixture("nested_function.char");
+    text.replace(text.find("@OPEN@"), 6, repeated("(", depth));
+    text.replace(text.find("@CLOSE@"), 7, repeated(")", depth));
+    return text;
+}
+
+void nestedFunction() {
+    EXPECT(parseCellSpec(nested(64), "nested_function.char").outputs().size() == 1);
+    EXPECT_ERROR(parseCellSpec(nested(65), "nested_function.char"), "nested more than 64 levels deep");
+    EXPECT(evaluate(repeated("!", 64) + "A", {{"A", 1}}) == 1);
+    EXPECT_ERROR(evaluate(repeated("!", 65) + "A", {{"A", 1}}), "nested more than 64 levels deep");
+    std::string mixed = repeated("!(", 32) + "A" + repeated(")", 32);
+    EXPECT(evaluate(mixed, {{"A", 0}}) == 0);
+    EXPECT_ERROR(evaluate("(" + mixed + ")", {{"A", 0}}), "nested more than 64 levels deep");
+
+    fs::path folder = runFolder("nested_function");
+    std::ofstream(folder / "nested.char") << nested(100000);
+    EXPECT_FAILURE(runProgram(folder, faked({"nested.char"})), 1, "nested more than 64 levels deep");
+}
+
+// corner, supply and temperature
+void cornerNames() {
+    fs::path folder = runFolder("corner_names");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "nokit", "--process", "tt", kInverter})), 2,
+                   "--corner 'nokit' does not begin with the process tt");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "ss", "--process", "tt", kInverter})), 2,
+                   "--corner 'ss' does not begin with the process tt");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "ttx", "--process", "tt", kInverter})), 2,
+                   "--corner 'ttx' does not begin with the process tt");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "nokit", kInverter})), 2,
+                   "--process 'nokit' is not one of tt, ss, ff, sf, fs");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "tt", "--process", "nokit", kInverter})), 2,
+                   "--process 'nokit' is not one of tt, ss, ff, sf, fs");
+    EXPECT(!fs::exists(folder / "lib"));
+    EXPECT(!simulated(folder));
+
+    // accepted names reach ngspice, which the fake leaves without output
+    for (const std::vector<std::string> &corner :
+         {std::vector<std::string>{"--corner", "tt_hot", "--process", "tt", "--temp", "100"},
+          std::vector<std::string>{"--corner", "ss"}}) {
+        fs::path run = runFolder("corner_names_" + corner[1]);
+        std::vector<std::string> args = corner;
+        args.push_back(kInverter);
+        EXPECT_FAILURE(runProgram(run, faked(args)), 1, "ends before 'omber-char done'");
+        EXPECT(fs::exists(run / "work" / corner[1] / "omber12t__inv_1" / "omber12t__inv_1.sp"));
+    }
+}
+
+void supplyAndTemperature() {
+    fs::path folder = runFolder("supply_and_temperature");
+    const std::vector<std::pair<std::vector<std::string>, std::string>> refused = {
+        {{"--vdd", "nan"}, "--vdd takes a finite number, not nan"},
+        {{"--vdd", "inf"}, "--vdd takes a finite number, not inf"},
+        {{"--vdd", "-inf"}, "--vdd takes a finite number, not -inf"},
+        {{"--vdd", "1e999"}, "--vdd takes a finite number, not 1e999"},
+        {{"--vdd", "0"}, "--vdd must be above 0 V, not 0"},
+        {{"--vdd", "-1.8"}, "--vdd must be above 0 V, not -1.8"},
+        {{"--vdd", "1.8V"}, "--vdd takes a finite number, not 1.8V"},
+        {{"--temp", "nan"}, "--temp takes a finite number, not nan"},
+        {{"--temp", "inf"}, "--temp takes a finite number, not inf"},
+        {{"--temp", "-273.15"}, "--temp must be above -273.15 C, not -273.15"},
+        {{"--temp", "-300"}, "--temp must be above -273.15 C, not -300"},
+        {{"--jobs", "nan"}, "--jobs takes a whole number from 1, not nan"},
+        {{"--jobs", "0"}, "--jobs takes a whole number from 1, not 0"},
+        {{"--jobs", "1.5"}, "--jobs takes a whole number from 1, not 1.5"},
+        {{"--jobs", "1e10"}, "--jobs takes a whole number from 1, not 1e10"},
+    };
+    for (const auto &[option, message] : refused) {
+        std::vector<std::string> args = option;
+        args.push_back(kInverter);
+        EXPECT_FAILURE(runProgram(folder, faked(args)), 2, message);
+    }
+    EXPECT(!simulated(folder));
+
+    // just inside the limits
+    for (const std::vector<std::string> &option :
+         {std::vector<std::string>{"--vdd", "0.001"}, std::vector<std::string>{"--temp", "-273"}}) {
+        fs::path run = runFolder("supply_and_temperature_inside");
+        std::vector<std::string> args = option;
+        args.push_back(kInverter);
+        EXPECT_FAILURE(runProgram(run, faked(args)), 1, "ends before 'omber-char done'");
+        EXPECT(simulated(run));
+    }
+}
+
+void libraryNameExtremes() {
+    EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 1e20, 25}), std::string("omber12t__tt_025C_100000000000000000000v00"));
+    EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 1.8, 1e12}), std::string("omber12t__tt_1000000000000C_1v80"));
+    EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 1.8, -273}), std::string("omber12t__tt_n273C_1v80"));
+    EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 0.004, 24.5}), std::string("omber12t__tt_025C_0v00"));
+}
+
+// usage and progress
+void help() {
+    fs::path folder = runFolder("help");
+    for (const char *flag : {"--help", "-h"}) {
+        Outcome outcome = runProgram(folder, {flag});
+        EXPECT_EQ(outcome.status, 0);
+        EXPECT_EQ(outcome.errors, std::string(""));
+        EXPECT(outcome.out.rfind("usage: omber-char ", 0) == 0);
+        for (const char *shown : {"--corner NAME", "(default tt)", "--process", "(default the corner name)",
+                                  "(default 1.80)", "(default 25)", "(default omber12t)", "(default build/extracted)",
+                                  "(default build/lef)", "(default build/char)", "(default build/lib)",
+                                  "(default ngspice)", "(default 1)"})
+            EXPECT(outcome.out.find(shown) != std::string::npos);
+    }
+    EXPECT_FAILURE(runProgram(folder, {"--bogus", kInverter}), 2, "unknown option --bogus");
+    EXPECT_FAILURE(runProgram(folder, {}), 2, "no cell descriptions given");
+    EXPECT_FAILURE(runProgram(folder, {"--vdd"}), 2, "--vdd needs a value");
+    EXPECT(!simulated(folder));
+}
+
+void progress() {
+    // the fake ngspice notes what omber-char had printed when the second run began
+    fs::path folder = runFolder("progress");
+    Outcome outcome = runProgram(folder, faked({"--jobs", "1", kInverter, kCaseFolder + "/progress_second.char"}));
+    EXPECT_FAILURE(outcome, 1, "omber12t__inv_1: the ngspice output ends before 'omber-char done'");
+    std::string trace = simulated(folder) ? readText(folder / "trace.txt") : "";
+    size_t second = trace.find("deck progress_second.sp\n");
+    EXPECT(trace.rfind("deck omber12t__inv_1.sp\n", 0) == 0 && second != std::string::npos);
+    std::string printed = second == std::string::npos ? "" : trace.substr(second);
+    EXPECT(std::regex_search(printed, std::regex("\nchar: omber12t__inv_1 tt [0-9]+\\.[0-9] s\n")));
+    EXPECT(std::regex_search(outcome.out, std::regex("^char: omber12t__inv_1 tt [0-9]+\\.[0-9] s\n"
+                                                     "char: progress_second tt [0-9]+\\.[0-9] s\n$")));
+}
+
 const check::Cases kCases = {
     {"char_parse_good", parseGood},
     {"char_parse_garbled", parseGarbled},
@@ -482,6 +769,17 @@ const check::Cases kCases = {
     {"char_library_names", libraryNames},
     {"char_lef_area", lefArea},
     {"char_templates_once", templatesOnce},
+    {"char_cell_outside_work", cellOutsideWork},
+    {"char_work_link_outside", workLinkOutside},
+    {"char_names_in_paths", namesInPaths},
+    {"char_same_cell_twice", sameCellTwice},
+    {"char_colon_first", colonFirst},
+    {"char_nested_function", nestedFunction},
+    {"char_corner_names", cornerNames},
+    {"char_supply_and_temperature", supplyAndTemperature},
+    {"char_library_name_extremes", libraryNameExtremes},
+    {"char_help", help},
+    {"char_progress", progress},
 };
 
 } // namespace

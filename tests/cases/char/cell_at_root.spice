@@ -1,0 +1,5 @@
+* a cell name that climbs from build/char/tt to the folder omber-char runs in
+.subckt ../../.. A Y VPWR VGND
+X0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends ../../..
