@@ -44,16 +44,27 @@ std::vector<std::string> CellSpec::outputs() const {
     return names;
 }
 
+bool isPlainName(const std::string &name) {
+    return !name.empty() && std::all_of(name.begin(), name.end(), [](char symbol) {
+        return std::isalnum(static_cast<unsigned char>(symbol)) || symbol == '_';
+    });
+}
+
 // expressions
 namespace {
+
+constexpr int kMaxNesting = 64;
 
 struct ExpressionParser {
     const std::string &text;
     const std::map<std::string, int> &levels;
     size_t at = 0;
+    int depth = 0;
 
     [[noreturn]] void error(const std::string &why) const {
-        fail("expression '" + text + "': " + why + " at column " + std::to_string(at + 1));
+        constexpr size_t kShown = 40;
+        std::string shown = text.size() > kShown ? text.substr(0, kShown) + "..." : text;
+        fail("expression '" + shown + "': " + why + " at column " + std::to_string(at + 1));
     }
     void skip() {
         while (at < text.size() && std::isspace(static_cast<unsigned char>(text[at]))) ++at;
@@ -81,10 +92,21 @@ struct ExpressionParser {
         while (take('&')) value = value & unary();
         return value;
     }
+    // Each level is a C++ call, so the depth is capped to keep a deeply
+    // nested function from overflowing the stack.
+    template <typename Step> int deeper(Step step) {
+        if (++depth > kMaxNesting) {
+            --at; // to point at the symbol just taken
+            error("nested more than " + std::to_string(kMaxNesting) + " levels deep");
+        }
+        int value = step();
+        --depth;
+        return value;
+    }
     int unary() {
-        if (take('!')) return 1 - unary();
+        if (take('!')) return 1 - deeper([this] { return unary(); });
         if (take('(')) {
-            int value = any();
+            int value = deeper([this] { return any(); });
             if (!take(')')) error("no closing parenthesis");
             return value;
         }
@@ -202,7 +224,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
     CellSpec cell;
     cell.source = source;
     Reader reader{cell};
-    std::vector<int> arcLines;
+    std::vector<int> arcLines, pinLines;
 
     std::istringstream stream(text);
     std::string raw;
@@ -213,6 +235,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
 
         size_t colon = content.find(':');
         std::vector<std::string> head = words(content.substr(0, colon));
+        if (head.empty()) reader.error("a line must begin with a keyword");
         std::string keyword = head[0];
         bool hasSequence = colon != std::string::npos;
         auto expect = [&](size_t count, bool sequence, const char *form) {
@@ -223,6 +246,8 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
         if (keyword == "cell") {
             expect(2, false, "cell NAME");
             if (!cell.name.empty()) reader.error("a second cell line");
+            if (!isPlainName(head[1]))
+                reader.error("cell name '" + head[1] + "' may hold only letters, digits and underscores");
             cell.name = head[1];
         } else if (keyword == "pin") {
             if (head.size() < 3) reader.error("expected 'pin NAME input GRID' or 'pin NAME output FUNCTION'");
@@ -243,6 +268,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             for (const auto &other : cell.pins)
                 if (other.name == pin.name) reader.error(pin.name + " is declared twice");
             cell.pins.push_back(pin);
+            pinLines.push_back(reader.line);
         } else if (keyword == "latch") {
             expect(5, false, "latch STATE STATE_N DATA ENABLE");
             cell.latches.push_back({head[1], head[2], head[3], head[4]});
@@ -297,6 +323,17 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
         for (const auto &name : {latch.state, latch.stateInverted})
             for (const auto &pin : cell.pins)
                 if (pin.name == name) fail(source + ": latch state " + name + " is also a pin");
+    }
+    std::map<std::string, int> anyLevels;
+    for (const auto &name : inputs) anyLevels[name] = 0;
+    for (const auto &latch : cell.latches) anyLevels[latch.state] = anyLevels[latch.stateInverted] = 0;
+    for (size_t k = 0; k < cell.pins.size(); ++k) {
+        if (cell.pins[k].input) continue;
+        try {
+            evaluate(cell.pins[k].function, anyLevels);
+        } catch (const Error &error) {
+            errorAt(pinLines[k], error.what());
+        }
     }
     for (size_t k = 0; k < cell.arcs.size(); ++k) {
         const Arc &arc = cell.arcs[k];

@@ -91,6 +91,9 @@ struct CellSpec {
     std::map<std::string, int> outputsAfter(const Sequence &sequence, size_t lastVector) const;
 };
 
+// letters, digits and underscores only, as every name that becomes part of a path must be
+bool isPlainName(const std::string &name);
+
 CellSpec parseCellSpec(const std::string &text, const std::string &source);
 CellSpec loadCellSpec(const std::string &path);
 
