@@ -45,10 +45,20 @@ std::vector<std::string> readPorts(const std::string &netlistPath, const std::st
     fail(netlistPath + ": no .subckt " + cell);
 }
 
+const std::vector<std::string> &processes() {
+    static const std::vector<std::string> names = {"tt", "ss", "ff", "sf", "fs"};
+    return names;
+}
+
+std::string processList() {
+    std::string list;
+    for (const auto &name : processes()) list += (list.empty() ? "" : ", ") + name;
+    return list;
+}
+
 std::string modelIncludes(const Corner &corner, const std::string &pdkRoot) {
-    static const char *processes[] = {"tt", "ss", "ff", "sf", "fs"};
-    if (std::find(std::begin(processes), std::end(processes), corner.process) == std::end(processes))
-        fail("process '" + corner.process + "' is not one of tt, ss, ff, sf, fs");
+    if (std::find(processes().begin(), processes().end(), corner.process) == processes().end())
+        fail("process '" + corner.process + "' is not one of " + processList());
     std::string base = pdkRoot + "/sky130A/libs.tech/combined/";
     std::ostringstream out;
     out << ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"

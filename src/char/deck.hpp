@@ -44,6 +44,12 @@ constexpr double kSettledBand = 0.02;      // of VDD, the same at the end of an 
 // kConstraintSlew still reach the rail
 double shortestPulse();
 
+// the process corners of the kit
+const std::vector<std::string> &processes();
+
+// the process corners as a message lists them
+std::string processList();
+
 // Port order of the cell's .subckt line in an extracted netlist
 std::vector<std::string> readPorts(const std::string &netlistPath, const std::string &cell);
 

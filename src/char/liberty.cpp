@@ -82,18 +82,24 @@ struct Writer {
     }
 };
 
+// Both names are formatted as doubles in buffers that hold any finite value,
+// so an absurd corner gives an absurd name and not an overflow.
+constexpr size_t kFormatted = 400;
+
 std::string temperatureName(double temperature) {
     // the kit's form: 025C, 100C, n40C
-    char text[16];
-    int degrees = static_cast<int>(std::lround(std::abs(temperature)));
-    std::snprintf(text, sizeof text, temperature < 0 ? "n%02d" : "%03d", degrees);
+    char text[kFormatted];
+    double degrees = std::round(std::abs(temperature));
+    std::snprintf(text, sizeof text, temperature < 0 ? "n%02.0f" : "%03.0f", degrees);
     return text;
 }
 
 } // namespace
 
 std::string libraryName(const std::string &prefix, const Corner &corner) {
-    char voltage[16];
+    if (!std::isfinite(corner.vdd) || !std::isfinite(corner.temperature))
+        fail("the corner " + corner.name + " has no finite supply and temperature to name its library");
+    char voltage[kFormatted];
     std::snprintf(voltage, sizeof voltage, "%.2f", corner.vdd);
     std::string vdd = voltage;
     vdd[vdd.find('.')] = 'v';
