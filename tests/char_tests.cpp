@@ -614,7 +614,9 @@ std::string nested(int depth) {
 
 void nestedFunction() {
     EXPECT(parseCellSpec(nested(64), "nested_function.char").outputs().size() == 1);
-    EXPECT_ERROR(parseCellSpec(nested(65), "nested_function.char"), "nested more than 64 levels deep");
+    EXPECT_ERROR(parseCellSpec(nested(65), "nested_function.char"),
+                 "nested_function.char:4: expression '((((((((((((((((((((((((((((((((((((((((...': "
+                 "nested more than 64 levels deep at column 65");
     EXPECT(evaluate(repeated("!", 64) + "A", {{"A", 1}}) == 1);
     EXPECT_ERROR(evaluate(repeated("!", 65) + "A", {{"A", 1}}), "nested more than 64 levels deep");
     std::string mixed = repeated("!(", 32) + "A" + repeated(")", 32);
@@ -635,22 +637,30 @@ void cornerNames() {
                    "--corner 'ss' does not begin with the process tt");
     EXPECT_FAILURE(runProgram(folder, faked({"--corner", "ttx", "--process", "tt", kInverter})), 2,
                    "--corner 'ttx' does not begin with the process tt");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "tt_", "--process", "tt", kInverter})), 2,
+                   "--corner 'tt_' does not begin with the process tt");
     EXPECT_FAILURE(runProgram(folder, faked({"--corner", "nokit", kInverter})), 2,
-                   "--process 'nokit' is not one of tt, ss, ff, sf, fs");
+                   "--corner 'nokit' does not begin with one of the processes tt, ss, ff, sf, fs");
+    EXPECT_FAILURE(runProgram(folder, faked({"--corner", "nokit_tt", kInverter})), 2,
+                   "--corner 'nokit_tt' does not begin with one of the processes tt, ss, ff, sf, fs");
     EXPECT_FAILURE(runProgram(folder, faked({"--corner", "tt", "--process", "nokit", kInverter})), 2,
                    "--process 'nokit' is not one of tt, ss, ff, sf, fs");
     EXPECT(!fs::exists(folder / "lib"));
     EXPECT(!simulated(folder));
 
     // accepted names reach ngspice, which the fake leaves without output
-    for (const std::vector<std::string> &corner :
-         {std::vector<std::string>{"--corner", "tt_hot", "--process", "tt", "--temp", "100"},
-          std::vector<std::string>{"--corner", "ss"}}) {
-        fs::path run = runFolder("corner_names_" + corner[1]);
-        std::vector<std::string> args = corner;
+    const std::vector<std::pair<std::vector<std::string>, std::string>> accepted = {
+        {{"--corner", "tt_hot", "--process", "tt", "--temp", "100"}, "tt"},
+        {{"--corner", "ss"}, "ss"},
+        {{"--corner", "ff_cold", "--temp", "-40"}, "ff"},
+    };
+    for (const auto &[options, process] : accepted) {
+        fs::path run = runFolder("corner_names_" + options[1]);
+        std::vector<std::string> args = options;
         args.push_back(kInverter);
         EXPECT_FAILURE(runProgram(run, faked(args)), 1, "ends before 'omber-char done'");
-        EXPECT(fs::exists(run / "work" / corner[1] / "omber12t__inv_1" / "omber12t__inv_1.sp"));
+        fs::path deck = run / "work" / options[1] / "omber12t__inv_1" / "omber12t__inv_1.sp";
+        EXPECT(fs::exists(deck) && readText(deck).find("/corners/" + process + ".spice\n") != std::string::npos);
     }
 }
 
@@ -668,10 +678,10 @@ void supplyAndTemperature() {
         {{"--temp", "inf"}, "--temp takes a finite number, not inf"},
         {{"--temp", "-273.15"}, "--temp must be above -273.15 C, not -273.15"},
         {{"--temp", "-300"}, "--temp must be above -273.15 C, not -300"},
-        {{"--jobs", "nan"}, "--jobs takes a whole number from 1, not nan"},
-        {{"--jobs", "0"}, "--jobs takes a whole number from 1, not 0"},
-        {{"--jobs", "1.5"}, "--jobs takes a whole number from 1, not 1.5"},
-        {{"--jobs", "1e10"}, "--jobs takes a whole number from 1, not 1e10"},
+        {{"--jobs", "nan"}, "--jobs takes a whole number from 1 to 2147483647, not nan"},
+        {{"--jobs", "0"}, "--jobs takes a whole number from 1 to 2147483647, not 0"},
+        {{"--jobs", "1.5"}, "--jobs takes a whole number from 1 to 2147483647, not 1.5"},
+        {{"--jobs", "1e10"}, "--jobs takes a whole number from 1 to 2147483647, not 1e10"},
     };
     for (const auto &[option, message] : refused) {
         std::vector<std::string> args = option;
@@ -696,6 +706,8 @@ void libraryNameExtremes() {
     EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 1.8, 1e12}), std::string("omber12t__tt_1000000000000C_1v80"));
     EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 1.8, -273}), std::string("omber12t__tt_n273C_1v80"));
     EXPECT_EQ(libraryName("omber12t", {"tt", "tt", 0.004, 24.5}), std::string("omber12t__tt_025C_0v00"));
+    EXPECT_ERROR(libraryName("omber12t", {"tt", "tt", NAN, 25}), "no finite supply and temperature");
+    EXPECT_ERROR(libraryName("omber12t", {"tt", "tt", 1.8, INFINITY}), "no finite supply and temperature");
 }
 
 // usage and progress
@@ -706,7 +718,7 @@ void help() {
         EXPECT_EQ(outcome.status, 0);
         EXPECT_EQ(outcome.errors, std::string(""));
         EXPECT(outcome.out.rfind("usage: omber-char ", 0) == 0);
-        for (const char *shown : {"--corner NAME", "(default tt)", "--process", "(default the corner name)",
+        for (const char *shown : {"--corner NAME", "(default tt)", "--process", "(default the corner name up to any _TAG)",
                                   "(default 1.80)", "(default 25)", "(default omber12t)", "(default build/extracted)",
                                   "(default build/lef)", "(default build/char)", "(default build/lib)",
                                   "(default ngspice)", "(default 1)"})

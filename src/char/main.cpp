@@ -5,11 +5,14 @@
 #include "char/run.hpp"
 #include "common.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <sstream>
 
 using namespace omber;
@@ -27,25 +30,71 @@ struct Arguments {
     std::vector<std::string> cells;
 };
 
+void help() {
+    const Arguments defaults;
+    char vdd[32];
+    std::snprintf(vdd, sizeof vdd, "%.2f", defaults.corner.vdd);
+    std::cout << "usage: omber-char [OPTION ...] char/CELL.char ...\n"
+              << "  --corner NAME      the process, alone or with _TAG (default " << defaults.corner.name << ")\n"
+              << "  --process P        " << processList() << " (default the corner name up to any _TAG)\n"
+              << "  --vdd V            supply in V (default " << vdd << ")\n"
+              << "  --temp C           temperature in C (default " << text(defaults.corner.temperature) << ")\n"
+              << "  --library PREFIX   names the library PREFIX__tt_025C_1v80 (default " << defaults.library << ")\n"
+              << "  --netlists DIR     extracted CELL.spice (default " << defaults.netlists << ")\n"
+              << "  --lef DIR          CELL.lef for the areas (default " << defaults.lef << ")\n"
+              << "  --work DIR         run folders DIR/CORNER/CELL (default " << defaults.work << ")\n"
+              << "  --out DIR          where the Liberty goes (default " << defaults.out << ")\n"
+              << "  --ngspice PROGRAM  (default " << defaults.ngspice << ")\n"
+              << "  --jobs N           ngspice runs at once (default " << defaults.jobs << ")\n"
+              << "  --help             prints this and exits\n"
+              << "Cell, corner and library names may hold only letters, digits and underscores.\n";
+}
+
 [[noreturn]] void usage(const std::string &why) {
-    std::cerr << "omber-char: " << why << "\n"
-              << "usage: omber-char [--corner NAME] [--process tt|ss|ff|sf|fs] [--vdd V] [--temp C]\n"
-              << "                  [--library PREFIX] [--netlists DIR] [--lef DIR] [--work DIR] [--out DIR]\n"
-              << "                  [--ngspice PROGRAM] [--jobs N] char/CELL.char ...\n";
+    std::cerr << "omber-char: " << why << " (omber-char --help shows the usage)\n";
     std::exit(2);
 }
 
-double real(const std::string &flag, const std::string &text) {
+double finite(const std::string &flag, const std::string &text) {
     try {
         size_t used = 0;
         double value = std::stod(text, &used);
-        if (used == text.size()) return value;
+        if (used == text.size() && std::isfinite(value)) return value;
     } catch (const std::exception &) {
     }
-    usage(flag + " takes a number, not " + text);
+    usage(flag + " takes a finite number, not " + text);
+}
+
+void checkName(const std::string &flag, const std::string &name) {
+    if (!isPlainName(name)) usage(flag + " '" + name + "' may hold only letters, digits and underscores");
+}
+
+// The corner name is the process, alone or followed by an underscore and a
+// tag (tt, tt_hot), so that a Liberty named by the process is never filed
+// under another corner's name.
+void checkCorner(const Corner &corner, bool processGiven) {
+    const auto &known = processes();
+    checkName("--corner", corner.name);
+    if (std::find(known.begin(), known.end(), corner.process) == known.end()) {
+        if (processGiven) usage("--process '" + corner.process + "' is not one of " + processList());
+        usage("--corner '" + corner.name + "' does not begin with one of the processes " + processList());
+    }
+    bool tagged = corner.name.size() > corner.process.size() + 1 &&
+                  corner.name.compare(0, corner.process.size() + 1, corner.process + "_") == 0;
+    if (corner.name != corner.process && !tagged)
+        usage("--corner '" + corner.name + "' does not begin with the process " + corner.process +
+              ", as " + corner.process + " or " + corner.process + "_TAG would");
+    if (!(corner.vdd > 0)) usage("--vdd must be above 0 V, not " + text(corner.vdd));
+    if (!(corner.temperature > -273.15)) usage("--temp must be above -273.15 C, not " + text(corner.temperature));
 }
 
 Arguments parse(int argc, char **argv) {
+    for (int k = 1; k < argc; ++k)
+        if (std::string(argv[k]) == "--help" || std::string(argv[k]) == "-h") {
+            help();
+            std::exit(0);
+        }
+
     Arguments args;
     bool processGiven = false;
     for (int k = 1; k < argc; ++k) {
@@ -58,8 +107,8 @@ Arguments parse(int argc, char **argv) {
         else if (flag == "--process") {
             args.corner.process = value();
             processGiven = true;
-        } else if (flag == "--vdd") args.corner.vdd = real(flag, value());
-        else if (flag == "--temp") args.corner.temperature = real(flag, value());
+        } else if (flag == "--vdd") args.corner.vdd = finite(flag, value());
+        else if (flag == "--temp") args.corner.temperature = finite(flag, value());
         else if (flag == "--library") args.library = value();
         else if (flag == "--netlists") args.netlists = value();
         else if (flag == "--lef") args.lef = value();
@@ -67,14 +116,25 @@ Arguments parse(int argc, char **argv) {
         else if (flag == "--out") args.out = value();
         else if (flag == "--ngspice") args.ngspice = value();
         else if (flag == "--jobs") {
-            double jobs = real(flag, value());
-            if (jobs < 1 || jobs != static_cast<int>(jobs)) usage("--jobs takes a whole number from 1");
+            std::string given = value();
+            double jobs = 0;
+            try {
+                size_t used = 0;
+                jobs = std::stod(given, &used);
+                if (used != given.size()) jobs = 0;
+            } catch (const std::exception &) {
+            }
+            const int most = std::numeric_limits<int>::max();
+            if (!(jobs >= 1 && jobs <= most && jobs == std::floor(jobs)))
+                usage("--jobs takes a whole number from 1 to " + std::to_string(most) + ", not " + given);
             args.jobs = static_cast<int>(jobs);
         } else if (!flag.empty() && flag[0] == '-') usage("unknown option " + flag);
         else args.cells.push_back(flag);
     }
+    if (!processGiven) args.corner.process = args.corner.name.substr(0, args.corner.name.find('_'));
+    checkCorner(args.corner, processGiven);
+    checkName("--library", args.library);
     if (args.cells.empty()) usage("no cell descriptions given");
-    if (!processGiven) args.corner.process = args.corner.name;
     return args;
 }
 
@@ -98,29 +158,52 @@ void writeAtomically(const fs::path &path, const std::string &text) {
 }
 
 int run(const Arguments &args) {
+    std::vector<CellSpec> cells;
+    for (const auto &path : args.cells) {
+        cells.push_back(loadCellSpec(path));
+        for (size_t k = 0; k + 1 < cells.size(); ++k)
+            if (cells[k].name == cells.back().name)
+                fail(cells.back().name + " is described twice, in " + cells[k].source + " and " + path);
+    }
+
     const char *pdkRoot = std::getenv("PDK_ROOT");
     if (!pdkRoot || !*pdkRoot) fail("PDK_ROOT is not set");
     std::string ngspice = findProgram(args.ngspice);
 
-    std::vector<CellSpec> cells;
-    std::vector<Run> runs;
-    std::vector<std::string> netlists;
-    for (const auto &path : args.cells) {
-        CellSpec cell = loadCellSpec(path);
+    std::vector<std::string> netlists, decks;
+    for (const auto &cell : cells) {
         std::string netlist = args.netlists + "/" + cell.name + ".spice";
         auto ports = readPorts(netlist, cell.name);
-        std::string deck = writeDeck(cell, args.corner, fs::absolute(netlist).string(), ports, pdkRoot);
-
-        fs::path folder = fs::path(args.work) / args.corner.name / cell.name;
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-        std::ofstream(folder / (cell.name + ".sp")) << deck;
-        runs.push_back({cell.name + " at " + args.corner.name, folder.string(), cell.name + ".sp"});
+        decks.push_back(writeDeck(cell, args.corner, fs::absolute(netlist).string(), ports, pdkRoot));
         netlists.push_back(netlist);
-        cells.push_back(cell);
     }
 
-    std::vector<RunResult> finished = runAll(ngspice, runs, args.jobs);
+    // Each run folder is cleared first, so the corner folder must be a real
+    // folder inside the work folder and not a link that leads elsewhere.
+    fs::path cornerFolder = fs::path(args.work) / args.corner.name;
+    fs::create_directories(cornerFolder);
+    if (fs::canonical(cornerFolder) != fs::canonical(args.work) / args.corner.name)
+        fail(cornerFolder.string() + " leads outside " + args.work + ", so its run folders are not cleared");
+
+    std::vector<Run> runs;
+    for (size_t k = 0; k < cells.size(); ++k) {
+        const std::string &name = cells[k].name;
+        fs::path folder = cornerFolder / name;
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+        std::ofstream deck(folder / (name + ".sp"));
+        deck << decks[k];
+        if (!deck) fail((folder / (name + ".sp")).string() + ": cannot write");
+        runs.push_back({name + " at " + args.corner.name, folder.string(), name + ".sp"});
+    }
+
+    // each cell's time as its run ends, for make to show while the others run
+    auto report = [&](size_t index, const RunResult &result) {
+        if (result.status != 0) return;
+        std::printf("char: %s %s %.1f s\n", cells[index].name.c_str(), args.corner.name.c_str(), result.seconds);
+        std::fflush(stdout);
+    };
+    std::vector<RunResult> finished = runAll(ngspice, runs, args.jobs, report);
 
     std::vector<CellResult> results;
     for (size_t k = 0; k < cells.size(); ++k) {
@@ -158,7 +241,6 @@ int run(const Arguments &args) {
                               boundary * 1e3, pulse.width * 1e3);
                 summary << line;
             }
-        std::printf("char: %s %s %.1f s\n", cell.name.c_str(), args.corner.name.c_str(), finished[k].seconds);
     }
 
     std::string name = libraryName(args.library, args.corner);

@@ -28,7 +28,8 @@ std::string findProgram(const std::string &name) {
     fail(name + " is not on PATH");
 }
 
-std::vector<RunResult> runAll(const std::string &program, const std::vector<Run> &runs, int jobs) {
+std::vector<RunResult> runAll(const std::string &program, const std::vector<Run> &runs, int jobs,
+                              const Finished &finished) {
     using Clock = std::chrono::steady_clock;
     std::vector<RunResult> results(runs.size());
     std::map<pid_t, std::pair<size_t, Clock::time_point>> running;
@@ -63,6 +64,7 @@ std::vector<RunResult> runAll(const std::string &program, const std::vector<Run>
         RunResult &result = results[found->second.first];
         result.seconds = std::chrono::duration<double>(Clock::now() - found->second.second).count();
         result.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+        if (finished) finished(found->second.first, result);
         running.erase(found);
     }
     return results;

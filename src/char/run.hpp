@@ -1,5 +1,6 @@
 // ngspice runs, each in its own folder, a few at a time
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -19,7 +20,10 @@ struct RunResult {
 // Fails when the program is not on PATH
 std::string findProgram(const std::string &name);
 
-// Starts 'program -b deck' in each folder, at most 'jobs' at once
-std::vector<RunResult> runAll(const std::string &program, const std::vector<Run> &runs, int jobs);
+// Starts 'program -b deck' in each folder, at most 'jobs' at once, and calls
+// 'finished' with the index of each run as it ends. 'finished' must not throw.
+using Finished = std::function<void(size_t index, const RunResult &result)>;
+std::vector<RunResult> runAll(const std::string &program, const std::vector<Run> &runs, int jobs,
+                              const Finished &finished = {});
 
 } // namespace omber::characterise
