@@ -72,10 +72,10 @@ public:
 
     // The pad search alone, on the pads of columns first to last. Returns the
     // column of the deepest pad that found no height, or -1 when every pad has one.
-    int padFailure(size_t first, size_t last) {
+    int padFailure(size_t first, size_t last, bool thorough) {
         collectNets();
         fixStacks();
-        return placePolyContacts(false, first, last);
+        return placePolyContacts(false, first, last, thorough ? kPadSteps : kCheckSteps);
     }
 
 private:
@@ -243,7 +243,8 @@ private:
     // pad, each of its own net. Heights are tried nearest the channel centre
     // first, pad by pad, and a pad that finds no height sends the search back to
     // the one before.
-    int placePolyContacts(bool strict = true, size_t first = 0, size_t last = std::numeric_limits<size_t>::max()) {
+    int placePolyContacts(bool strict = true, size_t first = 0, size_t last = std::numeric_limits<size_t>::max(),
+                          long limit = kPadSteps) {
         Coord halfLicon = tmpl_.units("licon.size") / 2;
         Coord keep = tmpl_.units("licon.poly_space_diff");
         Coord keepP = std::max(keep, tmpl_.units("licon.poly_space_pdiff"));
@@ -351,7 +352,7 @@ private:
         size_t k = 0;
         auto heightOf = [&](size_t m) { return grid_.y(candidates[m][pick[m]]); };
         while (k < count) {
-            if (++steps > (strict ? kPadSteps : kCheckSteps)) {
+            if (++steps > limit) {
                 if (!strict) return static_cast<int>(pads[std::max(deepest, k)].column);
                 fail(cell_.name + ": no poly contact heights found in " + std::to_string(kPadSteps) + " steps");
             }
@@ -675,12 +676,13 @@ bool keepsSpace(const Rect &box, const std::string &net, const std::vector<NetSh
     return true;
 }
 
-int padFailure(const Cell &cell, const Placement &placement, const Template &tmpl, size_t first, size_t last) {
+int padFailure(const Cell &cell, const Placement &placement, const Template &tmpl, size_t first, size_t last,
+               bool thorough) {
     Placement copy = placement;
     copy.polyContacts.clear();
     copy.polyBars.clear();
     Builder builder(cell, copy, tmpl, Options{});
-    return builder.padFailure(first, last);
+    return builder.padFailure(first, last, thorough);
 }
 
 Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const Options &options) {

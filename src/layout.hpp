@@ -40,9 +40,10 @@ Layout build(const Cell &cell, Placement &placement, const Template &tmpl, const
 
 // Column of the deepest poly contact that build's pad search finds no height
 // for, or -1 when every pad has one. The search can be kept to the pads of
-// columns first to last.
+// columns first to last. A thorough search may take as many steps as build's,
+// so -1 then means that build finds every height.
 int padFailure(const Cell &cell, const Placement &placement, const Template &tmpl, size_t first = 0,
-               size_t last = std::numeric_limits<size_t>::max());
+               size_t last = std::numeric_limits<size_t>::max(), bool thorough = false);
 
 // Gap between two boxes as a spacing rule sees it: the larger of the x and y
 // gaps, negative where they overlap on both axes.

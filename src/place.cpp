@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <tuple>
 
 namespace omber {
 namespace {
@@ -198,9 +199,13 @@ int gateSpan(double l, const Template &tmpl) {
     return std::max(span, 1);
 }
 
-std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
+std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl, const std::map<int, int> &least) {
     std::vector<Finger> fingers;
     int most = static_cast<int>(tmpl.um("fold.max"));
+    for (const auto &[index, wanted] : least)
+        if (index < 0 || static_cast<size_t>(index) >= cell.devices.size() || wanted < 1 || wanted > most)
+            fail(cell.name + ": internal error, " + std::to_string(wanted) + " fingers asked of device " +
+                 std::to_string(index) + " of " + std::to_string(cell.devices.size()));
     for (size_t index = 0; index < cell.devices.size(); ++index) {
         Device &device = cell.devices[index];
         char row = device.polarity;
@@ -213,13 +218,15 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
                  " that the template allows, so this drive does not fit the rows");
 
         // equal fingers on the 5 nm grid, else the nearest total that splits evenly
-        int count = fewest;
+        auto asked = least.find(static_cast<int>(index));
+        int start = asked == least.end() ? fewest : std::max(fewest, asked->second);
+        int count = start;
         while (count <= most && w % count != 0) ++count;
         Coord each;
         if (count <= most) {
             each = w / count;
         } else {
-            count = fewest;
+            count = start;
             each = (w + count / 2) / count;
             if (each * count > count * room) each = room;
             Coord drawn = each * count;
@@ -228,6 +235,9 @@ std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl) {
                                  " um");
             device.w = toUm(drawn);
         }
+        if (start > fewest)
+            cell.notes.push_back(device.name + ": " + std::to_string(count) + " fingers where " + std::to_string(fewest) +
+                                 " would fit, to leave room for the poly contacts");
         Implant implant = implantOf(device.model);
         if (implant != Implant::none) {
             std::string width = implant == Implant::hvt ? "hvtp.width" : "lvtn.width";
@@ -571,8 +581,54 @@ const Column *nearestSplit(const Placement &placement, int near) {
 
 } // namespace
 
-Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
-    const std::vector<Finger> folded = foldDevices(cell, tmpl);
+int deviceToFold(const Cell &cell, const Placement &placement, size_t column, const Template &tmpl) {
+    const auto &columns = placement.columns;
+    if (column >= columns.size())
+        fail(cell.name + ": internal error, column " + std::to_string(column) + " of " + std::to_string(columns.size()));
+    int most = static_cast<int>(tmpl.um("fold.max"));
+    Coord middle = (tmpl.units("ndiff.ymax") + tmpl.units("pdiff.ymin")) / 2;
+    Coord keep = tmpl.units("licon.poly_space_diff");
+    Coord keepP = std::max(keep, tmpl.units("licon.poly_space_pdiff"));
+
+    std::map<int, int> count;
+    std::map<std::pair<std::string, char>, int> byGate;
+    for (const auto &finger : placement.fingers) {
+        ++count[finger.device];
+        ++byGate[{finger.gate, finger.row}];
+    }
+
+    // the tightest finger first, then one that fills a column the other row leaves empty
+    struct Choice {
+        Coord room;
+        bool widens;
+        int device;
+        bool operator<(const Choice &other) const {
+            return std::tie(room, widens, device) < std::tie(other.room, other.widens, other.device);
+        }
+    };
+    std::set<Choice> choices;
+    size_t low = column == 0 ? 0 : column - 1, high = std::min(column + 1, columns.size() - 1);
+    for (size_t c = low; c <= high; ++c)
+        for (int f : {columns[c].n, columns[c].p}) {
+            if (f < 0) continue;
+            const Finger &finger = placement.fingers[f];
+            const Device &device = cell.devices.at(finger.device);
+            const DeviceModel *model = tmpl.model(device.model);
+            int next = count[finger.device] + 1;
+            if (next > most || !model || toUnits(device.w) < next * toUnits(model->minW)) continue;
+            Coord room = finger.row == 'n' ? middle - tmpl.units("ndiff.ymin") - finger.w - keep
+                                           : tmpl.units("pdiff.ymax") - finger.w - middle - keepP;
+            char other = finger.row == 'n' ? 'p' : 'n';
+            bool widens = byGate[{finger.gate, finger.row}] >= byGate[{finger.gate, other}];
+            choices.insert({room, widens, finger.device});
+        }
+    return choices.empty() ? -1 : choices.begin()->device;
+}
+
+namespace {
+
+Placement placeFolded(Cell &cell, const Template &tmpl, const PlaceOptions &options, const std::map<int, int> &least) {
+    const std::vector<Finger> folded = foldDevices(cell, tmpl, least);
 
     // A split column that leaves a neighbour's pads no room is undone, and the
     // columns are paired and ordered again with its two fingers kept whole.
@@ -627,6 +683,64 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
             current.whole.insert(column->n);
             current.whole.insert(column->p);
         }
+    }
+    return placement;
+}
+
+} // namespace
+
+// A pad that finds no height sends the placement back to fold a device near
+// it into one more finger, until every pad has a height or no device there
+// can take one. The build then reports the pad without room. Each step tries
+// the device alone and with every device of the same row, model, W and L,
+// which fold alike the first time and may then still share diffusion, and
+// keeps the one where the pads fit, then the narrower.
+Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
+    const Cell given = cell;
+    PlaceOptions current = options;
+    std::map<int, int> least;
+    Placement placement = placeFolded(cell, tmpl, current, least);
+    int failed = padFailure(cell, placement, tmpl, 0, std::numeric_limits<size_t>::max(), true);
+
+    while (failed >= 0) {
+        int chosen = deviceToFold(cell, placement, static_cast<size_t>(failed), tmpl);
+        if (chosen < 0) break;
+        std::map<int, int> count;
+        for (const auto &finger : placement.fingers) ++count[finger.device];
+        int next = count[chosen] + 1;
+
+        // finger indices change with the folding
+        current.whole.clear();
+
+        struct Refold {
+            std::map<int, int> least;
+            Cell cell;
+            Placement placement;
+            int failed = -1;
+        };
+        std::vector<Refold> refolds;
+        for (bool alike : {false, true}) {
+            Refold refold{least, given, {}, -1};
+            const Device &model = given.devices[chosen];
+            for (size_t d = 0; d < given.devices.size(); ++d) {
+                const Device &device = given.devices[d];
+                bool same = static_cast<int>(d) == chosen ||
+                            (alike && device.polarity == model.polarity && device.model == model.model &&
+                             device.w == model.w && device.l == model.l);
+                if (same && count[static_cast<int>(d)] < next) refold.least[static_cast<int>(d)] = next;
+            }
+            if (alike && refold.least == refolds.front().least) break;
+            refold.placement = placeFolded(refold.cell, tmpl, current, refold.least);
+            refold.failed = padFailure(refold.cell, refold.placement, tmpl, 0, std::numeric_limits<size_t>::max(), true);
+            refolds.push_back(std::move(refold));
+        }
+        auto rank = [](const Refold &refold) { return std::make_pair(refold.failed >= 0, refold.placement.sites()); };
+        Refold &kept = *std::min_element(refolds.begin(), refolds.end(),
+                                         [&](const Refold &a, const Refold &b) { return rank(a) < rank(b); });
+        least = std::move(kept.least);
+        cell = std::move(kept.cell);
+        placement = std::move(kept.placement);
+        failed = kept.failed;
     }
     return placement;
 }

@@ -66,7 +66,7 @@ struct PlaceOptions {
     unsigned seed = 1;
     int extraColumns = 0;   // empty columns added where most nets cross
     bool split = true;      // n and p gates of different nets may share a column
-    std::set<int> whole;    // fingers that stay out of split columns
+    std::set<int> whole;    // fingers that stay out of split columns, until a refold renumbers them
     bool searchSplits = true;   // the placement search may make split columns as well
 };
 
@@ -80,8 +80,14 @@ std::string gateNet(const Placement &placement, const Column &column, char row);
 // diffusion is left to the pad search.
 bool splitFits(const Finger &n, const Finger &p, const Template &tmpl);
 
-// Exposed for tests
-std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl);
+// The device to fold into one more finger when the poly contact of this
+// column finds no height, or -1 when no device of the column or its two
+// neighbours can take one within fold.max and its model's least W. The finger
+// with the least room between its diffusion and the channel centre goes first.
+int deviceToFold(const Cell &cell, const Placement &placement, size_t column, const Template &tmpl);
+
+// Exposed for tests. least raises the finger count of some devices, by index.
+std::vector<Finger> foldDevices(Cell &cell, const Template &tmpl, const std::map<int, int> &least = {});
 int gateSpan(double l, const Template &tmpl);
 void positionColumns(Placement &placement, const Template &tmpl, const Cell &cell);
 
