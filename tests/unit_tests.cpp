@@ -717,6 +717,205 @@ void padNoRoom() {
     EXPECT_ERROR(build(cell, placement, narrow, Options{}), "no room for the poly contact of");
 }
 
+std::map<std::string, int> fingerCounts(const Cell &cell, const std::vector<Finger> &fingers) {
+    std::map<std::string, int> counts;
+    for (const auto &finger : fingers) ++counts[cell.devices.at(finger.device).name];
+    return counts;
+}
+
+// In gdraw08 and gdraw17 at drive 2 the fewest fingers fill both rows so far
+// that the channel holds two pad heights 0.17 um apart, where neighbouring
+// pads of different nets need three rows (0.51 um). Place folds the p devices
+// of 1.4 and 1.46 um into two fingers each, and every pad then has a height.
+// At drive 1 nothing is folded again.
+void padRoomAfterFolding() {
+    struct Case {
+        std::string family;
+        std::map<std::string, int> atDrive2;
+    };
+    std::vector<Case> cases = {
+        {"gdraw08", {{"XN0", 2}, {"XN1", 2}, {"XP0", 2}, {"XP1", 2}, {"XNO", 1}, {"XPO", 1}}},
+        {"gdraw17", {{"XN0", 2}, {"XN1", 2}, {"XN2", 2}, {"XN3", 2}, {"XN4", 2},
+                     {"XP0", 2}, {"XP1", 2}, {"XP2", 2}, {"XP3", 2}, {"XP4", 2}}},
+    };
+    for (const auto &item : cases) {
+        std::string path = kSource + "/tests/cases/generator/" + item.family + ".sp";
+        checkPads(path, 2);
+        Cell cell = readNetlist(path, 2, kit());
+        Placement placement = place(cell, kit());
+        EXPECT_EQ(padFailure(cell, placement, kit(), 0, std::numeric_limits<size_t>::max(), true), -1);
+        auto counts = fingerCounts(cell, placement.fingers);
+        for (const auto &[device, count] : item.atDrive2) expectEqual(counts[device], count, item.family + " " + device, __LINE__);
+        size_t refolded = 0;
+        for (const auto &note : cell.notes) refolded += note.find("to leave room for the poly contacts") != std::string::npos;
+        EXPECT_EQ(refolded, item.family == "gdraw08" ? static_cast<size_t>(2) : static_cast<size_t>(5));
+
+        Cell small = readNetlist(path, 1, kit());
+        Placement first = place(small, kit());
+        for (const auto &[device, count] : fingerCounts(small, first.fingers))
+            expectEqual(count, 1, item.family + " at drive 1: " + device, __LINE__);
+        EXPECT(small.notes.empty());
+    }
+}
+
+// A NAND2 of one finger a device, with A and B in neighbouring columns. With
+// n fingers of 0.845 um and p fingers of 1.32 um the channel holds heights
+// from 1.53 um, licon.14 (0.19 um) above the n diffusion, to 2.04 um, 0.235 um
+// below the p diffusion: exactly the three rows that the two pads need, so
+// nothing folds again. 5 nm more on either side leaves two rows, and a device
+// takes a second finger.
+Cell limitNand(const std::string &wn, const std::string &wp) {
+    std::string text = ".subckt limitnand A B Y VPWR VGND\n"
+                       "XN0 Y A n1 VGND sky130_fd_pr__nfet_01v8 w=" + wn + " l=0.15\n"
+                       "XN1 n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=" + wn + " l=0.15\n"
+                       "XP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=" + wp + " l=0.15\n"
+                       "XP1 Y B VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=" + wp + " l=0.15\n"
+                       ".ends\n";
+    return parseNetlist(text, "limitnand", 1, kit());
+}
+
+void padRoomAtLimit() {
+    Cell cell = limitNand("0.845", "1.32");
+    Placement placement = place(cell, kit());
+    EXPECT_EQ(placement.fingers.size(), static_cast<size_t>(4));
+    EXPECT(cell.notes.empty());
+    Layout layout = build(cell, placement, kit(), Options{});
+    std::set<Coord> heights;
+    for (const auto &contact : placement.polyContacts) heights.insert(contact.y);
+    EXPECT(heights == (std::set<Coord>{toUnits(1.53), toUnits(2.04)}));
+
+    for (auto [wn, wp] : {std::pair{"0.85", "1.32"}, std::pair{"0.845", "1.325"}}) {
+        std::string name = std::string("n ") + wn + " um, p " + wp + " um";
+        Cell past = limitNand(wn, wp);
+
+        // one finger a device would fit the rows
+        Cell plain = past;
+        expectEqual(foldDevices(plain, kit()).size(), static_cast<size_t>(4), name + ": fewest fingers", __LINE__);
+
+        Placement refolded = place(past, kit());
+        expect(refolded.fingers.size() > 4, name + ": a device takes another finger", __LINE__);
+        expectEqual(padFailure(past, refolded, kit(), 0, std::numeric_limits<size_t>::max(), true), -1,
+                    name + ": pad failure", __LINE__);
+        size_t refolds = 0, uneven = 0;
+        for (const auto &note : past.notes) {
+            refolds += note.find("to leave room for the poly contacts") != std::string::npos;
+            uneven += note.find("drawn as 2 fingers of 0.665") != std::string::npos;
+        }
+        expectEqual(refolds, static_cast<size_t>(2), name + ": devices folded again", __LINE__);
+
+        // 1.325 um does not split evenly on the 5 nm grid, so it is drawn as 1.33 um
+        expectEqual(uneven, std::string(wp) == "1.325" ? static_cast<size_t>(2) : static_cast<size_t>(0),
+                    name + ": uneven fingers", __LINE__);
+        build(past, refolded, kit(), Options{});
+    }
+}
+
+// The finger with the least room between its diffusion and the channel centre
+// folds first. Rooms are 2.5 um less W for an n finger and 3.19 um less W for
+// a p finger, in 5 nm units, so n 1.0 and p 1.345 um tie at 0.25 um.
+struct FoldFinger {
+    char row;
+    double w;
+    std::string gate;
+    int column;
+};
+
+std::pair<Cell, Placement> foldPlacement(const std::vector<FoldFinger> &items, int columns) {
+    Cell cell;
+    cell.name = "foldcase";
+    Placement placement;
+    placement.columns.resize(columns);
+    for (int c = 0; c < columns; ++c) placement.columns[c].position = 3 + 2 * c;
+    for (const auto &item : items) {
+        Device device;
+        device.name = "X" + std::to_string(cell.devices.size());
+        device.polarity = item.row;
+        device.model = item.row == 'n' ? "nfet_01v8" : "pfet_01v8_hvt";
+        device.w = item.w;
+        device.l = 0.15;
+        device.gate = item.gate;
+        Finger finger;
+        finger.row = item.row;
+        finger.w = toUnits(item.w);
+        finger.l = toUnits(0.15);
+        finger.device = static_cast<int>(cell.devices.size());
+        finger.gate = item.gate;
+        finger.model = device.model;
+        cell.devices.push_back(device);
+        Column &column = placement.columns.at(item.column);
+        column.gate = item.gate;
+        (item.row == 'n' ? column.n : column.p) = static_cast<int>(placement.fingers.size());
+        placement.fingers.push_back(finger);
+    }
+    return {cell, placement};
+}
+
+int chosenName(const std::vector<FoldFinger> &items, int columns, size_t failed) {
+    auto [cell, placement] = foldPlacement(items, columns);
+    return deviceToFold(cell, placement, failed, kit());
+}
+
+void deviceToFoldCases() {
+    // unequal rooms in both orders, n 5 nm tighter and p 5 nm tighter
+    EXPECT_EQ(chosenName({{'n', 1.0, "A", 0}, {'p', 1.35, "A", 0}}, 1, 0), 1);
+    EXPECT_EQ(chosenName({{'p', 1.35, "A", 0}, {'n', 1.0, "A", 0}}, 1, 0), 0);
+    EXPECT_EQ(chosenName({{'n', 1.005, "A", 0}, {'p', 1.345, "A", 0}}, 1, 0), 0);
+    EXPECT_EQ(chosenName({{'p', 1.345, "A", 0}, {'n', 1.005, "A", 0}}, 1, 0), 1);
+
+    // at a tie, the finger whose gate has more fingers in the other row, in both orders
+    EXPECT_EQ(chosenName({{'n', 1.0, "A", 0}, {'p', 1.345, "A", 0}, {'n', 1.0, "A", 1}}, 2, 0), 1);
+    EXPECT_EQ(chosenName({{'p', 1.345, "A", 0}, {'n', 1.0, "A", 0}, {'p', 1.345, "A", 1}}, 2, 0), 1);
+
+    // neighbours count, two columns off does not
+    EXPECT_EQ(chosenName({{'n', 0.9, "A", 0}, {'p', 1.46, "B", 1}}, 2, 0), 1);
+    EXPECT_EQ(chosenName({{'n', 0.9, "A", 0}, {'n', 0.9, "B", 1}, {'p', 1.46, "C", 2}}, 3, 0), 0);
+    EXPECT_EQ(chosenName({{'p', 1.46, "C", 2}, {'n', 0.9, "B", 1}, {'n', 0.9, "A", 0}}, 3, 0), 1);
+
+    // the model's least W of 0.42 um: 0.84 um takes a second finger, 0.835 um does not
+    EXPECT_EQ(chosenName({{'n', 0.84, "A", 0}, {'p', 0.9, "A", 0}}, 1, 0), 0);
+    EXPECT_EQ(chosenName({{'n', 0.835, "A", 0}, {'p', 0.9, "A", 0}}, 1, 0), 1);
+    EXPECT_EQ(chosenName({{'n', 0.835, "A", 0}}, 1, 0), -1);
+
+    // fold.max fingers take no more
+    std::vector<FoldFinger> four;
+    for (int k = 0; k < 4; ++k) four.push_back({'p', 1.46, "A", k});
+    {
+        auto [cell, placement] = foldPlacement(four, 4);
+        for (auto &finger : placement.fingers) finger.device = 0;
+        cell.devices.resize(1);
+        cell.devices[0].w = 4 * 1.46;
+        EXPECT_EQ(deviceToFold(cell, placement, 1, kit()), -1);
+        placement.fingers.pop_back();
+        placement.columns.pop_back();
+        cell.devices[0].w = 3 * 1.46;
+        EXPECT_EQ(deviceToFold(cell, placement, 1, kit()), 0);
+    }
+
+    // a column that is not there
+    auto [cell, placement] = foldPlacement({{'n', 1.0, "A", 0}}, 1);
+    EXPECT_ERROR(deviceToFold(cell, placement, 1, kit()), "internal error, column 1 of 1");
+}
+
+// foldDevices with a least count for some devices
+void foldDevicesAsked() {
+    Cell cell = limitNand("0.845", "1.4");
+    auto counts = fingerCounts(cell, foldDevices(cell, kit(), {{2, 2}}));
+    EXPECT_EQ(counts["XP0"], 2);
+    EXPECT_EQ(counts["XP1"], 1);
+    EXPECT_EQ(cell.notes.size(), static_cast<size_t>(1));
+
+    // below the fewest, at fold.max, and past it
+    Cell wide = limitNand("0.845", "2.8");
+    counts = fingerCounts(wide, foldDevices(wide, kit(), {{2, 1}, {3, 4}}));
+    EXPECT_EQ(counts["XP0"], 2);
+    EXPECT_EQ(counts["XP1"], 4);
+    EXPECT_EQ(wide.notes.size(), static_cast<size_t>(1));
+    EXPECT_ERROR(foldDevices(wide, kit(), {{3, 5}}), "5 fingers asked of device 3");
+    EXPECT_ERROR(foldDevices(wide, kit(), {{4, 2}}), "2 fingers asked of device 4 of 4");
+    EXPECT_ERROR(foldDevices(wide, kit(), {{-1, 2}}), "device -1");
+    EXPECT_ERROR(foldDevices(wide, kit(), {{0, 0}}), "0 fingers asked");
+}
+
 // threshold implants
 Finger vtFinger(char row, const std::string &model, double w, double l = 0.15) {
     Finger finger;
@@ -1757,6 +1956,10 @@ const check::Cases kCases = {
     {"pad_search_backtracks", padSearchBacktracks},
     {"pad_no_room", padNoRoom},
     {"pad_li_bridges", padLiBridges},
+    {"pad_room_after_folding", padRoomAfterFolding},
+    {"pad_room_at_limit", padRoomAtLimit},
+    {"device_to_fold", deviceToFoldCases},
+    {"fold_devices_asked", foldDevicesAsked},
     {"split_fits_at_limit", splitFitsAtLimit},
     {"split_joins_tg_path", splitJoinsTgPath},
     {"split_too_wide_stays_apart", splitTooWideStaysApart},
