@@ -1,7 +1,7 @@
 # Generator test cells, drawn from tests/cases/generator/FAMILY.sp into build/gentest
 
 GENTEST_FAMILIES := gnand2 gaoi21 gxor2 gmux2 gtglatch gdor4 gdor8 glector4 glector8 gmixvt \
-                    gmux4s gmux8s ginv64 glut4
+                    gmux4s gmux8s ginv64 glut4 gdraw08 gdraw17
 GENTEST_DIR      := $(BUILD)/gentest
 GENTEST_NETLISTS := tests/cases/generator
 
@@ -11,6 +11,8 @@ GENTEST_DRIVES_gmux4s := 1
 GENTEST_DRIVES_gmux8s := 1
 GENTEST_DRIVES_ginv64 := 1
 GENTEST_DRIVES_glut4  := 1
+GENTEST_DRIVES_gdraw08 := 2
+GENTEST_DRIVES_gdraw17 := 2
 gentest_drives = $(or $(GENTEST_DRIVES_$(1)),$(GENTEST_DRIVES))
 
 GENTEST_CELLS := $(foreach family,$(GENTEST_FAMILIES),\
