@@ -72,9 +72,9 @@ into the part of the rows that short devices leave free, and keeps licon.14 to
 every diffusion within reach. Columns are taken from left to right, and a
 column that finds no height sends the search back to move the one before (an
 XOR2 at drive 2 needs that, because its wide inverters leave only four heights).
-It stops with an error when no height fits. In a
-NAND2 with 0.65 um n devices, for example, the two contacts land at 1.87 and
-1.36 um.
+Where no height fits, placement folds a device again (below), and the build
+stops with an error only when that does not help either. In a NAND2 with
+0.65 um n devices, for example, the two contacts land at 1.87 and 1.36 um.
 
 A folded device puts gates of one net in neighbouring columns. Their pads may
 then sit at different heights closer than poly.2, and they are joined by one
@@ -94,6 +94,29 @@ enclosure of psdm.5a. Poly of one net that is not joined to a new pad, its
 connector or its bars, directly or through other shapes, is kept poly.2 away
 from them as if it were another net. Without that a LECTOR OR4 at drive 4 had a
 bar 0.13 um from a pad of its own net.
+
+Folding takes the fewest fingers that fit each row, so wide devices in both
+rows can leave the channel only two heights 0.17 um apart. The NOR2 with an
+inverter in ``tests/cases/generator/gdraw08.sp`` shows this at drive 2. Its n
+fingers of 0.99 um and p devices of 1.40 um leave 1.70 and 1.87 um, and the
+A and B pads in neighbouring columns need three rows between them. Placement
+therefore runs the pad search on the order it keeps, and when a pad finds no
+height it folds a device of that column or of its two neighbours into one
+more finger and places the cell again. We take the finger with the least room
+between its diffusion and the channel centre, and among equals the one whose
+gate has more fingers in the other row, because its new finger can go into a
+column that is there already. Each step is tried on that device alone and
+together with every device of the same row, model, W and L, which fold alike
+the first time and can then still share diffusion. The try where every pad
+fits is kept, and of two such tries the narrower. No finger goes below the
+least W of its model's bin, and no device past 4 fingers (``fold.max``). A
+W that does not split evenly on the 5 nm grid is drawn 5 nm off, with a note
+in the schematic, as in the first folding. The search is the build's own, so
+a cell whose pads fit at the first folding is placed exactly as before. In
+gdraw08 both p devices of the NOR2 go to two fingers of 0.70 um, and the cell
+takes 9 sites. The compound gate of ``gdraw17`` at drive 2 folds all five of its 1.46 um
+p devices the same way and takes 14 sites (``make gentest`` at commit
+7f8e409).
 
 Split columns
 -------------
