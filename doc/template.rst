@@ -110,13 +110,13 @@ together with every device of the same row, model, W and L, which fold alike
 the first time and can then still share diffusion. The try where every pad
 fits is kept, and of two such tries the narrower. No finger goes below the
 least W of its model's bin, and no device past 4 fingers (``fold.max``). A
-W that does not split evenly on the 5 nm grid is drawn 5 nm off, with a note
-in the schematic, as in the first folding. The search is the build's own, so
-a cell whose pads fit at the first folding is placed exactly as before. In
-gdraw08 both p devices of the NOR2 go to two fingers of 0.70 um, and the cell
-takes 9 sites. The compound gate of ``gdraw17`` at drive 2 folds all five of its 1.46 um
-p devices the same way and takes 14 sites (``make gentest`` at commit
-7f8e409).
+W that does not split evenly on the 5 nm grid is drawn as the nearest W that
+does, with a note in the schematic, as in the first folding. The search is
+the build's own, so a cell whose pads fit at the first folding is placed
+exactly as before. In gdraw08 both p devices of the NOR2 go to two fingers of
+0.70 um, and the cell takes 9 sites. The compound gate of ``gdraw17`` at
+drive 2 folds all five of its 1.46 um p devices the same way and takes 14
+sites (``make gentest`` at commit 7f8e409).
 
 Split columns
 -------------
