@@ -38,8 +38,8 @@ TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 include tests/generator.mk
 
-.PHONY: all tools library views verilog lib lib-update unit-tests test bench lef-update verilog-update check-figures clean
-all: tools library verilog tile lib
+.PHONY: all tools library views verilog lib lib-update kit-deck unit-tests test bench lef-update verilog-update check-figures clean
+all: tools library verilog tile lib kit-deck
 
 # tools
 tools: $(OMBER_GEN) $(OMBER_SPECIFY) $(OMBER_CHAR)
@@ -90,6 +90,10 @@ $(BUILT_LIBERTY): $(OMBER_CHAR) $(CHARS) $(MAGS) $(LEFS)
 # committed Liberty follows the built one, as the LEF does
 lib-update: $(BUILT_LIBERTY)
 	cp $< lib/
+
+# our inverter and latch, extracted and from the schematic, beside the kit's netlists in one deck
+kit-deck: $(BUILT_LIBERTY) $(MAGS)
+	PDK_ROOT=$(PDK_ROOT) python3 scripts/kit_deck.py --extracted $(BUILD)/extracted --schematic $(BUILD)/schematic --work $(BUILD)/kit_deck
 
 # tests
 unit-tests: tools
