@@ -136,8 +136,9 @@ The published value is the last working offset, moved to the safe side onto
 the next whole picosecond and at least 0.5 ps past it. signoff then checks
 that the cell works 5% to the safe side and is disturbed 30% to the unsafe
 side. Each run writes the measured boundaries beside the published values to
-``build/char/CORNER/CELL/constraints.txt``. These are the figures of the
-``make lib`` run on the ``char`` branch, at tt on the extracted netlist:
+``build/char/CORNER/CELL/constraints.txt``. These are the figures of
+``make lib`` at commit ``c1a1725``, at tt on the extracted netlist. The Liberty
+that run wrote is identical to the committed ``lib/omber12t__tt_025C_1v80.lib``.
 
 .. list-table::
    :header-rows: 1
@@ -147,20 +148,22 @@ side. Each run writes the measured boundaries beside the published values to
      - Boundary (ps)
      - Published (ps)
    * - setup, D rise
-     - 95.58
-     - 97
+     - 95.34
+     - 96
    * - setup, D fall
-     - 196.96
+     - 196.53
      - 198
    * - hold, D rise
-     - -25.63
-     - -25
+     - -23.38
+     - -22
    * - hold, D fall
-     - -66.47
+     - -65.67
      - -65
 
 The setup of D rising is set by the 1% push-out of Q_N, and that of D falling
-by the push-out of Q. The hold of both edges is set by a dip on Q_N.
+by the push-out of Q. The hold of both edges is set by Q_N leaving its rail,
+with a dip from VDD for D rising and a rise from ground for D falling. The
+failing steps of the bisections in ``run.log`` of that run show each of these.
 
 Minimum pulse width
 -------------------
@@ -178,8 +181,7 @@ written, and the larger boundary is published as the ``rise_constraint`` of
 the group, rounded as a setup is. signoff's arcs check then probes it like a
 setup.
 
-These figures come from ``make lib`` on the ``pulse`` branch, at tt on the
-extracted netlist:
+These figures come from the same ``make lib`` run at commit ``c1a1725``:
 
 .. list-table::
    :header-rows: 1
@@ -189,16 +191,16 @@ extracted netlist:
      - Boundary (ps)
      - Published (ps)
    * - GATE high pulse writing 1
-     - 125.69
-     - 211
+     - 126.81
+     - 209
    * - GATE high pulse writing 0
-     - 209.78
-     - 211
+     - 207.54
+     - 209
 
 Writing 1 is limited by the 1% push-out of Q_N and writing 0 by that of Q,
 the output that also sets the setup of D falling. At the published width the
 GATE falling edge starts before Q has crossed 50%, because Q follows the
-rising edge by 199 ps.
+rising edge by 194 ps with the 1 ns pulse.
 
 Checks on the results
 ---------------------
@@ -405,9 +407,10 @@ the latch's inner nodes go on charging through the transmission gate after
 the ramp. signoff measured 9.295 fF with GATE high on the latch as it was
 routed before the generator's negotiated router re-routed it.
 
-A run of the setup deck with 0.5 fF on Q_N, made while the deck was written,
-gave the characteriser's boundaries (95.7 against 95.58 ps for D rising, 197.1
-against 196.96 ps for D falling), and a sweep of a copy of the deck in 12.5 ps
+A run of the setup deck with 0.5 fF on Q_N, made while the deck was written
+on the latch as it was routed then, gave the characteriser's boundaries of that
+latch (95.7 against 95.58 ps for D rising, 197.1 against 196.96 ps for D
+falling), and a sweep of a copy of the deck in 12.5 ps
 steps showed that Q_N's 1% push-out sets the light-load figure of D rising.
 With 10 fF on Q_N the setup of D falling hardly moves, but that of D rising
 drops to 85.2 ps, because the delay of a loaded Q_N depends less on how slowly
