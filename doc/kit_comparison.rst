@@ -7,6 +7,243 @@ first part compares ``omber12t__inv_1`` with ``sky130_fd_sc_hd__inv_1`` and
 25 C. The LUT read path against five ``sky130_fd_sc_hd__mux4_1`` follows with
 the domino cells.
 
+Delays and transitions are compared in one ngspice deck that simulates our
+netlists and the kit's with the same models, inputs and loads. Area, pin
+capacitance, energy, leakage and the latch's constraints are compared from the
+two Liberty files. Those were made by different methods, and the deck shows
+that the kit's Liberty does not match its own netlist under our models, so the
+Liberty figures are a guide and not a measurement.
+
+Timing in one deck
+------------------
+
+``make`` runs ``make kit-deck`` after the Liberty is built. It calls
+``scripts/kit_deck.py``, which writes the netlists into the run folder
+``build/kit_deck/`` and runs ``tests/figures/kit_deck.sp`` there in ngspice with
+one thread. Each cell is simulated as three netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Column
+     - Netlist
+   * - Ours extracted
+     - ``build/extracted/CELL.spice``, written by
+       ``signoff extract signoff/omber12t.toml`` from our layout, with the
+       drain diffusions (``ad``, ``pd``) and the wiring capacitance
+   * - Ours schematic
+     - ``build/schematic/CELL.spice``, the netlist that ``omber-gen`` draws
+       from, with no parasitics and no diffusion areas
+   * - Kit netlist
+     - the cell's ``.subckt`` in
+       ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice``,
+       also with no parasitics and no diffusion areas
+
+The driver copies each ``.subckt`` under a name of its own and wraps it in a
+subcircuit with one pin order, matching the ports by name. The kit's body pins
+are tied there, VPB to VPWR and VNB to VGND. The deck includes the kit's
+``libs.tech/combined`` models at tt through ``tests/figures/models_tt.spice``,
+the include list of ``omber-char``, and runs at 25 C with gear integration,
+``reltol=1e-4`` and a 5 ps step limit. A copy of the deck with a 1 ps limit,
+run at commit ``c1a1725``, moved no figure by more than 0.04 ps.
+
+Every input is a straight ramp from rail to rail in 0.1 ns / 0.6 = 167 ps, which
+is 0.1 ns from 20% to 80%. Every netlist is simulated at 2 fF and at 10 fF, and
+both outputs of the latch carry the load, as in our Liberty. Delays run from 50%
+of the input to 50% of the output, and transitions from 20% to 80%, as in the
+kit's hd library. The stimulus is one 17 ns transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Time
+     - Edge
+     - Figures
+   * - 1 ns
+     - A rises, D rises with GATE high
+     - inverter fall, D to Q rise and D to Q_N fall
+   * - 3 ns
+     - A falls, D falls with GATE high
+     - inverter rise, D to Q fall and D to Q_N rise
+   * - 5 ns
+     - GATE falls
+     -
+   * - 7 ns
+     - D rises with GATE low
+     -
+   * - 9 ns
+     - GATE rises
+     - GATE to Q rise and Q_N fall, Q rise transition
+   * - 11 ns
+     - GATE falls
+     -
+   * - 13 ns
+     - D falls with GATE low
+     -
+   * - 15 ns
+     - GATE rises
+     - GATE to Q fall and Q_N rise, Q fall transition
+
+Before every edge and at the end, each output must lie within 10% of VDD of
+the rail it should be at, so a latch that follows D while GATE is low or a
+netlist with its outputs exchanged stops the run. Every figure must lie between
+0 and 1.8 ns. The driver also stops with a message on a missing netlist or
+``.subckt``, a port that is neither a pin of the cell nor VPB or VNB, ngspice
+missing or exiting non-zero, an error line from ngspice, a failed ``meas``
+(which prints an empty value) and a figure that is missing, garbled, repeated
+or not finite. ``tests/test_kit_deck.py`` covers those cases on a stored
+output and small netlists, and runs in ctest as ``kit_deck``.
+
+Results
+~~~~~~~
+
+This table is the output of ``make kit-deck`` at commit ``c1a1725``, with the
+netlists extracted from the layouts built there. The step took 5.8 s on this
+machine, of which about 1 s is the model load.
+
+==============================================  ====  ==============  ==============  ===========  ===============  ===============
+Figure                                          Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
+==============================================  ====  ==============  ==============  ===========  ===============  ===============
+inv_1 A to Y cell_rise, 0.1 ns, 2 fF            ps             77.85           67.95        67.95             1.15             1.00
+inv_1 A to Y cell_rise, 0.1 ns, 10 fF           ps            138.10          130.10       130.10             1.06             1.00
+inv_1 A to Y cell_fall, 0.1 ns, 2 fF            ps             42.93           35.45        35.45             1.21             1.00
+inv_1 A to Y cell_fall, 0.1 ns, 10 fF           ps             79.25           75.33        75.33             1.05             1.00
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF      ps             45.14           38.45        38.45             1.17             1.00
+inv_1 A to Y rise_transition, 0.1 ns, 10 fF     ps            121.16          111.07       111.07             1.09             1.00
+inv_1 A to Y fall_transition, 0.1 ns, 2 fF      ps             30.56           26.46        26.46             1.15             1.00
+inv_1 A to Y fall_transition, 0.1 ns, 10 fF     ps             56.27           53.27        53.27             1.06             1.00
+latch D to Q cell_rise, 0.1 ns, 2 fF            ps            218.16          146.23       256.89             0.85             0.57
+latch D to Q cell_rise, 0.1 ns, 10 fF           ps            312.59          241.07       318.66             0.98             0.76
+latch D to Q cell_fall, 0.1 ns, 2 fF            ps            215.75          139.65       200.54             1.08             0.70
+latch D to Q cell_fall, 0.1 ns, 10 fF           ps            269.56          186.62       234.89             1.15             0.79
+latch D to Q_N cell_rise, 0.1 ns, 2 fF          ps            128.36          103.22       241.25             0.53             0.43
+latch D to Q_N cell_rise, 0.1 ns, 10 fF         ps            227.89          201.89       301.09             0.76             0.67
+latch D to Q_N cell_fall, 0.1 ns, 2 fF          ps            121.10           97.47       290.99             0.42             0.33
+latch D to Q_N cell_fall, 0.1 ns, 10 fF         ps            182.12          154.30       321.44             0.57             0.48
+latch GATE to Q cell_rise, 0.1 ns, 2 fF         ps            259.52          164.22       236.43             1.10             0.69
+latch GATE to Q cell_rise, 0.1 ns, 10 fF        ps            353.99          259.18       298.23             1.19             0.87
+latch GATE to Q cell_fall, 0.1 ns, 2 fF         ps            224.99          141.96       196.97             1.14             0.72
+latch GATE to Q cell_fall, 0.1 ns, 10 fF        ps            278.42          188.65       231.44             1.20             0.82
+latch GATE to Q_N cell_rise, 0.1 ns, 2 fF       ps            136.37          105.13       237.77             0.57             0.44
+latch GATE to Q_N cell_rise, 0.1 ns, 10 fF      ps            234.97          203.51       297.57             0.79             0.68
+latch GATE to Q_N cell_fall, 0.1 ns, 2 fF       ps            162.87          114.96       270.56             0.60             0.42
+latch GATE to Q_N cell_fall, 0.1 ns, 10 fF      ps            222.69          169.90       301.01             0.74             0.56
+latch GATE to Q rise_transition, 0.1 ns, 2 fF   ps             58.47           41.57        30.34             1.93             1.37
+latch GATE to Q rise_transition, 0.1 ns, 10 fF  ps            188.98          173.65       112.51             1.68             1.54
+latch GATE to Q fall_transition, 0.1 ns, 2 fF   ps             38.56           23.49        20.08             1.92             1.17
+latch GATE to Q fall_transition, 0.1 ns, 10 fF  ps             89.32           74.56        52.39             1.70             1.42
+==============================================  ====  ==============  ==============  ===========  ===============  ===============
+
+The same run prints the drain current of the inverters' ``nfet_01v8``
+(W/L = 0.65/0.15) alone at VDS = 1.8 V, for the hand check below: 296.2 uA at
+VGS = 1.8 V and 53.6 uA at VGS = 1.0 V.
+
+Inverter
+~~~~~~~~
+
+Our schematic and the kit's netlist give the same figures to 0.01 ps. They hold
+the same two devices (``nfet_01v8`` of 0.65 um and ``pfet_01v8_hvt`` of 1.0 um at
+L = 0.15 um, from the Cells document and the kit's netlist), and neither has
+parasitics, so this also shows that the kit's pins and body pins are connected
+correctly. The difference between our extracted inverter and the kit's netlist is
+therefore our layout's parasitics alone. At 2 fF our rise is 15% slower and our
+fall 21% slower, and at 10 fF they are 6% and 5% slower. The transitions are 15%
+to 17% longer at 2 fF and 6% to 9% at 10 fF. The extracted netlist adds the two
+drain diffusions and 0.49 fF of wiring capacitance on Y, which act on the
+delays like 0.8 to 1.5 fF of extra load (the schematic's delay grows by 7.8 ps
+per fF rising and 5.0 ps per fF falling).
+
+The kit's netlist has no parasitics, so these ratios compare our layout with
+no layout at all. The kit's own layout, extracted the same way, has not been
+simulated.
+
+Latch
+~~~~~
+
+Without parasitics our latch is faster than the kit's on every delay. Q takes
+0.57 to 0.87 of the kit's time and Q_N 0.33 to 0.68. The reason is the number
+of stages. Our D reaches the storage node S through the transmission gate, Q_N
+is one inverter from S and Q two (through SB). In the kit's netlist D passes an
+inverter and a clocked inverter before the storage node, Q follows after two
+more inverters and Q_N after three.
+
+Our layout adds 72 to 95 ps to every Q delay and 24 to 53 ps to every Q_N
+delay. Q waits for both S and SB to move and Q_N only for S, so Q gains more.
+Extracted, our latch is therefore slower than the kit's netlist from
+GATE to Q, by 10% to 14% at 2 fF and 19% to 20% at 10 fF. From D to Q our rise
+is 15% faster at 2 fF and 2% faster at 10 fF, and our fall 8% and 15% slower.
+Q_N stays well ahead, with D to Q_N at 0.42 to 0.76 of the kit's time and GATE to
+Q_N at 0.57 to 0.79.
+
+Our outputs are weaker. Every device of our latch is 0.42 um (n) or 0.63 um
+(p, hvt) wide, while the kit's Q and Q_N inverters are 0.65 um and 1.0 um, so
+our Q transitions are 1.68 to 1.93 times the kit's. The latch only drives a few
+gates of the LUT and MUX cells, so the light-load figures are the ones that
+matter in the tile.
+
+The kit's Liberty against its netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's Liberty does not match a simulation of its own netlist with these
+models. For the inverter, its Liberty rises faster and falls slower than the
+netlist. The Liberty values below are from the ``kit_compare.py`` run in the
+next section, and the netlist values from the ``make kit-deck`` run above, both
+at commit ``c1a1725``.
+
+=============================================  ====  ===========  ===========  =================
+Figure                                         Unit  Kit Liberty  Kit netlist  Liberty / netlist
+=============================================  ====  ===========  ===========  =================
+inv_1 A to Y cell_rise, 0.1 ns, 2 fF           ps          63.18        67.95               0.93
+inv_1 A to Y cell_rise, 0.1 ns, 10 fF          ps         113.86       130.10               0.88
+inv_1 A to Y cell_fall, 0.1 ns, 2 fF           ps          42.68        35.45               1.20
+inv_1 A to Y cell_fall, 0.1 ns, 10 fF          ps          80.56        75.33               1.07
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF     ps          40.15        38.45               1.04
+inv_1 A to Y rise_transition, 0.1 ns, 10 fF    ps          94.23       111.07               0.85
+inv_1 A to Y fall_transition, 0.1 ns, 2 fF     ps          29.33        26.46               1.11
+inv_1 A to Y fall_transition, 0.1 ns, 10 fF    ps          58.11        53.27               1.09
+=============================================  ====  ===========  ===========  =================
+
+Layout parasitics can only slow an edge, so a rise 7% to 12% faster than the
+parasitic-free netlist cannot come from them. It points to other device models,
+the pfet's in particular, or to another input waveform in the kit's
+characterisation. We have not found which. For the latch, the kit's Liberty is
+22% to 53% slower than its netlist on every delay of Q and Q_N, which layout
+parasitics in its characterisation could explain. Our own Liberty, by contrast,
+lies within 2.3 ps of the deck's extracted column on every figure of the table
+(its values at 0.1 ns are interpolated between the 0.04 ns and 0.12 ns rows of
+its grid).
+
+Hand check of the inverter's fall
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We check the fall delay of the parasitic-free inverter at 10 fF, 75.33 ps in
+the table, from the nfet's current and the load. Above threshold, a
+velocity-saturated device's current grows about linearly with VGS, and the two
+drive points of the run give I = 303 uA/V x (VGS - 0.82 V).
+
+A rises in 166.7 ps, so the nfet starts to conduct 0.82/1.8 of the way through
+the ramp, at 76.2 ps. Its current then grows by 296.2 uA / 90.5 ps = 3.27 uA
+per ps until the ramp ends. After a time t from its start it has drawn
+3.27 uA/ps x t\ :sup:`2` / 2 from Y. Y reaches 50% when that equals
+10 fF x 0.9 V = 9.0 fC, at t = (2 x 9.0 fC / 3.27 uA/ps)\ :sup:`1/2` = 74.2 ps,
+before the ramp ends. That is 76.2 + 74.2 = 150.4 ps after the ramp started, and
+150.4 - 83.3 = 67.0 ps after A crossed 50%.
+
+The estimate is 11% short of the deck's 75.33 ps. It leaves out the pfet, which
+conducts until A is within its threshold of VDD and takes part of the current,
+and the gate to drain capacitance of both devices, through which the rising A
+first pushes Y up. Both make the real fall slower. A swapped edge would show,
+because the rise takes 130.10 ps, and so would a factor of 2 in the load or in
+the current, for which the same estimate gives 98.9 ps. At 2 fF the estimate
+gives 26.0 ps against 35.45 ps, 27% short. The coupling through the gate to
+drain capacitance weighs more against a small load, which fits the larger
+shortfall.
+
+Liberty against Liberty
+-----------------------
+
 ``scripts/kit_compare.py`` reads our Liberty file and the kit's and prints one
 table for each pair of cells. It gives the area, the capacitance of every input
 pin, the four delay and slew tables of every arc, the rise plus fall internal
@@ -23,13 +260,17 @@ cannot parse. ``tests/test_kit_compare.py`` covers those cases and runs in
 ctest as ``kit_compare``.
 
 How the figures were made
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The two columns do not come from the same method. Ours are from ``omber-char``
 on the netlists that ``signoff extract`` writes from our Magic layouts,
-simulated in ngspice with the kit's ``libs.tech/combined`` models (see
-``doc/characterisation.rst``). The kit's are from its own characterisation of
-its own cells, which we did not run. Both use 50% delays and 20% to 80% slews.
+simulated in ngspice with the kit's ``libs.tech/combined`` models (see the
+Characterisation document). The kit's are from its own characterisation of
+its own cells, which we did not run and whose models and netlists we do not
+know. The deck above shows that it does not match the kit's netlist under our
+models. Both use 50% delays and 20% to 80% slews. The delay and slew rows below
+are therefore kept for reference only, and our conclusions on timing are those
+of the deck.
 
 The energy tables follow different conventions, which is why the tables show
 rise plus fall. Our rise and fall energies leave out C VDD\ :sup:`2` of the
@@ -44,11 +285,11 @@ with a 1% push-out criterion. The kit's are 3 by 3 tables over the GATE and D
 slews, which the script reads at 0.05 ns on both pins. The kit's timing groups
 give ``violation_delay_degrade_pct : 10``.
 
-Results
--------
+Tables
+~~~~~~
 
-The tables were printed on the tree of the commit that last changed this
-section, with the ``lib/omber12t__tt_025C_1v80.lib`` committed there, by:
+The tables were printed at commit ``c1a1725``, with the
+``lib/omber12t__tt_025C_1v80.lib`` committed there, by:
 
 .. code-block:: sh
 
@@ -158,22 +399,16 @@ D setup_falling against GATE fall_constraint, slews 0.05 ns  ps     198.00    38
 - constraints of omber12t__cfglatch_1 are single values
 - constraint tables of sky130_fd_sc_hd__dlxbp_1 are read at 0.05 ns on GATE and D
 
-What the numbers show
----------------------
+What the Liberty tables show
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Inverter
-~~~~~~~~
+The area comes from the layouts and the LEF and does not depend on the
+method. Every other figure here compares two characterisations and should be
+read with the caveat above.
 
 Both inverters are 3 sites wide, so the 1.50 times area is the height alone
-(4.08 um in our template against the kit's 2.72 um). The devices are the same
-(``nfet_01v8`` of 0.65 um and ``pfet_01v8_hvt`` of 1.0 um at L = 0.15 um, from
-``doc/cells.rst`` and the kit's ``spice/sky130_fd_sc_hd.spice``). The falling output
-is within 4% of the kit's in delay and within 3% in slew. The rising output is
-21% to 22% slower and its slew 16% to 30% longer, and pin A is 11% larger.
-Rise plus fall energy is 17% to 19% higher. With the same devices, these gaps
-come from the parasitics of our layout or from the two characterisations, and
-this comparison cannot tell which. Running ``omber-char`` on the kit's own
-inverter netlist would separate them.
+(4.08 um in our template against the kit's 2.72 um). Pin A is 11% larger than
+the kit's, and rise plus fall energy is 17% to 19% higher.
 
 Our leakage is measured at a gmin of 1e-15 S. With A low, where the nfet is
 off, the two libraries agree (0.208 pW against the kit's 0.196 pW, the
@@ -185,31 +420,14 @@ to each state of our inverter and 15 to 23 pW to each state of our latch, more
 than its devices leak. The latch's mean is now 7.9 pW against the kit's
 12.4 pW.
 
-Latch
-~~~~~
-
 The latch is 13 sites wide (5.98 um), narrower than the kit's 15 hd sites
 (6.90 um), but the taller row still makes it 1.30 times the area. The kit's
 18.77 um\ :sup:`2` would be 10 of our sites, and that goal stays open on
-``signoff/pending`` for the reasons given in ``doc/cells.rst``.
+``signoff/pending`` for the reasons given in the Cells document, section
+Configuration latch.
 
-At light load our latch is faster. D to Q takes 219 and 216 ps (rise and fall
-at 2 fF) against the kit's 347 and 261 ps, and D to Q_N takes 129 and 122 ps
-against 316 and 394 ps. At 2 fF, GATE to Q and Q_N are 22% to 62% shorter. The
-reason is the number of stages. Our D reaches the storage node S through the transmission
-gate, Q_N is one inverter from S and Q two. In the kit's netlist D passes an
-inverter and a clocked inverter before the storage node, Q follows after two
-more inverters and Q_N after three.
-
-Our outputs are weaker. Every device of our latch is 0.42 um (n) or 0.63 um
-(p, hvt) wide, while the kit's Q and Q_N inverters are 0.65 um and 1.0 um. Our
-output slews are therefore 1.4 to 1.9 times the kit's, and the delay advantage
-shrinks with load (D to Q rise goes from 0.63 of the kit's at 2 fF to 0.78 at
-10 fF). The latch only drives a few gates of the LUT and MUX cells, so the
-light-load figures are the ones that matter in the tile.
-
-The input pins are much heavier. D is 9.1 fF against 1.8 fF, because our D
-drives the storage node directly while the latch is transparent, and the
+The latch's input pins are much heavier. D is 9.1 fF against 1.8 fF, because
+our D drives the storage node directly while the latch is transparent, and the
 kit's D sees only an inverter. GATE is 4.5 fF against 1.8 fF, because our GATE
 drives the GN inverter, the n device of the transmission gate and a p device of
 the clocked feedback, where the kit's drives one inverter. The configuration
@@ -220,7 +438,8 @@ energy of each edge, about 29 fJ for a rise and a fall of D and 25 fJ for GATE,
 and it hardly moves with the load. The kit's rise plus fall for D to Q is not
 flat in the load as its inverter's is. In the first row (0.01 ns) of its D to
 Q tables it goes from -1.28 fJ at 0.5 fF to 32.46 fJ at 8.98 fF and 63.27 fJ at
-161 fF. A fair figure needs both netlists in the same deck.
+161 fF. A fair figure needs the supply charge of both netlists in the same
+deck, which the timing deck does not yet measure.
 
 The constraints differ most. Our setup is 96 ps for D rising and 198 ps for D
 falling, against the kit's 204 ps and 39 ps. Our hold is -22 and -65 ps,
@@ -228,9 +447,9 @@ against -190 and -26 ps. The setup and hold together leave a window of 74 ps
 (D rising) and 133 ps (D falling) in our latch, and 14 ps and 12 ps in the
 kit's. The pass criteria differ, as we accept a push-out of 1% of the D to
 output delay where the kit's groups name 10%. Our long setup of D falling is
-set by the push-out of Q, as ``doc/characterisation.rst`` describes. We have
-not run the kit's latch under our criterion, so the share of the difference
-that comes from the criterion is not known.
+set by the push-out of Q, as the Characterisation document describes in its
+section Setup and hold. We have not run the kit's latch under our criterion,
+so the share of the difference that comes from the criterion is not known.
 
 Both Liberty files give a minimum pulse width on GATE. The script compares
 setup and hold only, so it lists the pulse width as not compared. Ours is a
