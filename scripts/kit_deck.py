@@ -44,11 +44,10 @@ PAIRS = (
 # the kit's body pins, tied in the wrappers
 BODY = {"VPB": "VPWR", "VNB": "VGND"}
 
-VARIANTS = (("ext", "extracted", "ours extracted"),
-            ("sch", "schematic", "ours schematic"),
-            ("kit", "kit", "kit netlist"))
+# instance tags of the deck: extracted, schematic and kit netlists at each load in fF
+VARIANTS = ("ext", "sch", "kit")
 LOADS = (2, 10)
-TAGS = tuple(f"{short}{load}" for short, _, _ in VARIANTS for load in LOADS)
+TAGS = tuple(f"{variant}{load}" for variant in VARIANTS for load in LOADS)
 
 # Levels the deck reads before each stimulus edge and at the end: Y, Q and Q_N high or low
 LEVELS = {
@@ -339,7 +338,7 @@ def table(figures):
     rows = []
     for name, label in FIGURES:
         for load in LOADS:
-            values = [figures[(f"{short}{load}", name)] * 1e12 for short, _, _ in VARIANTS]
+            values = [figures[(f"{variant}{load}", name)] * 1e12 for variant in VARIANTS]
             rows.append((f"{label}, 0.1 ns, {load} fF", "ps", *(f"{value:.2f}" for value in values),
                          f"{values[0] / values[2]:.2f}", f"{values[1] / values[2]:.2f}"))
     widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
