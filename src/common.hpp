@@ -26,8 +26,27 @@ inline std::string text(double value) {
     return out.str();
 }
 
-// A whole word as a finite number. The message names the word, and the caller
-// adds where it came from.
+// a sign, digits with at most one point, and an exponent, as in -1.5e3
+inline bool decimalNumber(const std::string &word) {
+    size_t at = 0, digits = 0;
+    auto isDigit = [&](size_t k) { return k < word.size() && word[k] >= '0' && word[k] <= '9'; };
+    if (at < word.size() && (word[at] == '+' || word[at] == '-')) ++at;
+    for (; isDigit(at); ++at) ++digits;
+    if (at < word.size() && word[at] == '.')
+        for (++at; isDigit(at); ++at) ++digits;
+    if (digits == 0) return false;
+    if (at < word.size() && (word[at] == 'e' || word[at] == 'E')) {
+        ++at;
+        if (at < word.size() && (word[at] == '+' || word[at] == '-')) ++at;
+        if (!isDigit(at)) return false;
+        while (isDigit(at)) ++at;
+    }
+    return at == word.size();
+}
+
+// A whole word as a finite decimal number. The message names the word, and the
+// caller adds where it came from. std::stod alone would also take hexadecimal
+// (0x2) and leading blanks.
 inline double finiteNumber(const std::string &word) {
     double value = 0;
     try {
@@ -40,6 +59,7 @@ inline double finiteNumber(const std::string &word) {
         fail(word + " is out of range");
     }
     if (!std::isfinite(value)) fail(word + " is not a finite number");
+    if (!decimalNumber(word)) fail("'" + word + "' is not a decimal number");
     return value;
 }
 

@@ -1,4 +1,5 @@
 #include "template.hpp"
+#include <algorithm>
 #include <cctype>
 #include <cstdlib>
 #include <filesystem>
@@ -39,6 +40,18 @@ const std::vector<std::string> kRequired = {
     "lvt.space_hvtp", "poly.space_diff", "npc.enc_licon", "npc.space",
     "licon.poly_space_pdiff",
 };
+
+// rule values that the template records for the reader, checked like the others
+const std::vector<std::string> kRecorded = {
+    "met2.pitch", "met2.offset", "diff.edge", "diff.width", "diff.space", "nwell.enc_pdiff", "nwell.space_ndiff",
+    "nwell.enc_ntap", "nwell.width", "nwell.space", "poly.width", "poly.ext_diff", "li1.space", "li1.area",
+    "mcon.space", "met1.space", "met1.area",
+};
+
+bool knownKey(const std::string &key) {
+    return std::find(kRequired.begin(), kRequired.end(), key) != kRequired.end() ||
+           std::find(kRecorded.begin(), kRecorded.end(), key) != kRecorded.end();
+}
 
 // bands that must not be empty or reversed, as lower key, upper key and whether they may be equal
 struct Band {
@@ -136,18 +149,63 @@ void readModel(Template &result, std::istringstream &words, const std::string &w
 
 } // namespace
 
-Template Template::load(const std::string &path) {
+std::string readInput(const std::string &path, const std::string &what) {
     std::error_code code;
-    if (std::filesystem::is_directory(path, code)) fail("template " + path + " is a folder, not a file");
-    std::ifstream in(path);
-    if (!in) fail("cannot read template " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    if (in.bad()) fail("cannot read template " + path);
-    return parse(text.str(), path);
+    if (std::filesystem::is_directory(path, code)) fail(what + " " + path + " is a folder, not a file");
+    std::ifstream in(path, std::ios::binary);
+    if (!in) fail("cannot read " + what + " " + path);
+
+    // one byte past the limit tells a long file from one of exactly the limit
+    std::string text(kMaxInputBytes + 1, '\0');
+    in.read(text.data(), static_cast<std::streamsize>(text.size()));
+    if (in.bad()) fail("cannot read " + what + " " + path);
+    text.resize(static_cast<size_t>(in.gcount()));
+    if (text.size() > kMaxInputBytes)
+        fail(what + " " + path + " is longer than " + std::to_string(kMaxInputBytes) + " bytes");
+    return text;
+}
+
+void checkText(const std::string &text, const std::string &path, const std::string &what) {
+    int line = 1;
+    auto at = [&]() { return path + ":" + std::to_string(line) + ": "; };
+    auto hex = [](unsigned char byte) {
+        const char *digits = "0123456789abcdef";
+        return std::string("0x") + digits[byte >> 4] + digits[byte & 15];
+    };
+    for (size_t k = 0; k < text.size(); ++k) {
+        auto byte = static_cast<unsigned char>(text[k]);
+        if (byte == '\n') {
+            ++line;
+            continue;
+        }
+        if (byte == 0) fail(at() + "NUL byte in the " + what);
+        if ((byte < 0x20 && byte != '\t' && byte != '\r') || byte == 0x7f)
+            fail(at() + "control character " + hex(byte) + " in the " + what);
+        if (byte < 0x80) continue;
+
+        // UTF-8: a lead byte, then its continuation bytes, shortest form only
+        size_t length = byte >= 0xc2 && byte <= 0xdf ? 2 : byte >= 0xe0 && byte <= 0xef ? 3
+                      : byte >= 0xf0 && byte <= 0xf4 ? 4 : 0;
+        bool valid = length > 0 && k + length <= text.size();
+        for (size_t next = 1; valid && next < length; ++next)
+            valid = (static_cast<unsigned char>(text[k + next]) & 0xc0) == 0x80;
+        if (valid && length > 2) {
+            auto second = static_cast<unsigned char>(text[k + 1]);
+            if ((byte == 0xe0 && second < 0xa0) || (byte == 0xed && second > 0x9f) ||
+                (byte == 0xf0 && second < 0x90) || (byte == 0xf4 && second > 0x8f))
+                valid = false;
+        }
+        if (!valid) fail(at() + "byte " + hex(byte) + " is not UTF-8 text");
+        k += length - 1;
+    }
+}
+
+Template Template::load(const std::string &path) {
+    return parse(readInput(path, "template"), path);
 }
 
 Template Template::parse(const std::string &text, const std::string &path) {
+    checkText(text, path, "template");
     Template result;
     result.path = path;
     std::istringstream in(text);
@@ -165,6 +223,7 @@ Template Template::parse(const std::string &text, const std::string &path) {
             readModel(result, words, where);
             continue;
         }
+        if (!knownKey(key)) fail(where + ": " + key + " is not a key of the template");
         std::string value;
         if (!(words >> value)) fail(where + ": the value of " + key + " is missing");
         if (result.values.count(key)) fail(where + ": " + key + " is given twice");

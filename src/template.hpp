@@ -14,6 +14,15 @@ struct DeviceModel {
 
 // Every value is checked as the template is read, so lookups of the keys that
 // the generator needs do not fail on a template from load or parse.
+// A netlist or template longer than this is refused before it is parsed.
+constexpr size_t kMaxInputBytes = 1 << 20;
+
+// Reads a whole input file, at most kMaxInputBytes. What names it in messages.
+std::string readInput(const std::string &path, const std::string &what);
+
+// Refuses NUL bytes, control characters and bytes that are not UTF-8, with the line.
+void checkText(const std::string &text, const std::string &path, const std::string &what);
+
 class Template {
 public:
     static Template load(const std::string &path);
