@@ -3,8 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cctype>
-#include <filesystem>
-#include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -67,14 +65,17 @@ std::vector<std::string> words(const std::string &text, const std::string &where
     if (depth != 0) fail(where + ": unbalanced brackets");
     if (!current.empty()) result.push_back(current);
 
+    // The statement head (.param, a device name) never takes a value, so '='
+    // joins only the words after it.
     std::vector<std::string> joined;
     for (size_t i = 0; i < result.size(); ++i) {
-        if (result[i] == "=" && !joined.empty() && i + 1 < result.size()) {
+        bool afterHead = joined.size() >= 2;
+        if (result[i] == "=" && afterHead && i + 1 < result.size()) {
             joined.back() += "=" + result[++i];
         } else if (!result[i].empty() && result[i].back() == '=' && i + 1 < result.size()) {
             joined.push_back(result[i] + result[i + 1]);
             ++i;
-        } else if (!result[i].empty() && result[i][0] == '=' && !joined.empty()) {
+        } else if (!result[i].empty() && result[i][0] == '=' && afterHead) {
             joined.back() += result[i];
         } else {
             joined.push_back(result[i]);
@@ -103,11 +104,42 @@ double located(const std::string &at, const std::string &what, const std::string
     return value;
 }
 
+bool asciiWord(char c) { return (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_'; }
+
+// net, port and device names, which may index a bus
 bool validName(const std::string &name) {
     if (name.empty()) return false;
     for (char c : name)
-        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '[' || c == ']')) return false;
+        if (!(asciiWord(c) || c == '[' || c == ']')) return false;
     return true;
+}
+
+// the family, which goes into file names
+bool plainName(const std::string &name) {
+    return !name.empty() && std::all_of(name.begin(), name.end(), asciiWord);
+}
+
+// A declared direction must fit the devices on the pin. A pin on gates alone is
+// an input, and an output or bidirectional pin needs a source or drain. A pin
+// that a device connects to a rail is driven by the cell, so it is no input.
+// A pin on pass devices alone may be either (the data input of a
+// transmission-gate latch or MUX). The supplies are always bidirectional.
+void checkDirection(const Cell &cell, const std::string &port, const std::string &direction, const std::string &at) {
+    std::string named = direction == "input" ? "an input" : direction == "output" ? "an output" : "bidirectional";
+    if (cell.isSupply(port)) {
+        if (direction != "bidirectional") fail(at + ": .PININFO declares the supply " + port + " " + named + ", not B");
+        return;
+    }
+    bool channel = std::any_of(cell.devices.begin(), cell.devices.end(),
+                               [&](const Device &device) { return device.drain == port || device.source == port; });
+    if (!channel && direction != "input")
+        fail(at + ": .PININFO declares " + port + " " + named + ", but " + port + " reaches only gates");
+    if (direction != "input") return;
+    for (const auto &device : cell.devices) {
+        std::string other = device.drain == port ? device.source : device.source == port ? device.drain : "";
+        if (cell.isSupply(other))
+            fail(at + ": .PININFO declares " + port + " an input, but " + device.name + " drives it from " + other);
+    }
 }
 
 } // namespace
@@ -134,14 +166,7 @@ std::string driveName(double drive) {
 }
 
 Cell readNetlist(const std::string &path, double drive, const Template &tmpl) {
-    std::error_code code;
-    if (std::filesystem::is_directory(path, code)) fail("netlist " + path + " is a folder, not a file");
-    std::ifstream in(path);
-    if (!in) fail("cannot read netlist " + path);
-    std::stringstream text;
-    text << in.rdbuf();
-    if (in.bad()) fail("cannot read netlist " + path);
-    return parseNetlist(text.str(), path, drive, tmpl);
+    return parseNetlist(readInput(path, "netlist"), path, drive, tmpl);
 }
 
 Cell parseNetlist(const std::string &text, const std::string &where, double drive, const Template &tmpl) {
@@ -151,6 +176,9 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
     } catch (const Error &error) {
         fail(where + ": " + error.what());
     }
+    std::string driveText = suffix;
+    std::replace(driveText.begin(), driveText.end(), 'p', '.');
+    checkText(text, where, "netlist");
     double maxW = tmpl.um("device.max_w"), maxL = tmpl.um("device.max_l");
     Cell cell;
     std::map<std::string, double> params{{"drive", drive}};
@@ -158,7 +186,11 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
     std::set<std::string> names;
 
     // *.PININFO NAME:I|O|B, the CDL comment that declares port directions
-    std::vector<std::pair<std::string, std::string>> declared;
+    struct Declared {
+        std::string port, direction;
+        int line;
+    };
+    std::vector<Declared> declared;
     {
         std::istringstream in(text);
         std::string raw;
@@ -176,7 +208,7 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
                 std::string direction = code == "i" ? "input" : code == "o" ? "output" : code == "b" ? "bidirectional" : "";
                 if (direction.empty())
                     fail(where + ":" + std::to_string(number) + ": .PININFO entry " + item + " is not NAME:I, NAME:O or NAME:B");
-                declared.emplace_back(item.substr(0, colon), direction);
+                declared.push_back({item.substr(0, colon), direction, number});
             }
         }
     }
@@ -188,7 +220,9 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
 
         if (head == ".subckt") {
             if (inside || ended) fail(at + ": only one .subckt is allowed");
-            if (items.size() < 2 || !validName(items[1])) fail(at + ": .subckt needs a name");
+            if (items.size() < 2) fail(at + ": .subckt needs a name");
+            if (!plainName(items[1]))
+                fail(at + ": subckt name '" + items[1] + "' may hold only ASCII letters, digits and underscores");
             cell.family = items[1];
             for (size_t i = 2; i < items.size(); ++i) {
                 if (items[i].find('=') != std::string::npos) fail(at + ": subcircuit parameters go on .param lines");
@@ -209,7 +243,8 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             if (items.size() < 2) fail(at + ": .param without assignments");
             for (size_t i = 1; i < items.size(); ++i) {
                 auto equal = items[i].find('=');
-                if (equal == std::string::npos || equal == 0) fail(at + ": expected name=value, got " + items[i]);
+                if (equal == std::string::npos) fail(at + ": expected name=value, got " + items[i]);
+                if (equal == 0) fail(at + ": .param assignment '" + items[i] + "' has no name before '='");
                 std::string name = lower(items[i].substr(0, equal));
                 if (name == "drive") fail(at + ": drive is set by the caller, not the netlist");
                 params[name] = located(at, ".param " + name, stripBraces(items[i].substr(equal + 1)), params);
@@ -223,6 +258,9 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
         Device device;
         device.name = items[0];
         device.where = at;
+        if (!validName(device.name))
+            fail(at + ": device name '" + device.name +
+                 "' may hold only ASCII letters, digits, underscores and brackets");
         if (!names.insert(lower(device.name)).second) fail(at + ": device " + device.name + " is listed twice");
         device.drain = items[1];
         device.gate = items[2];
@@ -242,6 +280,8 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             auto equal = items[i].find('=');
             if (equal == std::string::npos) fail(at + ": expected name=value, got " + items[i]);
             std::string key = lower(items[i].substr(0, equal));
+            if ((key == "w" && haveW) || (key == "l" && haveL))
+                fail(at + ": " + key + " of " + device.name + " is given twice");
             double value = located(at, key + " of " + device.name, stripBraces(items[i].substr(equal + 1)), params);
             if (key == "w") { device.w = value; haveW = true; }
             else if (key == "l") { device.l = value; haveL = true; }
@@ -257,8 +297,10 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
             fail(at + ": L of " + device.name + " (" + omber::text(device.l) + " um) is above the maximum of " +
                  omber::text(maxL) + " um (device.max_l)");
         auto onGrid = [](double um) { return std::fabs(um * 200 - std::round(um * 200)) < 1e-6; };
-        if (!onGrid(device.w) || !onGrid(device.l))
-            fail(at + ": W and L of " + device.name + " must be on the 5 nm grid");
+        for (const auto &[name, value] : {std::pair{"W", device.w}, std::pair{"L", device.l}})
+            if (!onGrid(value))
+                fail(at + ": " + name + " of " + device.name + " (" + omber::text(value) + " um at drive " + driveText +
+                     ") is not on the 5 nm grid");
         if (device.w < known->minW - 1e-9)
             fail(at + ": W of " + device.name + " (" + std::to_string(device.w) + " um) is below the bin of " +
                  model + " (" + std::to_string(known->minW) + " um)");
@@ -288,10 +330,12 @@ Cell parseNetlist(const std::string &text, const std::string &where, double driv
         });
         if (!used) fail(where + ": port " + port + " has no device");
     }
-    for (const auto &[port, direction] : declared) {
+    for (const auto &[port, direction, line] : declared) {
         if (!cell.isPort(port)) fail(where + ": .PININFO names " + port + ", which is not a port");
         if (!cell.directions.emplace(port, direction).second) fail(where + ": .PININFO lists " + port + " twice");
     }
+    for (const auto &[port, direction, line] : declared)
+        checkDirection(cell, port, direction, where + ":" + std::to_string(line));
     cell.name = "omber12t__" + cell.family + "_" + suffix;
     return cell;
 }
