@@ -7,9 +7,9 @@
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <optional>
+#include <vector>
 
 using namespace omber;
 namespace fs = std::filesystem;
@@ -18,6 +18,30 @@ namespace {
 
 constexpr long kMaxRepeat = 1000;
 constexpr long kMaxRounds = 1000;
+
+// exit statuses
+constexpr int kDrawn = 0;
+constexpr int kBadInput = 1;
+constexpr int kBadCommandLine = 2;
+constexpr int kOpenNets = 3;
+
+const char *const kUsage =
+    "usage: omber-gen --template FILE --netlist FILE [--drive N] [--out DIR] [--max-rounds N] [--repeat N]\n"
+    "       omber-gen --help\n"
+    "\n"
+    "  --template FILE   template and rule values, such as template/omber12t.tmpl\n"
+    "  --netlist FILE    SPICE netlist of one cell family, such as cells/inv.sp\n"
+    "  --drive N         drive, a decimal number (default 1)\n"
+    "  --out DIR         folder of the mag, schematic and gen views (default build)\n"
+    "  --max-rounds N    rip-up rounds, 0 to the template's route.rounds (default route.rounds)\n"
+    "  --repeat N        draw the cell N times, 1 to 1000, and print a bench line\n"
+    "  --help            print this and exit\n"
+    "\n"
+    "exit status:\n"
+    "  0  every view written and every net routed\n"
+    "  1  bad input or a failed write, with the output folder left as it was\n"
+    "  2  bad command line\n"
+    "  3  every view written, but with open nets, which are named on standard error\n";
 
 struct Arguments {
     std::string templatePath, netlist, out = "build";
@@ -28,11 +52,16 @@ struct Arguments {
     int repeat = 0;       // no bench line
 };
 
+// Every message is one line, so bytes below a space are shown as '?'.
+std::string oneLine(std::string message) {
+    for (auto &c : message)
+        if (static_cast<unsigned char>(c) < 0x20 || c == 0x7f) c = '?';
+    return message;
+}
+
 [[noreturn]] void usage(const std::string &why) {
-    std::cerr << "omber-gen: " << why << "\n"
-              << "usage: omber-gen --template FILE --netlist cells/FAMILY.sp --drive N [--out DIR]\n"
-              << "                 [--max-rounds N] [--repeat N]\n";
-    std::exit(2);
+    std::cerr << "omber-gen: error: " << oneLine(why) << " (omber-gen --help gives the usage)\n";
+    std::exit(kBadCommandLine);
 }
 
 // Only the shape of the command line is checked here. Values are checked in
@@ -45,6 +74,10 @@ Arguments parse(int argc, char **argv) {
             if (k + 1 >= argc) usage(flag + " needs a value");
             return argv[++k];
         };
+        if (flag == "--help" || flag == "-h") {
+            std::cout << kUsage;
+            std::exit(kDrawn);
+        }
         if (flag == "--template") args.templatePath = value();
         else if (flag == "--netlist") args.netlist = value();
         else if (flag == "--out") args.out = value();
@@ -75,60 +108,6 @@ void checkValues(Arguments &args) {
     if (!(args.drive > 0)) fail("--drive must be positive, not " + args.driveText);
 }
 
-// Makes the missing folders of path, top first, and notes each one made.
-void makeFolders(const fs::path &folder, std::vector<fs::path> &made) {
-    std::vector<fs::path> missing;
-    for (fs::path step = folder; !step.empty(); step = step.parent_path()) {
-        std::error_code code;
-        auto status = fs::status(step, code);
-        if (fs::is_directory(status)) break;
-        if (fs::exists(status)) fail(step.string() + " is not a folder");
-        missing.push_back(step);
-        if (step == step.parent_path()) break;
-    }
-    for (auto step = missing.rbegin(); step != missing.rend(); ++step) {
-        std::error_code code;
-        if (!fs::create_directory(*step, code) && code)
-            fail("cannot make folder " + step->string() + ": " + code.message());
-        made.push_back(*step);
-    }
-}
-
-// Writes every view to a staging file first, then renames them all into place.
-// A failure removes the staging files, the views this run already renamed and
-// the folders it made, so a failed run leaves the output folder as it found it.
-void writeAll(const std::vector<std::pair<fs::path, std::string>> &files) {
-    std::vector<fs::path> made, staged, renamed;
-    fs::path current;
-    try {
-        for (const auto &[path, text] : files) {
-            current = path;
-            makeFolders(path.parent_path(), made);
-            fs::path staging = path;
-            staging += ".tmp";
-            std::ofstream out(staging);
-            if (!out) fail("cannot open " + staging.string());
-            staged.push_back(staging);
-            out << text;
-            out.close();
-            if (!out) fail("cannot write " + staging.string());
-        }
-        for (size_t k = 0; k < files.size(); ++k) {
-            current = files[k].first;
-            std::error_code code;
-            fs::rename(staged[k], files[k].first, code);
-            if (code) fail("cannot rename " + staged[k].string() + ": " + code.message());
-            renamed.push_back(files[k].first);
-        }
-    } catch (const Error &error) {
-        std::error_code ignored;
-        for (const auto &path : renamed) fs::remove(path, ignored);
-        for (const auto &path : staged) fs::remove(path, ignored);
-        for (auto folder = made.rbegin(); folder != made.rend(); ++folder) fs::remove(*folder, ignored);
-        fail("cannot write " + current.string() + ": " + error.what());
-    }
-}
-
 } // namespace
 
 int main(int argc, char **argv) {
@@ -146,6 +125,9 @@ int main(int argc, char **argv) {
             options.maxRounds = args.maxRounds;
         }
 
+        // file names are checked before the cell is drawn
+        std::vector<fs::path> files = viewFiles(args.out, readNetlist(args.netlist, args.drive, tmpl).name);
+
         auto run = [&]() {
             Cell cell = readNetlist(args.netlist, args.drive, tmpl);
             return generate(cell, tmpl, options);
@@ -158,11 +140,10 @@ int main(int argc, char **argv) {
         const Cell &cell = generated.cell;
         const Layout &layout = generated.layout;
 
-        fs::path out(args.out);
-        writeAll({
-            {out / "mag" / (cell.name + ".mag"), magText(layout, tmpl)},
-            {out / "schematic" / (cell.name + ".spice"), schematicText(cell, args.netlist)},
-            {out / "gen" / (cell.name + ".route"), routeReport(generated)},
+        writeViews({
+            {files[0], magText(layout, tmpl)},
+            {files[1], schematicText(cell, args.netlist)},
+            {files[2], routeReport(generated)},
         });
 
         const RouteResult &routing = layout.routing;
@@ -181,12 +162,20 @@ int main(int argc, char **argv) {
                         cell.name.c_str(), cell.devices.size(), args.repeat, 1000 * seconds / args.repeat, layout.sites,
                         generated.lowerBound, routing.rounds, generated.placements, generated.widths, routed,
                         routing.nets.size(), routing.metalTracksMax);
-    } catch (const Error &error) {
-        std::cerr << "omber-gen: error: " << error.what() << "\n";
-        return 1;
+
+        // The views are written and the route report lists the open nets, so
+        // the build goes on and the opens are judged against the pending list.
+        if (!routing.opens.empty()) {
+            std::cout.flush();
+            std::cerr << "omber-gen: " << cell.name << " is drawn with " << routing.opens.size() << " open net"
+                      << (routing.opens.size() == 1 ? "" : "s") << ": ";
+            for (size_t k = 0; k < routing.opens.size(); ++k) std::cerr << (k ? ", " : "") << routing.opens[k];
+            std::cerr << "\n";
+            return kOpenNets;
+        }
     } catch (const std::exception &error) {
-        std::cerr << "omber-gen: error: " << error.what() << "\n";
-        return 1;
+        std::cerr << "omber-gen: error: " << oneLine(error.what()) << "\n";
+        return kBadInput;
     }
-    return 0;
+    return kDrawn;
 }
