@@ -22,10 +22,11 @@ GENTEST_LEFS  := $(GENTEST_CELLS:%=$(GENTEST_DIR)/lef/%.lef)
 .PHONY: gentest
 gentest: $(GENTEST_MAGS) $(GENTEST_GDS) $(GENTEST_LEFS)
 
-# layout, schematic and route report of one family at one drive
+# layout, schematic and route report of one family at one drive; exit 3 (open
+# nets) is let through as in the library rules
 define gentest_rules
 $(GENTEST_DIR)/mag/$(LIBRARY)__$(1)_%.mag: $(GENTEST_NETLISTS)/$(1).sp $(TEMPLATE) $(OMBER_GEN)
-	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $$* --out $(GENTEST_DIR)
+	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $$* --out $(GENTEST_DIR) || [ $$$$? -eq 3 ]
 endef
 $(foreach family,$(GENTEST_FAMILIES),$(eval $(call gentest_rules,$(family))))
 

@@ -3,16 +3,19 @@
 set(omber_template "${PROJECT_SOURCE_DIR}/template/omber12t.tmpl")
 set(omber_cases "${CMAKE_CURRENT_SOURCE_DIR}/cases")
 
-# generator_case(NAME NETLIST file [DRIVE n] [MESSAGE regex] [ARGS ...] [KNOWN_MISS] [TEMPLATE file]
-#                [TEMPLATE_SET "key value"] [TEMPLATE_DROP key] [NEST depth] [PREPARE file:path|folder:path ...])
+# generator_case(NAME NETLIST file [DRIVE n] [MESSAGE regex] [OPENS] [ARGS ...] [KNOWN_MISS] [TEMPLATE file]
+#                [TEMPLATE_SET "key value"] [TEMPLATE_DROP key] [TEMPLATE_ADD "key value"] [NEST depth]
+#                [PREPARE file:path|folder:path ...])
 # A case with MESSAGE must fail with exit 1 and that message and leave the output folder as it was.
-# A case without one must write the three views with every net routed.
+# A case with OPENS must write the three views and exit 3, naming the open nets of its route report.
+# A case with neither must write the three views with every net routed.
 # TEMPLATE_SET and TEMPLATE_DROP run on a copy of the template with that line changed or dropped,
-# NEST puts that many parentheses at @OPEN@ and @CLOSE@ of the netlist, PREPARE puts files and
-# folders in the output folder first, and @OUT@ in ARGS is the output folder.
+# TEMPLATE_ADD on a copy with that line added at the end, NEST puts that many parentheses at @OPEN@
+# and @CLOSE@ of the netlist, PREPARE puts files and folders in the output folder first, and @OUT@
+# in ARGS is the output folder.
 function(generator_case name)
-  cmake_parse_arguments(PARSE_ARGV 1 case "KNOWN_MISS" "NETLIST;DRIVE;MESSAGE;TEMPLATE;TEMPLATE_SET;TEMPLATE_DROP;NEST"
-    "ARGS;PREPARE")
+  cmake_parse_arguments(PARSE_ARGV 1 case "KNOWN_MISS;OPENS"
+    "NETLIST;DRIVE;MESSAGE;TEMPLATE;TEMPLATE_SET;TEMPLATE_DROP;TEMPLATE_ADD;NEST" "ARGS;PREPARE")
   if(NOT DEFINED case_DRIVE)
     set(case_DRIVE 1)
   endif()
@@ -32,6 +35,8 @@ function(generator_case name)
       -DEXTRA=${extra}
       -DTEMPLATE_SET=${case_TEMPLATE_SET}
       -DTEMPLATE_DROP=${case_TEMPLATE_DROP}
+      -DTEMPLATE_ADD=${case_TEMPLATE_ADD}
+      -DOPENS=${case_OPENS}
       -DNEST=${case_NEST}
       -DPREPARE=${prepare}
       -P ${CMAKE_CURRENT_SOURCE_DIR}/run_generator.cmake)
@@ -248,3 +253,72 @@ generator_case(template_default_flavour NETLIST ${inverter} TEMPLATE_SET "vt.def
   MESSAGE "\\.tmpl:[0-9]+: vt\\.default_p nfet_01v8 does not name a model of polarity p in the template")
 generator_case(template_is_folder NETLIST ${inverter} TEMPLATE ${PROJECT_SOURCE_DIR}/template
   MESSAGE "template .*/template is a folder, not a file")
+
+# names that become file names
+generator_case(subckt_name_path NETLIST ${omber_cases}/subckt_name_path.sp
+  MESSAGE "subckt_name_path.sp:2: subckt name '\\.\\./\\.\\./evil' may hold only ASCII letters, digits and underscores")
+generator_case(subckt_name_bracket NETLIST ${omber_cases}/subckt_name_bracket.sp
+  MESSAGE "subckt_name_bracket.sp:2: subckt name 'inv\\[1\\]' may hold only ASCII letters, digits and underscores")
+generator_case(subckt_name_non_ascii NETLIST ${omber_cases}/subckt_name_non_ascii.sp
+  MESSAGE "subckt_name_non_ascii.sp:2: subckt name 'inv.+' may hold only ASCII letters, digits and underscores")
+generator_case(subckt_name_at_limit NETLIST ${omber_cases}/subckt_name_at_limit.sp)
+generator_case(subckt_name_too_long NETLIST ${omber_cases}/subckt_name_too_long.sp
+  MESSAGE "cell name omber12t__a+\\.\\.\\. \\(246 bytes\\) gives file names of 256 bytes, over the 255 that a file name can hold")
+generator_case(device_name_non_ascii NETLIST ${omber_cases}/device_name_non_ascii.sp
+  MESSAGE "device_name_non_ascii.sp:3: device name 'XMN.+' may hold only ASCII letters, digits, underscores and brackets")
+
+# declared directions against the devices
+generator_case(pininfo_swapped NETLIST ${omber_cases}/pininfo_swapped.sp
+  MESSAGE "pininfo_swapped.sp:3: .PININFO declares A an output, but A reaches only gates")
+generator_case(pininfo_driven_input NETLIST ${omber_cases}/pininfo_driven_input.sp
+  MESSAGE "pininfo_driven_input.sp:3: .PININFO declares Y an input, but XMN0 drives it from VGND")
+generator_case(pininfo_gate_bidirectional NETLIST ${omber_cases}/pininfo_gate_bidirectional.sp
+  MESSAGE "pininfo_gate_bidirectional.sp:3: .PININFO declares A bidirectional, but A reaches only gates")
+generator_case(pininfo_supply_input NETLIST ${omber_cases}/pininfo_supply_input.sp
+  MESSAGE "pininfo_supply_input.sp:3: .PININFO declares the supply VPWR an input, not B")
+
+# device parameters given twice
+generator_case(w_twice NETLIST ${omber_cases}/w_twice.sp MESSAGE "w_twice.sp:3: w of XMN0 is given twice")
+
+# drives read as decimal numbers on the 5 nm grid
+generator_case(drive_hexadecimal NETLIST ${inverter} DRIVE 0x2 MESSAGE "--drive '0x2' is not a decimal number")
+generator_case(drive_hexadecimal_float NETLIST ${inverter} DRIVE 0x1p1
+  MESSAGE "--drive '0x1p1' is not a decimal number")
+generator_case(drive_off_grid NETLIST ${inverter} DRIVE 1.001
+  MESSAGE "inv.sp:4: W of XMN0 \\(0.65065 um at drive 1.001\\) is not on the 5 nm grid")
+generator_case(drive_on_grid NETLIST ${inverter} DRIVE 1.2)
+
+# template keys
+generator_case(template_unknown_key NETLIST ${inverter} TEMPLATE_ADD "met1.pitchh 0.34"
+  MESSAGE "\\.tmpl:[0-9]+: met1\\.pitchh is not a key of the template")
+
+# unreadable netlists
+generator_case(netlist_nul NETLIST ${omber_cases}/netlist_nul.sp MESSAGE "netlist_nul.sp:3: NUL byte in the netlist")
+generator_case(netlist_ff NETLIST ${omber_cases}/netlist_ff.sp
+  MESSAGE "netlist_ff.sp:3: byte 0xff is not UTF-8 text")
+generator_case(netlist_endless NETLIST /dev/zero MESSAGE "netlist /dev/zero is longer than 1048576 bytes")
+generator_case(param_without_name NETLIST ${omber_cases}/param_without_name.sp
+  MESSAGE "param_without_name.sp:3: .param assignment '=3' has no name before '='")
+
+# failed writes keep the earlier views
+generator_case(rename_fails_keeps_views NETLIST ${inverter}
+  PREPARE file:mag/omber12t__inv_1.mag file:schematic/omber12t__inv_1.spice folder:gen/omber12t__inv_1.route/x
+  MESSAGE "cannot write .*/gen/omber12t__inv_1\\.route: cannot rename")
+generator_case(staging_file_kept NETLIST ${inverter} PREPARE file:mag/omber12t__inv_1.mag.tmp
+  MESSAGE "cannot write .*/mag/omber12t__inv_1\\.mag: .*/mag/omber12t__inv_1\\.mag\\.tmp is in the way")
+generator_case(backup_file_kept NETLIST ${inverter}
+  PREPARE file:schematic/omber12t__inv_1.spice file:schematic/omber12t__inv_1.spice.old
+  MESSAGE "cannot write .*/schematic/omber12t__inv_1\\.spice: .*/schematic/omber12t__inv_1\\.spice\\.old is in the way")
+
+# open nets: every view written, exit 3
+generator_case(opens_exit_status NETLIST ${PROJECT_SOURCE_DIR}/cells/cfglatch.sp ARGS --max-rounds 0 OPENS
+  MESSAGE "omber12t__cfglatch_1 is drawn with")
+generator_case(opens_exit_status_repeat NETLIST ${PROJECT_SOURCE_DIR}/cells/cfglatch.sp ARGS --max-rounds 0 --repeat 2
+  OPENS)
+
+# usage
+add_test(NAME generator_help
+  COMMAND ${CMAKE_COMMAND} -DGENERATOR=$<TARGET_FILE:omber-gen> -DHELP=1
+    "-DMESSAGE=^usage: omber-gen .*--drive N +.*default 1.*--out DIR +.*default build.*--max-rounds N +.*route\\.rounds.*exit status.*0 .*1 .*2 .*3 [^\n]*open nets"
+    -P ${CMAKE_CURRENT_SOURCE_DIR}/run_generator.cmake)
+set_tests_properties(generator_help PROPERTIES LABELS generator TIMEOUT 30)

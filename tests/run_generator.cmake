@@ -1,16 +1,38 @@
 # Runs omber-gen once and checks its exit code, message and output folder
-# cmake -DGENERATOR= -DTEMPLATE= -DNETLIST= -DDRIVE= -DOUT= [-DMESSAGE=regex] [-DEXTRA=args]
-#       [-DTEMPLATE_SET="key value"] [-DTEMPLATE_DROP=key] [-DNEST=depth] [-DPREPARE="file:path folder:path"]
-#       -P run_generator.cmake
+# cmake -DGENERATOR= -DTEMPLATE= -DNETLIST= -DDRIVE= -DOUT= [-DMESSAGE=regex] [-DOPENS=1] [-DEXTRA=args]
+#       [-DTEMPLATE_SET="key value"] [-DTEMPLATE_DROP=key] [-DTEMPLATE_ADD="key value"] [-DNEST=depth]
+#       [-DPREPARE="file:path folder:path"] -P run_generator.cmake
+# cmake -DGENERATOR= -DHELP=1 -DMESSAGE=regex -P run_generator.cmake
 cmake_minimum_required(VERSION 3.16)
+
+# --help alone: usage on standard output, nothing on standard error, exit 0
+if(HELP)
+  execute_process(COMMAND "${GENERATOR}" --help
+    RESULT_VARIABLE code OUTPUT_VARIABLE output ERROR_VARIABLE errors)
+  message(STATUS "exit ${code}\n${output}${errors}")
+  if(NOT code EQUAL 0)
+    message(FATAL_ERROR "wanted exit 0, got ${code}")
+  endif()
+  if(NOT errors STREQUAL "")
+    message(FATAL_ERROR "--help wrote to standard error")
+  endif()
+  if(NOT output MATCHES "${MESSAGE}")
+    message(FATAL_ERROR "usage does not match '${MESSAGE}'")
+  endif()
+  return()
+endif()
 
 file(REMOVE_RECURSE "${OUT}")
 file(MAKE_DIRECTORY "${OUT}")
 string(REPLACE "@OUT@" "${OUT}" EXTRA "${EXTRA}")
 separate_arguments(extra UNIX_COMMAND "${EXTRA}")
 
-# a template with one line changed or dropped, next to the output folder
-if(NOT "${TEMPLATE_SET}${TEMPLATE_DROP}" STREQUAL "")
+# a template with one line changed, dropped or added, next to the output folder
+if(NOT "${TEMPLATE_ADD}" STREQUAL "")
+  file(READ "${TEMPLATE}" text)
+  set(TEMPLATE "${OUT}.tmpl")
+  file(WRITE "${TEMPLATE}" "${text}${TEMPLATE_ADD}\n")
+elseif(NOT "${TEMPLATE_SET}${TEMPLATE_DROP}" STREQUAL "")
   file(READ "${TEMPLATE}" text)
   if(NOT "${TEMPLATE_SET}" STREQUAL "")
     string(REGEX MATCH "^[^ ]+" key "${TEMPLATE_SET}")
@@ -63,6 +85,36 @@ execute_process(
   ERROR_VARIABLE errors)
 message(STATUS "exit ${code}\n${output}${errors}")
 file(GLOB_RECURSE written LIST_DIRECTORIES true RELATIVE "${OUT}" "${OUT}/*")
+
+# views written with open nets: exit 3, a line naming every open net of the report
+if(OPENS)
+  if(NOT code EQUAL 3)
+    message(FATAL_ERROR "wanted exit 3, got ${code}")
+  endif()
+  foreach(view mag/*.mag schematic/*.spice gen/*.route)
+    file(GLOB found "${OUT}/${view}")
+    list(LENGTH found count)
+    if(NOT count EQUAL 1)
+      message(FATAL_ERROR "wanted one ${view}, found ${count}")
+    endif()
+  endforeach()
+  if(NOT errors MATCHES "(^|\n)omber-gen: ([^\n]*) is drawn with ([0-9]+) open nets?: ([^\n]*)\n")
+    message(FATAL_ERROR "standard error does not name the open nets")
+  endif()
+  set(named_count ${CMAKE_MATCH_3})
+  string(REPLACE ", " ";" named "${CMAKE_MATCH_4}")
+  if(NOT "${MESSAGE}" STREQUAL "" AND NOT errors MATCHES "${MESSAGE}")
+    message(FATAL_ERROR "message does not match '${MESSAGE}'")
+  endif()
+  file(GLOB report "${OUT}/gen/*.route")
+  file(STRINGS "${report}" opens REGEX "^open ")
+  list(TRANSFORM opens REPLACE "^open " "")
+  list(LENGTH opens count)
+  if(NOT opens STREQUAL named OR NOT count EQUAL named_count)
+    message(FATAL_ERROR "the report's open nets '${opens}' are not the ${named_count} named '${named}'")
+  endif()
+  return()
+endif()
 
 # bad input
 if(NOT "${MESSAGE}" STREQUAL "")

@@ -13,6 +13,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -22,6 +23,7 @@
 #include <sstream>
 #include <string>
 #include <typeinfo>
+#include <unistd.h>
 #include <vector>
 
 using namespace omber;
@@ -1472,6 +1474,13 @@ void numberChecks() {
     EXPECT_ERROR(finiteNumber("inf"), "inf is not a finite number");
     EXPECT_ERROR(finiteNumber("-inf"), "-inf is not a finite number");
     EXPECT_ERROR(finiteNumber("1e999"), "1e999 is out of range");
+    EXPECT_NEAR(finiteNumber("+1."), 1);
+    EXPECT_NEAR(finiteNumber(".5e-1"), 0.05);
+    EXPECT_ERROR(finiteNumber("0x2"), "'0x2' is not a decimal number");
+    EXPECT_ERROR(finiteNumber("0x1p1"), "'0x1p1' is not a decimal number");
+    EXPECT_ERROR(finiteNumber(" 1"), "' 1' is not a decimal number");
+    EXPECT_ERROR(finiteNumber("1e"), "'1e' is not a number");
+    EXPECT_ERROR(finiteNumber("."), "'.' is not a number");
 
     EXPECT_EQ(wholeNumber(0, 0, 1000), 0L);
     EXPECT_EQ(wholeNumber(1000, 0, 1000), 1000L);
@@ -1633,6 +1642,12 @@ void templateGarbled() {
     EXPECT_ERROR(edited("vt.default_p", "nokit_pfet"), "vt.default_p nokit_pfet does not name a model of polarity p");
     EXPECT_ERROR(edited("vt.default_n", "0.42"), "vt.default_n '0.42' is not a plain name");
     EXPECT_ERROR(Template::parse(kitText() + "gate.pitch 0.46\n", "edited.tmpl"), "gate.pitch is given twice");
+    EXPECT_ERROR(edited("gate.pitch", "0x10"), "gate.pitch value '0x10' is not a decimal number");
+    int last = static_cast<int>(std::count(kitText().begin(), kitText().end(), '\n')) + 1;
+    EXPECT_ERROR(Template::parse(kitText() + "met1.pitchh 0.34\n", "edited.tmpl"),
+                 "edited.tmpl:" + std::to_string(last) + ": met1.pitchh is not a key of the template");
+    EXPECT_ERROR(Template::parse(kitText() + "Met1.pitch 0.34\n", "edited.tmpl"), "Met1.pitch is not a key");
+    EXPECT_ERROR(Template::parse(kitText() + std::string("x\0 0.34\n", 8), "edited.tmpl"), "NUL byte in the template");
 
     // the line of a value is given
     int line = kit().lines.at("gate.pitch");
@@ -1733,6 +1748,147 @@ void readFolders() {
     EXPECT_ERROR(readNetlist(kSource + "/cells/nokit.sp", 1, kit()), "cannot read netlist");
 }
 
+// Declared directions against the devices. A pin on gates alone is an input, an
+// output needs a source or drain, a pin that a device drives from a rail is no
+// input, and the supplies are bidirectional. Pins on pass devices only may be
+// declared either way.
+Cell declared(const std::string &pininfo, const std::string &devices) {
+    return parseNetlist(".subckt cell A0 A1 S Y VPWR VGND\n*.PININFO " + pininfo + "\n" + devices + ".ends\n",
+                        "cell.sp", 1, kit());
+}
+
+const std::string kPassMux = "XNS SN S VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                             "XPS SN S VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                             "XN0 Y SN A0 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                             "XP0 Y S A0 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                             "XN1 Y S A1 VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                             "XP1 Y SN A1 VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
+
+// Y is driven from VGND by XN2 and from VPWR by XP2, in the order given
+std::string withDriver(const std::string &first, const std::string &second) {
+    return kPassMux + first + second;
+}
+const std::string kDriverN = "XN2 Y A1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n";
+const std::string kDriverP = "XP2 VPWR A1 Y VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n";
+
+void pininfoDirections() {
+    EXPECT_EQ(declared("A0:I A1:I S:I Y:O VPWR:B VGND:B", kPassMux).directions.at("A0"), std::string("input"));
+    EXPECT_EQ(declared("A0:B Y:I", kPassMux).directions.at("Y"), std::string("input"));
+    EXPECT_EQ(declared("A0:O", kPassMux).directions.at("A0"), std::string("output"));
+    EXPECT_ERROR(declared("S:O", kPassMux), "cell.sp:2: .PININFO declares S an output, but S reaches only gates");
+    EXPECT_ERROR(declared("S:B", kPassMux), "cell.sp:2: .PININFO declares S bidirectional, but S reaches only gates");
+    EXPECT_ERROR(declared("VPWR:I", kPassMux), ".PININFO declares the supply VPWR an input, not B");
+    EXPECT_ERROR(declared("VGND:O", kPassMux), ".PININFO declares the supply VGND an output, not B");
+    EXPECT_EQ(declared("VGND:B", kPassMux).directions.at("VGND"), std::string("bidirectional"));
+
+    // a pin driven from a rail, with the first driver named
+    EXPECT_ERROR(declared("Y:I", withDriver(kDriverN, kDriverP)), ".PININFO declares Y an input, but XN2 drives it from VGND");
+    EXPECT_ERROR(declared("Y:I", withDriver(kDriverP, kDriverN)), ".PININFO declares Y an input, but XP2 drives it from VPWR");
+    EXPECT_EQ(declared("Y:O", withDriver(kDriverN, kDriverP)).directions.at("Y"), std::string("output"));
+    EXPECT_EQ(declared("Y:B", withDriver(kDriverN, kDriverP)).directions.at("Y"), std::string("bidirectional"));
+
+    // one source or drain is enough for an output; the line is that of the .PININFO
+    EXPECT_EQ(declared("A1:O", kPassMux + kDriverN).directions.at("A1"), std::string("output"));
+    EXPECT_ERROR(parseNetlist(".subckt cell A Y VPWR VGND\n*.PININFO A:I\n*.PININFO Y:I\n"
+                                  "XMN0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+                                  "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n",
+                              "cell.sp", 1, kit()),
+                 "cell.sp:3: .PININFO declares Y an input, but XMN0 drives it from VGND");
+
+    // every cell of the library and of the generator tests keeps its directions
+    std::vector<std::string> netlists = {kSource + "/cells/inv.sp", kSource + "/cells/cfglatch.sp"};
+    for (const auto &entry : std::filesystem::directory_iterator(kSource + "/tests/cases/generator"))
+        if (entry.path().extension() == ".sp" && entry.path().stem() != "glut4_tb") netlists.push_back(entry.path());
+    for (const auto &netlist : netlists) {
+        try {
+            readNetlist(netlist, 1, kit());
+        } catch (const Error &error) {
+            expect(false, netlist + ": " + error.what(), __LINE__);
+        }
+    }
+}
+
+// bytes that are no text, and names outside ASCII
+void netlistBytes() {
+    auto withLineText = [](const std::string &line) {
+        return parseNetlist(".subckt one A Y VPWR VGND\n" + line + "\n" + nDevice("0.42", "0.15") +
+                                "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n",
+                            "one.sp", 1, kit());
+    };
+    EXPECT_EQ(withLineText("* 0.42 \xc2\xb5m, \xe2\x80\x94 a comment in UTF-8").devices.size(), size_t(2));
+    EXPECT_EQ(withLineText("*\ta comment with a tab\r").devices.size(), size_t(2));
+    EXPECT_ERROR(withLineText(std::string("* a NUL \0 byte", 15)), "one.sp:2: NUL byte in the netlist");
+    EXPECT_ERROR(withLineText("* a \x01 byte"), "one.sp:2: control character 0x01 in the netlist");
+    EXPECT_ERROR(withLineText("* a \xff byte"), "one.sp:2: byte 0xff is not UTF-8 text");
+    EXPECT_ERROR(withLineText("* a cut \xc3"), "one.sp:2: byte 0xc3 is not UTF-8 text");
+    EXPECT_ERROR(withLineText("* an overlong \xc0\x80"), "one.sp:2: byte 0xc0 is not UTF-8 text");
+    EXPECT_ERROR(withLineText("* a stray \x80"), "one.sp:2: byte 0x80 is not UTF-8 text");
+    EXPECT_ERROR(oneDevice("XMN\xc3\xa9 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"),
+                 "one.sp:2: device name 'XMN\xc3\xa9' may hold only ASCII letters, digits, underscores and brackets");
+    EXPECT_EQ(oneDevice("XMN_0[1] Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n").devices[0].name,
+              std::string("XMN_0[1]"));
+    EXPECT_ERROR(parseNetlist(".subckt inv\xc3\xa9 A VPWR VGND\n.ends\n", "one.sp", 1, kit()),
+                 "one.sp:1: subckt name 'inv\xc3\xa9' may hold only ASCII letters, digits and underscores");
+    EXPECT_ERROR(parseNetlist(".subckt ../x A VPWR VGND\n.ends\n", "one.sp", 1, kit()),
+                 "one.sp:1: subckt name '../x' may hold only ASCII letters, digits and underscores");
+    EXPECT_ERROR(parseNetlist(".subckt\n.ends\n", "one.sp", 1, kit()), "one.sp:1: .subckt needs a name");
+}
+
+// Netlist and template reads stop at 1 MiB, so an endless file fails with a message.
+void readLimit() {
+    namespace fs = std::filesystem;
+    fs::path folder = fs::temp_directory_path() / ("omber_read_limit_" + std::to_string(::getpid()));
+    fs::create_directories(folder);
+    std::string netlist = ".subckt one A Y VPWR VGND\n" + nDevice("0.42", "0.15") +
+                          "XMP0 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n";
+    constexpr size_t kLimit = 1 << 20;
+    auto padded = [&](size_t size) {
+        fs::path path = folder / ("one_" + std::to_string(size) + ".sp");
+        std::ofstream out(path, std::ios::binary);
+        std::string comment = "*" + std::string(size - netlist.size() - 2, ' ') + "\n";
+        out << comment << netlist;
+        return path.string();
+    };
+    std::string atLimit = padded(kLimit), overLimit = padded(kLimit + 1);
+    EXPECT_EQ(fs::file_size(atLimit), kLimit);
+    EXPECT_EQ(readNetlist(atLimit, 1, kit()).devices.size(), size_t(2));
+    EXPECT_ERROR(readNetlist(overLimit, 1, kit()), "netlist " + overLimit + " is longer than 1048576 bytes");
+    EXPECT_ERROR(readNetlist("/dev/zero", 1, kit()), "netlist /dev/zero is longer than 1048576 bytes");
+    EXPECT_ERROR(Template::load("/dev/zero"), "template /dev/zero is longer than 1048576 bytes");
+    fs::remove_all(folder);
+}
+
+// a device parameter or a .param name given twice, and '=' without a name
+void netlistRepeats() {
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "0.15 w=0.65")), "one.sp:2: w of XMN0 is given twice");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "0.15 L=0.15")), "one.sp:2: l of XMN0 is given twice");
+    EXPECT_ERROR(oneDevice(".param = 3\n" + nDevice("0.42", "0.15")),
+                 "one.sp:2: .param assignment '=3' has no name before '='");
+    EXPECT_ERROR(oneDevice(".param =3\n" + nDevice("0.42", "0.15")),
+                 "one.sp:2: .param assignment '=3' has no name before '='");
+    EXPECT_NEAR(oneDevice(".param wn = 0.5\n" + nDevice("{wn}", "0.15")).devices[0].w, 0.5);
+    EXPECT_NEAR(oneDevice(".param wn= 0.5\n" + nDevice("{wn}", "0.15")).devices[0].w, 0.5);
+}
+
+// the message of a value off the grid names the drive that put it there
+void driveOffGrid() {
+    EXPECT_NEAR(oneDevice(nDevice("{0.65 * drive}", "0.15"), 1.2).devices[0].w, 0.78);
+    EXPECT_ERROR(oneDevice(nDevice("{0.65 * drive}", "0.15"), 1.001),
+                 "one.sp:2: W of XMN0 (0.65065 um at drive 1.001) is not on the 5 nm grid");
+    EXPECT_ERROR(oneDevice(nDevice("0.42", "{0.15 * drive}"), 1.01),
+                 "one.sp:2: L of XMN0 (0.1515 um at drive 1.01) is not on the 5 nm grid");
+    EXPECT_ERROR(oneDevice(nDevice("0.4225", "0.15")), "one.sp:2: W of XMN0 (0.4225 um at drive 1) is not on the 5 nm grid");
+}
+
+// The longest file of a view is NAME.spice.tmp, at most 255 bytes.
+void viewFileNames() {
+    std::string atLimit = "omber12t__" + std::string(233, 'a') + "_1";
+    EXPECT_EQ(viewFiles("out", atLimit).size(), size_t(3));
+    EXPECT_ERROR(viewFiles("out", atLimit + "b"), "(246 bytes) gives file names of 256 bytes, over the 255");
+    EXPECT_ERROR(viewFiles("out", "omber12t__inv/1"), "cell name 'omber12t__inv/1' is not a plain name");
+    EXPECT_ERROR(viewFiles("out", ""), "cell name '' is not a plain name");
+}
+
 const check::Cases kCases = {
     {"expr_precedence", exprPrecedence},
     {"expr_unary_minus", exprUnaryMinus},
@@ -1791,6 +1947,12 @@ const check::Cases kCases = {
     {"netlist_not_finite", netlistNotFinite},
     {"drive_names", driveNames},
     {"read_folders", readFolders},
+    {"pininfo_directions", pininfoDirections},
+    {"netlist_bytes", netlistBytes},
+    {"read_limit", readLimit},
+    {"netlist_repeats", netlistRepeats},
+    {"drive_grid_message", driveOffGrid},
+    {"view_file_names", viewFileNames},
 };
 
 } // namespace
