@@ -50,10 +50,13 @@ $(OMBER_GEN) $(OMBER_SPECIFY) $(OMBER_CHAR) &: CMakeLists.txt tests/CMakeLists.t
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(NUM_CORES)
 
-# layout from the netlist
+# Layout from the netlist. Exit 3 means that every view was written with open
+# nets, which scripts/check_opens.py and signoff judge later, so only that
+# status is let through.
 define cell_rules
 $(BUILD)/mag/$(LIBRARY)__$(1).mag: cells/$(word 1,$(subst _, ,$(1))).sp $(TEMPLATE) $(OMBER_GEN)
-	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $(word 2,$(subst _, ,$(1))) --out $(BUILD)
+	$(OMBER_GEN) --template $(TEMPLATE) --netlist $$< --drive $(word 2,$(subst _, ,$(1))) --out $(BUILD) \
+		|| [ $$$$? -eq 3 ]
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
@@ -120,7 +123,7 @@ bench: tools
 		size=$$((devices * drive)); \
 		if [ $$size -ge 60 ]; then runs=3; elif [ $$size -ge 20 ]; then runs=5; else runs=20; fi; \
 		$(BENCH_PIN) $(OMBER_GEN) --template $(TEMPLATE) --netlist $$netlist --drive $$drive \
-			--out $(BENCH_DIR) --repeat $$runs || exit 1; \
+			--out $(BENCH_DIR) --repeat $$runs || [ $$? -eq 3 ] || exit 1; \
 	done | tee $(BENCH_DIR)/bench.txt | grep '^bench ' | python3 scripts/bench_table.py --rst $(BENCH_DIR)/bench.rst
 
 clean:

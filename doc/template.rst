@@ -370,6 +370,35 @@ grid. Expressions nest at most 64 levels deep. On the command line ``--repeat``
 takes 1 to 1000 and ``--max-rounds`` 0 to the template's ``route.rounds``. A
 write that fails removes every file and folder that the run had started.
 
+Exit status
+-----------
+
+Every run writes three views of one cell: the layout in ``mag/``, the
+schematic in ``schematic/`` and the route report in ``gen/``. The exit status
+tells the build how the run ended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Status
+     - Meaning
+   * - 0
+     - Every view is written and every net is routed.
+   * - 1
+     - Bad input or a failed write. The message names the cause, and the
+       output folder is left as it was, with the views of an earlier run
+       in place.
+   * - 2
+     - Bad command line. ``omber-gen --help`` prints the usage.
+   * - 3
+     - Every view is written, but some nets are open. They are named on
+       standard error and listed in the route report.
+
+The build lets status 3 through and stops on any other failure, because open
+nets are judged afterwards by ``scripts/check_opens.py``, which matches each
+one against the pending list, and by signoff.
+
 Placing cells in a block
 ------------------------
 
