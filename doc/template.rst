@@ -393,6 +393,22 @@ grid. Expressions nest at most 64 levels deep. On the command line ``--repeat``
 takes 1 to 1000 and ``--max-rounds`` 0 to the template's ``route.rounds``. A
 write that fails removes every file and folder that the run had started.
 
+Names that become file names (the subckt name and the cell name made from it)
+may hold only ASCII letters, digits and underscores, and a cell name must leave
+every view's file name within 255 bytes. Device names are ASCII as well. The
+netlist and the template are read up to 1 MiB and must be UTF-8 text without
+NUL or control bytes. A device may give ``w`` and ``l`` once each, a template
+key the generator does not know is an error, and numbers on the command line
+are plain decimals (``--drive 0x2`` is refused).
+
+The ``.PININFO`` directions are checked against the devices, so that the LEF
+and the ``.mag`` never carry a swapped direction. VPWR and VGND must be ``B``.
+A pin that reaches only gates must be ``I``, and an ``O`` or ``B`` pin must reach
+at least one source or drain. An ``I`` pin may not be tied straight to a rail
+through one device. A pin that reaches only the source or drain of pass
+devices (the D input of a latch, the data inputs of a TG multiplexer) may be
+``I``, ``O`` or ``B``.
+
 Exit status
 -----------
 
