@@ -1,5 +1,7 @@
 # Static timing of the routed tile on our Liberty, run from the project root with openroad -exit
 
+source [file join [file dirname [info script]] borrow.tcl]
+
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -49,21 +51,50 @@ proc worst {kind} {
 }
 set setup [worst max]
 set hold [worst min]
-set latches [llength [get_cells -filter "ref_name == omber12t__cfglatch_1" *]]
+set latch_cells [get_cells -filter "ref_name == omber12t__cfglatch_1" *]
+set latch_pins [get_pins -of_objects $latch_cells -filter "name == D"]
+set latches [llength $latch_cells]
 set timed 0
-foreach pin [get_pins -of_objects [get_cells -filter "ref_name == omber12t__cfglatch_1" *] -filter "name == D"] {
+foreach pin $latch_pins {
     if {[llength [sta::find_timing_paths -to $pin -path_delay max]] > 0} {
         incr timed
     }
 }
-proc shown {slack} {
-    return [expr {$slack >= 1e29 ? "none" : [format "%.3f ns" $slack]}]
-}
-puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup], worst hold slack [shown $hold]"
-
 if {$latches == 0 || $timed != $latches} {
     stop "not every latch D pin has a timed path"
 }
-if {$setup < 0 || $hold < 0} {
-    stop "negative slack"
+
+# Every latch path borrows, so its slack reads 0 whatever the room left.
+# Each edge is read apart, because D rising and falling have their own setup.
+set margins {}
+foreach pin $latch_pins {
+    set name [get_full_name $pin]
+    foreach edge {rise fall} {
+        sta::redirect_string_begin
+        set failed [catch {report_checks -${edge}_to $pin -path_delay max -digits 6} message]
+        set text [sta::redirect_string_end]
+        if {$failed} {
+            stop "$name $edge: report_checks failed: $message"
+        }
+        if {[catch {borrow_margin $text} figures]} {
+            stop "$name $edge: cannot read the borrowing margin: $figures"
+        }
+        lappend margins [list $name $edge [lindex $figures 0]]
+    }
+}
+lassign [least_margin $margins] margin_pin margin_edge margin
+
+proc shown {slack} {
+    return [expr {$slack >= 1e29 ? "none" : [format "%.3f ns" $slack]}]
+}
+
+# the least-margin path in full, with the borrow figures that the margin comes from
+report_checks -${margin_edge}_to [get_pins $margin_pin] -path_delay max -format full_clock_expanded -digits 3
+
+puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup]\
+(borrowing margin [shown $margin] at $margin_pin $margin_edge), worst hold slack [shown $hold]"
+
+set problems [timing_problems $setup $hold $margin]
+if {[llength $problems] > 0} {
+    stop [join $problems ", "]
 }
