@@ -342,6 +342,24 @@ void nothingWrittenOnError() {
     EXPECT_EQ(runTool({"--library", "x"}, &errors), 2);
 }
 
+void helpText() {
+    for (const std::vector<std::string> &args : std::vector<std::vector<std::string>>{
+             {"--help"}, {"-h"}, {"--lib", kCases + "/cases.lib", "--help"}}) {
+        std::ostringstream out, err;
+        EXPECT_EQ(specify::run(args, out, err), 0);
+        EXPECT_EQ(err.str(), std::string(""));
+        EXPECT(out.str().rfind("usage: omber-specify --lib LIB --model", 0) == 0);
+        EXPECT(out.str().find("Every option is required and has\nno default.") != std::string::npos);
+        for (const char *option : {"--lib LIB", "--model FILE", "--out FILE", "--help, -h"})
+            EXPECT(out.str().find(option) != std::string::npos);
+    }
+
+    std::ostringstream out, err;
+    EXPECT_EQ(specify::run({"--helps"}, out, err), 2);
+    EXPECT_EQ(out.str(), std::string(""));
+    EXPECT(err.str().find("unknown option --helps") != std::string::npos);
+}
+
 void everyCaseCompiles() {
     fs::path folder = runFolder("every_case_compiles");
     for (const char *cell : {"spec_inv", "spec_xor", "spec_latch", "spec_ff"}) {
@@ -413,6 +431,7 @@ const check::Cases kCasesByName = {
     {"specify_comments_in_model", commentsInModel},
     {"specify_command_line", commandLine},
     {"specify_nothing_written", nothingWrittenOnError},
+    {"specify_help", helpText},
     {"specify_cases_compile", everyCaseCompiles},
     {"specify_real_library", realLibrary},
 };

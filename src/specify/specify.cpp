@@ -323,12 +323,24 @@ std::string readText(const std::string &path, const std::string &what) {
 
 int run(const std::vector<std::string> &args, std::ostream &out, std::ostream &err) {
     std::map<std::string, std::string> options = {{"--lib", ""}, {"--model", ""}, {"--out", ""}};
+    const std::string synopsis = "usage: omber-specify --lib LIB --model verilog/models/CELL.v --out build/verilog/CELL.v\n";
     auto usage = [&](const std::string &why) {
-        err << "omber-specify: " << why << "\n"
-            << "usage: omber-specify --lib LIB --model verilog/models/CELL.v --out build/verilog/CELL.v\n";
+        err << "omber-specify: " << why << "\n" << synopsis;
         return 2;
     };
+    auto help = [&] {
+        out << synopsis << "\n"
+            << "Writes the Verilog model of one cell: the hand-written model with a specify block\n"
+            << "taken from the cell's timing in the Liberty file. Every option is required and has\n"
+            << "no default.\n\n"
+            << "  --lib LIB     Liberty file that holds the cell\n"
+            << "  --model FILE  hand-written model, one module named as the cell\n"
+            << "  --out FILE    model to write, in a folder made if needed; nothing is written on an error\n"
+            << "  --help, -h    this text\n";
+        return 0;
+    };
     for (size_t k = 0; k < args.size(); ++k) {
+        if (args[k] == "--help" || args[k] == "-h") return help();
         auto found = options.find(args[k]);
         if (found == options.end()) return usage("unknown option " + args[k]);
         if (k + 1 >= args.size()) return usage(args[k] + " needs a value");
