@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import subprocess
 import sys
 import tomllib
@@ -15,6 +16,7 @@ import check_opens  # noqa: E402
 SITE_AREA_UM2 = 0.46 * 4.08
 CHECKS = ("drc", "lvs", "lef", "abutment")
 STATUSES = ("pass", "fail", "error")
+CELL_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 # worst first; a fail or error on the pending list reads as open
 RANK = {"error": 0, "fail": 1, "open": 2, "pass": 3}
@@ -25,14 +27,21 @@ class Problem(Exception):
 
 
 def read_cells(config):
+    # tomllib raises UnicodeDecodeError on bytes that are not UTF-8
     try:
         with open(config, "rb") as stream:
             data = tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise Problem(f"{config}: cannot be read ({error})")
-    cells = data.get("library", {}).get("cells")
+    library = data.get("library")
+    cells = library.get("cells") if isinstance(library, dict) else None
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) and cell for cell in cells):
         raise Problem(f"{config}: [library] has no list of cells")
+
+    # a cell name becomes the name of its route report
+    for cell in cells:
+        if not CELL_NAME.fullmatch(cell):
+            raise Problem(f"{config}: cell name {cell!r} is not made of letters, digits and underscores")
     if len(set(cells)) != len(cells):
         raise Problem(f"{config}: a cell is listed twice")
     return cells
@@ -190,7 +199,11 @@ def main():
         header, body = rows(cells, routes, table)
         print(text_table(header, body))
         if args.rst:
-            args.rst.write_text(rst_document(header, body, describe_run(report)), encoding="utf-8")
+            document = rst_document(header, body, describe_run(report))
+            try:
+                args.rst.write_text(document, encoding="utf-8")
+            except OSError as error:
+                raise Problem(f"{args.rst}: cannot be written ({error})")
     except Problem as problem:
         print(f"generator_table: {problem}", file=sys.stderr)
         return 1

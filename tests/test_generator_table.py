@@ -2,6 +2,7 @@
 """Tests of scripts/generator_table.py."""
 
 import json
+import random
 import shutil
 import subprocess
 import sys
@@ -174,6 +175,37 @@ class GeneratorTable(unittest.TestCase):
     def test_config_without_cells(self):
         self.config.write_text('kind = "cells"\n[library]\nlayout = "x"\n')
         self.assert_fail(self.run_table(), "[library] has no list of cells")
+
+    def assert_one_line_error(self, result, message):
+        self.assert_fail(result, message)
+        self.assertNotIn("Traceback", result.stderr)
+        self.assertEqual(len(result.stderr.splitlines()), 1, result.stderr)
+
+    def test_config_of_random_bytes(self):
+        noise = random.Random(17)
+        self.config.write_bytes(b"\xff" + bytes(noise.randrange(256) for _ in range(4000)))
+        self.assert_one_line_error(self.run_table(), "generator.toml: cannot be read (")
+
+    def test_config_garbled_toml(self):
+        self.config.write_text('[library]\ncells = ["omber12t__ga_1",\n')
+        self.assert_one_line_error(self.run_table(), "generator.toml: cannot be read (")
+
+    def test_library_not_a_table(self):
+        self.config.write_text("library = 3\n")
+        self.assert_one_line_error(self.run_table(), "[library] has no list of cells")
+
+    def test_cell_names(self):
+        for name in ("omber12t__ga_1.", "../gen/omber12t__ga_1", "gen/omber12t__ga_1", "/tmp/omber12t__ga_1",
+                     "omber12t__ga 1", "omber12t__gä_1", "omber12t__ga_1\n"):
+            self.config.write_text(f"[library]\ncells = [{json.dumps(name)}]\n")
+            self.assert_one_line_error(self.run_table(), f"cell name {name!r} is not made of letters, digits and "
+                                                         f"underscores")
+        self.config.write_text(f'[library]\ncells = ["{FIRST}", "{SECOND}", "{THIRD}"]\n')
+        self.assertEqual(self.run_table().returncode, 0)
+
+    def test_rst_cannot_be_written(self):
+        document = self.root / "no_such_folder" / "cells.rst"
+        self.assert_one_line_error(self.run_table("--rst", str(document)), "cells.rst: cannot be written (")
 
     def test_cell_listed_twice(self):
         self.config.write_text(f'[library]\ncells = ["{FIRST}", "{FIRST}"]\n')
