@@ -15,6 +15,11 @@ TOKEN = re.compile(r"""
 """, re.S | re.X)
 
 
+# Groups are read recursively, so nesting is bounded well inside Python's own limit.
+# Real libraries nest a handful of levels (library, cell, pin, timing, table).
+MAX_DEPTH = 32
+
+
 class LibertyError(Exception):
     pass
 
@@ -117,7 +122,7 @@ class Parser:
             self.fail("text after the end of the library group")
         return group
 
-    def statement(self, parent):
+    def statement(self, parent, depth=1):
         start = self.take()
         kind, key, position, notes = start
         if kind != "word":
@@ -141,11 +146,13 @@ class Parser:
         if token[0] != "{":
             self.fail(f"expected ';' or '{{' after {key} (...), found {token[1]!r}", token)
 
+        if depth > MAX_DEPTH:
+            self.fail(f"groups nested deeper than {MAX_DEPTH} levels", start)
         group = Group(key, args, self.line_of(position), notes)
         while self.tokens[self.index][0] != "}":
             if self.tokens[self.index][0] == "end":
                 self.fail(f"group {group.title()} from line {group.line} is not closed")
-            self.statement(group)
+            self.statement(group, depth + 1)
         group.notes += self.take()[3]
         if parent is not None:
             parent.groups.append(group)

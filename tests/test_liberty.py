@@ -121,6 +121,22 @@ class Garbled(unittest.TestCase):
     def test_no_library(self):
         self.assert_fails("no_library.lib", "line 2, the file does not start with a library group")
 
+    def nested(self, depth):
+        return "library (deep) {\n" + "g () {\n" * (depth - 1) + "}\n" * (depth - 1) + "}\n"
+
+    def test_nesting_at_limit(self):
+        group = liberty.parse_library(self.nested(liberty.MAX_DEPTH), "deep.lib")
+        for _ in range(liberty.MAX_DEPTH - 1):
+            group = group.groups[0]
+        self.assertEqual((group.kind, group.line, group.groups), ("g", liberty.MAX_DEPTH, []))
+
+    def test_nesting_past_limit(self):
+        for depth in (liberty.MAX_DEPTH + 1, 5000):
+            with self.subTest(depth=depth), self.assertRaises(liberty.LibertyError) as caught:
+                liberty.parse_library(self.nested(depth), "deep.lib")
+            self.assertEqual(str(caught.exception), f"deep.lib: garbled Liberty at line {liberty.MAX_DEPTH + 1}, "
+                                                    f"groups nested deeper than {liberty.MAX_DEPTH} levels")
+
 
 class Unreadable(unittest.TestCase):
     def test_missing_file(self):
