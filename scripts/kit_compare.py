@@ -52,7 +52,8 @@ class CompareError(Exception):
 # Units
 
 def unit_factor(text, base, what, library):
-    found = re.fullmatch(r"\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([fpnumk]?)" + base + r"\s*", text or "")
+    found = re.fullmatch(r"\s*((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*([fpnumk]?)" + base + r"\s*",
+                         text or "")
     if not found:
         raise CompareError(f"{library}: {what} {text!r} is not a unit we read")
     scale = float(found.group(1))

@@ -313,6 +313,16 @@ class Failures(unittest.TestCase):
         path = self.variant("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, pico);")
         self.assert_fails(run(path, KIT, *PAIRS), "capacitive_load_unit '1pico' is not a unit we read")
 
+    def test_unit_of_dots(self):
+        for unit in ("1.2.3ns", "..ns", ".ns"):
+            with self.subTest(unit=unit):
+                path = self.variant('time_unit : "1ns";', f'time_unit : "{unit}";')
+                self.assert_fails(run(path, KIT, *PAIRS), f"fix_ours: time_unit '{unit}' is not a unit we read")
+        for unit, factor in (("1.ns", 1e-9), (".5ns", 0.5e-9), ("1e3ps", 1e-9)):
+            with self.subTest(unit=unit):
+                path = self.variant('time_unit : "1ns";', f'time_unit : "{unit}";')
+                self.assertAlmostEqual(kit_compare.Library(path).units.time, factor, delta=1e-21)
+
     def test_missing_leakage_states(self):
         text = OURS.read_text()
         start = text.index("        leakage_power () {\n            when : \"A\";")
