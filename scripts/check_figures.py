@@ -713,6 +713,8 @@ def read_pending(path):
         text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise FigureError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise FigureError(f"{path}: cannot be read ({error})") from None
     rows = {}
     for number_, raw in enumerate(text.splitlines(), 1):
         line = PENDING_COMMENT.sub("", raw).strip()

@@ -347,6 +347,16 @@ class CheckFigures(unittest.TestCase):
         result = subprocess.run(command, capture_output=True, text=True, timeout=60)
         self.assert_error(result, "no_such_pending")
 
+    def test_pending_not_utf8_fails(self):
+        (self.root / "outputs").mkdir(exist_ok=True)
+        pending = self.root / "pending"
+        pending.write_bytes(b"figures:setup:x \xff\xfe reason\n")
+        command = [sys.executable, str(SCRIPT), "--liberty", str(CASES / "good.lib"),
+                   "--outputs", str(CASES / "outputs"), "--pending", str(pending)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+        self.assert_error(result, f"check_figures: {pending}: cannot be read ('utf-8' codec can't decode byte 0xff")
+        self.assertNotIn("Traceback", result.stderr)
+
     def test_setup_light_load_reference_failing_fails(self):
         self.edit_output("setup_cfglatch", "tolerance_q=1.84733E-12", "tolerance_q=-1")
         self.assert_error(self.run_check(), "no push-out allowance for q")
