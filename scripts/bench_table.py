@@ -127,7 +127,11 @@ def main():
                 except (OSError, UnicodeDecodeError) as error:
                     raise Problem(f"{path}: cannot be read ({error})")
         else:
-            sources = [("<stdin>", sys.stdin.read().splitlines())]
+            # read as bytes, because the locale may let stdin pass bytes that are not UTF-8
+            try:
+                sources = [("<stdin>", sys.stdin.buffer.read().decode("utf-8").splitlines())]
+            except UnicodeDecodeError as error:
+                raise Problem(f"<stdin>: cannot be read ({error})")
         header, body = rows(read_lines(sources))
         if args.rst:
             try:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tests of scripts/bench_table.py."""
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -215,6 +216,16 @@ class BenchTable(unittest.TestCase):
         path = self.root / "binary.txt"
         path.write_bytes(b"bench \xff\xfe\n")
         self.assert_fail(self.run_table(path), "binary.txt: cannot be read")
+
+    def test_binary_stdin(self):
+        # a strict stdin, as under a UTF-8 locale, where Python does not escape bad bytes
+        result = subprocess.run([sys.executable, str(SCRIPT)], input=b"bench \xff\xfe\n" + LINES.read_bytes(),
+                                capture_output=True, timeout=60, env={**os.environ, "PYTHONIOENCODING": "utf-8:strict"})
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertEqual(result.stderr.decode().splitlines(), [
+            "bench_table: <stdin>: cannot be read ('utf-8' codec can't decode byte 0xff in position 6: "
+            "invalid start byte)"])
+        self.assertEqual(result.stdout, b"")
 
 
 if __name__ == "__main__":
