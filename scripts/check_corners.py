@@ -49,7 +49,11 @@ def read_values(path, problems):
         problems.append(f"{path}: cannot be read ({error})")
         return None
 
-    lines = list(csv.reader(text.splitlines()))
+    try:
+        lines = list(csv.reader(text.splitlines()))
+    except csv.Error as error:
+        problems.append(f"{path}: not CSV ({error})")
+        return None
     if not lines:
         problems.append(f"{path}: file is empty")
         return None

@@ -191,6 +191,8 @@ class CheckCorners(unittest.TestCase):
             "row twice": (GOOD + line, "second drive_ratio at sf temp=25, first on line"),
             "six fields": (GOOD.replace(line, line.rstrip("\n") + ",extra\n"), "6 fields, expected 5"),
             "empty row name": (GOOD + ",tt temp=25,1.0,-,layout\n", "row or where is empty"),
+            "field over the reader's limit": (GOOD + 'drive_ratio,"' + "x" * 200000 + '",1,-,layout\n',
+                                              "values.csv: not CSV (field larger than field limit"),
         }
         for name, (text, message) in cases.items():
             with self.subTest(name):
