@@ -7,7 +7,11 @@ cores=${NUM_CORES:-$(nproc 2>/dev/null || echo 2)}
 status=0
 checks_passed=0
 checks_failed=0
-declare -a times
+times=()
+failed=()
+
+# Python steps print each line as it comes, not when they end
+export PYTHONUNBUFFERED=1
 
 step() {
     local name=$1
@@ -17,6 +21,7 @@ step() {
     "$@"
     local rc=$?
     times+=("$(printf '%-22s %5d s  exit %d' "$name" $((SECONDS - start)) "$rc")")
+    [ $rc -eq 0 ] || failed+=("$name")
     return $rc
 }
 
@@ -36,9 +41,55 @@ within_budget() {
     [ "$seconds" -le "$budget" ]
 }
 
+# Step times, the pending list, the health line and, as the last line, ctest's
+# count with the project checks. A run that stops early ends the same way.
+finish() {
+    local stopped=${1:-}
+    echo
+    echo "== step times"
+    printf '%s\n' "${times[@]}"
+    echo
+    echo "== signoff/pending"
+    grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$/d'
+    echo
+
+    local summary passed=0 failures=1 total
+    summary=$(grep -E '^[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' build/unit-tests.txt 2>/dev/null \
+              | tail -n 1)
+    if [ -n "$summary" ]; then
+        failures=$(sed -E 's/.* ([0-9]+) tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+        total=$(sed -E 's/.* tests failed out of ([0-9]+).*/\1/' <<< "$summary")
+        passed=$((total - failures))
+    else
+        echo "make test: no ctest summary found" >&2
+        status=1
+        [ -n "$stopped" ] || failed+=("ctest summary")
+    fi
+
+    local verdict list
+    verdict=$(grep -oE '^SIGNOFF [A-Z]+' build/signoff-run.txt 2>/dev/null | tail -n 1)
+    list=$(printf '%s, ' "${failed[@]}")
+    list=${list%, }
+    if [ -n "$stopped" ]; then
+        echo "health: NOT healthy, failed: $list; the run stopped at $stopped"
+    elif [ $status -eq 0 ] && [ ${#failed[@]} -eq 0 ]; then
+        echo "health: healthy, every step and check passed${verdict:+ ($verdict)}"
+    else
+        echo "health: NOT healthy, failed: $list${verdict:+ ($verdict)}"
+    fi
+    echo "tests: $((passed + checks_passed)) passed, $((failures + checks_failed)) failed"
+    exit $status
+}
+
+# after a step that the rest cannot do without
+stop_at() {
+    status=1
+    finish "$1"
+}
+
 # full rebuild from source
 rm -rf build
-step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || exit 1
+step "C++ build" make --no-print-directory tools NUM_CORES="$cores" || stop_at "C++ build"
 step "unit tests" make --no-print-directory unit-tests NUM_CORES="$cores" > >(tee build/unit-tests.txt) 2>&1 || status=1
 
 # known misses are run and shown, and do not fail the run. With none labelled,
@@ -54,52 +105,41 @@ known_misses() {
         echo "known misses: none labelled"
         return 0
     fi
-    # the per-test lines only; ctest's closing count would read as the run's own
-    ctest --test-dir build/cmake -L known_miss --output-on-failure > build/known-misses.txt 2>&1
-    grep -E 'Test +#[0-9]+:' build/known-misses.txt
+    # the per-test lines only, as each ends; ctest's closing count would read as the run's own
+    ctest --test-dir build/cmake -L known_miss --output-on-failure 2>&1 | tee build/known-misses.txt \
+        | grep --line-buffered -E 'Test +#[0-9]+:'
     echo "known misses: $listed run, output in build/known-misses.txt"
 }
 step "known misses" known_misses || status=1
 
-step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || exit 1
+step "cells and views" make --no-print-directory -j "$cores" library NUM_CORES="$cores" || stop_at "cells and views"
 
 # generator test cells; -k so that signoff still judges every cell that was drawn
 generator_cells() {
     local rc=0
     make --no-print-directory -k -j "$cores" gentest NUM_CORES="$cores" || rc=1
     signoff run signoff/generator.toml --only drc,lvs,lef,abutment -j "$cores" || rc=1
+    echo "generator cells: a signoff run of some checks (--only) ends in SIGNOFF PARTIAL where none fails," \
+         "which signs nothing off"
     return $rc
 }
 check "generator cells" generator_cells
 step "generator table" python3 scripts/generator_table.py || status=1
 
 step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
-step "tile" make --no-print-directory tile NUM_CORES="$cores" || exit 1
+step "tile" make --no-print-directory tile NUM_CORES="$cores" || stop_at "tile"
 char_start=$SECONDS
-step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || exit 1
+step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || stop_at "characterisation"
 check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "second simulations" make --no-print-directory check-figures
 check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
-step "signoff run" signoff run signoff/omber12t.toml || status=1
+# the verdict is kept for the health line
+signoff_run() {
+    signoff run signoff/omber12t.toml | tee build/signoff-run.txt
+}
+step "signoff run" signoff_run || status=1
 check "corner naming" python3 scripts/check_corners.py build/signoff/omber12t/spec/values.csv
 check "tile timing" make --no-print-directory tile-sta
 check "tile timing cases" tests/sta_cases.sh
 
-echo
-echo "== step times"
-printf '%s\n' "${times[@]}"
-echo
-echo "== signoff/pending"
-grep -v '^[[:space:]]*#' signoff/pending | sed '/^[[:space:]]*$/d'
-
-# ctest's count and the project checks, as the last line
-summary=$(grep -E '^[0-9]+% tests passed, [0-9]+ tests failed out of [0-9]+' build/unit-tests.txt | tail -n 1)
-if [ -z "$summary" ]; then
-    echo "make test: no ctest summary found" >&2
-    echo "tests: 0 passed, 1 failed"
-    exit 1
-fi
-failed=$(sed -E 's/.* ([0-9]+) tests failed out of ([0-9]+).*/\1/' <<< "$summary")
-total=$(sed -E 's/.* tests failed out of ([0-9]+).*/\1/' <<< "$summary")
-echo "tests: $((total - failed + checks_passed)) passed, $((failed + checks_failed)) failed"
-exit $status
+finish

@@ -1,0 +1,1 @@
+add_test(NAME run_tests COMMAND python3 ${CMAKE_SOURCE_DIR}/tests/test_run_tests.py)
