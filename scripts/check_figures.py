@@ -8,7 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 # the scripts folder is on the path only when this file is run, not when a test loads it
@@ -346,12 +346,16 @@ def run_decks(parameters, extracted, work, jobs):
             return error, time.monotonic() - start
         return output, time.monotonic() - start
 
+    # each deck is shown as it ends, since the setup deck runs for most of the time
+    finished = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        finished = dict(zip(parameters, pool.map(one, parameters)))
-    for deck, (output, seconds) in finished.items():
-        if not isinstance(output, FigureError):
-            print(f"check_figures: ran {deck} in {seconds:.1f} s")
-    return {deck: output for deck, (output, _) in finished.items()}
+        running = {pool.submit(one, deck): deck for deck in parameters}
+        for future in as_completed(running):
+            output, seconds = future.result()
+            finished[running[future]] = output
+            if not isinstance(output, FigureError):
+                print(f"check_figures: ran {running[future]} in {seconds:.1f} s", flush=True)
+    return {deck: finished[deck] for deck in parameters}
 
 
 def read_outputs(folder, decks):

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Tests of scripts/check_figures.py on stored results, without ngspice."""
 
+import contextlib
+import io
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import threading
 import unittest
 from pathlib import Path
 
@@ -481,6 +484,42 @@ class CheckFigures(unittest.TestCase):
     def test_latch_state_off_rail_fails(self):
         self.edit_output("leakage_cfglatch", "D=0 GATE=0 Q=1.8 Q_N=3.29535E-09", "D=0 GATE=0 Q=0.9 Q_N=3.29535E-09")
         self.assert_error(self.run_check(), "Q at 0.9 V is off both rails")
+
+
+class Progress(unittest.TestCase):
+    def test_decks_shown_as_they_end(self):
+        sys.path.insert(0, str(SCRIPT.parent))
+        import check_figures
+
+        shown = threading.Event()
+        seen = []
+
+        class Watch(io.StringIO):
+            def write(self, text):
+                if "ran fast_deck" in text:
+                    shown.set()
+                return super().write(text)
+
+        # the slow deck ends only once the fast one has been shown, or after 5 s
+        def run_deck(deck, cell, values, extracted, work):
+            if deck == "slow_deck":
+                seen.append(shown.wait(5))
+            return f"{deck} output"
+
+        original = check_figures.run_deck
+        check_figures.run_deck = run_deck
+        self.addCleanup(setattr, check_figures, "run_deck", original)
+        parameters = {"slow_deck": ("cell", {}), "fast_deck": ("cell", {}),
+                      "broken_deck": check_figures.FigureError("no parameters")}
+        printed = Watch()
+        with contextlib.redirect_stdout(printed):
+            outputs = check_figures.run_decks(parameters, Path("."), Path("."), 2)
+        self.assertEqual(seen, [True])
+        self.assertEqual(list(outputs), ["slow_deck", "fast_deck", "broken_deck"])
+        self.assertEqual(outputs["fast_deck"], "fast_deck output")
+        self.assertIsInstance(outputs["broken_deck"], check_figures.FigureError)
+        lines = [re.sub(r"in [0-9.]+ s", "in N s", line) for line in printed.getvalue().splitlines()]
+        self.assertEqual(lines, ["check_figures: ran fast_deck in N s", "check_figures: ran slow_deck in N s"])
 
 
 if __name__ == "__main__":
