@@ -27,6 +27,7 @@ printf 'library (garbled) {\n  cell (omber12t__inv_1 {\n' > build/tile/garbled.l
 expect_failure late_bit_lines "negative slack" TILE_SDC=tests/cases/sta/late_bit_lines.sdc
 expect_failure missing_liberty "cannot read" TILE_LIB=build/tile/no_such.lib
 expect_failure garbled_liberty "Liberty build/tile/garbled.lib" TILE_LIB=build/tile/garbled.lib
+FLOW_HOME= expect_failure no_flow_home "FLOW_HOME is not set"
 expect_failure borrow_limit "negative borrowing margin" TILE_SDC=tests/cases/sta/borrow_limit.sdc
 
 # report reading, without the tile

@@ -17,6 +17,9 @@ proc stop {message} {
 set liberty  [setting TILE_LIB lib/omber12t__tt_025C_1v80.lib]
 set sdc      [setting TILE_SDC tile/omber12t_tile.sdc]
 set odb      [setting TILE_ODB build/tile/6_final.odb]
+if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+    stop "FLOW_HOME is not set, it names the OpenROAD flow's folder that holds platforms/sky130hd"
+}
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 
 foreach file [list $liberty $sdc $odb $platform/setRC.tcl $platform/rcx_patterns.rules] {
