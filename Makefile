@@ -20,7 +20,8 @@ OMBER_CHAR := $(CMAKE_DIR)/omber-char
 OMBER_SPECIFY := $(CMAKE_DIR)/omber-specify
 LIBERTY    := lib/$(LIBRARY)__tt_025C_1v80.lib
 NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
-PDK_ROOT   ?= /opt/pdk
+# the PDK, exported for every tool that make starts
+export PDK_ROOT ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF    ?= signoff
