@@ -23,7 +23,10 @@ NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
 # the PDK, exported for every tool that make starts
 export PDK_ROOT ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Magic without its rc file falls back to a bare technology and writes empty views
+# without an error, so a run of Magic stops make when the rc file is missing.
+MAGIC       = $(if $(wildcard $(MAGICRC)),magic -dnull -noconsole -rcfile $(MAGICRC),$(error \
+               PDK_ROOT is $(PDK_ROOT), which has no $(MAGICRC:$(PDK_ROOT)/%=%)))
 SIGNOFF    ?= signoff
 PYTHON_EXE ?= python3
 
