@@ -20,8 +20,9 @@ OMBER_CHAR := $(CMAKE_DIR)/omber-char
 OMBER_SPECIFY := $(CMAKE_DIR)/omber-specify
 LIBERTY    := lib/$(LIBRARY)__tt_025C_1v80.lib
 NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
-# the PDK, exported for every tool that make starts
+# the PDK and the OpenROAD flow's folder, exported for every tool that make starts
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Magic without its rc file falls back to a bare technology and writes empty views
 # without an error, so a run of Magic stops make when the rc file is missing.

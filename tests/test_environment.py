@@ -7,7 +7,8 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PROBE = 'environment_probe: ; @echo "PDK_ROOT=$$PDK_ROOT"'
+PROBE = 'environment_probe: ; @echo "PDK_ROOT=$$PDK_ROOT FLOW_HOME=$$FLOW_HOME"'
+UNSET = ("PDK_ROOT", "FLOW_HOME")
 
 
 def probe(environment):
@@ -16,24 +17,23 @@ def probe(environment):
 
 
 class Environment(unittest.TestCase):
-    def test_default_pdk_root_reaches_tools(self):
-        environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
-        result = probe(environment)
+    def test_defaults_reach_tools(self):
+        result = probe({key: value for key, value in os.environ.items() if key not in UNSET})
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout, "PDK_ROOT=/opt/pdk\n")
+        self.assertEqual(result.stdout, "PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow\n")
 
-    def test_own_pdk_root_kept(self):
-        result = probe({**os.environ, "PDK_ROOT": "/nokit"})
+    def test_own_values_kept(self):
+        result = probe({**os.environ, "PDK_ROOT": "/nokit", "FLOW_HOME": "/nokit/flow"})
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout, "PDK_ROOT=/nokit\n")
+        self.assertEqual(result.stdout, "PDK_ROOT=/nokit FLOW_HOME=/nokit/flow\n")
 
-    def test_command_line_pdk_root_reaches_tools(self):
-        environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    def test_command_line_values_reach_tools(self):
+        environment = {key: value for key, value in os.environ.items() if key not in UNSET}
         result = subprocess.run(["make", "--no-print-directory", "-s", "--eval", PROBE, "environment_probe",
-                                 "PDK_ROOT=/nokit"], cwd=ROOT, env=environment, capture_output=True, text=True,
-                                timeout=60)
+                                 "PDK_ROOT=/nokit", "FLOW_HOME=/nokit/flow"], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, timeout=60)
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout, "PDK_ROOT=/nokit\n")
+        self.assertEqual(result.stdout, "PDK_ROOT=/nokit FLOW_HOME=/nokit/flow\n")
 
 
 class MagicRc(unittest.TestCase):
