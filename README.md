@@ -13,13 +13,62 @@ make gentest  # generator test cells at drives 1, 2 and 4 (the large ones at 1),
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack or on a latch whose D pin has no timed path.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin.
 
-`make test` runs the unit tests under ctest, rebuilds everything from source, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` at commit 8ef0c87 printed:
+
+```
+sta: 36 of 36 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.627 ns
+```
+
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+
+```
+health: healthy, every step and check passed (SIGNOFF OPEN)
+health: NOT healthy, failed: unit tests, tile timing (SIGNOFF OPEN)
+```
+
+The last line is the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. A failed step that the later ones need (the C++ build, cells and views, the tile, characterisation) stops the run, which still ends with both lines and names the step where it stopped. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+
+## Environment
+
+Two variables and the locked specification must be in place besides the tools.
+
+| Item | Holds | Read by | Default |
+|---|---|---|---|
+| `PDK_ROOT` | the folder that holds `sky130A` | Magic's rc file, the model includes of the ngspice decks of `omber-char` and of the second simulations, signoff | `/opt/pdk` |
+| `FLOW_HOME` | the OpenROAD flow's `flow` folder, with `platforms/sky130hd` | the tile's place and route (`tile/pnr.tcl`), GDS merge and timing (`tile/sta.tcl`) | `/opt/orfs/flow` |
+| locked specification | `../shared/lock/`, beside the project | `signoff lock` and the `lock` check of `signoff run` | none |
+
+The defaults are where the kit and the flow lie on this machine. The Makefile exports both variables with them, and signoff falls back to the same ones, so `make` needs neither to be set. A tool started by hand does. Without `PDK_ROOT`, `omber-char` stops with `omber-char: PDK_ROOT is not set` and ngspice with `Error: Cannot read environmental variable PDK_ROOT`. When `PDK_ROOT` names a folder without the kit, make stops before it starts Magic:
+
+```
+*** PDK_ROOT is /nokit, which has no sky130A/libs.tech/magic/sky130A.magicrc.  Stop.
+```
+
+We stop there because Magic without its rc file falls back to a bare technology, writes empty GDS and LEF views and exits without an error. Without `FLOW_HOME`, `tile/pnr.tcl` stops with `can't read "::env(FLOW_HOME)": no such variable` and `tile/sta.tcl` with `sta: FLOW_HOME is not set`. A `FLOW_HOME` without the platform gives `[ERROR ORD-0001] /nokit/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef does not exist.` in place and route and `sta: cannot read /nokit/platforms/sky130hd/setRC.tcl` in timing.
+
+The locked specification lies beside the project in `../shared/lock/` and is copied into it from the project's root with
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+which puts `signoff/omber12t.limits.toml` in place. `signoff lock` and every `signoff run` compare the copy with the lock, and a copy that was changed or is missing fails with `fail files: 1 of 1 locked files are missing or changed: signoff/omber12t.limits.toml`. Without `../shared/lock` there is nothing to compare, so the check reads `N/A` (`there is no ../shared/lock, so nothing was compared`) and the copy goes unchecked. A checkout for sign-off must therefore have the lock beside it.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command, on PATH. Its last line decides. Only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on `signoff/pending`. That file lists every open item with its reason, and no release is cut while it holds a row.
+The project needs `signoff`, the sign-off command, on PATH. Its last line decides:
+
+| Last line | Meaning | Exit status |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed, or had nothing to judge and says why (`N/A`). Only this is signed off. | 0 |
+| `SIGNOFF OPEN` | every failing item is on `signoff/pending`. Not signed off. | 0 |
+| `SIGNOFF PARTIAL` | a run with `--only` judged some checks and none failed off the pending list. It is no sign-off, whatever it judged. | 0 |
+| `SIGNOFF FAIL` | an item failed that is not on `signoff/pending`, or a check could not run | 1 |
+| `SIGNOFF ERROR` | the configuration cannot be read | 2 |
+
+`make test` judges the generator test cells with an `--only` run, which ends in `SIGNOFF PARTIAL`, and the library with a whole run, which ends in `SIGNOFF OPEN` while `signoff/pending` holds rows. That file lists every open item with its reason, and no release is cut while it holds a row.
 
 The build also uses these tools, found on this machine at:
 
@@ -35,7 +84,20 @@ The build also uses these tools, found on this machine at:
 | CMake | /usr/bin/cmake | 3.31.6 |
 | g++ | /usr/bin/g++ | 12.4.0 |
 
-The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`, where they lie.
+The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME` (see Environment).
+
+## Adding a drive
+
+A drive of an existing cell is drawn from the family's netlist, which sizes its devices by `drive`. For an X2 inverter (`omber12t__inv_2` from `cells/inv.sp`), the steps run in this order, because each make target reads what the one before it wrote:
+
+1. Add `inv_2` to `CELLS` in the Makefile and `omber12t__inv_2` to the cell list under `[library]` in `signoff/omber12t.toml`.
+2. Write the characteriser's description `char/omber12t__inv_2.char` (for a drive of the inverter, that of `inv_1` with the name changed) and the function `verilog/models/omber12t__inv_2.v`.
+3. Use the cell in `tile/omber12t_tile.v`. signoff's `routed` check fails on a library cell that the tile does not use (`uses/omber12t__inv_2: omber12t_tile has no instance of it`). The tile's rows are abutted cells of equal width, so a wider cell goes into every row (`pnr: 44 cells do not fill 4 rows of whole sites` otherwise). The second word-line inverter of each row will do.
+4. `make library` draws the cell and writes its GDS and LEF, and `make lef-update` copies the LEF to `lef/`.
+5. `make lib` extracts and characterises every cell, reading the area from the LEF, and `make lib-update` copies the Liberty to `lib/`.
+6. `make verilog-update` writes the Verilog models from the committed Liberty, so it comes after `make lib-update`.
+7. `make tile tile-sta` places, routes and times the tile, and `signoff run signoff/omber12t.toml` judges the whole library.
+8. Commit the Makefile, the configuration, the description, the model, `lef/`, `lib/`, `verilog/` and the tile netlist. The cell's row in `signoff/pending` goes in the same commit.
 
 ## Layout
 
@@ -51,7 +113,7 @@ The PDK is read from `$PDK_ROOT` and the tile's platform files from `$FLOW_HOME`
 | `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`) |
 | `scripts/` | Magic Tcl, the test driver, and the project checks: router opens, second simulations, corner naming |
 | `tile/` | the fabric tile netlist, its place-and-route and timing scripts and its constraints |
-| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`) and of `omber-char` (`cases/char/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`), of `omber-char` (`cases/char/`) and of the tile's timing (`cases/sta/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
