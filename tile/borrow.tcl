@@ -30,7 +30,7 @@ proc borrow_margin {text} {
     return [list [expr {$limit - $taken + $slack}] $limit $taken $slack]
 }
 
-# least of a list of {pin edge margin} entries; the first of equal ones
+# least of a list of entries that end in their margin; the first of equal ones
 proc least_margin {margins} {
     if {[llength $margins] == 0} {
         error "no latch path margins"

@@ -64,11 +64,12 @@ foreach pin $latch_pins {
     }
 }
 if {$latches == 0 || $timed != $latches} {
-    stop "not every latch D pin has a timed path"
+    stop "not every latch D pin has a timed path ($timed of $latches)"
 }
 
-# Every latch path borrows, so its slack reads 0 whatever the room left.
-# Each edge is read apart, because D rising and falling have their own setup.
+# A latch path that borrows has zero slack however much room is left, so the
+# margin is read from each path's report. D rising and falling are read apart,
+# because their setup times differ.
 set margins {}
 foreach pin $latch_pins {
     set name [get_full_name $pin]
@@ -82,20 +83,20 @@ foreach pin $latch_pins {
         if {[catch {borrow_margin $text} figures]} {
             stop "$name $edge: cannot read the borrowing margin: $figures"
         }
-        lappend margins [list $name $edge [lindex $figures 0]]
+        lappend margins [list $name $edge $pin [lindex $figures 0]]
     }
 }
-lassign [least_margin $margins] margin_pin margin_edge margin
+lassign [least_margin $margins] margin_name margin_edge margin_pin margin
 
 proc shown {slack} {
     return [expr {$slack >= 1e29 ? "none" : [format "%.3f ns" $slack]}]
 }
 
 # the least-margin path in full, with the borrow figures that the margin comes from
-report_checks -${margin_edge}_to [get_pins $margin_pin] -path_delay max -format full_clock_expanded -digits 3
+report_checks -${margin_edge}_to $margin_pin -path_delay max -format full_clock_expanded -digits 3
 
 puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup]\
-(borrowing margin [shown $margin] at $margin_pin $margin_edge), worst hold slack [shown $hold]"
+(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold]"
 
 set problems [timing_problems $setup $hold $margin]
 if {[llength $problems] > 0} {
