@@ -20,9 +20,14 @@ OMBER_CHAR := $(CMAKE_DIR)/omber-char
 OMBER_SPECIFY := $(CMAKE_DIR)/omber-specify
 LIBERTY    := lib/$(LIBRARY)__tt_025C_1v80.lib
 NUM_CORES  ?= $(shell nproc 2>/dev/null || echo 2)
-PDK_ROOT   ?= /opt/pdk
+# the PDK and the OpenROAD flow's folder, exported for every tool that make starts
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Magic without its rc file falls back to a bare technology and writes empty views
+# without an error, so a run of Magic stops make when the rc file is missing.
+MAGIC       = $(if $(wildcard $(MAGICRC)),magic -dnull -noconsole -rcfile $(MAGICRC),$(error \
+               PDK_ROOT is $(PDK_ROOT), which has no $(MAGICRC:$(PDK_ROOT)/%=%)))
 SIGNOFF    ?= signoff
 PYTHON_EXE ?= python3
 

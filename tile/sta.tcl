@@ -1,5 +1,7 @@
 # Static timing of the routed tile on our Liberty, run from the project root with openroad -exit
 
+source [file join [file dirname [info script]] borrow.tcl]
+
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -15,6 +17,9 @@ proc stop {message} {
 set liberty  [setting TILE_LIB lib/omber12t__tt_025C_1v80.lib]
 set sdc      [setting TILE_SDC tile/omber12t_tile.sdc]
 set odb      [setting TILE_ODB build/tile/6_final.odb]
+if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+    stop "FLOW_HOME is not set, it names the OpenROAD flow's folder that holds platforms/sky130hd"
+}
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 
 foreach file [list $liberty $sdc $odb $platform/setRC.tcl $platform/rcx_patterns.rules] {
@@ -49,21 +54,51 @@ proc worst {kind} {
 }
 set setup [worst max]
 set hold [worst min]
-set latches [llength [get_cells -filter "ref_name == omber12t__cfglatch_1" *]]
+set latch_cells [get_cells -filter "ref_name == omber12t__cfglatch_1" *]
+set latch_pins [get_pins -of_objects $latch_cells -filter "name == D"]
+set latches [llength $latch_cells]
 set timed 0
-foreach pin [get_pins -of_objects [get_cells -filter "ref_name == omber12t__cfglatch_1" *] -filter "name == D"] {
+foreach pin $latch_pins {
     if {[llength [sta::find_timing_paths -to $pin -path_delay max]] > 0} {
         incr timed
     }
 }
+if {$latches == 0 || $timed != $latches} {
+    stop "not every latch D pin has a timed path ($timed of $latches)"
+}
+
+# A latch path that borrows has zero slack however much room is left, so the
+# margin is read from each path's report. D rising and falling are read apart,
+# because their setup times differ.
+set margins {}
+foreach pin $latch_pins {
+    set name [get_full_name $pin]
+    foreach edge {rise fall} {
+        sta::redirect_string_begin
+        set failed [catch {report_checks -${edge}_to $pin -path_delay max -digits 6} message]
+        set text [sta::redirect_string_end]
+        if {$failed} {
+            stop "$name $edge: report_checks failed: $message"
+        }
+        if {[catch {borrow_margin $text} figures]} {
+            stop "$name $edge: cannot read the borrowing margin: $figures"
+        }
+        lappend margins [list $name $edge $pin [lindex $figures 0]]
+    }
+}
+lassign [least_margin $margins] margin_name margin_edge margin_pin margin
+
 proc shown {slack} {
     return [expr {$slack >= 1e29 ? "none" : [format "%.3f ns" $slack]}]
 }
-puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup], worst hold slack [shown $hold]"
 
-if {$latches == 0 || $timed != $latches} {
-    stop "not every latch D pin has a timed path"
-}
-if {$setup < 0 || $hold < 0} {
-    stop "negative slack"
+# the least-margin path in full, with the borrow figures that the margin comes from
+report_checks -${margin_edge}_to $margin_pin -path_delay max -format full_clock_expanded -digits 3
+
+puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup]\
+(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold]"
+
+set problems [timing_problems $setup $hold $margin]
+if {[llength $problems] > 0} {
+    stop [join $problems ", "]
 }
