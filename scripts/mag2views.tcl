@@ -4,9 +4,14 @@
 foreach var {CELL MAGDIR OUTDIR} {
     if {![info exists ::env($var)]} {
         puts stderr "mag2views: $var is not set"
-        quit -noprompt
         exit 1
     }
+}
+# Magic without the kit's rc file starts on its own default technology and still
+# writes views, so stop unless sky130A is loaded
+if {[tech name] ne "sky130A"} {
+    puts stderr "mag2views: Magic has loaded the technology [tech name], not sky130A; start it with the kit's sky130A.magicrc"
+    exit 1
 }
 set cell $::env(CELL)
 set outdir $::env(OUTDIR)

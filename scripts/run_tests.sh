@@ -68,6 +68,9 @@ finish() {
 
     local verdict list
     verdict=$(grep -oE '^SIGNOFF [A-Z]+' build/signoff-run.txt 2>/dev/null | tail -n 1)
+    echo "verdicts: SIGNOFF PASS alone is signed off. SIGNOFF OPEN (the whole run) and SIGNOFF PARTIAL" \
+         "(the generator cells, judged with --only) both mean that every failing item is on signoff/pending;" \
+         "PARTIAL adds that the checks left out were not run. Neither signs anything off."
     list=$(printf '%s, ' "${failed[@]}")
     list=${list%, }
     if [ -n "$stopped" ]; then
@@ -119,8 +122,6 @@ generator_cells() {
     local rc=0
     make --no-print-directory -k -j "$cores" gentest NUM_CORES="$cores" || rc=1
     signoff run signoff/generator.toml --only drc,lvs,lef,abutment -j "$cores" || rc=1
-    echo "generator cells: a signoff run of some checks (--only) ends in SIGNOFF PARTIAL where none fails," \
-         "which signs nothing off"
     return $rc
 }
 check "generator cells" generator_cells
@@ -132,6 +133,7 @@ char_start=$SECONDS
 step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || stop_at "characterisation"
 check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "second simulations" make --no-print-directory check-figures
+check "kit deck" make --no-print-directory kit-deck
 check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
 # the verdict is kept for the health line
 signoff_run() {

@@ -56,5 +56,33 @@ class MagicRc(unittest.TestCase):
                       result.stderr)
 
 
+class ToolsWithoutTheirSetting(unittest.TestCase):
+    def test_views_need_the_kit_technology(self):
+        environment = {**os.environ, "CELL": "omber12t__inv_1", "MAGDIR": "/nonexistent", "OUTDIR": "/nonexistent"}
+        result = subprocess.run(["magic", "-dnull", "-noconsole", str(ROOT / "scripts" / "mag2views.tcl")],
+                                cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True,
+                                text=True, timeout=60)
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("mag2views: Magic has loaded the technology minimum, not sky130A", result.stdout + result.stderr)
+
+    def test_views_need_a_cell(self):
+        environment = {key: value for key, value in os.environ.items() if key != "CELL"}
+        rc = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/magic/sky130A.magicrc"
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc,
+                                 str(ROOT / "scripts" / "mag2views.tcl")], cwd=ROOT, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertIn("mag2views: CELL is not set", result.stdout + result.stderr)
+
+    def test_merge_needs_flow_home(self):
+        environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+        python = os.environ.get("PYTHON_EXE", "python3")
+        result = subprocess.run([python, str(ROOT / "tile" / "merge_gds.py")], cwd=ROOT, env=environment,
+                                capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 1, result.stderr)
+        self.assertEqual(result.stderr.strip(), "merge_gds: FLOW_HOME is not set; it must name the OpenROAD flow "
+                                                "folder that holds platforms/sky130hd")
+
+
 if __name__ == "__main__":
     unittest.main()

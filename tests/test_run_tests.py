@@ -10,14 +10,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "run_tests.sh"
-CHECKS = 7
+CHECKS = 8
 
 # Each stub fails when its step's key is in $FAIL. make's unit-tests target
 # prints a ctest count of 5 tests, with one failed when it fails.
 MAKE = """#!/usr/bin/env bash
 for word in "$@"; do
     case $word in
-        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|tile-sta) target=$word ;;
+        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|kit-deck|tile-sta) target=$word ;;
     esac
 done
 echo "make $target"
@@ -122,12 +122,17 @@ class RunTests(unittest.TestCase):
         self.assertEqual(tests, f"tests: {CHECKS} passed, 1 failed")
         self.assertIn("make test: no ctest summary found", result.stderr)
 
-    def test_partial_explained(self):
+    def test_verdicts_explained(self):
         result, _, _ = self.run_script()
         lines = result.stdout.splitlines()
-        verdict = lines.index("SIGNOFF PARTIAL generator (not signed off): 4 passed")
-        self.assertEqual(lines[verdict + 1], "generator cells: a signoff run of some checks (--only) ends in "
-                                             "SIGNOFF PARTIAL where none fails, which signs nothing off")
+        self.assertTrue(lines[-3].startswith("verdicts: SIGNOFF PASS alone is signed off. SIGNOFF OPEN"), lines[-3])
+        self.assertIn("SIGNOFF PARTIAL (the generator cells, judged with --only)", lines[-3])
+
+    def test_kit_deck_named(self):
+        result, health, tests = self.run_script("kit-deck")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(health, "health: NOT healthy, failed: kit deck (SIGNOFF OPEN)")
+        self.assertEqual(tests, f"tests: {5 + CHECKS - 1} passed, 1 failed")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,11 @@ DRAWING_DATATYPE = 20
 
 
 def platform_file(*parts):
-    return os.path.join(os.environ["FLOW_HOME"], "platforms", "sky130hd", *parts)
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        sys.exit("merge_gds: FLOW_HOME is not set; it must name the OpenROAD flow folder that holds "
+                 "platforms/sky130hd")
+    return os.path.join(flow_home, "platforms", "sky130hd", *parts)
 
 
 def arguments():
