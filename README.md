@@ -21,7 +21,7 @@ The bit lines reach the configuration latches while they are transparent, so eve
 sta: 36 of 36 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.627 ns
 ```
 
-`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
 ```
 health: healthy, every step and check passed (SIGNOFF OPEN)
@@ -29,6 +29,10 @@ health: NOT healthy, failed: unit tests, tile timing (SIGNOFF OPEN)
 ```
 
 The last line is the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. A failed step that the later ones need (the C++ build, cells and views, the tile, characterisation) stops the run, which still ends with both lines and names the step where it stopped. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+
+`make kit-deck`, which `make` runs after the Liberty, simulates our inverter and latch and the kit's `sky130_fd_sc_hd__inv_1` and `dlxbp_1` in one ngspice deck with the same models, slews and loads, and prints the table that `doc/kit_comparison.rst` draws its conclusions from.
+
+`omber-gen`, `omber-char` and `omber-specify` print their usage and defaults with `--help`. Bad input gets a one-line message and exit status 1, and a bad command line status 2. `omber-gen` exits 3 when it has written every view of a cell but left nets open. It names them on standard error, and the build lets that status through, because `scripts/check_opens.py` and signoff judge the open nets against `signoff/pending`. Cell, family, corner and library names that become file names may hold only letters, digits and underscores.
 
 ## Environment
 
@@ -46,7 +50,7 @@ The defaults are where the kit and the flow lie on this machine. The Makefile ex
 *** PDK_ROOT is /nokit, which has no sky130A/libs.tech/magic/sky130A.magicrc.  Stop.
 ```
 
-We stop there because Magic without its rc file falls back to a bare technology, writes empty GDS and LEF views and exits without an error. Without `FLOW_HOME`, `tile/pnr.tcl` stops with `can't read "::env(FLOW_HOME)": no such variable` and `tile/sta.tcl` with `sta: FLOW_HOME is not set`. A `FLOW_HOME` without the platform gives `[ERROR ORD-0001] /nokit/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef does not exist.` in place and route and `sta: cannot read /nokit/platforms/sky130hd/setRC.tcl` in timing.
+We stop there because Magic without its rc file falls back to a bare technology (`minimum`). `scripts/mag2views.tcl` then stops too, with `mag2views: Magic has loaded the technology minimum, not sky130A`, where it used to write empty GDS and LEF views and exit without an error. Without `FLOW_HOME`, `tile/pnr.tcl` stops with `can't read "::env(FLOW_HOME)": no such variable` and `tile/sta.tcl` with `sta: FLOW_HOME is not set`. A `FLOW_HOME` without the platform gives `[ERROR ORD-0001] /nokit/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef does not exist.` in place and route and `sta: cannot read /nokit/platforms/sky130hd/setRC.tcl` in timing.
 
 The locked specification lies beside the project in `../shared/lock/` and is copied into it from the project's root with
 
