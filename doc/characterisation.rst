@@ -12,6 +12,15 @@ per point, which ``omber-char`` reads back, turns into tables and writes to
 ``signoff extract``, and ``make lib-update`` copies the result into ``lib/``,
 where signoff's ``rebuilt`` check compares it with the next build.
 
+The corner name is the process alone or the process with a tag (``tt``,
+``tt_hot``), and the process is one of the kit's tt, ss, ff, sf and fs, so a
+Liberty file named by its process is never written under another corner's
+name. The supply must be above 0 V and the temperature above -273.15 C. Cell,
+corner and library names become folder and file names, so they may hold only
+letters, digits and underscores, and ``omber-char`` clears no run folder that
+leads outside ``--work``. Each ``char:`` line is printed as that cell's run
+ends. ``omber-char --help`` lists the options with their defaults.
+
 The decks include the kit's ``libs.tech/combined`` models at the requested
 process, exactly as signoff's own decks do, and simulate
 ``build/extracted/CELL.spice``. They use gear integration with signoff's
