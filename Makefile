@@ -9,7 +9,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 # cells as FAMILY_DRIVE, drawn from cells/FAMILY.sp
-CELLS := inv_1 cfglatch_1
+CELLS := inv_1 cfglatch_1 dmux4_1
 
 LIBRARY    := omber12t
 BUILD      := build
