@@ -404,9 +404,26 @@ void latchOutputs() {
     }
 }
 
+// a domino input falls with the clock, so both move in the measured vector
+void pinsTogether() {
+    CellSpec cell = parseCellSpec(fixture("two_pins_at_once.char"), "two_pins_at_once.char");
+    EXPECT_EQ(cell.delays[0].sequence.changedAt(1).size(), size_t(2));
+}
+
+void oneEdgeArcs() {
+    CellSpec cell = parseCellSpec(fixture("one_edge_arc.char"), "one_edge_arc.char");
+    EXPECT(cell.arcs[0].rise && !cell.arcs[0].fall);
+    EXPECT(cell.constraints[0].only);
+    auto load = [](const std::string &name) { return parseCellSpec(fixture(name), name); };
+    EXPECT_ERROR(load("one_edge_arc_fall_delay.char"), "one_edge_arc_fall_delay.char:10: the arc S to Y has no fall edge");
+    EXPECT_ERROR(load("one_edge_arc_twice.char"), "one_edge_arc_twice.char:8: a second arc S to Y for the same edge");
+    EXPECT_ERROR(load("one_edge_arc_bad_word.char"), "one_edge_arc_bad_word.char:7: 'up' is not rise or fall");
+    EXPECT_ERROR(load("constraint_bad_only.char"), "constraint_bad_only.char:12: 'alone' is not 'only'");
+}
+
 void badDescriptions() {
     auto load = [](const std::string &name) { return parseCellSpec(fixture(name), name); };
-    EXPECT_ERROR(load("two_pins_at_once.char"), "two_pins_at_once.char:7: vector 2 must change A alone");
+    EXPECT_ERROR(load("delay_misses_pin.char"), "delay_misses_pin.char:7: vector 3 must change A");
     EXPECT_ERROR(load("no_output_edge.char"), "no_output_edge.char:7: the last vector does not make Y rise");
     EXPECT_ERROR(load("unknown_keyword.char"), "unknown_keyword.char:6: unknown keyword 'dealy'");
     EXPECT_ERROR(load("garbled_vector.char"), "garbled_vector.char:6: 'A=low' is not PIN=0 or PIN=1");
@@ -433,11 +450,12 @@ void deckSettings() {
     EXPECT(deck.find("/pdk/sky130A/libs.tech/combined/corners/tt.spice") != std::string::npos);
     EXPECT(deck.find("xcell a y vpwr vgnd omber12t__inv_1") != std::string::npos);
 
-    // leakage at a gmin of 1e-15 S from every source, and the default back before the delays
+    // leakage at a gmin of 1e-15 S and an abstol of 1e-15 A from every source, and
+    // the defaults back before the delays
     size_t leakage = deck.find("* leakage in");
-    size_t gmin = deck.find("option gmin=1e-15", leakage);
+    size_t gmin = deck.find("option gmin=1e-15 abstol=1e-15\n", leakage);
     size_t tran = deck.find("\ntran ", leakage);
-    size_t restored = deck.find("option gmin=1e-12", leakage);
+    size_t restored = deck.find("option gmin=1e-12 abstol=1e-12\n", leakage);
     size_t delay = deck.find("* delay");
     EXPECT(leakage != std::string::npos && gmin < tran && tran < restored && restored < delay);
     EXPECT(deck.find("let supplied = -v(vpwr) * i(vvpwr) - v(a) * i(vpin_a)") != std::string::npos);
@@ -776,6 +794,8 @@ const check::Cases kCases = {
     {"char_committed_descriptions", committedDescriptions},
     {"char_latch_outputs", latchOutputs},
     {"char_bad_descriptions", badDescriptions},
+    {"char_pins_together", pinsTogether},
+    {"char_one_edge_arcs", oneEdgeArcs},
     {"char_expressions", expressions},
     {"char_deck_settings", deckSettings},
     {"char_library_names", libraryNames},

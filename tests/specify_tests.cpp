@@ -198,11 +198,14 @@ void garbled() {
 void missingTable() {
     std::string noFall = edited(casesLib(), "cell_fall (del_5x5) {\n                    values (\"0.211",
                                 "cell_other (del_5x5) {\n                    values (\"0.211");
-    EXPECT_ERROR(block(noFall, "spec_inv"), "A to Y has no cell_fall table");
+    EXPECT_EQ(block(noFall, "spec_inv"), wrap({"(A -=> Y) = 0.133;"}));
+    std::string noDelay = edited(noFall, "cell_rise (del_5x5) {\n                    values (\"0.111",
+                                 "cell_other (del_5x5) {\n                    values (\"0.111");
+    EXPECT_ERROR(block(noDelay, "spec_inv"), "A to Y has neither a cell_rise nor a cell_fall table");
     std::string noValues = edited(casesLib(), "values (\"0.081\");", "");
     EXPECT_ERROR(block(noValues, "spec_latch"), "rise_constraint has no values");
     std::string noHoldFall = edited(casesLib(), "fall_constraint (scalar) { values (\"-0.032\"); }", "");
-    EXPECT_ERROR(block(noHoldFall, "spec_latch"), "hold of D against negedge GATE has no fall_constraint table");
+    EXPECT_ERROR(block(noHoldFall, "spec_latch"), "D against negedge GATE has a setup but no hold for negedge D");
     std::string noRelated = edited(casesLib(), "related_pin : \"A B\";", "");
     EXPECT_ERROR(library(noRelated), "timing group has no related_pin");
 }

@@ -242,8 +242,11 @@ struct DeckWriter {
         size_t last = entry.sequence.vectors.size() - 1;
         out << "* leakage in " << entry.when << ", line " << entry.line << "\n";
         // ngspice's default gmin of 1e-12 S puts picoamps across every junction,
-        // as much as an off device leaks, so leakage runs at 1e-15 S.
-        out << "option gmin=" << number(setting::kLeakageGmin) << "\n";
+        // as much as an off device leaks, so leakage runs at 1e-15 S. Its default
+        // abstol of 1 pA is about the whole leakage of a domino cell with Y high
+        // (4 pA at tt), so abstol is lowered with it.
+        out << "option gmin=" << number(setting::kLeakageGmin) << " abstol=" << number(setting::kLeakageAbstol)
+            << "\n";
         out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
         settledStimulus(entry.sequence, number(setting::kSettleSlew * 1e-9 / 0.6));
         out << "let stop = " << (last ? "edge" + std::to_string(last) + "_end + " : "")
@@ -259,7 +262,8 @@ struct DeckWriter {
         outputLevels("final", "end");
         out << "echo \"omber-char leakage." << index << " 0 0 power=$&m_power from=$&average to=$&stop"
             << outputFigures("end", "end") << "\"\n";
-        out << "destroy all\noption gmin=" << number(setting::kDefaultGmin) << "\n";
+        out << "destroy all\noption gmin=" << number(setting::kDefaultGmin) << " abstol="
+            << number(setting::kDefaultAbstol) << "\n";
     }
 
     // The bisection loop, from the safe end to the unsafe one. Each step
@@ -409,7 +413,7 @@ std::string writeDeck(const CellSpec &cell, const Corner &corner, const std::str
     out << modelIncludes(corner, pdkRoot);
     out << ".temp " << number(corner.temperature) << "\n";
     out << ".include " << netlistPath << "\n";
-    out << ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12\n";
+    out << ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=" << number(setting::kDefaultAbstol) << "\n";
 
     // the cell, its supplies, a source on every input and a load on every output
     std::vector<std::string> nodes;

@@ -235,12 +235,16 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
                 w.line("related_pin : \"" + constraint.related + "\";");
                 w.line("timing_type : " + constraint.kind +
                        (constraint.relatedEdge == Edge::Rise ? "_rising;" : "_falling;"));
-                w.open("rise_constraint (scalar)");
-                w.line("values (\"" + number(constraint.rise) + "\");");
-                w.close();
-                w.open("fall_constraint (scalar)");
-                w.line("values (\"" + number(constraint.fall) + "\");");
-                w.close();
+                if (!std::isnan(constraint.rise)) {
+                    w.open("rise_constraint (scalar)");
+                    w.line("values (\"" + number(constraint.rise) + "\");");
+                    w.close();
+                }
+                if (!std::isnan(constraint.fall)) {
+                    w.open("fall_constraint (scalar)");
+                    w.line("values (\"" + number(constraint.fall) + "\");");
+                    w.close();
+                }
                 w.close();
             }
             bool pulsed = false;
@@ -264,7 +268,8 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
             const Pin &spec = cell.pin(output);
             double largestLoad = 0;
             for (const auto &arc : result.arcs)
-                if (arc.arc.output == output) largestLoad = std::max(largestLoad, arc.cellRise.columns.back());
+                if (arc.arc.output == output)
+                    largestLoad = std::max(largestLoad, (arc.arc.rise ? arc.cellRise : arc.cellFall).columns.back());
             w.open("pin (" + output + ")");
             w.line("direction : output;");
             w.line("function : \"" + spec.function + "\";");
@@ -277,18 +282,22 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
                 w.line("related_pin : \"" + arc.arc.related + "\";");
                 w.line("timing_sense : " + arc.arc.sense + ";");
                 w.line("timing_type : " + arc.arc.type + ";");
-                w.table("cell_rise", "delay", arc.cellRise);
-                w.table("rise_transition", "delay", arc.riseTransition);
-                w.table("cell_fall", "delay", arc.cellFall);
-                w.table("fall_transition", "delay", arc.fallTransition);
+                if (arc.arc.rise) {
+                    w.table("cell_rise", "delay", arc.cellRise);
+                    w.table("rise_transition", "delay", arc.riseTransition);
+                }
+                if (arc.arc.fall) {
+                    w.table("cell_fall", "delay", arc.cellFall);
+                    w.table("fall_transition", "delay", arc.fallTransition);
+                }
                 w.close();
             }
             for (const auto &arc : result.arcs) {
                 if (arc.arc.output != output) continue;
                 w.open("internal_power ()");
                 w.line("related_pin : \"" + arc.arc.related + "\";");
-                w.table("rise_power", "power", arc.risePower);
-                w.table("fall_power", "power", arc.fallPower);
+                if (arc.arc.rise) w.table("rise_power", "power", arc.risePower);
+                if (arc.arc.fall) w.table("fall_power", "power", arc.fallPower);
                 w.close();
             }
             w.close();

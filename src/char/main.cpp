@@ -225,6 +225,7 @@ int run(const Arguments &args) {
         for (const auto &constraint : result.constraints)
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
                 bool rise = edge == Edge::Rise;
+                if (std::isnan(rise ? constraint.rise : constraint.fall)) continue;
                 char line[200];
                 std::snprintf(line, sizeof line, "%s %s %s against %s %s: boundary %.2f ps, published %.0f ps\n",
                               constraint.kind.c_str(), constraint.pin.c_str(), edgeName(edge),

@@ -259,6 +259,7 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         entry.arc = arc;
         const Grid &grid = gridFor(cell.pin(arc.related).grid);
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            if (!arc.has(edge)) continue;
             bool seen = false;
             Table delay, slew, energy;
             for (size_t k = 0; k < cell.delays.size(); ++k) {
@@ -308,9 +309,13 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
             return c.kind == entry.kind && c.pin == entry.pin && c.related == entry.related;
         });
         if (group == result.constraints.end()) {
-            result.constraints.push_back({entry.kind, entry.pin, entry.related, entry.relatedEdge, NAN, NAN, NAN, NAN});
+            result.constraints.push_back(
+                {entry.kind, entry.pin, entry.related, entry.relatedEdge, NAN, NAN, NAN, NAN, entry.only});
             group = result.constraints.end() - 1;
         }
+        if (group->only != entry.only)
+            fail(cell.name + ": " + describe(cell, id) + " and another " + entry.kind + " of " + entry.pin +
+                 " disagree on 'only'");
         if (group->relatedEdge != entry.relatedEdge)
             fail(cell.name + ": " + describe(cell, id) + " uses the other edge of " + entry.related);
         double &published = entry.edge == Edge::Rise ? group->rise : group->fall;
@@ -320,7 +325,7 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         measured = boundary;
     }
     for (const auto &group : result.constraints)
-        if (std::isnan(group.rise) || std::isnan(group.fall))
+        if (!group.only && (std::isnan(group.rise) || std::isnan(group.fall)))
             fail(cell.name + ": " + group.kind + " of " + group.pin + " against " + group.related +
                  " needs both edges of " + group.pin);
 

@@ -66,6 +66,7 @@ struct ConstraintResult {
     Edge relatedEdge = Edge::Fall;
     double rise = 0, fall = 0;               // published, ns
     double riseBoundary = 0, fallBoundary = 0; // measured, ns
+    bool only = false; // one edge of the pin, the other unconstrained (NaN)
 };
 
 // A min_pulse_width of one pin and level, from every pulse line on it

@@ -273,12 +273,19 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             expect(5, false, "latch STATE STATE_N DATA ENABLE");
             cell.latches.push_back({head[1], head[2], head[3], head[4]});
         } else if (keyword == "arc") {
-            expect(5, false, "arc RELATED OUTPUT SENSE TYPE");
+            if ((head.size() != 5 && head.size() != 6) || hasSequence)
+                reader.error("expected 'arc RELATED OUTPUT SENSE TYPE [EDGE]'");
             static const std::set<std::string> senses = {"positive_unate", "negative_unate", "non_unate"};
             static const std::set<std::string> types = {"combinational", "rising_edge", "falling_edge"};
             if (!senses.count(head[3])) reader.error("'" + head[3] + "' is not a timing sense");
             if (!types.count(head[4])) reader.error("'" + head[4] + "' is not a timing type");
-            cell.arcs.push_back({head[1], head[2], head[3], head[4]});
+            Arc arc{head[1], head[2], head[3], head[4]};
+            if (head.size() == 6) {
+                Edge only = reader.edge(head[5]);
+                arc.rise = only == Edge::Rise;
+                arc.fall = only == Edge::Fall;
+            }
+            cell.arcs.push_back(arc);
             arcLines.push_back(reader.line);
         } else if (keyword == "delay") {
             expect(4, true, "delay RELATED OUTPUT EDGE : VECTORS");
@@ -294,9 +301,12 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             for (size_t k = 1; k < head.size(); ++k) when += head[k];
             cell.leakages.push_back({when, reader.sequence(content.substr(colon + 1)), reader.line});
         } else if (keyword == "setup" || keyword == "hold") {
-            expect(4, true, "setup|hold PIN RELATED EDGE : VECTORS");
+            if ((head.size() != 4 && head.size() != 5) || !hasSequence)
+                reader.error("expected 'setup|hold PIN RELATED EDGE [only] : VECTORS'");
+            if (head.size() == 5 && head[4] != "only") reader.error("'" + head[4] + "' is not 'only'");
             cell.constraints.push_back({keyword, head[1], head[2], reader.edge(head[3]), Edge::Rise,
-                                        reader.sequence(content.substr(colon + 1)), reader.line});
+                                        reader.sequence(content.substr(colon + 1)), reader.line,
+                                        head.size() == 5});
         } else if (keyword == "pulse") {
             expect(3, true, "pulse PIN high|low : VECTORS");
             if (head[2] != "high" && head[2] != "low") reader.error("'" + head[2] + "' is not high or low");
@@ -339,6 +349,12 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
         const Arc &arc = cell.arcs[k];
         if (!inputs.count(arc.related)) errorAt(arcLines[k], arc.related + " is not an input");
         if (cell.pin(arc.output).input) errorAt(arcLines[k], arc.output + " is not an output");
+        for (size_t j = 0; j < k; ++j) {
+            const Arc &other = cell.arcs[j];
+            if (other.related == arc.related && other.output == arc.output &&
+                ((arc.rise && other.rise) || (arc.fall && other.fall)))
+                errorAt(arcLines[k], "a second arc " + arc.related + " to " + arc.output + " for the same edge");
+        }
     }
 
     // every sequence starts from every input and only changes inputs
@@ -363,6 +379,13 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
     auto edgeOf = [&](const Sequence &sequence, size_t vector, const std::string &pin) {
         return sequence.vectors[vector].at(pin) ? Edge::Rise : Edge::Fall;
     };
+    // Other pins may change together with the measured one, as a domino input
+    // falls with the clock or a select switches with its complement.
+    auto changesWith = [&](const Sequence &sequence, size_t vector, const std::string &pin, int line) {
+        auto changed = sequence.changedAt(vector);
+        if (std::find(changed.begin(), changed.end(), pin) == changed.end())
+            errorAt(line, "vector " + std::to_string(vector + 1) + " must change " + pin);
+    };
     auto outputs = [&](const Sequence &sequence, size_t vector, int line) {
         try {
             return cell.outputsAfter(sequence, vector);
@@ -378,8 +401,14 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             return arc.related == delay.related && arc.output == delay.output;
         });
         if (!declared) errorAt(delay.line, "no arc " + delay.related + " to " + delay.output + " is declared");
+        bool edged = std::any_of(cell.arcs.begin(), cell.arcs.end(), [&](const Arc &arc) {
+            return arc.related == delay.related && arc.output == delay.output && arc.has(delay.edge);
+        });
+        if (!edged)
+            errorAt(delay.line, "the arc " + delay.related + " to " + delay.output + " has no " +
+                                    edgeName(delay.edge) + " edge");
         size_t last = delay.sequence.vectors.size() - 1;
-        lastChanges(delay.sequence, last, delay.related, delay.line);
+        changesWith(delay.sequence, last, delay.related, delay.line);
         int before = outputs(delay.sequence, last - 1, delay.line).at(delay.output);
         int after = outputs(delay.sequence, last, delay.line).at(delay.output);
         int wanted = delay.edge == Edge::Rise;
@@ -389,6 +418,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
     }
     for (const auto &arc : cell.arcs)
         for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            if (!arc.has(edge)) continue;
             bool found = std::any_of(cell.delays.begin(), cell.delays.end(), [&](const Delay &delay) {
                 return delay.related == arc.related && delay.output == arc.output && delay.edge == edge;
             });
@@ -466,7 +496,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
         if (pulse.sequence.changedAt(last) != std::vector<std::string>{pulse.pin} ||
             edgeOf(pulse.sequence, last, pulse.pin) != ending)
             errorAt(pulse.line, "the last vector does not end the " + name);
-        lastChanges(pulse.sequence, last - 1, pulse.pin, pulse.line);
+        changesWith(pulse.sequence, last - 1, pulse.pin, pulse.line);
         if (outputs(pulse.sequence, last - 2, pulse.line) == outputs(pulse.sequence, last, pulse.line))
             errorAt(pulse.line, "the " + name + " writes no new value");
     }

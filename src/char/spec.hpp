@@ -32,6 +32,9 @@ struct Latch {
 
 struct Arc {
     std::string related, output, sense, type;
+    bool rise = true, fall = true; // output edges the arc has
+
+    bool has(Edge edge) const { return edge == Edge::Rise ? rise : fall; }
 };
 
 // A measured edge of the related pin and its output edge (delay) or of the
@@ -63,6 +66,7 @@ struct Constraint {
     Edge relatedEdge;
     Sequence sequence;
     int line;
+    bool only = false; // the other edge of the pin is never constrained
 };
 
 // A pulse on an input: the last two vectors start and end it

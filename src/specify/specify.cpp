@@ -186,7 +186,12 @@ double constraint(const Timing &timing, const std::string &kind, const std::stri
     return table.at(0, 0);
 }
 
+// An arc with one output edge, as a domino output rising from a select, gives
+// one delay, which Verilog applies to both edges.
 std::string delays(const Timing &timing, const std::string &arc) {
+    bool rise = timing.tables.count("cell_rise") > 0, fall = timing.tables.count("cell_fall") > 0;
+    if (!rise && !fall) fail(timing.where + ": " + arc + " has neither a cell_rise nor a cell_fall table");
+    if (rise != fall) return format(delay(timing.table(rise ? "cell_rise" : "cell_fall", arc)));
     return "(" + format(delay(timing.table("cell_rise", arc))) + ", " + format(delay(timing.table("cell_fall", arc))) + ")";
 }
 
@@ -264,9 +269,18 @@ Block specifyBlock(const Cell &cell, const Model &model) {
         std::string reference = key.substr(0, key.rfind(' '));
         std::string data = key.substr(key.rfind(' ') + 1);
         std::string arc = data + " against " + reference;
+        for (const Timing *timing : {check.setup, check.hold})
+            if (timing && !timing->tables.count("rise_constraint") && !timing->tables.count("fall_constraint"))
+                fail(timing->where + ": " + arc + " has neither a rise_constraint nor a fall_constraint table");
         for (const char *edge : {"posedge", "negedge"}) {
             std::string kind = std::string(edge) == "posedge" ? "rise_constraint" : "fall_constraint";
             std::string event = std::string(edge) + " " + data;
+            bool setupHere = check.setup && check.setup->tables.count(kind);
+            bool holdHere = check.hold && check.hold->tables.count(kind);
+            if (!setupHere && !holdHere) continue;
+            if (setupHere != holdHere && check.setup && check.hold)
+                fail(check.where + ": " + arc + " has a " + (setupHere ? "setup" : "hold") + " but no " +
+                     (setupHere ? "hold" : "setup") + " for " + event);
             if (check.setup && check.hold)
                 lines << "        $setuphold(" << reference << ", " << event << ", "
                       << format(constraint(*check.setup, kind, "setup of " + arc)) << ", "
