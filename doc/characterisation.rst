@@ -108,26 +108,59 @@ vector changes some inputs. The last vector of a ``delay``, ``power`` or
      - an output with its Liberty function
    * - ``latch STATE STATE_N DATA ENABLE``
      - a latch group, transparent while ENABLE = 1
-   * - ``arc RELATED OUTPUT SENSE TYPE``
-     - a timing group
+   * - ``arc RELATED OUTPUT SENSE TYPE [EDGE]``
+     - a timing group; with ``rise`` or ``fall`` it holds that output edge
+       alone
    * - ``delay RELATED OUTPUT EDGE : VECTORS``
-     - one side state of one output edge of an arc
+     - one side state of one output edge of an arc; other pins may change
+       with RELATED in the last vector and share its ramp
    * - ``power PIN EDGE : VECTORS``
      - input-pin energy of an edge that switches no output
    * - ``capacitance PIN EDGE : VECTORS``
      - pin capacitance in one state; the largest state is published
    * - ``leakage WHEN : VECTORS``
      - a named leakage state
-   * - ``setup PIN RELATED EDGE : VECTORS``, ``hold ...``
-     - a constraint; the last two vectors are the timed pair
+   * - ``setup PIN RELATED EDGE [only] : VECTORS``, ``hold ...``
+     - a constraint; the last two vectors are the timed pair; ``only`` leaves
+       the other edge of PIN unconstrained
    * - ``pulse PIN high|low : VECTORS``
-     - a minimum pulse width; the last two vectors start and end the pulse
+     - a minimum pulse width; the last two vectors start and end the pulse,
+       and other pins may change with PIN as it starts
 
 ``omber-char`` evaluates the functions and the latch along every vector list
 and rejects a list whose last vector does not give the stated edge, a power
 line that switches an output, a leakage list that does not reach its state,
 a latch that closes in the vector that changes its data, and a pulse that
 is not ended by the last vector or writes no new value.
+
+Domino cells
+------------
+
+A footerless domino input is low while CLK is low, rises at most once while
+CLK is high, and falls with the CLK fall. The dmux4 description follows that
+rule. Every vector list starts in precharge, and the precharge arc (CLK to Y
+fall) and the falling D arcs are measured with the selected D falling in the
+same vector as CLK, which is how a chain of domino cells sees them. The
+evaluation arcs are measured both with D rising together with CLK and with D
+rising later, and the slower one is published (D with CLK, by 2.2 ps at the
+middle of the D0 table at tt in ``make lib`` at 1af93ca). S0 and S1 have arcs
+with a rise edge only, because moving a select during evaluation can discharge
+the node but never restore it. signoff does not simulate those two arcs, since
+no legal input sequence shows them, so ``scripts/check_figures.py`` runs them
+again.
+
+The setup of a D pin is that of D falling before CLK rises (``setup D0 CLK fall
+only``). D rises during evaluation, which no constraint limits. The CLK low
+pulse is measured with the selected D falling at its start, so it covers the
+precharge of every internal node of the selected path.
+
+The leakage states with CLK high keep the unselected D inputs high. When the
+dynamic node falls, an unselected branch that floats is pulled about 0.13 V
+below VGND and stays there for microseconds, so its supply current never
+settles within the hold, and the sum came out negative at tt. With the other
+inputs high every internal node is tied to VGND. ngspice's default abstol of
+1 pA is about the whole leakage of the cell with Y high (6.8 pW at tt), so
+leakage runs use an abstol of 1e-15 A.
 
 Setup and hold
 --------------
