@@ -29,7 +29,7 @@ expect_failure missing_liberty "cannot read" TILE_LIB=build/tile/no_such.lib
 expect_failure garbled_liberty "Liberty build/tile/garbled.lib" TILE_LIB=build/tile/garbled.lib
 FLOW_HOME= expect_failure no_flow_home "FLOW_HOME is not set"
 expect_failure borrow_limit "negative borrowing margin" TILE_SDC=tests/cases/sta/borrow_limit.sdc
-expect_failure no_clock "not every latch D pin has a timed path (0 of 36)" TILE_SDC=tests/cases/sta/no_clock.sdc
+expect_failure no_clock "not every latch D pin has a timed path (0 of 40)" TILE_SDC=tests/cases/sta/no_clock.sdc
 
 # report reading, without the tile
 if openroad -exit -no_init tests/sta_borrow.tcl > build/tile/sta_borrow.log 2>&1; then

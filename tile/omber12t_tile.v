@@ -1,22 +1,44 @@
-// Fabric tile: 36 configuration latches on four word lines and nine bit lines
+// Fabric tile: 36 configuration latches on four word lines and nine bit lines,
+// and two domino MUX4 routing cells with their four select latches
 
-// Each row is one word line: bits 0 to 3, the two word-line inverters, then
-// bits 4 to 8, so every row holds 9 x 13 + 2 x 3 = 123 sites and the bit
-// columns line up from row to row. pnr.tcl places the cells in name order
-// (cell_ROW_COLUMN), row by row.
+// pnr.tcl places the cells in name order (cell_ROW_COLUMN), row by row, in rows
+// of equal width with no gaps, so the instance names set the rows:
+//
+//   row 0: bits 0-3, word-line inverters, bits 4-8, select latches of mux 0
+//   row 1: bits 0-3, word-line inverters, bits 4-8, CLK inverters, mux 0,
+//          first select word-line inverter
+//   row 2: bits 0-3, word-line inverters, bits 4-8, CLK inverters, mux 1,
+//          second select word-line inverter
+//   row 3: bits 0-3, word-line inverters, bits 4-8, select latches of mux 1
+//
+// Rows 0 and 3 hold 11 x 13 + 2 x 3 = 149 sites and rows 1 and 2 hold
+// 9 x 13 + 17 + 5 x 3 = 149 sites, so the bit columns line up from row to row
+// and each mux sits next to its select latches.
+//
+// The select latches form word line 4 on bit lines 0 to 3. Every mux data
+// input is a tile input that is low while clk is low (omber12t_tile.domino),
+// and each mux sees clk through two inverters of its own.
 module omber12t_tile (
-    input  [3:0]  wl_in,
+    input  [4:0]  wl_in,
     input  [8:0]  bl,
+    input         clk,
+    input  [3:0]  mux0_in,
+    input  [3:0]  mux1_in,
     output [35:0] q,
     output [35:0] q_n,
+    output [1:0]  mux_out,
     inout         VPWR,
     inout         VGND
 );
 
-    wire [3:0] wl_n;
-    wire [3:0] wl;
+    wire [4:0] wl_n;
+    wire [4:0] wl;
+    wire [3:0] select;
+    wire [3:0] select_n;
+    wire [1:0] clk_n;
+    wire [1:0] mux_clk;
 
-    // word line 0
+    // word line 0, select latches of mux 0
     omber12t__cfglatch_1 cell_0_0  (.D(bl[0]), .GATE(wl[0]), .Q(q[0]), .Q_N(q_n[0]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_0_1  (.D(bl[1]), .GATE(wl[0]), .Q(q[1]), .Q_N(q_n[1]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_0_2  (.D(bl[2]), .GATE(wl[0]), .Q(q[2]), .Q_N(q_n[2]), .VPWR(VPWR), .VGND(VGND));
@@ -28,8 +50,10 @@ module omber12t_tile (
     omber12t__cfglatch_1 cell_0_8  (.D(bl[6]), .GATE(wl[0]), .Q(q[6]), .Q_N(q_n[6]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_0_9  (.D(bl[7]), .GATE(wl[0]), .Q(q[7]), .Q_N(q_n[7]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_0_10 (.D(bl[8]), .GATE(wl[0]), .Q(q[8]), .Q_N(q_n[8]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__cfglatch_1 cell_0_11 (.D(bl[0]), .GATE(wl[4]), .Q(select[0]), .Q_N(select_n[0]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__cfglatch_1 cell_0_12 (.D(bl[1]), .GATE(wl[4]), .Q(select[1]), .Q_N(select_n[1]), .VPWR(VPWR), .VGND(VGND));
 
-    // word line 1
+    // word line 1, mux 0
     omber12t__cfglatch_1 cell_1_0  (.D(bl[0]), .GATE(wl[1]), .Q(q[9]), .Q_N(q_n[9]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_1_1  (.D(bl[1]), .GATE(wl[1]), .Q(q[10]), .Q_N(q_n[10]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_1_2  (.D(bl[2]), .GATE(wl[1]), .Q(q[11]), .Q_N(q_n[11]), .VPWR(VPWR), .VGND(VGND));
@@ -41,8 +65,15 @@ module omber12t_tile (
     omber12t__cfglatch_1 cell_1_8  (.D(bl[6]), .GATE(wl[1]), .Q(q[15]), .Q_N(q_n[15]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_1_9  (.D(bl[7]), .GATE(wl[1]), .Q(q[16]), .Q_N(q_n[16]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_1_10 (.D(bl[8]), .GATE(wl[1]), .Q(q[17]), .Q_N(q_n[17]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_1_11 (.A(clk), .Y(clk_n[0]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_1_12 (.A(clk_n[0]), .Y(mux_clk[0]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__dmux4_1    cell_1_13 (.CLK(mux_clk[0]),
+        .D0(mux0_in[0]), .D1(mux0_in[1]), .D2(mux0_in[2]), .D3(mux0_in[3]),
+        .S0(select[0]), .S0_N(select_n[0]), .S1(select[1]), .S1_N(select_n[1]),
+        .Y(mux_out[0]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_1_14 (.A(wl_in[4]), .Y(wl_n[4]), .VPWR(VPWR), .VGND(VGND));
 
-    // word line 2
+    // word line 2, mux 1
     omber12t__cfglatch_1 cell_2_0  (.D(bl[0]), .GATE(wl[2]), .Q(q[18]), .Q_N(q_n[18]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_2_1  (.D(bl[1]), .GATE(wl[2]), .Q(q[19]), .Q_N(q_n[19]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_2_2  (.D(bl[2]), .GATE(wl[2]), .Q(q[20]), .Q_N(q_n[20]), .VPWR(VPWR), .VGND(VGND));
@@ -54,8 +85,15 @@ module omber12t_tile (
     omber12t__cfglatch_1 cell_2_8  (.D(bl[6]), .GATE(wl[2]), .Q(q[24]), .Q_N(q_n[24]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_2_9  (.D(bl[7]), .GATE(wl[2]), .Q(q[25]), .Q_N(q_n[25]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_2_10 (.D(bl[8]), .GATE(wl[2]), .Q(q[26]), .Q_N(q_n[26]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_2_11 (.A(clk), .Y(clk_n[1]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_2_12 (.A(clk_n[1]), .Y(mux_clk[1]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__dmux4_1    cell_2_13 (.CLK(mux_clk[1]),
+        .D0(mux1_in[0]), .D1(mux1_in[1]), .D2(mux1_in[2]), .D3(mux1_in[3]),
+        .S0(select[2]), .S0_N(select_n[2]), .S1(select[3]), .S1_N(select_n[3]),
+        .Y(mux_out[1]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__inv_1      cell_2_14 (.A(wl_n[4]), .Y(wl[4]), .VPWR(VPWR), .VGND(VGND));
 
-    // word line 3
+    // word line 3, select latches of mux 1
     omber12t__cfglatch_1 cell_3_0  (.D(bl[0]), .GATE(wl[3]), .Q(q[27]), .Q_N(q_n[27]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_3_1  (.D(bl[1]), .GATE(wl[3]), .Q(q[28]), .Q_N(q_n[28]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_3_2  (.D(bl[2]), .GATE(wl[3]), .Q(q[29]), .Q_N(q_n[29]), .VPWR(VPWR), .VGND(VGND));
@@ -67,5 +105,7 @@ module omber12t_tile (
     omber12t__cfglatch_1 cell_3_8  (.D(bl[6]), .GATE(wl[3]), .Q(q[33]), .Q_N(q_n[33]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_3_9  (.D(bl[7]), .GATE(wl[3]), .Q(q[34]), .Q_N(q_n[34]), .VPWR(VPWR), .VGND(VGND));
     omber12t__cfglatch_1 cell_3_10 (.D(bl[8]), .GATE(wl[3]), .Q(q[35]), .Q_N(q_n[35]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__cfglatch_1 cell_3_11 (.D(bl[2]), .GATE(wl[4]), .Q(select[2]), .Q_N(select_n[2]), .VPWR(VPWR), .VGND(VGND));
+    omber12t__cfglatch_1 cell_3_12 (.D(bl[3]), .GATE(wl[4]), .Q(select[3]), .Q_N(select_n[3]), .VPWR(VPWR), .VGND(VGND));
 
 endmodule

@@ -88,6 +88,18 @@ foreach pin $latch_pins {
 }
 lassign [least_margin $margins] margin_name margin_edge margin_pin margin
 
+# instances whose cell the Liberty lacks, which OpenSTA leaves untimed
+set untimed {}
+foreach cell [get_cells *] {
+    if {[get_property $cell liberty_cell] in {"" NULL}} {
+        dict incr untimed [get_property $cell ref_name]
+    }
+}
+set untimed_text ""
+dict for {name count} $untimed {
+    append untimed_text ", $count $name untimed (no Liberty)"
+}
+
 proc shown {slack} {
     return [expr {$slack >= 1e29 ? "none" : [format "%.3f ns" $slack]}]
 }
@@ -96,7 +108,7 @@ proc shown {slack} {
 report_checks -${margin_edge}_to $margin_pin -path_delay max -format full_clock_expanded -digits 3
 
 puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup]\
-(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold]"
+(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold]$untimed_text"
 
 set problems [timing_problems $setup $hold $margin]
 if {[llength $problems] > 0} {

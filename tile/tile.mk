@@ -1,6 +1,6 @@
 # Fabric tile: place and route with OpenROAD, GDS merge with KLayout
 
-TILE_CELLS   ?= omber12t__inv_1 omber12t__cfglatch_1
+TILE_CELLS   ?= omber12t__inv_1 omber12t__cfglatch_1 omber12t__dmux4_1
 TILE_TOP     ?= omber12t_tile
 TILE_NETLIST ?= tile/$(TILE_TOP).v
 TILE_DIR     ?= build/tile
