@@ -45,3 +45,10 @@ tile-sta: $(TILE_DIR)/6_final.odb
 	@TILE_ODB="$(TILE_DIR)/6_final.odb" TILE_LIB="$(TILE_LIB)" TILE_SDC="$(TILE_SDC)" \
 	$(OPENROAD) -exit -no_init tile/sta.tcl > $(TILE_STA_LOG) 2>&1; status=$$?; \
 	grep '^sta:' $(TILE_STA_LOG) || tail -n 5 $(TILE_STA_LOG); exit $$status
+
+# domino connectivity rules on the tile netlist, with the inputs declared low while CLK is low
+TILE_DOMINO ?= $(TILE_NETLIST:.v=.domino)
+
+.PHONY: tile-connectivity
+tile-connectivity:
+	@$(PYTHON_EXE) scripts/check_connectivity.py --netlist $(TILE_NETLIST) --domino $(TILE_DOMINO)
