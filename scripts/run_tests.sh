@@ -128,6 +128,7 @@ check "generator cells" generator_cells
 step "generator table" python3 scripts/generator_table.py || status=1
 
 step "Verilog views" make --no-print-directory -k verilog NUM_CORES="$cores" || status=1
+check "tile connectivity" make --no-print-directory tile-connectivity
 step "tile" make --no-print-directory tile NUM_CORES="$cores" || stop_at "tile"
 char_start=$SECONDS
 step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || stop_at "characterisation"

@@ -10,14 +10,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "run_tests.sh"
-CHECKS = 8
+CHECKS = 9
 
 # Each stub fails when its step's key is in $FAIL. make's unit-tests target
 # prints a ctest count of 5 tests, with one failed when it fails.
 MAKE = """#!/usr/bin/env bash
 for word in "$@"; do
     case $word in
-        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|kit-deck|tile-sta) target=$word ;;
+        tools|unit-tests|library|gentest|verilog|tile-connectivity|tile|lib|check-figures|kit-deck|tile-sta) target=$word ;;
     esac
 done
 echo "make $target"
@@ -105,7 +105,7 @@ class RunTests(unittest.TestCase):
         result, health, tests = self.run_script("tile")
         self.assertEqual(result.returncode, 1)
         self.assertEqual(health, "health: NOT healthy, failed: tile; the run stopped at tile")
-        self.assertEqual(tests, "tests: 6 passed, 0 failed")
+        self.assertEqual(tests, "tests: 7 passed, 0 failed")
         self.assertNotIn("make lib\n", result.stdout)
         self.assertIn("== signoff/pending\nbrief:cell:omber12t__inv_2   not drawn yet\n", result.stdout)
 
@@ -127,6 +127,13 @@ class RunTests(unittest.TestCase):
         lines = result.stdout.splitlines()
         self.assertTrue(lines[-3].startswith("verdicts: SIGNOFF PASS alone is signed off. SIGNOFF OPEN"), lines[-3])
         self.assertIn("SIGNOFF PARTIAL (the generator cells, judged with --only)", lines[-3])
+
+    def test_tile_connectivity_named(self):
+        result, health, tests = self.run_script("tile-connectivity")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(health, "health: NOT healthy, failed: tile connectivity (SIGNOFF OPEN)")
+        self.assertEqual(tests, f"tests: {5 + CHECKS - 1} passed, 1 failed")
+        self.assertIn("make tile\n", result.stdout)
 
     def test_kit_deck_named(self):
         result, health, tests = self.run_script("kit-deck")
