@@ -11,10 +11,11 @@ run again on our own extracted cells as each cell arrives.
 
 The last column names the test or run in this repository that covers each row.
 At present the tree holds the template, the generator, ``omber12t__inv_1``,
-``omber12t__cfglatch_1``, the characteriser and a routed tile of 36
-configuration latches on buffered word lines. Where the test of a row needs a
-part that is not built yet, the row names that part, and no such test exists
-until it arrives.
+``omber12t__cfglatch_1``, ``omber12t__dmux4_1``, the characteriser, the tile
+connectivity check and a routed tile of 40 configuration latches on buffered
+word lines and two dmux4 with their select latches. Where the test of a row
+needs a part that is not built yet, the row names that part, and no such test
+exists until it arrives.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +36,12 @@ until it arrives.
        the setup time before CLK rises until the hold time after CLK falls.
        Domino outputs are kept off every address and configuration pin, and in
        the tile the addresses are tile inputs.
-     - Comes with ``omber12t__dmux4_1``, ``omber12t__dlut4_1`` and the full
-       tile: the tile connectivity check, which must fail on a planted netlist
-       where a dmux4 drives an address, and OpenSTA on the tile with our Liberty.
+     - The tile connectivity check (``make tile-connectivity``) passes the
+       tile and fails on planted netlists with a dmux4 output on a dmux4
+       select and through an INV on a latch D
+       (``tests/test_check_connectivity.py``). The planted dmux4 on a dlut4
+       address and OpenSTA with the domino cells' Liberty come with
+       ``omber12t__dlut4_1`` and the full tile.
    * - 2
      - If D0 is high during precharge, the selected stack of the footerless
        dmux4 conducts against MP1. With MP1 at 0.84/0.15 the dynamic node only
@@ -183,8 +187,10 @@ until it arrives.
      - The tile connectivity check also requires every dmux4 D pin to be driven
        by a non-inverted domino output or by a tile input declared low while
        CLK is low.
-     - Comes with the tile connectivity check and the full tile, with a planted
-       netlist that puts an INV between a dlut4 output and a dmux4 D input.
+     - The tile connectivity check fails on planted netlists with an INV
+       between one dmux4's output and another's D input, and with an
+       undeclared tile input on a D pin (``tests/test_check_connectivity.py``).
+       The planted INV after a dlut4 output comes with ``omber12t__dlut4_1``.
    * - 15
      - Found by reading the plan. When Q_N is the output of the storage loop's
        own inverter, the latch's setup time depends on the load on Q_N.
@@ -230,9 +236,13 @@ until it arrives.
      - ``dlut4dr`` has clocked predecoders and so a foot. Every configured loop
        must pass through a footed cell (``dlut4``, ``dlut4dr`` or ``drsrc``),
        and CLK is held high from power-up until configuration ends.
-     - Comes with ``omber12t__dmux4_1`` and the connectivity check (a planted
-       loop of dmux4 cells alone), and a start-up bench of the loop with CLK
-       held high and then released.
+     - The tile connectivity check fails on planted loops of one, two and
+       three dmux4 and of two dmux4 through an INV
+       (``tests/test_check_connectivity.py``). Fabric tile, section Start-up,
+       states that CLK is held high from power-up until the configuration is
+       written. The
+       start-up bench of the loop with CLK held high and then released is not
+       built yet.
    * - 19
      - signoff never reaches the falling D arc of the dmux4, because the
        ``legal`` rule forbids D high while CLK is low, and it simulates no

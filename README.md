@@ -13,15 +13,15 @@ make gentest  # generator test cells at drives 1, 2 and 4 (the large ones at 1),
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin. Its summary also names the cells that it leaves untimed because the Liberty lacks them. `make tile-connectivity` checks the tile netlist against the rules on domino outputs, dmux4 data inputs and footerless loops (`scripts/check_connectivity.py`, with the inputs declared low while CLK is low in `tile/omber12t_tile.domino`). `doc/tile.rst` describes the tile, the check and the rule that CLK is held high from power-up until the configuration is written.
 
-The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` at commit 8ef0c87 printed:
+The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` at commit 85d8148 printed:
 
 ```
-sta: 36 of 36 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.627 ns
+sta: 40 of 40 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 7.970 ns at cell_0_11/D fall), worst hold slack 0.627 ns, 2 omber12t__dmux4_1 untimed (no Liberty)
 ```
 
-`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (the tile's connectivity rules, router opens against `signoff/pending`, the second simulations, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
 ```
 health: healthy, every step and check passed (SIGNOFF OPEN)
@@ -96,7 +96,7 @@ A drive of an existing cell is drawn from the family's netlist, which sizes its 
 
 1. Add `inv_2` to `CELLS` in the Makefile and `omber12t__inv_2` to the cell list under `[library]` in `signoff/omber12t.toml`.
 2. Write the characteriser's description `char/omber12t__inv_2.char` (for a drive of the inverter, that of `inv_1` with the name changed) and the function `verilog/models/omber12t__inv_2.v`.
-3. Use the cell in `tile/omber12t_tile.v`. signoff's `routed` check fails on a library cell that the tile does not use (`uses/omber12t__inv_2: omber12t_tile has no instance of it`). The tile's rows are abutted cells of equal width, so a wider cell goes into every row (`pnr: 44 cells do not fill 4 rows of whole sites` otherwise). The second word-line inverter of each row will do.
+3. Use the cell in `tile/omber12t_tile.v`. signoff's `routed` check fails on a library cell that the tile does not use (`uses/omber12t__inv_2: omber12t_tile has no instance of it`). The tile's rows are abutted cells of equal width, so a wider cell goes into every row (`pnr: 56 cells do not fill 4 rows of whole sites` otherwise). The second word-line inverter of each row will do.
 4. `make library` draws the cell and writes its GDS and LEF, and `make lef-update` copies the LEF to `lef/`.
 5. `make lib` extracts and characterises every cell, reading the area from the LEF, and `make lib-update` copies the Liberty to `lib/`.
 6. `make verilog-update` writes the Verilog models from the committed Liberty, so it comes after `make lib-update`.
@@ -115,9 +115,9 @@ A drive of an existing cell is drawn from the family's netlist, which sizes its 
 | `lib/` | Liberty at tt, written by `omber-char` |
 | `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
 | `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`) |
-| `scripts/` | Magic Tcl, the test driver, and the project checks: router opens, second simulations, corner naming |
+| `scripts/` | Magic Tcl, the test driver, and the project checks: tile connectivity, router opens, second simulations, corner naming |
 | `tile/` | the fabric tile netlist, its place-and-route and timing scripts and its constraints |
-| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`), of `omber-char` (`cases/char/`) and of the tile's timing (`cases/sta/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
+| `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`), of `omber-char` (`cases/char/`), of the tile's timing (`cases/sta/`) and of the connectivity check (`cases/connectivity/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
 | `signoff/` | signoff configuration, a copy of the locked specification, and the pending list |
 | `.ci/run` | the CI entry point |
