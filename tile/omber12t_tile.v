@@ -1,23 +1,11 @@
 // Fabric tile: 36 configuration latches on four word lines and nine bit lines,
-// and two domino MUX4 routing cells with their four select latches
+// and two domino MUX4 routing cells with their select latches on word line 4
 
-// pnr.tcl places the cells in name order (cell_ROW_COLUMN), row by row, in rows
-// of equal width with no gaps, so the instance names set the rows:
-//
-//   row 0: bits 0-3, word-line inverters, bits 4-8, select latches of mux 0
-//   row 1: bits 0-3, word-line inverters, bits 4-8, CLK inverters, mux 0,
-//          first select word-line inverter
-//   row 2: bits 0-3, word-line inverters, bits 4-8, CLK inverters, mux 1,
-//          second select word-line inverter
-//   row 3: bits 0-3, word-line inverters, bits 4-8, select latches of mux 1
-//
-// Rows 0 and 3 hold 11 x 13 + 2 x 3 = 149 sites and rows 1 and 2 hold
-// 9 x 13 + 17 + 5 x 3 = 149 sites, so the bit columns line up from row to row
-// and each mux sits next to its select latches.
-//
-// The select latches form word line 4 on bit lines 0 to 3. Every mux data
-// input is a tile input that is low while clk is low (omber12t_tile.domino),
-// and each mux sees clk through two inverters of its own.
+// pnr.tcl places the cells in name order (cell_ROW_COLUMN), row by row, in
+// abutted rows of equal width. Rows 0 and 3 hold bits 0 to 8, the word-line
+// inverters and the select latches of one mux (11 x 13 + 2 x 3 = 149 sites).
+// Rows 1 and 2 hold bits 0 to 8, the word-line inverters, two CLK inverters, a
+// mux and one select word-line inverter (9 x 13 + 5 x 3 + 17 = 149 sites).
 module omber12t_tile (
     input  [4:0]  wl_in,
     input  [8:0]  bl,
