@@ -39,7 +39,7 @@ struct Slot {
 // Fingers as numbers, and the cost of a row of slots.
 class Problem {
 public:
-    explicit Problem(const Placement &placement) : fingers_(placement.fingers) {
+    explicit Problem(const Placement &placement) : splitsApart(placement.splitsApart), fingers_(placement.fingers) {
         std::map<std::string, int> nets;
         std::map<std::pair<Coord, std::string>, int> classes;
         auto id = [&](const std::string &net) {
@@ -81,6 +81,13 @@ public:
         return klass[a] == klass[b] && rightOf(a, aFlip) == leftOf(b, bFlip);
     }
 
+    bool split(const Slot &slot) const { return slot.n >= 0 && slot.p >= 0 && gate[slot.n] != gate[slot.p]; }
+
+    // as splitsCrowd, for PlaceOptions::splitsApart
+    bool crowded(const Slot &left, const Slot &right) const {
+        return splitsApart && split(left) && split(right) && (gate[left.n] != gate[right.n] || gate[left.p] != gate[right.p]);
+    }
+
     // as positionColumns places the columns, without the implant moves
     int width(const std::vector<Slot> &slots) const {
         struct Row {
@@ -102,8 +109,9 @@ public:
             } else {
                 gate = std::max(gate, clear + s);
                 bool share[2];
+                bool apart = c > 0 && crowded(slots[c - 1], slot);
                 for (int r = 0; r < 2; ++r)
-                    share[r] = members[r] >= 0 && rows[r].finger >= 0 && rows[r].column == c - 1 &&
+                    share[r] = members[r] >= 0 && rows[r].finger >= 0 && rows[r].column == c - 1 && !apart &&
                                shares(rows[r].finger, rows[r].flip, members[r], flips[r]);
                 int base = gate;
                 for (;;) {
@@ -179,6 +187,7 @@ public:
         return result;
     }
 
+    bool splitsApart;
     std::vector<int> left, right, gate, klass, span;
     std::vector<int> weight;   // of each net's span
     std::vector<bool> supply;
@@ -359,6 +368,7 @@ private:
 
 // a boundary across which neither row breaks
 bool joins(const Problem &problem, const Slot &a, const Slot &b) {
+    if (problem.crowded(a, b)) return false;
     bool shared = false;
     for (auto [x, xFlip, y, yFlip] : {std::tuple{a.n, a.nFlip, b.n, b.nFlip}, std::tuple{a.p, a.pFlip, b.p, b.pFlip}}) {
         if (x < 0 || y < 0) continue;

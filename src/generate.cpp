@@ -24,18 +24,23 @@ Generated generate(const Cell &cell, const Template &tmpl, const Options &option
     for (int extra = 0; extra < retries.widths; ++extra) {
         ++widths;
         for (int seed = 1; seed <= retries.seeds; ++seed) {
-            ++placements;
-            Generated attempt;
-            attempt.cell = cell;
-            PlaceOptions placeOptions;
-            placeOptions.seed = static_cast<unsigned>(seed);
-            placeOptions.extraColumns = extra;
-            Placement placement = place(attempt.cell, tmpl, placeOptions);
-            attempt.layout = build(attempt.cell, placement, tmpl, options);
-            attempt.lowerBound = placement.lowerBound;
-            bool better = !found || rank(attempt) < rank(best);
-            if (better) best = std::move(attempt);
-            found = true;
+            // A narrowed placement that is not clean is followed by the one it replaced
+            for (bool narrow : {true, false}) {
+                ++placements;
+                Generated attempt;
+                attempt.cell = cell;
+                PlaceOptions placeOptions;
+                placeOptions.seed = static_cast<unsigned>(seed);
+                placeOptions.extraColumns = extra;
+                placeOptions.narrow = narrow;
+                Placement placement = place(attempt.cell, tmpl, placeOptions);
+                attempt.layout = build(attempt.cell, placement, tmpl, options);
+                attempt.lowerBound = placement.lowerBound;
+                bool better = !found || rank(attempt) < rank(best);
+                if (better) best = std::move(attempt);
+                found = true;
+                if (best.clean() || !placement.narrowed) break;
+            }
             if (best.clean()) break;
         }
         if (best.clean()) break;

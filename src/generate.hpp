@@ -21,9 +21,11 @@ struct Generated {
 };
 
 // Places and routes the cell, and while a net stays open or the met1 budget
-// is exceeded, tries the next seed, then one more column. The first clean
-// layout wins; failing that, the one with the fewest open nets, then the least
-// met1 over the budget, then the fewest sites.
+// is exceeded, tries the next seed, then one more column. A narrowed
+// placement (Placement::narrowed) that is not clean is followed by the one it
+// replaced, at the same seed and width. The first clean layout wins; failing
+// that, the one with the fewest open nets, then the least met1 over the
+// budget, then the fewest sites.
 Generated generate(const Cell &cell, const Template &tmpl, const Options &options, const Retries &retries = {});
 
 } // namespace omber

@@ -47,9 +47,12 @@ Oriented orient(const Placement &placement, const Column &column, int o) {
 
 // A break in either row moves every later column by the same step, so the cost
 // counts the boundaries that break, not the rows that break there.
-int breaks(const Oriented &a, const Oriented &b) {
-    bool nShared = a.n && b.n && shareable(*a.n, *b.n);
-    bool pShared = a.p && b.p && shareable(*a.p, *b.p);
+bool split(const Oriented &column) { return column.n && column.p && column.n->gate != column.p->gate; }
+
+int breaks(const Oriented &a, const Oriented &b, bool splitsApart) {
+    bool crowded = splitsApart && split(a) && split(b) && (a.n->gate != b.n->gate || a.p->gate != b.p->gate);
+    bool nShared = a.n && b.n && !crowded && shareable(*a.n, *b.n);
+    bool pShared = a.p && b.p && !crowded && shareable(*a.p, *b.p);
     bool nBreak = a.n && b.n && !nShared;
     bool pBreak = a.p && b.p && !pShared;
     if (nBreak || pBreak) return 1;
@@ -97,7 +100,7 @@ Order exactOrder(const Placement &placement) {
                     if (mask & (1 << next)) continue;
                     for (int k = 0; k < orientations(columns[next]); ++k) {
                         int code = orientationCode(columns[next], k);
-                        int total = cost + breaks(a, orient(placement, columns[next], code));
+                        int total = cost + breaks(a, orient(placement, columns[next], code), placement.splitsApart);
                         size_t target = at(mask | (1 << next), next, code);
                         if (total < best[target]) {
                             best[target] = total;
@@ -291,9 +294,10 @@ void positionColumns(Placement &placement, const Template &tmpl, const Cell &cel
         }
 
         const Finger *members[2] = {fingerOf(placement, column.n), fingerOf(placement, column.p)};
+        bool crowded = placement.splitsApart && c > 0 && splitsCrowd(placement, placement.columns[c - 1], column);
         bool share[2] = {false, false};
         for (int r = 0; r < 2; ++r)
-            share[r] = members[r] && rows[r].finger && rows[r].column == static_cast<int>(c) - 1 &&
+            share[r] = members[r] && rows[r].finger && rows[r].column == static_cast<int>(c) - 1 && !crowded &&
                        shareable(*rows[r].finger, *members[r]);
 
         int gate = 0;
@@ -376,6 +380,13 @@ std::string gateNet(const Placement &placement, const Column &column, char row) 
     if (row != 'n' && row != 'p') fail("gateNet: row must be n or p, not '" + std::string(1, row) + "'");
     if (row == 'p' && column.split) return placement.fingers.at(column.p).gate;
     return column.gate;
+}
+
+bool splitsCrowd(const Placement &placement, const Column &left, const Column &right) {
+    if (!left.split || !right.split) return false;
+    for (const Column *column : {&left, &right})
+        if (column->n < 0 || column->p < 0) fail("splitsCrowd: a split column needs an n and a p finger");
+    return left.gate != right.gate || gateNet(placement, left, 'p') != gateNet(placement, right, 'p');
 }
 
 static Coord floorDiv(Coord a, Coord b) { return a / b - (a % b != 0 && (a < 0) != (b < 0)); }
@@ -487,10 +498,9 @@ std::vector<const Column *> crowdedSplits(const Placement &placement, const Temp
     const auto &columns = placement.columns;
     for (size_t c = 1; c < columns.size(); ++c) {
         const Column &left = columns[c - 1], &right = columns[c];
-        if (!left.split || !right.split) continue;
+        if (!splitsCrowd(placement, left, right)) continue;
         Coord gap = (right.position - left.position) * half - padHalfWidth(left) - padHalfWidth(right);
         if (gap >= tmpl.units("poly.space")) continue;
-        if (left.gate == right.gate && gateNet(placement, left, 'p') == gateNet(placement, right, 'p')) continue;
         auto shared = [&](const Column &column) {
             return sharedDiffusion(placement.fingers[column.n], placement.fingers[column.p]);
         };
@@ -581,11 +591,16 @@ const Column *nearestSplit(const Placement &placement, int near) {
 
 } // namespace
 
+// whether a device can be drawn as this many fingers, within fold.max and its model's least W
+static bool foldsTo(const Device &device, int fingers, const Template &tmpl) {
+    const DeviceModel *model = tmpl.model(device.model);
+    return model && fingers <= static_cast<int>(tmpl.um("fold.max")) && toUnits(device.w) >= fingers * toUnits(model->minW);
+}
+
 int deviceToFold(const Cell &cell, const Placement &placement, size_t column, const Template &tmpl) {
     const auto &columns = placement.columns;
     if (column >= columns.size())
         fail(cell.name + ": internal error, column " + std::to_string(column) + " of " + std::to_string(columns.size()));
-    int most = static_cast<int>(tmpl.um("fold.max"));
     Coord middle = (tmpl.units("ndiff.ymax") + tmpl.units("pdiff.ymin")) / 2;
     Coord keep = tmpl.units("licon.poly_space_diff");
     Coord keepP = std::max(keep, tmpl.units("licon.poly_space_pdiff"));
@@ -613,9 +628,8 @@ int deviceToFold(const Cell &cell, const Placement &placement, size_t column, co
             if (f < 0) continue;
             const Finger &finger = placement.fingers[f];
             const Device &device = cell.devices.at(finger.device);
-            const DeviceModel *model = tmpl.model(device.model);
             int next = count[finger.device] + 1;
-            if (next > most || !model || toUnits(device.w) < next * toUnits(model->minW)) continue;
+            if (!foldsTo(device, next, tmpl)) continue;
             Coord room = finger.row == 'n' ? middle - tmpl.units("ndiff.ymin") - finger.w - keep
                                            : tmpl.units("pdiff.ymax") - finger.w - middle - keepP;
             char other = finger.row == 'n' ? 'p' : 'n';
@@ -627,7 +641,8 @@ int deviceToFold(const Cell &cell, const Placement &placement, size_t column, co
 
 namespace {
 
-Placement placeFolded(Cell &cell, const Template &tmpl, const PlaceOptions &options, const std::map<int, int> &least) {
+Placement placeFolded(Cell &cell, const Template &tmpl, const PlaceOptions &options, const std::map<int, int> &least,
+                      std::set<int> *undone = nullptr) {
     const std::vector<Finger> folded = foldDevices(cell, tmpl, least);
 
     // A split column that leaves a neighbour's pads no room is undone, and the
@@ -640,6 +655,7 @@ Placement placeFolded(Cell &cell, const Template &tmpl, const PlaceOptions &opti
         if (round == 1) current.searchSplits = false;
         placement = Placement{};
         placement.fingers = folded;
+        placement.splitsApart = current.splitsApart;
         placement.lowerBound = lowerBoundSites(placement.fingers, tmpl);
         placement.columns = pairByGate(placement);
         if (current.split) joinSplitColumns(placement, tmpl, current.whole);
@@ -684,6 +700,7 @@ Placement placeFolded(Cell &cell, const Template &tmpl, const PlaceOptions &opti
             current.whole.insert(column->p);
         }
     }
+    if (undone) *undone = current.whole;
     return placement;
 }
 
@@ -699,7 +716,8 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
     const Cell given = cell;
     PlaceOptions current = options;
     std::map<int, int> least;
-    Placement placement = placeFolded(cell, tmpl, current, least);
+    std::set<int> undone;
+    Placement placement = placeFolded(cell, tmpl, current, least, &undone);
     int failed = padFailure(cell, placement, tmpl, 0, std::numeric_limits<size_t>::max(), true);
 
     while (failed >= 0) {
@@ -717,10 +735,11 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
             Cell cell;
             Placement placement;
             int failed = -1;
+            std::set<int> undone;
         };
         std::vector<Refold> refolds;
         for (bool alike : {false, true}) {
-            Refold refold{least, given, {}, -1};
+            Refold refold{least, given, {}, -1, {}};
             const Device &model = given.devices[chosen];
             for (size_t d = 0; d < given.devices.size(); ++d) {
                 const Device &device = given.devices[d];
@@ -730,7 +749,7 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
                 if (same && count[static_cast<int>(d)] < next) refold.least[static_cast<int>(d)] = next;
             }
             if (alike && refold.least == refolds.front().least) break;
-            refold.placement = placeFolded(refold.cell, tmpl, current, refold.least);
+            refold.placement = placeFolded(refold.cell, tmpl, current, refold.least, &refold.undone);
             refold.failed = padFailure(refold.cell, refold.placement, tmpl, 0, std::numeric_limits<size_t>::max(), true);
             refolds.push_back(std::move(refold));
         }
@@ -741,6 +760,39 @@ Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options) {
         cell = std::move(kept.cell);
         placement = std::move(kept.placement);
         failed = kept.failed;
+        undone = std::move(kept.undone);
+    }
+
+    // A split column undone for its pads can leave the cell wider than its
+    // bound. The cell is then placed again with split columns kept apart, as
+    // it is and with each device of an undone split folded once more, since a
+    // narrower finger leaves its neighbours' pads more room. The narrowest of
+    // these whose pads all fit replaces the placement only when it is narrower.
+    if (failed >= 0 || !options.narrow || !options.split || options.splitsApart || undone.empty() ||
+        placement.sites() <= placement.lowerBound)
+        return placement;
+    std::map<int, int> count;
+    std::set<int> devices;
+    for (const auto &finger : placement.fingers) ++count[finger.device];
+    for (int f : undone) devices.insert(placement.fingers.at(f).device);
+    std::vector<std::map<int, int>> tries = {least};
+    for (int device : devices)
+        if (foldsTo(given.devices[device], count[device] + 1, tmpl)) {
+            std::map<int, int> folded = least;
+            folded[device] = count[device] + 1;
+            tries.push_back(folded);
+        }
+    for (const auto &tried : tries) {
+        PlaceOptions apart = options;
+        apart.splitsApart = true;
+        if (tried != least) apart.whole.clear();
+        Cell again = given;
+        Placement retried = placeFolded(again, tmpl, apart, tried);
+        if (retried.sites() >= placement.sites()) continue;
+        if (padFailure(again, retried, tmpl, 0, std::numeric_limits<size_t>::max(), true) >= 0) continue;
+        cell = std::move(again);
+        placement = std::move(retried);
+        placement.narrowed = true;
     }
     return placement;
 }

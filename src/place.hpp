@@ -60,6 +60,8 @@ struct Placement {
     int sites() const { return widthHalfPitches / 2; }
     bool exactOrder = true;
     int lowerBound = 0;  // sites that the fuller row alone needs
+    bool splitsApart = false;   // see PlaceOptions
+    bool narrowed = false;      // placed again with split columns apart, and narrower for it
 };
 
 struct PlaceOptions {
@@ -68,12 +70,20 @@ struct PlaceOptions {
     bool split = true;      // n and p gates of different nets may share a column
     std::set<int> whole;    // fingers that stay out of split columns, until a refold renumbers them
     bool searchSplits = true;   // the placement search may make split columns as well
+    // The diffusion breaks between two neighbouring split columns that would
+    // crowd their pads, so that order and width already keep them apart.
+    bool splitsApart = false;
+    bool narrow = true;         // a cell left wider by an undone split column is placed again
 };
 
 Placement place(Cell &cell, const Template &tmpl, const PlaceOptions &options = {});
 
 // gate net of the n or p finger of a column
 std::string gateNet(const Placement &placement, const Column &column, char row);
+
+// Two split columns side by side, whose pads crowd one stretch of channel
+// unless the gates of both rows match.
+bool splitsCrowd(const Placement &placement, const Column &left, const Column &right);
 
 // Whether the two pads of a split column and the poly cut between them can fit
 // between these two fingers' diffusion on the row grid. Neighbouring columns'

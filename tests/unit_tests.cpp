@@ -1217,6 +1217,75 @@ void splitPadsFit() {
     }
 }
 
+// The dmux4 precharge (0.84 um) in a split column leaves the pads of the lvt
+// columns beside it no height, and the placement first undid that split and
+// drew 17 sites. Placed again with split columns kept apart and the precharge
+// in two fingers of 0.42 um, the three hvt fingers each take a split column
+// and the cell meets its bound of 15 sites.
+std::string dmux4Text(const std::string &precharge) {
+    std::ifstream file(kSource + "/cells/dmux4.sp");
+    std::stringstream text;
+    text << file.rdbuf();
+    std::string netlist = text.str();
+    std::string given = "wpre = {0.84 * drive}";
+    size_t at = netlist.find(given);
+    if (at == std::string::npos) return "";
+    return netlist.replace(at, given.size(), "wpre = {" + precharge + " * drive}");
+}
+
+struct Dmux4Placed {
+    int sites = 0, lowerBound = 0, prechargeFingers = 0, splits = 0;
+    bool apart = true;
+    int padFailed = -1;
+};
+
+Dmux4Placed placeDmux4(const std::string &precharge, const Template &tmpl) {
+    Cell cell = parseNetlist(dmux4Text(precharge), "dmux4", 1, tmpl);
+    Placement placement = place(cell, tmpl);
+    Dmux4Placed placed;
+    placed.sites = placement.sites();
+    placed.lowerBound = placement.lowerBound;
+    for (const auto &finger : placement.fingers)
+        if (cell.devices[finger.device].name == "XMP1") ++placed.prechargeFingers;
+    for (size_t c = 0; c < placement.columns.size(); ++c) {
+        if (placement.columns[c].split) ++placed.splits;
+        if (c > 0 && splitsCrowd(placement, placement.columns[c - 1], placement.columns[c])) placed.apart = false;
+    }
+    placed.padFailed = padFailure(cell, placement, tmpl, 0, std::numeric_limits<size_t>::max(), true);
+    return placed;
+}
+
+void dmux4SplitsFolded() {
+    EXPECT(!dmux4Text("0.84").empty());
+    Dmux4Placed placed = placeDmux4("0.84", kit());
+    EXPECT_EQ(placed.lowerBound, 15);
+    EXPECT_EQ(placed.sites, 15);
+    EXPECT_EQ(placed.prechargeFingers, 2);
+    EXPECT_EQ(placed.splits, 3);
+    EXPECT(placed.apart);
+    EXPECT_EQ(placed.padFailed, -1);
+
+    // 5 nm less cannot make two fingers of the model's least W (0.42 um)
+    placed = placeDmux4("0.835", kit());
+    EXPECT_EQ(placed.prechargeFingers, 1);
+    EXPECT(placed.sites > placed.lowerBound);
+    EXPECT_EQ(placed.padFailed, -1);
+
+    // two fingers are within fold.max at 2 and past it at 1
+    placed = placeDmux4("0.84", withValue("fold.max", "2"));
+    EXPECT_EQ(placed.prechargeFingers, 2);
+    EXPECT_EQ(placed.sites, 15);
+    placed = placeDmux4("0.84", withValue("fold.max", "1"));
+    EXPECT_EQ(placed.prechargeFingers, 1);
+    EXPECT(placed.sites > placed.lowerBound);
+
+    // drawn and routed at the same width
+    Cell cell = readNetlist(kSource + "/cells/dmux4.sp", 1, kit());
+    Generated generated = generate(cell, kit(), Options{});
+    EXPECT(generated.clean());
+    EXPECT_EQ(generated.layout.sites, 15);
+}
+
 // Each rule at the distance two gates have and one 5 nm step past it, with the
 // two gates given in both orders. Gates at half pitches 1 and 3 with L = 0.15
 // are 0.31 um apart, and full-width rows leave 0.74 um across the channel.
@@ -1388,6 +1457,122 @@ void arrangeWidthMatches() {
     }
 }
 
+// Two split columns side by side, built with default flavours so that no
+// implant moves a gate. Their n fingers meet on B and their p fingers on Y.
+Placement splitPair(const std::string &rightN, const std::string &rightP, bool apart) {
+    Placement placement;
+    placement.splitsApart = apart;
+    auto add = [&](char row, const std::string &left, const std::string &right, const std::string &gate) {
+        Finger finger = diffusion(row, left, right);
+        finger.gate = gate;
+        finger.l = toUnits(0.15);
+        placement.fingers.push_back(finger);
+    };
+    add('n', "A", "B", "G1");
+    add('n', "B", "C", rightN);
+    add('p', "X", "Y", "H1");
+    add('p', "Y", "Z", rightP);
+    Column left, right;
+    left.n = 0;
+    left.p = 2;
+    left.gate = "G1";
+    left.split = true;
+    right.n = 1;
+    right.p = 3;
+    right.gate = rightN;
+    right.split = rightN != rightP;
+    placement.columns = {left, right};
+    return placement;
+}
+
+void splitsApartPositions() {
+    Cell cell;
+    cell.name = "splitpair";
+    struct Case {
+        std::string rightN, rightP;
+        bool apart;
+        int position, width;
+    };
+    std::vector<Case> cases = {
+        {"G2", "H2", false, 5, 8},   // shared diffusion, pads crowded
+        {"G2", "H2", true, 9, 12},   // a diffusion break between them
+        {"G1", "H1", true, 5, 8},    // both rows' gates match
+        {"G1", "H2", true, 9, 12},   // the n gates alone match
+        {"G2", "H1", true, 9, 12},   // the p gates alone match
+        {"G2", "G2", true, 5, 8},    // the right column is not split
+    };
+    for (const auto &item : cases) {
+        Placement placement = splitPair(item.rightN, item.rightP, item.apart);
+        std::string name = item.rightN + "/" + item.rightP + (item.apart ? " apart" : "");
+        bool crowd = (item.rightN != "G1" || item.rightP != "H1") && item.rightN != item.rightP;
+        expect(splitsCrowd(placement, placement.columns[0], placement.columns[1]) == crowd, name + ": crowd", __LINE__);
+        int searched = arrangeCost(placement).width;
+        positionColumns(placement, kit(), cell);
+        expectEqual(placement.columns[1].position, item.position, name + ": position", __LINE__);
+        expectEqual(placement.widthHalfPitches, item.width, name + ": width", __LINE__);
+        expectEqual(searched, item.width, name + ": search width", __LINE__);
+    }
+
+    // a column marked split without its p finger
+    Placement garbled = splitPair("G2", "H2", true);
+    garbled.columns[1].p = -1;
+    EXPECT_ERROR(splitsCrowd(garbled, garbled.columns[0], garbled.columns[1]), "needs an n and a p finger");
+    EXPECT_ERROR(positionColumns(garbled, kit(), cell), "needs an n and a p finger");
+}
+
+// The same with n and p fingers of other gates paired at random into split
+// columns, with split columns kept apart in every other trial.
+void arrangeWidthSplitsApart() {
+    Cell cell = defaultFlavours();
+    Placement base = place(cell, kit());
+    std::vector<int> nFingers, pFingers;
+    for (size_t f = 0; f < base.fingers.size(); ++f)
+        (base.fingers[f].row == 'n' ? nFingers : pFingers).push_back(static_cast<int>(f));
+    std::mt19937 random(11);
+    int crowded = 0;
+    for (int trial = 0; trial < 300; ++trial) {
+        Placement placement = base;
+        placement.splitsApart = trial % 2 == 0;
+        std::shuffle(nFingers.begin(), nFingers.end(), random);
+        std::shuffle(pFingers.begin(), pFingers.end(), random);
+        placement.columns.clear();
+        for (size_t k = 0; k < std::max(nFingers.size(), pFingers.size()); ++k) {
+            int n = k < nFingers.size() ? nFingers[k] : -1, p = k < pFingers.size() ? pFingers[k] : -1;
+            if (n >= 0 && p >= 0 && random() % 4 == 0) {
+                Column alone;
+                alone.p = p;
+                alone.gate = placement.fingers[p].gate;
+                alone.span = placement.fingers[p].span;
+                placement.columns.push_back(alone);
+                p = -1;
+            }
+            Column column;
+            column.n = n;
+            column.p = p;
+            const Finger &first = placement.fingers[n >= 0 ? n : p];
+            column.gate = first.gate;
+            column.split = n >= 0 && p >= 0 && placement.fingers[n].gate != placement.fingers[p].gate;
+            for (int f : {n, p})
+                if (f >= 0) column.span = std::max(column.span, placement.fingers[f].span);
+            placement.columns.push_back(column);
+        }
+        std::shuffle(placement.columns.begin(), placement.columns.end(), random);
+        for (auto &finger : placement.fingers)
+            if (random() % 2) std::swap(finger.left, finger.right);
+        if (random() % 3 == 0)
+            placement.columns.insert(placement.columns.begin() + random() % (placement.columns.size() + 1), Column{});
+        for (size_t c = 1; c < placement.columns.size(); ++c)
+            if (placement.splitsApart && splitsCrowd(placement, placement.columns[c - 1], placement.columns[c])) {
+                ++crowded;
+                break;
+            }
+        int width = arrangeCost(placement).width;
+        positionColumns(placement, kit(), cell);
+        EXPECT_EQ(width, placement.widthHalfPitches);
+    }
+    EXPECT(crowded > 0);
+}
+
 // 32 legs in one diffusion chain, the foot at its end, then a break and the output inverter
 void searchBoundDomino() {
     for (unsigned seed : {1u, 2u, 3u}) {
@@ -1453,6 +1638,42 @@ void searchSeeds() {
         widths.insert(placement.widthHalfPitches);
     }
     EXPECT_EQ(widths.size(), static_cast<size_t>(1));
+}
+
+// gdor8 at drive 2 is narrowed from 42 to 41 sites with one empty column, and
+// the narrower placement leaves nets open. The placement it replaced comes
+// next and routes, so the cell is drawn clean at 42 sites as before, after the
+// eight placements without the empty column and these two.
+void narrowedFallsBack() {
+    Cell cell = readNetlist(kSource + "/tests/cases/generator/gdor8.sp", 2, kit());
+    PlaceOptions options;
+    options.extraColumns = 1;
+    Cell narrowedCell = cell;
+    Placement narrowed = place(narrowedCell, kit(), options);
+    EXPECT(narrowed.narrowed);
+    EXPECT_EQ(narrowed.sites(), 41);
+    options.narrow = false;
+    Cell plainCell = cell;
+    Placement plain = place(plainCell, kit(), options);
+    EXPECT(!plain.narrowed);
+    EXPECT_EQ(plain.sites(), 42);
+
+    Generated generated = generate(cell, kit(), Options{});
+    EXPECT(generated.clean());
+    EXPECT_EQ(generated.layout.sites, 42);
+    EXPECT_EQ(generated.placements, 10);
+
+    // a cell at its lower bound is placed alike either way
+    for (const char *family : {"inv", "cfglatch"}) {
+        Cell first = readNetlist(kSource + "/cells/" + family + ".sp", 1, kit());
+        Cell second = first;
+        PlaceOptions off;
+        off.narrow = false;
+        Placement placed = place(first, kit());
+        EXPECT_EQ(placed.sites(), placed.lowerBound);
+        EXPECT(!placed.narrowed);
+        EXPECT(placementText(placed) == placementText(place(second, kit(), off)));
+    }
 }
 
 // Width first, then span plus the busiest boundary, each way round. On a
@@ -2122,6 +2343,8 @@ const check::Cases kCases = {
     {"split_pads_drawn", splitPadsDrawn},
     {"split_pads_fit", splitPadsFit},
     {"split_domino_drawn", splitDominoDrawn},
+    {"dmux4_splits_folded", dmux4SplitsFolded},
+    {"splits_apart_positions", splitsApartPositions},
     {"npc_bridges_kept", npcBridgesKept},
     {"vt_rules_at_limits", vtRulesAtLimits},
     {"vt_gate_moves_one_site", vtGateMovesOneSite},
@@ -2129,9 +2352,11 @@ const check::Cases kCases = {
     {"vt_across_channel", vtAcrossChannel},
     {"lower_bound_sites", lowerBoundCases},
     {"arrange_width_matches", arrangeWidthMatches},
+    {"arrange_width_splits_apart", arrangeWidthSplitsApart},
     {"search_bound_domino", searchBoundDomino},
     {"search_bound_inverters", searchBoundInverters},
     {"search_seeds", searchSeeds},
+    {"narrowed_falls_back", narrowedFallsBack},
     {"retry_removes_open", retryRemovesOpen},
     {"wiring_cost", wiringCost},
     {"empty_columns", emptyColumns},
