@@ -155,6 +155,34 @@ pads fit, and its split columns go through the same checks. It does so in the
 first round only, so that a cell takes a few rounds at most. Split columns
 are turned off with ``PlaceOptions::split``.
 
+An undone split column can leave a cell wider than its lower bound, because
+its two fingers then need columns of their own. Placement therefore tries such
+a cell again with split columns kept apart. The diffusion breaks between two
+neighbouring split columns unless the gates of both rows match, in the exact
+order, in the search and in the column positions alike, so the search no
+longer counts on a pair that the pad check will undo. The cell is placed this
+way as it is folded, and once for each device of an undone split with one
+more finger, within ``fold.max`` and the least W of its model, since a narrower
+finger leaves the pads beside it more room. The narrowest of these whose pads
+all fit replaces the first placement only when it is narrower
+(``Placement::narrowed``). When a narrowed placement leaves nets open, the
+generator routes the placement it replaced at the same seed and width before
+it moves on. ``PlaceOptions::narrow`` turns the narrowing off.
+
+The domino MUX4 (``cells/dmux4.sp``) shows both parts. Its 0.84 um precharge
+in a split column leaves the lvt columns beside it no pad height, because
+their pads must keep 0.235 um from its diffusion and take no NPC bridge next
+to a split column. The first pairing also puts both hvt pfets over S1 and
+S1_N, which share DYN and so sit side by side in any one chain of the select
+tree. Both splits were undone and the cell took 17 sites. Placed again, the
+precharge is drawn as two fingers of 0.42 um, and the keeper and both
+precharge fingers take split columns over the select tree with two columns
+between them. The cell then takes its lower bound of 15 sites. Of the
+generator test cells, ``gdor4`` and ``gdor8`` at every drive except
+``gdor8_2``, ``glector4_4`` and ``glector8_1`` became one to two sites
+narrower, and the rest kept their width (``make library`` and ``make gentest``
+at commit 5e34e36).
+
 Diffusion contacts are stacked at a pitch of 0.34 um and centred in the
 diffusion, with licon.5c (0.06 um) at the ends. The li1 column over a stack
 reaches 0.08 um past its first and last contact (li.5), and stacks stop short of
