@@ -168,32 +168,35 @@ the rows. Row 0 is unflipped and every other row is flipped.
      - Cells, left to right
      - Sites
    * - 0
-     - bits 0 to 3, word-line inverters, bits 4 to 8, select latches of mux 0
-     - 11 x 13 + 2 x 3 = 149
+     - bits 0 to 3, word-line inverters, bits 4 to 8, select latch on bl[0],
+       two CLK inverters of mux 0, select word-line inverters 1 to 3
+     - 10 x 13 + 7 x 3 = 151
    * - 1
-     - bits 0 to 3, word-line inverters, bits 4 to 8, two CLK inverters,
-       mux 0, first select word-line inverter
-     - 9 x 13 + 5 x 3 + 17 = 149
+     - bits 0 to 3, word-line inverters, bits 4 to 8, select latch on bl[1],
+       mux 0
+     - 10 x 13 + 2 x 3 + 15 = 151
    * - 2
-     - bits 0 to 3, word-line inverters, bits 4 to 8, two CLK inverters,
-       mux 1, second select word-line inverter
-     - 9 x 13 + 5 x 3 + 17 = 149
+     - bits 0 to 3, word-line inverters, bits 4 to 8, select latch on bl[2],
+       mux 1
+     - 10 x 13 + 2 x 3 + 15 = 151
    * - 3
-     - bits 0 to 3, word-line inverters, bits 4 to 8, select latches of mux 1
-     - 11 x 13 + 2 x 3 = 149
+     - bits 0 to 3, word-line inverters, bits 4 to 8, select latch on bl[3],
+       two CLK inverters of mux 1, select word-line inverters 4 to 6
+     - 10 x 13 + 7 x 3 = 151
 
-The bit columns line up from row to row, and each mux sits beside the row that
-holds its select latches. Until the one-site FILL cell exists, the inverter
-(3 sites) is the only cell that can pad a row, so the rows can only be made
-equal when their widths agree modulo 3 sites. A latch (13 sites) adds 1 to a
-row's width modulo 3 and a 17-site dmux4 adds 2, which is why rows 0 and 3
-carry 11 latches and rows 1 and 2 carry 9 latches and a mux.
+The bit columns line up from row to row, and each mux sits in the row below or
+above the CLK inverters and select latches it uses. Until the one-site FILL cell
+exists, the inverter (3 sites) is the only cell that can pad a row, so the rows
+can only be made equal when their widths agree modulo 3 sites. A latch
+(13 sites) adds 1 to a row's width modulo 3 and the 15-site dmux4 adds nothing,
+so every row carries ten latches, and the select word line is a chain of six
+inverters split between rows 0 and 3, which keeps it non-inverting.
 
-``make tile NUM_CORES=2`` at commit 85d8148 printed
-``pnr: 56 cells in 4 rows of 68.54 um, routed with no violations in 15.3 s, 15.4 s in all``,
-and ``signoff run signoff/omber12t.toml --only routed -j 2`` passed all six
+``make tile NUM_CORES=3`` on the tile of 60 cells printed
+``pnr: 60 cells in 4 rows of 69.46 um, routed with no violations in 12.8 s, 12.8 s in all``,
+and ``signoff run signoff/omber12t.toml --only routed -j 3`` passed all six
 items of the routed check on that tile (every cell used, Magic and KLayout DRC
-clean, LVS matching 616 devices).
+clean, LVS matching).
 
 Timing
 ------

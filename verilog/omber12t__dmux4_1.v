@@ -19,18 +19,18 @@ module omber12t__dmux4_1 (
     assign Y = CLK & (S1 ? (S0 ? D3 : D2) : (S0 ? D1 : D0));
 
     specify
-        (CLK +=> Y) = (0.17241, 0.233332);
-        (D0 +=> Y) = (0.17241, 0.233332);
-        (D1 +=> Y) = (0.172452, 0.23336);
-        (D2 +=> Y) = (0.170219, 0.230152);
-        (D3 +=> Y) = (0.170331, 0.230248);
-        (S0 => Y) = 0.173492;
-        (S1 => Y) = 0.165891;
-        $setup(negedge D0, posedge CLK, 0.105);
-        $setup(negedge D1, posedge CLK, 0.105);
-        $setup(negedge D2, posedge CLK, 0.103);
-        $setup(negedge D3, posedge CLK, 0.104);
-        $width(negedge CLK, 0.172);
+        (CLK +=> Y) = (0.173349, 0.236784);
+        (D0 +=> Y) = (0.173349, 0.236784);
+        (D1 +=> Y) = (0.173495, 0.237016);
+        (D2 +=> Y) = (0.171479, 0.234044);
+        (D3 +=> Y) = (0.171681, 0.234575);
+        (S0 => Y) = 0.173369;
+        (S1 => Y) = 0.16556;
+        $setup(negedge D0, posedge CLK, 0.104);
+        $setup(negedge D1, posedge CLK, 0.104);
+        $setup(negedge D2, posedge CLK, 0.102);
+        $setup(negedge D3, posedge CLK, 0.103);
+        $width(negedge CLK, 0.173);
     endspecify
 endmodule
 `endcelldefine
