@@ -10,3 +10,7 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X0 VGND Q Q_N VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 X1 VPWR Q Q_N VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+.subckt sky130_fd_sc_hd__mux4_1 A0 A1 A2 A3 S0 S1 VGND VNB VPB VPWR X
+X0 VGND A0 X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A0 X VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
