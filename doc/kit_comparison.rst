@@ -1,21 +1,23 @@
 Comparison with the kit's cells
 ===============================
 
-We judge the library against the kit's hd cells of the same function. This
-first part compares ``omber12t__inv_1`` with ``sky130_fd_sc_hd__inv_1`` and
-``omber12t__cfglatch_1`` with ``sky130_fd_sc_hd__dlxbp_1`` at tt, 1.80 V and
-25 C. The LUT read path against five ``sky130_fd_sc_hd__mux4_1`` follows with
-the domino cells.
+We judge the library against the kit's hd cells of the same function at tt,
+1.80 V and 25 C. Three pairs are compared: ``omber12t__inv_1`` with
+``sky130_fd_sc_hd__inv_1``, ``omber12t__cfglatch_1`` with
+``sky130_fd_sc_hd__dlxbp_1``, and our domino ``omber12t__dmux4_1`` with the
+kit's static ``sky130_fd_sc_hd__mux4_1``. The LUT read path against five
+``sky130_fd_sc_hd__mux4_1`` follows with the read bench.
 
-Delays and transitions are compared in one ngspice deck that simulates our
-netlists and the kit's with the same models, inputs and loads. Area, pin
-capacitance, energy, leakage and the latch's constraints are compared from the
-two Liberty files. Those were made by different methods, and the deck shows
-that the kit's Liberty does not match its own netlist under our models, so the
-Liberty figures are a guide and not a measurement.
+Delays, transitions and energies are compared in one ngspice deck that
+simulates our netlists and the kit's with the same models, inputs and loads.
+The inverter and the latch are also compared from the two Liberty files, for
+area, pin capacitance, energy, leakage and the latch's constraints. Those files
+were made by different methods, and the deck shows that the kit's Liberty does
+not match its own netlist under our models, so the Liberty figures are a guide
+and not a measurement.
 
-Timing in one deck
-------------------
+Timing and energy in one deck
+-----------------------------
 
 ``make`` runs ``make kit-deck`` after the Liberty is built. It calls
 ``scripts/kit_deck.py``, which writes the netlists into the run folder
@@ -41,18 +43,23 @@ one thread. Each cell is simulated as three netlists.
        also with no parasitics and no diffusion areas
 
 The driver copies each ``.subckt`` under a name of its own and wraps it in a
-subcircuit with one pin order, matching the ports by name. The kit's body pins
-are tied there, VPB to VPWR and VNB to VGND. The deck includes the kit's
-``libs.tech/combined`` models at tt through ``tests/figures/models_tt.spice``,
-the include list of ``omber-char``, and runs at 25 C with gear integration,
-``reltol=1e-4`` and a 5 ps step limit. A copy of the deck with a 1 ps limit,
-run at commit ``c1a1725``, moved no figure by more than 0.04 ps.
+subcircuit with one pin order, matching the ports by name. The kit's
+``mux4_1`` is wired by its own pin names (A0 to A3, S0, S1 and X) and our
+``dmux4_1`` by ours. The kit's body pins are tied in the wrapper, VPB to VPWR
+and VNB to VGND. The deck includes the kit's ``libs.tech/combined`` models at
+tt through ``tests/figures/models_tt.spice``, the include list of
+``omber-char``, and runs at 25 C with gear integration, ``reltol=1e-4`` and a
+5 ps step limit. A copy of the deck with a 1 ps limit, run at commit
+``6bbfa13``, moved no delay by more than 0.04 ps and no energy by more than
+0.01 fJ.
 
 Every input is a straight ramp from rail to rail in 0.1 ns / 0.6 = 167 ps, which
-is 0.1 ns from 20% to 80%. Every netlist is simulated at 2 fF and at 10 fF, and
-both outputs of the latch carry the load, as in our Liberty. Delays run from 50%
-of the input to 50% of the output, and transitions from 20% to 80%, as in the
-kit's hd library. The stimulus is one 17 ns transient.
+is 0.1 ns from 20% to 80%. The inverter and the latch are simulated at 2 fF and
+10 fF, and the two MUX4 cells at 2 fF, 5 fF and 10 fF. Both outputs of the latch
+carry the load, as in our Liberty. Delays run from 50% of the input to 50% of
+the output, and transitions from 20% to 80%, as in the kit's hd library. The
+stimulus is one 17 ns transient with an edge every 2 ns. The inverter and the
+latch see these edges:
 
 .. list-table::
    :header-rows: 1
@@ -86,55 +93,225 @@ kit's hd library. The stimulus is one 17 ns transient.
      - GATE rises
      - GATE to Q fall and Q_N rise, Q fall transition
 
+The MUX4 cells have inputs of their own. Our S1 and S0 are held at 00 (S1_N and
+S0_N high), so D0 is selected, and D2 and D3 are held low. A D input follows the
+rule of the domino cells: it is low while CLK is low, rises at most once while
+CLK is high and falls with CLK. The kit's S1, A2 and A3 are held low and A1
+starts high. The kit's S0 arc is non-unate, so each edge of X is timed from S0
+rising and from S0 falling, and the table gives the slower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 28 34
+
+   * - Time
+     - ``dmux4_1``
+     - ``mux4_1``
+     - Figures
+   * - 1 ns
+     - CLK and D0 rise
+     - A0 rises
+     - CLK to Y rise, A0 to X rise
+   * - 3 ns
+     - CLK and D0 fall
+     - A0 falls
+     - CLK to Y fall (precharge), A0 to X fall
+   * - 5 ns
+     - CLK rises, D0 stays low
+     - S0 rises onto A1 high
+     - S0 to X rise
+   * - 7 ns
+     - D0 rises with CLK high
+     - S0 falls onto A0 low
+     - D0 to Y rise, S0 to X fall
+   * - 9 ns
+     - CLK and D0 fall
+     - A1 falls, not selected
+     -
+   * - 11 ns
+     - CLK and D1 rise, D1 not selected
+     - A0 rises
+     -
+   * - 13 ns
+     - CLK and D1 fall
+     - S0 rises onto A1 low
+     - S0 to X fall
+   * - 15 ns
+     - CLK and D0 rise
+     - S0 falls onto A0 high
+     - S0 to X rise
+
+Every instance has a supply source of its own. The supply energy of an edge is
+VDD times the charge that the cell draws through VPWR in the 2 ns from that
+edge to the next. It therefore holds C VDD\ :sup:`2` of the load when an output
+rises and none of it when an output falls, unlike the internal energy of
+Liberty. A node that is still settling when its window ends gives the rest of
+its charge to the next window, or after the last edge to none (the nodes between
+our select devices charge slowly after a precharge). The measured inputs are
+connected through 0 V sources, and the input energy of a pin is VDD times the
+charge into it while it rises alone: A of the inverter at 1 ns, D at 1 ns and
+GATE at 9 ns of the latch, CLK at 5 ns and D0 at 7 ns of our ``dmux4_1``, A0 at
+1 ns and S0 at 5 ns of the kit's ``mux4_1``. That is the energy that the stage
+driving the pin draws from its own supply. A falling input costs that stage
+nothing from its supply.
+
 Before every edge and at the end, each output must lie within 10% of VDD of
-the rail it should be at, so a latch that follows D while GATE is low or a
-netlist with its outputs exchanged stops the run. Every figure must lie between
-0 and 1.8 ns. The driver also stops with a message on a missing netlist or
-``.subckt``, a port that is neither a pin of the cell nor VPB or VNB, ngspice
-missing or exiting non-zero, an error line from ngspice, a failed ``meas``
-(which prints an empty value) and a figure that is missing, garbled, repeated
-or not finite. ``tests/test_kit_deck.py`` covers those cases on a stored
-output and small netlists, and runs in ctest as ``kit_deck``.
+the rail it should be at, so a latch that follows D while GATE is low, a domino
+node that does not hold, or a netlist with its outputs exchanged stops the run.
+Every delay must lie between 0 and 1.8 ns. A window may give back at most 5 fC
+to the supply (the CLK rise of our ``dmux4_1`` gives back 1.9 fC through the
+gate of the precharge device), must draw charge when an output rises in it, and
+may draw at most 50 fC beyond C VDD of the loads that rise in it. The charge
+into an input must lie between 0 and 50 fC. Beyond those limits lies a fight
+between devices or a broken run. The driver also stops with a message on a
+missing netlist or ``.subckt``, a port that is neither a pin of the cell nor VPB
+or VNB, ngspice missing or exiting non-zero, an error line from ngspice, a
+failed ``meas`` (which prints an empty value) and a figure or charge that is
+missing, garbled, repeated, not finite or of a cell or netlist that does not
+have it. ``tests/test_kit_deck.py`` covers those cases on a stored output and
+small netlists, and runs in ctest as ``kit_deck``.
 
 Results
 ~~~~~~~
 
-This table is the output of ``make kit-deck`` at commit ``c1a1725``, with the
-netlists extracted from the layouts built there. The step took 5.8 s on this
-machine, of which about 1 s is the model load.
+These tables were printed at commit ``6bbfa13`` by the command of
+``make kit-deck``, after ``make tools library NUM_CORES=2`` and
+``signoff extract signoff/omber12t.toml`` had built and extracted the layouts
+there:
 
-==============================================  ====  ==============  ==============  ===========  ===============  ===============
-Figure                                          Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
-==============================================  ====  ==============  ==============  ===========  ===============  ===============
-inv_1 A to Y cell_rise, 0.1 ns, 2 fF            ps             77.85           67.95        67.95             1.15             1.00
-inv_1 A to Y cell_rise, 0.1 ns, 10 fF           ps            138.10          130.10       130.10             1.06             1.00
-inv_1 A to Y cell_fall, 0.1 ns, 2 fF            ps             42.93           35.45        35.45             1.21             1.00
-inv_1 A to Y cell_fall, 0.1 ns, 10 fF           ps             79.25           75.33        75.33             1.05             1.00
-inv_1 A to Y rise_transition, 0.1 ns, 2 fF      ps             45.14           38.45        38.45             1.17             1.00
-inv_1 A to Y rise_transition, 0.1 ns, 10 fF     ps            121.16          111.07       111.07             1.09             1.00
-inv_1 A to Y fall_transition, 0.1 ns, 2 fF      ps             30.56           26.46        26.46             1.15             1.00
-inv_1 A to Y fall_transition, 0.1 ns, 10 fF     ps             56.27           53.27        53.27             1.06             1.00
-latch D to Q cell_rise, 0.1 ns, 2 fF            ps            218.16          146.23       256.89             0.85             0.57
-latch D to Q cell_rise, 0.1 ns, 10 fF           ps            312.59          241.07       318.66             0.98             0.76
-latch D to Q cell_fall, 0.1 ns, 2 fF            ps            215.75          139.65       200.54             1.08             0.70
-latch D to Q cell_fall, 0.1 ns, 10 fF           ps            269.56          186.62       234.89             1.15             0.79
-latch D to Q_N cell_rise, 0.1 ns, 2 fF          ps            128.36          103.22       241.25             0.53             0.43
-latch D to Q_N cell_rise, 0.1 ns, 10 fF         ps            227.89          201.89       301.09             0.76             0.67
-latch D to Q_N cell_fall, 0.1 ns, 2 fF          ps            121.10           97.47       290.99             0.42             0.33
-latch D to Q_N cell_fall, 0.1 ns, 10 fF         ps            182.12          154.30       321.44             0.57             0.48
-latch GATE to Q cell_rise, 0.1 ns, 2 fF         ps            259.52          164.22       236.43             1.10             0.69
-latch GATE to Q cell_rise, 0.1 ns, 10 fF        ps            353.99          259.18       298.23             1.19             0.87
-latch GATE to Q cell_fall, 0.1 ns, 2 fF         ps            224.99          141.96       196.97             1.14             0.72
-latch GATE to Q cell_fall, 0.1 ns, 10 fF        ps            278.42          188.65       231.44             1.20             0.82
-latch GATE to Q_N cell_rise, 0.1 ns, 2 fF       ps            136.37          105.13       237.77             0.57             0.44
-latch GATE to Q_N cell_rise, 0.1 ns, 10 fF      ps            234.97          203.51       297.57             0.79             0.68
-latch GATE to Q_N cell_fall, 0.1 ns, 2 fF       ps            162.87          114.96       270.56             0.60             0.42
-latch GATE to Q_N cell_fall, 0.1 ns, 10 fF      ps            222.69          169.90       301.01             0.74             0.56
-latch GATE to Q rise_transition, 0.1 ns, 2 fF   ps             58.47           41.57        30.34             1.93             1.37
-latch GATE to Q rise_transition, 0.1 ns, 10 fF  ps            188.98          173.65       112.51             1.68             1.54
-latch GATE to Q fall_transition, 0.1 ns, 2 fF   ps             38.56           23.49        20.08             1.92             1.17
-latch GATE to Q fall_transition, 0.1 ns, 10 fF  ps             89.32           74.56        52.39             1.70             1.42
-==============================================  ====  ==============  ==============  ===========  ===============  ===============
+.. code-block:: sh
+
+   PDK_ROOT=/opt/pdk python3 scripts/kit_deck.py --extracted build/extracted \
+       --schematic build/schematic --work build/kit_deck
+
+``make kit-deck`` itself does not run at that commit, because it first builds
+the Liberty, and ``omber-char`` has no description of ``omber12t__dmux4_1`` yet.
+The step took 15.0 to 15.3 s in three runs on this machine. The deck of the
+inverter and the latch alone, at commit ``692440a``, took 4.6, 7.1 and 4.2 s in
+three runs made between them. ngspice's ``rusage`` report of the same deck
+gives about 2 s for loading the models and netlists and 11 s for the transient.
+
+``omber12t__inv_1`` against ``sky130_fd_sc_hd__inv_1``:
+
+===================================================  ====  ==============  ==============  ===========  ===============  ===============
+Figure                                               Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
+===================================================  ====  ==============  ==============  ===========  ===============  ===============
+inv_1 A to Y cell_rise, 0.1 ns, 2 fF                 ps             77.85           67.95        67.95             1.15             1.00
+inv_1 A to Y cell_rise, 0.1 ns, 10 fF                ps            138.10          130.10       130.10             1.06             1.00
+inv_1 A to Y cell_fall, 0.1 ns, 2 fF                 ps             42.95           35.46        35.46             1.21             1.00
+inv_1 A to Y cell_fall, 0.1 ns, 10 fF                ps             79.26           75.34        75.34             1.05             1.00
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF           ps             45.14           38.44        38.44             1.17             1.00
+inv_1 A to Y rise_transition, 0.1 ns, 10 fF          ps            121.16          111.07       111.07             1.09             1.00
+inv_1 A to Y fall_transition, 0.1 ns, 2 fF           ps             30.55           26.43        26.43             1.16             1.00
+inv_1 A to Y fall_transition, 0.1 ns, 10 fF          ps             56.26           53.25        53.25             1.06             1.00
+inv_1 supply energy, A rise (Y fall), 0.1 ns, 2 fF   fJ             -1.07           -2.11        -2.11                -                -
+inv_1 supply energy, A rise (Y fall), 0.1 ns, 10 fF  fJ             -0.69           -1.69        -1.69                -                -
+inv_1 supply energy, A fall (Y rise), 0.1 ns, 2 fF   fJ             13.46           11.10        11.10             1.21             1.00
+inv_1 supply energy, A fall (Y rise), 0.1 ns, 10 fF  fJ             39.64           37.27        37.27             1.06             1.00
+inv_1 input energy of A, A rise, 0.1 ns, 2 fF        fJ              8.31            6.66         6.66             1.25             1.00
+inv_1 input energy of A, A rise, 0.1 ns, 10 fF       fJ              8.31            6.66         6.66             1.25             1.00
+===================================================  ====  ==============  ==============  ===========  ===============  ===============
+
+``omber12t__cfglatch_1`` against ``sky130_fd_sc_hd__dlxbp_1``:
+
+============================================================================  ====  ==============  ==============  ===========  ===============  ===============
+Figure                                                                        Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
+============================================================================  ====  ==============  ==============  ===========  ===============  ===============
+latch D to Q cell_rise, 0.1 ns, 2 fF                                          ps            218.16          146.23       256.90             0.85             0.57
+latch D to Q cell_rise, 0.1 ns, 10 fF                                         ps            312.59          241.06       318.66             0.98             0.76
+latch D to Q cell_fall, 0.1 ns, 2 fF                                          ps            215.75          139.65       200.53             1.08             0.70
+latch D to Q cell_fall, 0.1 ns, 10 fF                                         ps            269.56          186.62       234.88             1.15             0.79
+latch D to Q_N cell_rise, 0.1 ns, 2 fF                                        ps            128.36          103.22       241.24             0.53             0.43
+latch D to Q_N cell_rise, 0.1 ns, 10 fF                                       ps            227.89          201.89       301.08             0.76             0.67
+latch D to Q_N cell_fall, 0.1 ns, 2 fF                                        ps            121.10           97.47       291.00             0.42             0.33
+latch D to Q_N cell_fall, 0.1 ns, 10 fF                                       ps            182.12          154.30       321.45             0.57             0.48
+latch GATE to Q cell_rise, 0.1 ns, 2 fF                                       ps            259.52          164.21       236.42             1.10             0.69
+latch GATE to Q cell_rise, 0.1 ns, 10 fF                                      ps            353.99          259.18       298.23             1.19             0.87
+latch GATE to Q cell_fall, 0.1 ns, 2 fF                                       ps            225.01          141.98       196.97             1.14             0.72
+latch GATE to Q cell_fall, 0.1 ns, 10 fF                                      ps            278.44          188.68       231.44             1.20             0.82
+latch GATE to Q_N cell_rise, 0.1 ns, 2 fF                                     ps            136.38          105.15       237.77             0.57             0.44
+latch GATE to Q_N cell_rise, 0.1 ns, 10 fF                                    ps            234.99          203.54       297.57             0.79             0.68
+latch GATE to Q_N cell_fall, 0.1 ns, 2 fF                                     ps            162.88          114.96       270.55             0.60             0.42
+latch GATE to Q_N cell_fall, 0.1 ns, 10 fF                                    ps            222.69          169.90       301.00             0.74             0.56
+latch GATE to Q rise_transition, 0.1 ns, 2 fF                                 ps             58.47           41.57        30.34             1.93             1.37
+latch GATE to Q rise_transition, 0.1 ns, 10 fF                                ps            188.99          173.65       112.51             1.68             1.54
+latch GATE to Q fall_transition, 0.1 ns, 2 fF                                 ps             38.56           23.48        20.08             1.92             1.17
+latch GATE to Q fall_transition, 0.1 ns, 10 fF                                ps             89.32           74.57        52.39             1.70             1.42
+latch supply energy, D rise, GATE high (Q rise), 0.1 ns, 2 fF                 fJ              6.16            5.07        28.68             0.21             0.18
+latch supply energy, D rise, GATE high (Q rise), 0.1 ns, 10 fF                fJ             32.61           31.51        55.36             0.59             0.57
+latch supply energy, D fall, GATE high (Q fall), 0.1 ns, 2 fF                 fJ             35.26           20.38        33.53             1.05             0.61
+latch supply energy, D fall, GATE high (Q fall), 0.1 ns, 10 fF                fJ             61.57           46.70        60.31             1.02             0.77
+latch supply energy, GATE rise onto D high (Q rise), 0.1 ns, 2 fF             fJ              5.90            3.37        30.42             0.19             0.11
+latch supply energy, GATE rise onto D high (Q rise), 0.1 ns, 10 fF            fJ             32.34           29.82        57.10             0.57             0.52
+latch supply energy, GATE rise onto D low (Q fall), 0.1 ns, 2 fF              fJ             31.88           17.53        31.98             1.00             0.55
+latch supply energy, GATE rise onto D low (Q fall), 0.1 ns, 10 fF             fJ             58.28           43.92        58.75             0.99             0.75
+latch supply energy, GATE fall, worst of Q low and high, 0.1 ns, 2 fF         fJ             14.13            7.67         8.61             1.64             0.89
+latch supply energy, GATE fall, worst of Q low and high, 0.1 ns, 10 fF        fJ             14.13            7.67         8.61             1.64             0.89
+latch supply energy, D edge, GATE low, worst of rise and fall, 0.1 ns, 2 fF   fJ              3.12            0.52         4.82             0.65             0.11
+latch supply energy, D edge, GATE low, worst of rise and fall, 0.1 ns, 10 fF  fJ              3.12            0.52         4.82             0.65             0.11
+latch input energy of D, D rise, GATE high, 0.1 ns, 2 fF                      fJ             29.49           17.62         4.31             6.84             4.09
+latch input energy of D, D rise, GATE high, 0.1 ns, 10 fF                     fJ             29.49           17.62         4.31             6.84             4.09
+latch input energy of GATE, GATE rise onto D high, 0.1 ns, 2 fF               fJ             15.32            7.09         4.31             3.55             1.64
+latch input energy of GATE, GATE rise onto D high, 0.1 ns, 10 fF              fJ             15.32            7.09         4.31             3.55             1.64
+============================================================================  ====  ==============  ==============  ===========  ===============  ===============
+
+``omber12t__dmux4_1`` against ``sky130_fd_sc_hd__mux4_1``:
+
+====================================================================================  ====  ==============  ==============  ===========  ===============  ===============
+Figure                                                                                Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
+====================================================================================  ====  ==============  ==============  ===========  ===============  ===============
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                 ps            142.51           88.62       142.77             1.00             0.62
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                 ps            162.35          107.04       169.47             0.96             0.63
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                ps            191.14          133.71       208.78             0.92             0.64
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                     ps            136.89           86.09       142.77             0.96             0.60
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                     ps            156.71          104.50       169.47             0.92             0.62
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                    ps            185.47          131.18       208.78             0.89             0.63
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 2 fF                 ps            197.51          133.43       316.02             0.63             0.42
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 5 fF                 ps            217.96          151.97       345.36             0.63             0.44
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 10 fF                ps            247.57          179.49       378.93             0.65             0.47
+mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 2 fF                          ps                 -               -       213.63                -                -
+mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 5 fF                          ps                 -               -       240.34                -                -
+mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 10 fF                         ps                 -               -       279.63                -                -
+mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 2 fF                          ps                 -               -       300.87                -                -
+mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 5 fF                          ps                 -               -       330.23                -                -
+mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 10 fF                         ps                 -               -       363.81                -                -
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF     fJ             24.00           14.85        14.94             1.61             0.99
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF     fJ             34.97           25.73        24.83             1.41             1.04
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF    fJ             52.83           43.40        41.19             1.28             1.05
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF   fJ             26.97           17.37        14.94             1.81             1.16
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF   fJ             37.91           28.25        24.83             1.53             1.14
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF  fJ             55.77           45.90        41.19             1.35             1.11
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 2 fF     fJ             27.07           15.06        10.91             2.48             1.38
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 5 fF     fJ             27.30           15.31        10.96             2.49             1.40
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 10 fF    fJ             27.57           15.55        11.09             2.49             1.40
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 2 fF                            fJ             -3.35           -2.67            -                -                -
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 5 fF                            fJ             -3.35           -2.67            -                -                -
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 10 fF                           fJ             -3.35           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 2 fF                 fJ             -3.43           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 5 fF                 fJ             -3.43           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 10 fF                fJ             -3.43           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 2 fF                 fJ              3.65            2.78            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 5 fF                 fJ              3.65            2.78            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 10 fF                fJ              3.65            2.78            -                -                -
+supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 2 fF                        fJ                 -               -         1.44                -                -
+supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 5 fF                        fJ                 -               -         1.44                -                -
+supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 10 fF                       fJ                 -               -         1.44                -                -
+supply energy, mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 2 fF           fJ                 -               -        22.56                -                -
+supply energy, mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 5 fF           fJ                 -               -        32.45                -                -
+supply energy, mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 10 fF          fJ                 -               -        48.81                -                -
+supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 2 fF           fJ                 -               -        14.54                -                -
+supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 5 fF           fJ                 -               -        14.63                -                -
+supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 10 fF          fJ                 -               -        14.78                -                -
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 2 fF                            fJ              3.98            2.83         3.41             1.17             0.83
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 5 fF                            fJ              3.98            2.83         3.41             1.17             0.83
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 10 fF                           fJ              3.98            2.83         3.41             1.17             0.83
+input energy, dmux4 CLK rise, 0.1 ns, 2 fF                                            fJ              4.27            2.75            -                -                -
+input energy, dmux4 CLK rise, 0.1 ns, 5 fF                                            fJ              4.27            2.75            -                -                -
+input energy, dmux4 CLK rise, 0.1 ns, 10 fF                                           fJ              4.27            2.75            -                -                -
+input energy, mux4_1 S0 rise, 0.1 ns, 2 fF                                            fJ                 -               -         9.31                -                -
+input energy, mux4_1 S0 rise, 0.1 ns, 5 fF                                            fJ                 -               -         9.31                -                -
+input energy, mux4_1 S0 rise, 0.1 ns, 10 fF                                           fJ                 -               -         9.31                -                -
+====================================================================================  ====  ==============  ==============  ===========  ===============  ===============
 
 The same run prints the drain current of the inverters' ``nfet_01v8``
 (W/L = 0.65/0.15) alone at VDS = 1.8 V, for the hand check below: 296.2 uA at
@@ -143,17 +320,28 @@ VGS = 1.8 V and 53.6 uA at VGS = 1.0 V.
 Inverter
 ~~~~~~~~
 
-Our schematic and the kit's netlist give the same figures to 0.01 ps. They hold
-the same two devices (``nfet_01v8`` of 0.65 um and ``pfet_01v8_hvt`` of 1.0 um at
-L = 0.15 um, from the Cells document and the kit's netlist), and neither has
+Our schematic and the kit's netlist give the same figures to 0.01 ps and
+0.01 fJ. They hold the same two devices (``nfet_01v8`` of 0.65 um and
+``pfet_01v8_hvt`` of 1.0 um at L = 0.15 um, from the Cells document and the
+kit's netlist), and neither has
 parasitics, so this also shows that the kit's pins and body pins are connected
 correctly. The difference between our extracted inverter and the kit's netlist is
 therefore our layout's parasitics alone. At 2 fF our rise is 15% slower and our
-fall 21% slower, and at 10 fF they are 6% and 5% slower. The transitions are 15%
+fall 21% slower, and at 10 fF they are 6% and 5% slower. The transitions are 16%
 to 17% longer at 2 fF and 6% to 9% at 10 fF. The extracted netlist adds the two
 drain diffusions and 0.49 fF of wiring capacitance on Y, which act on the
 delays like 0.8 to 1.5 fF of extra load (the schematic's delay grows by 7.8 ps
 per fF rising and 5.0 ps per fF falling).
+
+The same parasitics cost energy. Rise plus fall of the supply energy, less
+C VDD\ :sup:`2` of the load, is what Liberty calls the internal energy. For our
+extracted inverter that is -1.07 + 13.46 - 6.48 = 5.91 fJ at 2 fF and 6.55 fJ at
+10 fF, against 5.969 and 6.525 fJ in our Liberty, which ``omber-char`` measures
+in decks of its own. The kit's netlist gives 2.51 and 3.18 fJ, so our layout
+more than doubles the internal energy. The A rise row is negative because the
+rising gate pushes more charge back into VPWR through the pfet's gate
+capacitance than the short-circuit current draws. Pin A takes 8.31 fJ from its driver on a rise, against
+6.66 fJ for the kit's netlist.
 
 The kit's netlist has no parasitics, so these ratios compare our layout with
 no layout at all. The kit's own layout, extracted the same way, has not been
@@ -183,26 +371,119 @@ our Q transitions are 1.68 to 1.93 times the kit's. The latch only drives a few
 gates of the LUT and MUX cells, so the light-load figures are the ones that
 matter in the tile.
 
+The energy of a write through the open latch is D rising and then falling with
+GATE high. Q and Q_N each rise once, so the supply energy of the two edges less
+2 C VDD\ :sup:`2` is the latch's internal energy: 6.16 + 35.26 - 12.96 =
+28.46 fJ at 2 fF and 29.38 fJ at 10 fF for our extracted latch, against
+28.470 and 29.271 fJ for D to Q rise plus fall in our Liberty. The kit's
+netlist gives 49.25 and 50.87 fJ, flat in the load like ours, where its Liberty
+gives 8.1 and 33.4 fJ (next section). Our latch therefore draws 0.58 of the
+kit's internal energy from its own supply.
+
+The D pin reverses that. Ours takes 29.49 fJ from the bit line's driver on
+every rise, because D charges the storage node through the transmission gate
+while the latch is open, and the kit's takes 4.31 fJ for one inverter input.
+Counting the D input, a write costs 70.91 fJ in our extracted latch against
+66.52 fJ in the kit's netlist at 2 fF (1.07 times), and 123.67 fJ against
+119.98 fJ at 10 fF (1.03 times). The split follows the design. Our D does the
+work of the kit's input inverter and clocked inverter, so the bit line pays for
+it. Our GATE pin takes 15.32 fJ against 4.31 fJ, and a closed latch draws at
+most 14.13 fJ when GATE falls and 3.12 fJ on a D edge, against the kit's 8.61
+and 4.82 fJ. The D pin of a closed latch, which the same bit line drives in
+every other row of the tile, is not measured.
+
+Domino MUX4
+~~~~~~~~~~~
+
+Our Y rises when the selected D rises with CLK high, or rises together with
+CLK, and falls only when CLK falls and the dynamic node is precharged. The
+kit's ``mux4_1`` is static, so we set its A0 to X rise against both of our
+rises and its A0 to X fall against our precharge, the only way our Y falls.
+
+At 5 fF our extracted cell rises in 162.35 ps from CLK and 156.71 ps from D0,
+0.96 and 0.92 of the kit's 169.47 ps, and precharges in 217.96 ps, 0.63 of the
+kit's A0 to X fall of 345.36 ps. Over the three loads the extracted rises are
+0.89 to 1.00 of the kit's and the fall 0.63 to 0.65. Without parasitics our
+rises are 0.60 to 0.64 of the kit's and the fall 0.42 to 0.47. Our layout adds
+51 to 57 ps to every rise and 64 to 68 ps to the fall. The extracted dynamic
+node carries 2.48 fF of wiring capacitance, and the nodes H0 and H1 between the
+select devices about 0.9 fF each, besides the diffusions of the stack, none of
+which the schematic has. The rise discharges that node through three stacked
+``nfet_01v8_lvt`` (S1_N, S0_N and D0 for our select) and the fall charges it
+through the 0.84 um precharge pfet, so both slow by a similar amount. The kit's
+fall takes twice its rise, because a falling A0 must pull the inner node up
+through two stacked 0.42 um ``pfet_01v8_hvt`` and then pass a transmission gate
+before the output inverter falls.
+
+Our S pins are configuration inputs that never change while the fabric runs,
+so the kit's S0 rows (213.63 to 363.81 ps, and 9.31 fJ into the pin) have no
+counterpart in our cell and are given for reference.
+
+The energies differ more than the delays. At 5 fF, a cycle in which our Y rises
+and falls costs 34.97 fJ for CLK and D0 rising, 27.30 fJ for the precharge and
+4.27 + 3.98 fJ for the CLK and D0 pins, 70.52 fJ in all. The kit's X rising and
+falling costs 24.83 + 10.96 fJ and 3.41 fJ for the A0 pin, 39.20 fJ in all. That
+is 1.80 times for our extracted cell and 1.19 times (46.62 fJ) for our
+schematic. The load's C VDD\ :sup:`2` of 16.2 fJ is in both. About half of
+the difference lies in the falling edge. Our precharge charges the dynamic
+node, H0 and E0 back up and draws 27.30 fJ from the extracted cell and
+15.31 fJ from the schematic, against 10.96 fJ for the kit's fall. In the
+extracted netlist those nodes carry wiring and diffusion capacitance that the
+schematic lacks (2.48 fF of wiring on the dynamic node alone). D0 rising alone
+with CLK high costs 37.91 fJ, 2.94 fJ more than with CLK, which is about the
+3.35 fJ that a CLK rise gives back to the supply, mostly through the gate of the
+precharge pfet.
+
+A domino output that is 1 in two cycles in a row falls and rises again between
+them, while a static output that holds its value costs nothing. In a cycle
+where our Y stays low, the supply gives back 3.43 fJ as CLK rises with an
+unselected D1 and takes 3.65 fJ as both fall, and the CLK pin takes 4.27 fJ,
+4.49 fJ in all. If Y is 1 in half of the cycles, independently from cycle to
+cycle, these figures give 0.5 x 70.52 + 0.5 x 4.49 = 37.5 fJ per cycle for our
+extracted cell. The kit's X then rises in a quarter of the cycles and falls in
+another quarter, for 0.25 x (24.83 + 3.41) + 0.25 x 10.96 = 9.8 fJ per cycle.
+That sum is arithmetic on the table and was not simulated.
+
+What the MUX4 comparison leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The precharge has no counterpart in a static mux. Setting it against the A0
+  to X fall compares the only way each output falls, not the same event.
+- The kit's netlist has no parasitics, so our schematic column is the
+  like-for-like comparison. The kit's layout has not been extracted.
+- One data input of each cell is simulated, D0 with S1 S0 = 00 and A0 with
+  S1 S0 = 00. The other three legs of our stack and the kit's A1 to A3 paths
+  are not timed.
+- D0 falls together with CLK in every precharge. A D that falls later, as in a
+  chain of domino cells where the precharge ripples from stage to stage, is
+  not simulated here.
+- The energy of the clock network and of the wiring between cells is left out.
+  The CLK pin's own charge is counted.
+- The input charge of an unselected data pin (our D1, the kit's A1) is not
+  measured, and a falling input is counted as free for its driver.
+- Everything is at tt, 1.80 V and 25 C. Leakage and area of ``dmux4_1`` are not
+  compared, because its Liberty does not exist yet.
+
 The kit's Liberty against its netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The kit's Liberty does not match a simulation of its own netlist with these
 models. For the inverter, its Liberty rises faster and falls slower than the
 netlist. The Liberty values below are from the ``kit_compare.py`` run in the
-next section, and the netlist values from the ``make kit-deck`` run above, both
-at commit ``c1a1725``.
+next section, at commit ``c1a1725``, and the netlist values from the deck run
+above, at commit ``6bbfa13``.
 
 =============================================  ====  ===========  ===========  =================
 Figure                                         Unit  Kit Liberty  Kit netlist  Liberty / netlist
 =============================================  ====  ===========  ===========  =================
 inv_1 A to Y cell_rise, 0.1 ns, 2 fF           ps          63.18        67.95               0.93
 inv_1 A to Y cell_rise, 0.1 ns, 10 fF          ps         113.86       130.10               0.88
-inv_1 A to Y cell_fall, 0.1 ns, 2 fF           ps          42.68        35.45               1.20
-inv_1 A to Y cell_fall, 0.1 ns, 10 fF          ps          80.56        75.33               1.07
-inv_1 A to Y rise_transition, 0.1 ns, 2 fF     ps          40.15        38.45               1.04
+inv_1 A to Y cell_fall, 0.1 ns, 2 fF           ps          42.68        35.46               1.20
+inv_1 A to Y cell_fall, 0.1 ns, 10 fF          ps          80.56        75.34               1.07
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF     ps          40.15        38.44               1.04
 inv_1 A to Y rise_transition, 0.1 ns, 10 fF    ps          94.23       111.07               0.85
-inv_1 A to Y fall_transition, 0.1 ns, 2 fF     ps          29.33        26.46               1.11
-inv_1 A to Y fall_transition, 0.1 ns, 10 fF    ps          58.11        53.27               1.09
+inv_1 A to Y fall_transition, 0.1 ns, 2 fF     ps          29.33        26.43               1.11
+inv_1 A to Y fall_transition, 0.1 ns, 10 fF    ps          58.11        53.25               1.09
 =============================================  ====  ===========  ===========  =================
 
 Layout parasitics can only slow an edge, so a rise 7% to 12% faster than the
@@ -218,7 +499,7 @@ its grid).
 Hand check of the inverter's fall
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We check the fall delay of the parasitic-free inverter at 10 fF, 75.33 ps in
+We check the fall delay of the parasitic-free inverter at 10 fF, 75.34 ps in
 the table, from the nfet's current and the load. Above threshold, a
 velocity-saturated device's current grows about linearly with VGS, and the two
 drive points of the run give I = 303 uA/V x (VGS - 0.82 V).
@@ -231,13 +512,13 @@ per ps until the ramp ends. After a time t from its start it has drawn
 before the ramp ends. That is 76.2 + 74.2 = 150.4 ps after the ramp started, and
 150.4 - 83.3 = 67.0 ps after A crossed 50%.
 
-The estimate is 11% short of the deck's 75.33 ps. It leaves out the pfet, which
+The estimate is 11% short of the deck's 75.34 ps. It leaves out the pfet, which
 conducts until A is within its threshold of VDD and takes part of the current,
 and the gate to drain capacitance of both devices, through which the rising A
 first pushes Y up. Both make the real fall slower. A swapped edge would show,
 because the rise takes 130.10 ps, and so would a factor of 2 in the load or in
 the current, for which the same estimate gives 98.9 ps. At 2 fF the estimate
-gives 26.0 ps against 35.45 ps, 27% short. The coupling through the gate to
+gives 26.0 ps against 35.46 ps, 27% short. The coupling through the gate to
 drain capacitance weighs more against a small load, which fits the larger
 shortfall.
 
@@ -269,8 +550,8 @@ Characterisation document). The kit's are from its own characterisation of
 its own cells, which we did not run and whose models and netlists we do not
 know. The deck above shows that it does not match the kit's netlist under our
 models. Both use 50% delays and 20% to 80% slews. The delay and slew rows below
-are therefore kept for reference only, and our conclusions on timing are those
-of the deck.
+are therefore kept for reference only, and our conclusions on timing and energy
+are those of the deck.
 
 The energy tables follow different conventions, which is why the tables show
 rise plus fall. Our rise and fall energies leave out C VDD\ :sup:`2` of the
@@ -438,8 +719,8 @@ energy of each edge, about 29 fJ for a rise and a fall of D and 25 fJ for GATE,
 and it hardly moves with the load. The kit's rise plus fall for D to Q is not
 flat in the load as its inverter's is. In the first row (0.01 ns) of its D to
 Q tables it goes from -1.28 fJ at 0.5 fF to 32.46 fJ at 8.98 fF and 63.27 fJ at
-161 fF. A fair figure needs the supply charge of both netlists in the same
-deck, which the timing deck does not yet measure.
+161 fF. The deck above measures the supply charge of both netlists, and its
+figures are compared in the section Latch under Timing and energy in one deck.
 
 The constraints differ most. Our setup is 96 ps for D rising and 198 ps for D
 falling, against the kit's 204 ps and 39 ps. Our hold is -22 and -65 ps,

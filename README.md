@@ -30,7 +30,7 @@ health: NOT healthy, failed: unit tests, tile timing (SIGNOFF OPEN)
 
 The last line is the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. A failed step that the later ones need (the C++ build, cells and views, the tile, characterisation) stops the run, which still ends with both lines and names the step where it stopped. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
 
-`make kit-deck`, which `make` runs after the Liberty, simulates our inverter and latch and the kit's `sky130_fd_sc_hd__inv_1` and `dlxbp_1` in one ngspice deck with the same models, slews and loads, and prints the table that `doc/kit_comparison.rst` draws its conclusions from.
+`make kit-deck`, which `make` runs after the Liberty, simulates our inverter, latch and domino MUX4 and the kit's `sky130_fd_sc_hd__inv_1`, `dlxbp_1` and `mux4_1` in one ngspice deck with the same models, slews and loads, and prints the delays and the supply and input energies that `doc/kit_comparison.rst` draws its conclusions from.
 
 `omber-gen`, `omber-char` and `omber-specify` print their usage and defaults with `--help`. Bad input gets a one-line message and exit status 1, and a bad command line status 2. `omber-gen` exits 3 when it has written every view of a cell but left nets open. It names them on standard error, and the build lets that status through, because `scripts/check_opens.py` and signoff judge the open nets against `signoff/pending`. Cell, family, corner and library names that become file names may hold only letters, digits and underscores.
 
