@@ -3,8 +3,8 @@ Cells
 
 Every cell is drawn by ``omber-gen`` from its family netlist in ``cells/`` at a
 given drive, and is named ``omber12t__FAMILY_DRIVE``. The table lists the cells
-of the first release. The inverter and the configuration latch are drawn so
-far. The others are on ``signoff/pending`` until they pass.
+of the first release. The inverter, the configuration latch and the domino
+MUX4 are drawn so far. The others are on ``signoff/pending`` until they pass.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ far. The others are on ``signoff/pending`` until they pass.
    * - ``omber12t__dmux4_1``
      - Y = CLK & D[{S1,S0}]
      - standard dual-Vt domino
-     - not drawn yet
+     - drawn, 15 sites
    * - ``omber12t__dlut4_1``
      - Y = CLK & M[{D,C,B,A}]
      - standard dual-Vt domino
@@ -65,6 +65,61 @@ boundaries. A break costs 0.92 um in our template, which gives 13 sites
 difftap.3 allows, two breaks would need 4.78 um, more than the 4.60 um of ten
 sites, so the goal stays open on ``signoff/pending`` until the p row can hold a
 second diffusion strip or a latch with fewer devices is chosen.
+
+Domino MUX4
+-----------
+
+``omber12t__dmux4_1`` is the routing mux of the fabric, a footerless dual-Vt
+domino stage. While CLK is low the ``pfet_01v8_hvt`` precharge (0.84 um, drawn
+as two fingers) pulls the dynamic node DYN high and Y is low. When CLK rises,
+the selected data input may rise and discharge DYN through three
+``nfet_01v8_lvt`` devices in series (0.65 um each): S1_N or S1 next to DYN, then
+S0_N or S0, then D0 to D3 with their sources on VGND. The static selects sit
+nearest DYN, so the internal nodes of the selected path precharge with it and
+a data input that rises on an unselected leg never reaches DYN. The output
+inverter (``pfet_01v8`` 1.26 um up, ``nfet_01v8`` 0.42 um down) drives Y, and a
+0.42 um ``pfet_01v8_hvt`` keeper with its gate on Y holds DYN high through a
+long evaluation.
+
+The selects come as complementary pairs from the Q and Q_N of two
+configuration latches, which saves two inverters. The cell has no clocked
+foot, so every D input must be low while CLK is low, rise at most once while
+CLK is high, and fall with or after the CLK fall. A D that is high during
+precharge fights the precharge device through the selected stack. In the tile
+every D pin comes from a non-inverted domino output or from a tile input
+declared low while CLK is low, which ``scripts/check_connectivity.py`` checks.
+Since the cell precharges only once its D has fallen, the precharge ripples
+through a chain of dmux4 cells one stage at a time, and CLK must stay low long
+enough for the whole chain (the ``chain`` bench). A loop made of dmux4 cells
+alone never precharges, so the connectivity check rejects one, and CLK is held
+high until the configuration is written (see the tile).
+
+The 14 devices are placed in 15 sites (28.15 um², the goal is 28.16 um²), the
+lower bound of the select tree: H0, H1, VGND and Y are of odd degree in the n
+row, so its 11 gates need two diffusion chains and a break. The precharge and
+the keeper each share a column with an lvt gate of another net, with the poly
+cut in the row channel, which the 0.74 um between the rows allows (lvtn.9).
+
+signoff is told ``precharge = "!CLK"``, the ``legal`` rule of complementary
+selects and D low while CLK is low, and the cell's own vectors in
+``signoff/omber12t.toml``, which change the selects only while CLK is low and
+let the cell precharge with its high D falling at the CLK edge. The Liberty
+figures at tt from ``make lib`` at 290a908 are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - CLK to Y rise and fall, 0.12 ns slew, 6 fF (middle of the table)
+     - 173.3 ps and 236.8 ps
+   * - Setup of D falling before CLK rises
+     - 102 to 104 ps
+   * - Minimum CLK low pulse
+     - 173 ps
+   * - Pin capacitance of CLK, D0, S0 and S1
+     - 1.90, 1.20, 1.98 and 1.21 fF
 
 Verilog models
 --------------

@@ -7,7 +7,8 @@ before any design work. The plan was changed for every one of them. Rows 12 to
 in which one more reviewer read the changed plan and worked its cases in ngspice
 on the kit's models with dmux4 sizes of its own (precharge 0.84/0.15 hvt, stack
 0.84/0.15 lvt, 4 fF on Y). Those figures rest on the reviewer's sizes, so they are
-run again on our own extracted cells as each cell arrives.
+run again on our own extracted cells as each cell arrives. Rows 21 to 26 come
+from a third round, on the plan that splits the LUT read path into three cells.
 
 The last column names the test or run in this repository that covers each row.
 At present the tree holds the template, the generator, ``omber12t__inv_1``,
@@ -267,3 +268,68 @@ exists until it arrives.
        same pair on every data input.
      - Comes with ``dlut4dr``, ``drsrc`` and the two-tile connectivity check,
        with two planted netlists that it must reject.
+   * - 21
+     - Under a ``legal`` rule that forbids a line high while CLK is low, signoff
+       moves one input at a time and never raises a P and a Q line together,
+       so Y of ``dlut4`` never rises and logic fails. On the dmux4 the same
+       rule never lets the cell precharge, so the falling D arc of row 19 is
+       never simulated.
+     - high
+     - ``dmux4``, ``dlut4`` and ``dlut4lector`` give their own vectors: for
+       the dmux4 every select with its D at 0 and at 1, the other D inputs
+       high while the selected one is low, and the D falling together with
+       CLK. The ``setup_hold`` bench stands in for their constraints.
+     - signoff logic (25 of 25 items, run on the configured vectors) and arcs
+       on ``omber12t__dmux4_1``, with the vectors in ``signoff/omber12t.toml``.
+       The dlut4 vectors come with ``omber12t__dlut4_1`` and
+       ``omber12t__dlut4lector_1``.
+   * - 22
+     - CLIH at the ``dlut4`` pins holds every line high while CLK is low, a
+       fight of 372 uA with Y wrong. It would go into Liberty as leakage, and
+       signoff never simulates an illegal state.
+     - high
+     - Liberty leakage states are legal at each cell's pins. The paper's four
+       states are set only in the ``sleep`` bench, at the read path's ports.
+     - The dmux4's six states in ``char/omber12t__dmux4_1.char`` (CLK low with
+       every D low, and CLK high with the selected D at 0 and at 1, for
+       selects 0 and 3), judged by signoff arcs (leakage within a factor of
+       1.35). The dlut4 states come with ``omber12t__dlut4_1``, and the sleep
+       states with the sleep bench.
+   * - 23
+     - The address setup and hold published on ``dpdec2`` are checked by
+       nothing. The predecoder's lines always end right, and the wrong read
+       shows only in ``dlut4``, from 250 ps after CLK with 1 fF lines and from
+       400 ps with 10 fF.
+     - medium
+     - Setup and hold are measured on the assembled read path with the
+       lightest tile line load and published on ``dpdec2``.
+     - Comes with ``omber12t__dpdec2_1`` and ``omber12t__dlut4_1``: the
+       ``setup_hold`` bench on the read path.
+   * - 24
+     - P1 and P2 exchanged between the predecoder and the ``dlut4``, or the two
+       groups exchanged, pass signoff logic, the routed LVS and the old
+       connectivity rule, while most truth tables read wrong.
+     - medium
+     - The connectivity check traces P(i) to output i of the A, B predecoder
+       and Q(j) to output j of the C, D predecoder.
+     - Comes with ``omber12t__dpdec2_1`` and ``omber12t__dlut4_1``: two
+       planted tile netlists that ``scripts/check_connectivity.py`` must
+       reject.
+   * - 25
+     - The first re-derived goals (dlut4 43 sites, dpdec2 20) equalled the
+       lower bounds of placement, below the routed widths, so the goals check
+       could never pass.
+     - medium
+     - Goals from routed widths with an allowance: dlut4 44 sites, dlut4lector
+       47 and dpdec2 22. The read path's ratio to five ``mux4_1`` is reported
+       with the read bench.
+     - Comes with ``omber12t__dpdec2_1``, ``omber12t__dlut4_1`` and
+       ``omber12t__dlut4lector_1``: signoff goals, and the read bench's
+       comparison with the kit.
+   * - 26
+     - The dmux4 area goal of 14 sites lies below the cell's lower bound of 15
+       sites, so the goals check could never pass.
+     - medium
+     - Goal at the lower bound, 28.16 um² (15 sites).
+     - signoff goals on ``omber12t__dmux4_1``, drawn in 15 sites (28.152 um²)
+       since the generator folds the precharge and splits its column.
