@@ -96,7 +96,7 @@ A drive of an existing cell is drawn from the family's netlist, which sizes its 
 
 1. Add `inv_2` to `CELLS` in the Makefile and `omber12t__inv_2` to the cell list under `[library]` in `signoff/omber12t.toml`.
 2. Write the characteriser's description `char/omber12t__inv_2.char` (for a drive of the inverter, that of `inv_1` with the name changed) and the function `verilog/models/omber12t__inv_2.v`.
-3. Use the cell in `tile/omber12t_tile.v`. signoff's `routed` check fails on a library cell that the tile does not use (`uses/omber12t__inv_2: omber12t_tile has no instance of it`). The tile's rows are abutted cells of equal width, so a wider cell goes into every row (`pnr: 56 cells do not fill 4 rows of whole sites` otherwise). The second word-line inverter of each row will do.
+3. Use the cell in `tile/omber12t_tile.v`. signoff's `routed` check fails on a library cell that the tile does not use (`uses/omber12t__inv_2: omber12t_tile has no instance of it`). The tile's rows are abutted cells of equal width, so a wider cell goes into every row (`pnr: 60 cells do not fill 4 rows of whole sites` otherwise). The second word-line inverter of each row will do.
 4. `make library` draws the cell and writes its GDS and LEF, and `make lef-update` copies the LEF to `lef/`.
 5. `make lib` extracts and characterises every cell, reading the area from the LEF, and `make lib-update` copies the Liberty to `lib/`.
 6. `make verilog-update` writes the Verilog models from the committed Liberty, so it comes after `make lib-update`.
