@@ -1,0 +1,54 @@
+* keeper bench: omber12t__dmux4_1 dynamic node held for 10 us with every leg off
+
+* The default gmin of 1e-12 S leaks about as much as an off device at -40 C, so it is
+* lowered to keep the figure down to the devices.
+.option gmin=1e-15
+
+Vpwr vpwr 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+
+* Precharge until 2 ns, then evaluate for 10 us. The unselected D inputs rise 100 ps
+* after CLK, as domino outputs on the same clock would, and discharge every node below
+* the off legs.
+Vclk clk 0 pwl(0 0 2n 0 2.05n {vdd})
+Vdata data 0 pwl(0 0 2.15n 0 2.2n {vdd})
+
+* one cell for each select, its own D low and the other three high
+Xsel0 clk low data data data low high low high y0 vpwr 0 omber12t__dmux4_1
+Xsel1 clk data low data data high low low high y1 vpwr 0 omber12t__dmux4_1
+Xsel2 clk data data low data low high high low y2 vpwr 0 omber12t__dmux4_1
+Xsel3 clk data data data low high low high low y3 vpwr 0 omber12t__dmux4_1
+Cy0 y0 0 5f
+Cy1 y1 0 5f
+Cy2 y2 0 5f
+Cy3 y3 0 5f
+
+.control
+set num_threads=1
+tran 1n 10.002u 0 20n
+let supply = vecmax(v(vpwr))
+
+* Droop of DYN below the supply and rise of Y, over the 10 us after CLK rises. Samples
+* before CLK rises are lifted out of reach of the minimum.
+let before = time lt 2n
+let droop_pct = 0
+let y_peak_pct = 0
+foreach select 0 1 2 3
+  let dyn_least = vecmin(v(xsel{$select}.dyn) + 10 * before)
+  let y_most = vecmax(v(y{$select}) * (1 - before))
+  let droop_here = 100 * (supply - dyn_least) / supply
+  let y_here = 100 * y_most / supply
+  echo "select $select: DYN down to $&dyn_least V, droop $&droop_here %, Y up to $&y_most V"
+  if droop_here gt droop_pct
+    let droop_pct = droop_here
+  end
+  if y_here gt y_peak_pct
+    let y_peak_pct = y_here
+  end
+end
+echo "dmux4_droop_pct = $&droop_pct"
+echo "dmux4_y_peak_pct = $&y_peak_pct"
+.endc
+
+.end
