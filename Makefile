@@ -43,7 +43,8 @@ TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 include tests/generator.mk
 
-.PHONY: all tools library views verilog lib lib-update kit-deck unit-tests test bench lef-update verilog-update check-figures clean
+.PHONY: all tools library views verilog lib lib-update kit-deck unit-tests test bench lef-update verilog-update check-figures \
+	check-keeper clean
 all: tools library verilog tile lib kit-deck
 
 # tools
@@ -113,6 +114,10 @@ test:
 # second simulations of the Liberty figures, on the netlists from signoff extract
 check-figures:
 	python3 scripts/check_figures.py --pending signoff/pending
+
+# the keeper bench of dmux4 against leakage times time over capacitance, at sf, 125 C, 1.95 V
+check-keeper:
+	python3 scripts/check_keeper.py
 
 # The bench runs on one core: every omber-gen run is pinned to CPU 0 with taskset where
 # taskset exists. The number of runs follows the devices of the netlist times the drive,

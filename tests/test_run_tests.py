@@ -10,14 +10,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "run_tests.sh"
-CHECKS = 8
+CHECKS = 9
 
 # Each stub fails when its step's key is in $FAIL. make's unit-tests target
 # prints a ctest count of 5 tests, with one failed when it fails.
 MAKE = """#!/usr/bin/env bash
 for word in "$@"; do
     case $word in
-        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|kit-deck|tile-sta) target=$word ;;
+        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|check-keeper|kit-deck|tile-sta) target=$word ;;
     esac
 done
 echo "make $target"
@@ -94,12 +94,13 @@ class RunTests(unittest.TestCase):
         self.assertEqual(tests, f"tests: {4 + CHECKS - 1} passed, 2 failed")
 
     def test_every_kind_of_failure_named(self):
-        result, health, tests = self.run_script("verilog", "check-figures", "generator_table", "check_opens",
-                                                "check_corners", "sta-cases", "signoff")
+        result, health, tests = self.run_script("verilog", "check-figures", "check-keeper", "generator_table",
+                                                "check_opens", "check_corners", "sta-cases", "signoff")
         self.assertEqual(result.returncode, 1)
         self.assertEqual(health, "health: NOT healthy, failed: generator table, Verilog views, second simulations, "
-                                 "router opens, signoff run, corner naming, tile timing cases (SIGNOFF FAIL)")
-        self.assertEqual(tests, f"tests: {5 + CHECKS - 4} passed, 4 failed")
+                                 "keeper hand calculation, router opens, signoff run, corner naming, "
+                                 "tile timing cases (SIGNOFF FAIL)")
+        self.assertEqual(tests, f"tests: {5 + CHECKS - 5} passed, 5 failed")
 
     def test_stop_at_the_tile(self):
         result, health, tests = self.run_script("tile")
