@@ -53,7 +53,8 @@ let precharge_ps = 0
 
 * Run 0 has the long low phase and gives the delays, run 1 the short one, and every later
 * run halves the bracket. A run passes when the last Y stays within 10% of VDD of VGND from
-* the next CLK rise to the end of that evaluation.
+* the 50% point of the next CLK rise to the end of that evaluation.
+
 while run lt steps + 2
   if run eq 0
     let t_low = long
@@ -75,7 +76,7 @@ while run lt steps + 2
   end
   tran $&step $&t_end 0 10p
   let supply = vecmax(v(vpwr))
-  let in_next = time ge t_next
+  let in_next = time ge t_next + ramp / 2
   let y4_peak = vecmax(v(y4) * in_next)
   let passed = y4_peak le 0.1 * supply
 

@@ -47,8 +47,14 @@ foreach select 0 1 2 3
     let y_peak_pct = y_here
   end
 end
-echo "dmux4_droop_pct = $&droop_pct"
-echo "dmux4_y_peak_pct = $&y_peak_pct"
+
+* a run that stops short of 10 us prints no figure
+if time[length(time) - 1] ge 10.002u - 1p
+  echo "dmux4_droop_pct = $&droop_pct"
+  echo "dmux4_y_peak_pct = $&y_peak_pct"
+else
+  echo "the run ends before 10 us of evaluation"
+end
 .endc
 
 .end

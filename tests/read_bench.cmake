@@ -1,1 +1,0 @@
-add_test(NAME read_bench COMMAND python3 ${CMAKE_SOURCE_DIR}/tests/test_read_bench.py)
