@@ -26,30 +26,49 @@ Cy3 y3 0 5f
 
 .control
 set num_threads=1
-tran 1n 10.002u 0 20n
-let supply = vecmax(v(vpwr))
 
-* Droop of DYN below the supply and rise of Y, over the 10 us after CLK rises. Samples
-* before CLK rises are lifted out of reach of the minimum.
-let before = time lt 2n
+* The D edges move DYN by microvolts, below what the long run's steps resolve, so the first
+* 5 ns of evaluation run apart with 5 ps steps and the long run is read from 7 ns on.
+* Vectors made before the first analysis live in the const plot and survive both runs.
 let droop_pct = 0
 let y_peak_pct = 0
-foreach select 0 1 2 3
-  let dyn_least = vecmin(v(xsel{$select}.dyn) + 10 * before)
-  let y_most = vecmax(v(y{$select}) * (1 - before))
-  let droop_here = 100 * (supply - dyn_least) / supply
-  let y_here = 100 * y_most / supply
-  echo "select $select: DYN down to $&dyn_least V, droop $&droop_here %, Y up to $&y_most V"
-  if droop_here gt droop_pct
-    let droop_pct = droop_here
+let dyn_least = 0
+let y_most = 0
+let droop_here = 0
+let y_here = 0
+let window_start = 2n
+let window_end = 7n
+let covered = 0
+foreach run 1 2
+  if $run eq 1
+    tran 1p 7n 0 5p
+  else
+    tran 1n 10.002u 0 20n
+    let covered = time[length(time) - 1]
   end
-  if y_here gt y_peak_pct
-    let y_peak_pct = y_here
+  let supply = vecmax(v(vpwr))
+  let in_window = (time ge window_start) * (time le window_end)
+
+  * droop of DYN below the supply and rise of Y, for each select
+  foreach select 0 1 2 3
+    let dyn_least = vecmin(v(xsel{$select}.dyn) + 10 * (1 - in_window))
+    let y_most = vecmax(v(y{$select}) * in_window)
+    let droop_here = 100 * (supply - dyn_least) / supply
+    let y_here = 100 * y_most / supply
+    echo "run $run, select $select: DYN down to $&dyn_least V, droop $&droop_here %, Y up to $&y_most V"
+    if droop_here gt droop_pct
+      let droop_pct = droop_here
+    end
+    if y_here gt y_peak_pct
+      let y_peak_pct = y_here
+    end
   end
+  let window_start = 7n
+  let window_end = 10.002u
 end
 
 * a run that stops short of 10 us prints no figure
-if time[length(time) - 1] ge 10.002u - 1p
+if covered ge 10.002u - 1p
   echo "dmux4_droop_pct = $&droop_pct"
   echo "dmux4_y_peak_pct = $&y_peak_pct"
 else

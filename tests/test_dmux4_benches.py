@@ -95,6 +95,13 @@ class Keeper(Bench):
         found, _ = self.figures(cells)
         self.assertAlmostEqual(found["dmux4_droop_pct"], 4, places=6)
 
+    def test_droop_after_the_edges_counted(self):
+        # a dip of 0.5 ns, which only the first run's 5 ps steps see
+        cells = self.edited(self.droops(0.01, 0.02, 0.03, 0.04), "* v(high, VGND))",
+                            "* v(high, VGND) - 0.3 * (time > 2.5n) * (time < 3n))")
+        found, _ = self.figures(cells)
+        self.assertAlmostEqual(found["dmux4_droop_pct"], 34, places=6)
+
     def test_droop_at_the_end_counted(self):
         cells = self.edited(self.droops(0.01, 0.02, 0.03, 0.04), "* v(high, VGND))",
                             "* v(high, VGND) - 0.2 * (time > 10u))")
@@ -102,7 +109,7 @@ class Keeper(Bench):
         self.assertAlmostEqual(found["dmux4_droop_pct"], 24, places=6)
 
     def test_short_run_prints_no_figure(self):
-        bench = self.edited(self.text, "\ntran 1n 10.002u 0 20n\n", "\ntran 1n 9u 0 20n\n")
+        bench = self.edited(self.text, "\n    tran 1n 10.002u 0 20n\n", "\n    tran 1n 9u 0 20n\n")
         found, output = self.figures(DROOP, bench=bench)
         self.assertEqual(found, {})
         self.assertIn("the run ends before 10 us of evaluation", output)
