@@ -121,8 +121,13 @@ until it arrives.
      - The ``corners`` bench prints nfet and pfet drive at every corner and at
        -40, 25, 100 and 125 C, and ``scripts/check_corners.py``, run by
        ``make test`` after signoff, fails unless the n to p drive ratio is
-       highest at sf and lowest at fs at every temperature. The keeper and
-       charge-sharing rows come with ``omber12t__dmux4_1`` and the LUT cells.
+       highest at sf and lowest at fs at every temperature. The ``keeper``
+       bench holds ``omber12t__dmux4_1`` with each select's own D low and the
+       other three high, at every corner at 1.60 and 1.95 V and -40 and 125 C
+       (row keeper_dmux4), and ``make check-keeper``, run by ``make test``,
+       compares it at sf, 125 C, 1.95 V with the leakage times the time over
+       the capacitance of the dynamic node. The LUT cells' keeper and
+       charge-sharing rows come with those cells.
    * - 9
      - Nothing precharges G0 to G3, the dlut4 nodes shared above Q0 to Q3. When
        three unselected legs connect about 7 fF of low node to the 6 fF
@@ -219,8 +224,11 @@ until it arrives.
      - high
      - A ``chain`` bench runs at every corner, and the fabric's CLK low phase is
        taken from its worst figure (sf, -40 C, 1.60 V).
-     - Comes with ``omber12t__dmux4_1``: the chain bench's spec row, and
-       OpenSTA's arrival through the chain compared with the bench at tt.
+     - The ``chain`` bench at every corner, at -40, 25 and 125 C and 1.60 and
+       1.95 V, with the row chain_dmux4_clk_low at most 1250 ps. On our
+       extracted cell the worst point is ss, -40 C, 1.60 V, not sf ("dmux4
+       benches", section "Chain"). OpenSTA's arrival through the chain
+       compared with the bench at tt comes with the dmux4 Liberty.
    * - 18
      - Two dmux4 in a loop power up with both dynamic nodes low and both Y
        high. With CLK low the precharge pfet loses to the stack at every corner
@@ -230,9 +238,11 @@ until it arrives.
      - ``dlut4dr`` has clocked predecoders and so a foot. Every configured loop
        must pass through a footed cell (``dlut4``, ``dlut4dr`` or ``drsrc``),
        and CLK is held high from power-up until configuration ends.
-     - Comes with ``omber12t__dmux4_1`` and the connectivity check (a planted
-       loop of dmux4 cells alone), and a start-up bench of the loop with CLK
-       held high and then released.
+     - The ``startup`` bench (row startup_dmux4) holds a closed loop of two
+       ``omber12t__dmux4_1`` with CLK high from power-up, breaks it by a select
+       write and releases CLK, at every corner. It also prints the two starts
+       that the rule forbids. The connectivity check with a planted loop of
+       dmux4 cells alone comes with that check.
    * - 19
      - signoff never reaches the falling D arc of the dmux4, because the
        ``legal`` rule forbids D high while CLK is low, and it simulates no

@@ -13,7 +13,7 @@ make gentest  # generator test cells at drives 1, 2 and 4 (the large ones at 1),
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make check-keeper` compares the keeper bench of `omber12t__dmux4_1` with its leakage times time over the capacitance of its dynamic node, at sf, 125 C and 1.95 V, as "dmux4 benches", section "Keeper", describes. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin.
 
 The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` at commit 8ef0c87 printed:
 
@@ -21,7 +21,7 @@ The bit lines reach the configuration latches while they are transparent, so eve
 sta: 36 of 36 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.627 ns
 ```
 
-`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the keeper hand calculation, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
 ```
 health: healthy, every step and check passed (SIGNOFF OPEN)
@@ -114,8 +114,8 @@ A drive of an existing cell is drawn from the family's netlist, which sizes its 
 | `lef/` | cell and site LEF |
 | `lib/` | Liberty at tt, written by `omber-char` |
 | `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
-| `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`) |
-| `scripts/` | Magic Tcl, the test driver, and the project checks: router opens, second simulations, corner naming |
+| `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`, `keeper`, `chain`, `startup`) |
+| `scripts/` | Magic Tcl, the test driver, and the project checks: router opens, second simulations, keeper hand calculation, corner naming |
 | `tile/` | the fabric tile netlist, its place-and-route and timing scripts and its constraints |
 | `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`), of `omber-char` (`cases/char/`) and of the tile's timing (`cases/sta/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
 | `doc/` | template, design review and other notes |
