@@ -1,7 +1,7 @@
 * keeper bench: omber12t__dmux4_1 dynamic node held for 10 us with every leg off
 
-* The default gmin of 1e-12 S leaks about as much as an off device at -40 C, so it is
-* lowered to keep the figure down to the devices.
+* The default gmin of 1e-12 S would draw far more out of DYN at -40 C than the off devices
+* leak, so it is lowered.
 .option gmin=1e-15
 
 Vpwr vpwr 0 {vdd}
