@@ -62,7 +62,7 @@ class Connectivity(unittest.TestCase):
     # Netlists that pass
 
     def test_tile_passes(self):
-        self.assert_pass(run(TILE), "omber12t_tile passes: 56 instances, 2 footerless domino cells, "
+        self.assert_pass(run(TILE), "omber12t_tile passes: 60 instances, 2 footerless domino cells, "
                                     "8 domino data pins, 8 declared inputs")
 
     def test_tile_declaration_beside_the_netlist(self):
