@@ -23,7 +23,7 @@ LONGEST = 1.8e-9
 # gate voltages of the nfet drive points, the higher first
 DRIVE_GATES = (1.8, 1.0)
 NGSPICE_TIMEOUT = 120
-# An input edge couples charge back into VPWR (1.9 fC as CLK rises on our dmux4), and a cell's own
+# An input edge couples charge back into VPWR (2.6 fC as CLK rises on our dmux4), and a cell's own
 # nodes draw charge beyond its load (16 fC at most in the latch). A window past either limit points
 # to a fight or a broken run. A rising input pin takes its capacitance times VDD, also below INTERNAL.
 RETURNED = 5e-15
