@@ -11,10 +11,10 @@ kit's static ``sky130_fd_sc_hd__mux4_1``. The LUT read path against five
 Delays, transitions and energies are compared in one ngspice deck that
 simulates our netlists and the kit's with the same models, inputs and loads.
 The inverter and the latch are also compared from the two Liberty files, for
-area, pin capacitance, energy, leakage and the latch's constraints. Those files
-were made by different methods, and the deck shows that the kit's Liberty does
-not match its own netlist under our models, so the Liberty figures are a guide
-and not a measurement.
+area, pin capacitance, energy, leakage and the latch's constraints, and the
+MUX4 cells for area and leakage. Those files were made by different methods,
+and the deck shows that the kit's Liberty does not match its own netlist under
+our models, so the Liberty figures are a guide and not a measurement.
 
 Timing and energy in one deck
 -----------------------------
@@ -50,8 +50,8 @@ and VNB to VGND. The deck includes the kit's ``libs.tech/combined`` models at
 tt through ``tests/figures/models_tt.spice``, the include list of
 ``omber-char``, and runs at 25 C with gear integration, ``reltol=1e-4`` and a
 5 ps step limit. A copy of the deck with a 1 ps limit, run at commit
-``6bbfa13``, moved no delay by more than 0.04 ps and no energy by more than
-0.01 fJ.
+``cef3845`` on the netlists of the run below, moved no delay by more than
+0.04 ps and no energy by more than 0.01 fJ.
 
 Every input is a straight ramp from rail to rail in 0.1 ns / 0.6 = 167 ps, which
 is 0.1 ns from 20% to 80%. The inverter and the latch are simulated at 2 fF and
@@ -159,11 +159,11 @@ Before every edge and at the end, each output must lie within 10% of VDD of
 the rail it should be at, so a latch that follows D while GATE is low, a domino
 node that does not hold, or a netlist with its outputs exchanged stops the run.
 Every delay must lie between 0 and 1.8 ns. A window may give back at most 5 fC
-to the supply (the CLK rise of our ``dmux4_1`` gives back 1.9 fC through the
-gate of the precharge device), must draw charge when an output rises in it, and
-may draw at most 50 fC beyond C VDD of the loads that rise in it. The charge
-into an input must lie between 0 and 50 fC. Beyond those limits lies a fight
-between devices or a broken run. The driver also stops with a message on a
+to the supply (a CLK rise of our ``dmux4_1`` gives back up to 2.6 fC through the
+precharge pfets and the wiring of CLK), must draw charge when an output rises in
+it, and may draw at most 50 fC beyond C VDD of the loads that rise in it. The
+charge into an input must lie between 0 and 50 fC. Beyond those limits lies a
+fight between devices or a broken run. The driver also stops with a message on a
 missing netlist or ``.subckt``, a port that is neither a pin of the cell nor VPB
 or VNB, ngspice missing or exiting non-zero, an error line from ngspice, a
 failed ``meas`` (which prints an empty value) and a figure or charge that is
@@ -174,35 +174,36 @@ small netlists, and runs in ctest as ``kit_deck``.
 Results
 ~~~~~~~
 
-These tables were printed at commit ``6bbfa13`` by the command of
-``make kit-deck``, after ``make tools library NUM_CORES=2`` and
-``signoff extract signoff/omber12t.toml`` had built and extracted the layouts
-there:
+These tables were printed at commit ``cef3845``, where ``omber12t__dmux4_1``
+is drawn in 15 sites, by ``make kit-deck NUM_CORES=2`` after
+``make tools library NUM_CORES=2`` and ``signoff extract signoff/omber12t.toml``
+had built and extracted the layouts. The target builds the Liberty first and
+then runs:
 
 .. code-block:: sh
 
    PDK_ROOT=/opt/pdk python3 scripts/kit_deck.py --extracted build/extracted \
        --schematic build/schematic --work build/kit_deck
 
-``make kit-deck`` itself does not run at that commit, because it first builds
-the Liberty, and ``omber-char`` has no description of ``omber12t__dmux4_1`` yet.
-The step took 15.0 to 15.3 s in three runs on this machine. The deck of the
-inverter and the latch alone, at commit ``692440a``, took 4.6, 7.1 and 4.2 s in
-three runs made between them. ngspice's ``rusage`` report of the same deck
-gives about 2 s for loading the models and netlists and 11 s for the transient.
+The step printed 17.7 s in that run, and the same command took 13.8 and
+13.4 s in two more runs, which printed the same tables. The deck of the
+inverter and the latch alone, at commit ``692440a``, took 4.6, 7.1 and 4.2 s.
+ngspice's ``rusage`` report of the full deck at ``cef3845`` gives 2.2 s for
+loading the models and netlists and 11.5 s for the operating point and the
+transient.
 
 ``omber12t__inv_1`` against ``sky130_fd_sc_hd__inv_1``:
 
 ===================================================  ====  ==============  ==============  ===========  ===============  ===============
 Figure                                               Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
 ===================================================  ====  ==============  ==============  ===========  ===============  ===============
-inv_1 A to Y cell_rise, 0.1 ns, 2 fF                 ps             77.85           67.95        67.95             1.15             1.00
+inv_1 A to Y cell_rise, 0.1 ns, 2 fF                 ps             77.85           67.94        67.94             1.15             1.00
 inv_1 A to Y cell_rise, 0.1 ns, 10 fF                ps            138.10          130.10       130.10             1.06             1.00
 inv_1 A to Y cell_fall, 0.1 ns, 2 fF                 ps             42.95           35.46        35.46             1.21             1.00
 inv_1 A to Y cell_fall, 0.1 ns, 10 fF                ps             79.26           75.34        75.34             1.05             1.00
-inv_1 A to Y rise_transition, 0.1 ns, 2 fF           ps             45.14           38.44        38.44             1.17             1.00
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF           ps             45.13           38.45        38.45             1.17             1.00
 inv_1 A to Y rise_transition, 0.1 ns, 10 fF          ps            121.16          111.07       111.07             1.09             1.00
-inv_1 A to Y fall_transition, 0.1 ns, 2 fF           ps             30.55           26.43        26.43             1.16             1.00
+inv_1 A to Y fall_transition, 0.1 ns, 2 fF           ps             30.54           26.43        26.43             1.16             1.00
 inv_1 A to Y fall_transition, 0.1 ns, 10 fF          ps             56.26           53.25        53.25             1.06             1.00
 inv_1 supply energy, A rise (Y fall), 0.1 ns, 2 fF   fJ             -1.07           -2.11        -2.11                -                -
 inv_1 supply energy, A rise (Y fall), 0.1 ns, 10 fF  fJ             -0.69           -1.69        -1.69                -                -
@@ -219,30 +220,30 @@ Figure                                                                        Un
 ============================================================================  ====  ==============  ==============  ===========  ===============  ===============
 latch D to Q cell_rise, 0.1 ns, 2 fF                                          ps            218.16          146.23       256.90             0.85             0.57
 latch D to Q cell_rise, 0.1 ns, 10 fF                                         ps            312.59          241.06       318.66             0.98             0.76
-latch D to Q cell_fall, 0.1 ns, 2 fF                                          ps            215.75          139.65       200.53             1.08             0.70
+latch D to Q cell_fall, 0.1 ns, 2 fF                                          ps            215.75          139.66       200.53             1.08             0.70
 latch D to Q cell_fall, 0.1 ns, 10 fF                                         ps            269.56          186.62       234.88             1.15             0.79
-latch D to Q_N cell_rise, 0.1 ns, 2 fF                                        ps            128.36          103.22       241.24             0.53             0.43
+latch D to Q_N cell_rise, 0.1 ns, 2 fF                                        ps            128.36          103.23       241.24             0.53             0.43
 latch D to Q_N cell_rise, 0.1 ns, 10 fF                                       ps            227.89          201.89       301.08             0.76             0.67
 latch D to Q_N cell_fall, 0.1 ns, 2 fF                                        ps            121.10           97.47       291.00             0.42             0.33
 latch D to Q_N cell_fall, 0.1 ns, 10 fF                                       ps            182.12          154.30       321.45             0.57             0.48
 latch GATE to Q cell_rise, 0.1 ns, 2 fF                                       ps            259.52          164.21       236.42             1.10             0.69
-latch GATE to Q cell_rise, 0.1 ns, 10 fF                                      ps            353.99          259.18       298.23             1.19             0.87
+latch GATE to Q cell_rise, 0.1 ns, 10 fF                                      ps            353.99          259.17       298.23             1.19             0.87
 latch GATE to Q cell_fall, 0.1 ns, 2 fF                                       ps            225.01          141.98       196.97             1.14             0.72
 latch GATE to Q cell_fall, 0.1 ns, 10 fF                                      ps            278.44          188.68       231.44             1.20             0.82
 latch GATE to Q_N cell_rise, 0.1 ns, 2 fF                                     ps            136.38          105.15       237.77             0.57             0.44
 latch GATE to Q_N cell_rise, 0.1 ns, 10 fF                                    ps            234.99          203.54       297.57             0.79             0.68
-latch GATE to Q_N cell_fall, 0.1 ns, 2 fF                                     ps            162.88          114.96       270.55             0.60             0.42
+latch GATE to Q_N cell_fall, 0.1 ns, 2 fF                                     ps            162.87          114.96       270.55             0.60             0.42
 latch GATE to Q_N cell_fall, 0.1 ns, 10 fF                                    ps            222.69          169.90       301.00             0.74             0.56
-latch GATE to Q rise_transition, 0.1 ns, 2 fF                                 ps             58.47           41.57        30.34             1.93             1.37
-latch GATE to Q rise_transition, 0.1 ns, 10 fF                                ps            188.99          173.65       112.51             1.68             1.54
-latch GATE to Q fall_transition, 0.1 ns, 2 fF                                 ps             38.56           23.48        20.08             1.92             1.17
+latch GATE to Q rise_transition, 0.1 ns, 2 fF                                 ps             58.47           41.56        30.34             1.93             1.37
+latch GATE to Q rise_transition, 0.1 ns, 10 fF                                ps            188.97          173.65       112.51             1.68             1.54
+latch GATE to Q fall_transition, 0.1 ns, 2 fF                                 ps             38.56           23.47        20.09             1.92             1.17
 latch GATE to Q fall_transition, 0.1 ns, 10 fF                                ps             89.32           74.57        52.39             1.70             1.42
 latch supply energy, D rise, GATE high (Q rise), 0.1 ns, 2 fF                 fJ              6.16            5.07        28.68             0.21             0.18
 latch supply energy, D rise, GATE high (Q rise), 0.1 ns, 10 fF                fJ             32.61           31.51        55.36             0.59             0.57
 latch supply energy, D fall, GATE high (Q fall), 0.1 ns, 2 fF                 fJ             35.26           20.38        33.53             1.05             0.61
 latch supply energy, D fall, GATE high (Q fall), 0.1 ns, 10 fF                fJ             61.57           46.70        60.31             1.02             0.77
 latch supply energy, GATE rise onto D high (Q rise), 0.1 ns, 2 fF             fJ              5.90            3.37        30.42             0.19             0.11
-latch supply energy, GATE rise onto D high (Q rise), 0.1 ns, 10 fF            fJ             32.34           29.82        57.10             0.57             0.52
+latch supply energy, GATE rise onto D high (Q rise), 0.1 ns, 10 fF            fJ             32.34           29.82        57.09             0.57             0.52
 latch supply energy, GATE rise onto D low (Q fall), 0.1 ns, 2 fF              fJ             31.88           17.53        31.98             1.00             0.55
 latch supply energy, GATE rise onto D low (Q fall), 0.1 ns, 10 fF             fJ             58.28           43.92        58.75             0.99             0.75
 latch supply energy, GATE fall, worst of Q low and high, 0.1 ns, 2 fF         fJ             14.13            7.67         8.61             1.64             0.89
@@ -260,39 +261,39 @@ latch input energy of GATE, GATE rise onto D high, 0.1 ns, 10 fF              fJ
 ====================================================================================  ====  ==============  ==============  ===========  ===============  ===============
 Figure                                                                                Unit  Ours extracted  Ours schematic  Kit netlist  Extracted / kit  Schematic / kit
 ====================================================================================  ====  ==============  ==============  ===========  ===============  ===============
-dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                 ps            142.51           88.62       142.77             1.00             0.62
-dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                 ps            162.35          107.04       169.47             0.96             0.63
-dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                ps            191.14          133.71       208.78             0.92             0.64
-dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                     ps            136.89           86.09       142.77             0.96             0.60
-dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                     ps            156.71          104.50       169.47             0.92             0.62
-dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                    ps            185.47          131.18       208.78             0.89             0.63
-dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 2 fF                 ps            197.51          133.43       316.02             0.63             0.42
-dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 5 fF                 ps            217.96          151.97       345.36             0.63             0.44
-dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 10 fF                ps            247.57          179.49       378.93             0.65             0.47
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                 ps            143.51           88.62       142.77             1.01             0.62
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                 ps            163.28          107.03       169.47             0.96             0.63
+dmux4 CLK to Y rise (D0 with CLK) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                ps            192.01          133.71       208.78             0.92             0.64
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 2 fF                     ps            136.84           86.09       142.77             0.96             0.60
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 5 fF                     ps            156.59          104.50       169.47             0.92             0.62
+dmux4 D0 to Y rise (CLK high) / mux4_1 A0 to X rise, 0.1 ns, 10 fF                    ps            185.30          131.18       208.78             0.89             0.63
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 2 fF                 ps            200.81          133.43       316.02             0.64             0.42
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 5 fF                 ps            221.30          151.97       345.36             0.64             0.44
+dmux4 CLK to Y fall (D0 with CLK) / mux4_1 A0 to X fall, 0.1 ns, 10 fF                ps            251.01          179.49       378.93             0.66             0.47
 mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 2 fF                          ps                 -               -       213.63                -                -
 mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 5 fF                          ps                 -               -       240.34                -                -
 mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 10 fF                         ps                 -               -       279.63                -                -
-mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 2 fF                          ps                 -               -       300.87                -                -
-mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 5 fF                          ps                 -               -       330.23                -                -
+mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 2 fF                          ps                 -               -       300.88                -                -
+mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 5 fF                          ps                 -               -       330.24                -                -
 mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 10 fF                         ps                 -               -       363.81                -                -
-supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF     fJ             24.00           14.85        14.94             1.61             0.99
-supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF     fJ             34.97           25.73        24.83             1.41             1.04
-supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF    fJ             52.83           43.40        41.19             1.28             1.05
-supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF   fJ             26.97           17.37        14.94             1.81             1.16
-supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF   fJ             37.91           28.25        24.83             1.53             1.14
-supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF  fJ             55.77           45.90        41.19             1.35             1.11
-supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 2 fF     fJ             27.07           15.06        10.91             2.48             1.38
-supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 5 fF     fJ             27.30           15.31        10.96             2.49             1.40
-supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 10 fF    fJ             27.57           15.55        11.09             2.49             1.40
-supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 2 fF                            fJ             -3.35           -2.67            -                -                -
-supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 5 fF                            fJ             -3.35           -2.67            -                -                -
-supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 10 fF                           fJ             -3.35           -2.67            -                -                -
-supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 2 fF                 fJ             -3.43           -2.67            -                -                -
-supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 5 fF                 fJ             -3.43           -2.67            -                -                -
-supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 10 fF                fJ             -3.43           -2.67            -                -                -
-supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 2 fF                 fJ              3.65            2.78            -                -                -
-supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 5 fF                 fJ              3.65            2.78            -                -                -
-supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 10 fF                fJ              3.65            2.78            -                -                -
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF     fJ             23.01           14.85        14.94             1.54             0.99
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF     fJ             33.97           25.73        24.83             1.37             1.04
+supply energy, dmux4 CLK and D0 rise / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF    fJ             51.82           43.40        41.19             1.26             1.05
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 2 fF   fJ             26.89           17.37        14.94             1.80             1.16
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 5 fF   fJ             37.83           28.25        24.83             1.52             1.14
+supply energy, dmux4 D0 rise, CLK high / mux4_1 A0 rise (output rise), 0.1 ns, 10 fF  fJ             55.68           45.90        41.19             1.35             1.11
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 2 fF     fJ             28.20           15.06        10.91             2.58             1.38
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 5 fF     fJ             28.43           15.31        10.96             2.59             1.40
+supply energy, dmux4 CLK and D0 fall / mux4_1 A0 fall (output fall), 0.1 ns, 10 fF    fJ             28.69           15.55        11.09             2.59             1.40
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 2 fF                            fJ             -4.50           -2.67            -                -                -
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 5 fF                            fJ             -4.50           -2.67            -                -                -
+supply energy, dmux4 CLK rise, D low (Y low), 0.1 ns, 10 fF                           fJ             -4.50           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 2 fF                 fJ             -4.60           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 5 fF                 fJ             -4.60           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 rise (Y low), 0.1 ns, 10 fF                fJ             -4.60           -2.67            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 2 fF                 fJ              4.83            2.78            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 5 fF                 fJ              4.83            2.78            -                -                -
+supply energy, dmux4 CLK and unselected D1 fall (Y low), 0.1 ns, 10 fF                fJ              4.83            2.78            -                -                -
 supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 2 fF                        fJ                 -               -         1.44                -                -
 supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 5 fF                        fJ                 -               -         1.44                -                -
 supply energy, mux4_1 unselected A1 fall (X low), 0.1 ns, 10 fF                       fJ                 -               -         1.44                -                -
@@ -302,12 +303,12 @@ supply energy, mux4_1 S0 to X rise, worst of S0 rise and fall, 0.1 ns, 10 fF    
 supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 2 fF           fJ                 -               -        14.54                -                -
 supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 5 fF           fJ                 -               -        14.63                -                -
 supply energy, mux4_1 S0 to X fall, worst of S0 rise and fall, 0.1 ns, 10 fF          fJ                 -               -        14.78                -                -
-input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 2 fF                            fJ              3.98            2.83         3.41             1.17             0.83
-input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 5 fF                            fJ              3.98            2.83         3.41             1.17             0.83
-input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 10 fF                           fJ              3.98            2.83         3.41             1.17             0.83
-input energy, dmux4 CLK rise, 0.1 ns, 2 fF                                            fJ              4.27            2.75            -                -                -
-input energy, dmux4 CLK rise, 0.1 ns, 5 fF                                            fJ              4.27            2.75            -                -                -
-input energy, dmux4 CLK rise, 0.1 ns, 10 fF                                           fJ              4.27            2.75            -                -                -
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 2 fF                            fJ              3.80            2.83         3.41             1.11             0.83
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 5 fF                            fJ              3.80            2.83         3.41             1.11             0.83
+input energy, dmux4 D0 rise / mux4_1 A0 rise, 0.1 ns, 10 fF                           fJ              3.80            2.83         3.41             1.11             0.83
+input energy, dmux4 CLK rise, 0.1 ns, 2 fF                                            fJ              6.15            2.75            -                -                -
+input energy, dmux4 CLK rise, 0.1 ns, 5 fF                                            fJ              6.15            2.75            -                -                -
+input energy, dmux4 CLK rise, 0.1 ns, 10 fF                                           fJ              6.15            2.75            -                -                -
 input energy, mux4_1 S0 rise, 0.1 ns, 2 fF                                            fJ                 -               -         9.31                -                -
 input energy, mux4_1 S0 rise, 0.1 ns, 5 fF                                            fJ                 -               -         9.31                -                -
 input energy, mux4_1 S0 rise, 0.1 ns, 10 fF                                           fJ                 -               -         9.31                -                -
@@ -400,17 +401,20 @@ CLK, and falls only when CLK falls and the dynamic node is precharged. The
 kit's ``mux4_1`` is static, so we set its A0 to X rise against both of our
 rises and its A0 to X fall against our precharge, the only way our Y falls.
 
-At 5 fF our extracted cell rises in 162.35 ps from CLK and 156.71 ps from D0,
-0.96 and 0.92 of the kit's 169.47 ps, and precharges in 217.96 ps, 0.63 of the
+At 5 fF our extracted cell rises in 163.28 ps from CLK and 156.59 ps from D0,
+0.96 and 0.92 of the kit's 169.47 ps, and precharges in 221.30 ps, 0.64 of the
 kit's A0 to X fall of 345.36 ps. Over the three loads the extracted rises are
-0.89 to 1.00 of the kit's and the fall 0.63 to 0.65. Without parasitics our
-rises are 0.60 to 0.64 of the kit's and the fall 0.42 to 0.47. Our layout adds
-51 to 57 ps to every rise and 64 to 68 ps to the fall. The extracted dynamic
-node carries 2.48 fF of wiring capacitance, and the nodes H0 and H1 between the
-select devices about 0.9 fF each, besides the diffusions of the stack, none of
-which the schematic has. The rise discharges that node through three stacked
-``nfet_01v8_lvt`` (S1_N, S0_N and D0 for our select) and the fall charges it
-through the 0.84 um precharge pfet, so both slow by a similar amount. The kit's
+0.89 to 1.01 of the kit's and the fall 0.64 to 0.66. The one rise slower than
+the kit's is CLK to Y at 2 fF, by 1%. Without parasitics our rises are 0.60 to
+0.64 of the kit's and the fall 0.42 to 0.47. Our layout adds 51 to 58 ps to
+every rise and 67 to 72 ps to the fall. In the extracted netlist the dynamic
+node carries 2.29 fF of wiring capacitance, and the nodes H0 and H1 between the
+select devices 0.87 and 0.77 fF, besides the diffusions of the stack, none of
+which the schematic has. These are the sums of the coupling capacitors on each
+net in ``build/extracted/omber12t__dmux4_1.spice``. The rise discharges the
+dynamic node through three stacked ``nfet_01v8_lvt`` (S1_N, S0_N and D0 for
+our select) and the fall charges it through the precharge pfet (0.84 um, drawn
+as two fingers of 0.42 um), so the parasitics slow both edges. The kit's
 fall takes twice its rise, because a falling A0 must pull the inner node up
 through two stacked 0.42 um ``pfet_01v8_hvt`` and then pass a transmission gate
 before the output inverter falls.
@@ -420,26 +424,32 @@ so the kit's S0 rows (213.63 to 363.81 ps, and 9.31 fJ into the pin) have no
 counterpart in our cell and are given for reference.
 
 The energies differ more than the delays. At 5 fF, a cycle in which our Y rises
-and falls costs 34.97 fJ for CLK and D0 rising, 27.30 fJ for the precharge and
-4.27 + 3.98 fJ for the CLK and D0 pins, 70.52 fJ in all. The kit's X rising and
+and falls costs 33.97 fJ for CLK and D0 rising, 28.43 fJ for the precharge and
+6.15 + 3.80 fJ for the CLK and D0 pins, 72.35 fJ in all. The kit's X rising and
 falling costs 24.83 + 10.96 fJ and 3.41 fJ for the A0 pin, 39.20 fJ in all. That
-is 1.80 times for our extracted cell and 1.19 times (46.62 fJ) for our
+is 1.85 times for our extracted cell and 1.19 times (46.62 fJ) for our
 schematic. The load's C VDD\ :sup:`2` of 16.2 fJ is in both. About half of
 the difference lies in the falling edge. Our precharge charges the dynamic
-node, H0 and E0 back up and draws 27.30 fJ from the extracted cell and
+node, H0 and E0 back up and draws 28.43 fJ from the extracted cell and
 15.31 fJ from the schematic, against 10.96 fJ for the kit's fall. In the
 extracted netlist those nodes carry wiring and diffusion capacitance that the
-schematic lacks (2.48 fF of wiring on the dynamic node alone). D0 rising alone
-with CLK high costs 37.91 fJ, 2.94 fJ more than with CLK, which is about the
-3.35 fJ that a CLK rise gives back to the supply, mostly through the gate of the
-precharge pfet.
+schematic lacks (2.29 fF of wiring on the dynamic node alone).
+
+The CLK pin takes 6.15 fJ from its driver, against 2.75 fJ in the schematic.
+CLK carries 1.04 fF of wiring capacitance, and 1.04 fF x (1.8 V)\ :sup:`2` =
+3.37 fJ is nearly all of the difference. A CLK rise gives 4.50 fJ back to the
+supply, against 2.67 fJ in the schematic, through the precharge pfets and
+through the wiring from CLK to VPWR and to the dynamic node (0.34 and 0.24 fF,
+which give 1.87 fJ). D0 rising alone with CLK high costs 37.83 fJ, 3.86 fJ more
+than with CLK. That is most of the 4.50 fJ that a CLK rise gives back, which
+falls in the same window when CLK rises together with D0.
 
 A domino output that is 1 in two cycles in a row falls and rises again between
 them, while a static output that holds its value costs nothing. In a cycle
-where our Y stays low, the supply gives back 3.43 fJ as CLK rises with an
-unselected D1 and takes 3.65 fJ as both fall, and the CLK pin takes 4.27 fJ,
-4.49 fJ in all. If Y is 1 in half of the cycles, independently from cycle to
-cycle, these figures give 0.5 x 70.52 + 0.5 x 4.49 = 37.5 fJ per cycle for our
+where our Y stays low, the supply gives back 4.60 fJ as CLK rises with an
+unselected D1 and takes 4.83 fJ as both fall, and the CLK pin takes 6.15 fJ,
+6.38 fJ in all. If Y is 1 in half of the cycles, independently from cycle to
+cycle, these figures give 0.5 x 72.35 + 0.5 x 6.38 = 39.4 fJ per cycle for our
 extracted cell. The kit's X then rises in a quarter of the cycles and falls in
 another quarter, for 0.25 x (24.83 + 3.41) + 0.25 x 10.96 = 9.8 fJ per cycle.
 That sum is arithmetic on the table and was not simulated.
@@ -461,8 +471,9 @@ What the MUX4 comparison leaves out
   The CLK pin's own charge is counted.
 - The input charge of an unselected data pin (our D1, the kit's A1) is not
   measured, and a falling input is counted as free for its driver.
-- Everything is at tt, 1.80 V and 25 C. Leakage and area of ``dmux4_1`` are not
-  compared, because its Liberty does not exist yet.
+- Everything is at tt, 1.80 V and 25 C. Area and leakage are not in the deck.
+  They are compared from the two Liberty files in the section Area and leakage
+  of the MUX4.
 
 The kit's Liberty against its netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -471,16 +482,16 @@ The kit's Liberty does not match a simulation of its own netlist with these
 models. For the inverter, its Liberty rises faster and falls slower than the
 netlist. The Liberty values below are from the ``kit_compare.py`` run in the
 next section, at commit ``c1a1725``, and the netlist values from the deck run
-above, at commit ``6bbfa13``.
+above, at commit ``cef3845``.
 
 =============================================  ====  ===========  ===========  =================
 Figure                                         Unit  Kit Liberty  Kit netlist  Liberty / netlist
 =============================================  ====  ===========  ===========  =================
-inv_1 A to Y cell_rise, 0.1 ns, 2 fF           ps          63.18        67.95               0.93
+inv_1 A to Y cell_rise, 0.1 ns, 2 fF           ps          63.18        67.94               0.93
 inv_1 A to Y cell_rise, 0.1 ns, 10 fF          ps         113.86       130.10               0.88
 inv_1 A to Y cell_fall, 0.1 ns, 2 fF           ps          42.68        35.46               1.20
 inv_1 A to Y cell_fall, 0.1 ns, 10 fF          ps          80.56        75.34               1.07
-inv_1 A to Y rise_transition, 0.1 ns, 2 fF     ps          40.15        38.44               1.04
+inv_1 A to Y rise_transition, 0.1 ns, 2 fF     ps          40.15        38.45               1.04
 inv_1 A to Y rise_transition, 0.1 ns, 10 fF    ps          94.23       111.07               0.85
 inv_1 A to Y fall_transition, 0.1 ns, 2 fF     ps          29.33        26.43               1.11
 inv_1 A to Y fall_transition, 0.1 ns, 10 fF    ps          58.11        53.25               1.09
@@ -736,3 +747,44 @@ Both Liberty files give a minimum pulse width on GATE. The script compares
 setup and hold only, so it lists the pulse width as not compared. Ours is a
 single value of 209 ps at 50 ps slews, and the kit's is a table over the GATE
 slew that gives 186 ps at 10 ps and 833 ps at 500 ps.
+
+Area and leakage of the MUX4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``kit_compare.py`` cannot pair ``omber12t__dmux4_1`` with
+``sky130_fd_sc_hd__mux4_1``, because their pins differ, and it stops with
+``no pin CLK, which omber12t__dmux4_1 has``. The figures below were therefore
+read from the ``area``, ``cell_leakage_power`` and ``leakage_power`` groups of
+the two cells, in ``lib/omber12t__tt_025C_1v80.lib`` at commit ``cef3845``
+(which ``make kit-deck`` rebuilt there with the same content) and in the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib``. Both files give leakage in nW, shown
+here in pW.
+
+======================  ====  =======  =======  ==========
+Figure                  Unit     Ours      Kit  Ours / kit
+======================  ====  =======  =======  ==========
+area                    um2    28.152  26.2752        1.07
+cell_leakage_power      pW     370.12    10.50       35.24
+leakage states          -           6       64           -
+least leakage state     pW      12.23     2.55           -
+greatest leakage state  pW     550.57    19.60           -
+======================  ====  =======  =======  ==========
+
+Our cell is 15 sites (6.90 um) wide and the kit's 21 hd sites (9.66 um), but
+the taller row makes ours 1.07 times the area. Note that ours takes S0_N and
+S1_N as pins, which the configuration latches drive from Q_N, while the kit's
+cell makes the complements of S0 and S1 with two inverters of its own.
+
+Both files give ``cell_leakage_power`` as the mean of their states, but the
+states differ. The kit lists all 64 input states of its cell. Ours names six
+legal states of a domino cell (Characterisation document, section Domino
+cells), four with Y low at 547.6 to 550.6 pW and two with Y high at 12.2 pW.
+With Y high our cell lies inside the kit's range. Y is low whenever CLK is low
+and in every evaluation where the selected D stays low, and then the 1.26 um
+``pfet_01v8`` of the output inverter is off with the full supply across it. It
+is the only p device of the cell without the hvt implant, where the kit's
+``mux4_1`` uses ``pfet_01v8_hvt`` for every p device. That device alone, in an
+ngspice operating point with ``tests/figures/models_tt.spice`` at 25 C, a gmin
+of 1e-15 S and 1.8 V from source to drain (run at commit ``cef3845``), draws
+303 pA, or 545 pW, which is nearly all of the leakage of the states with Y low.
+The mean of our six states is therefore 35 times the kit's mean.
