@@ -159,7 +159,8 @@ dynamic node falls, an unselected branch that floats is pulled about 0.13 V
 below VGND and stays there for microseconds, so its supply current never
 settles within the hold, and the sum came out negative at tt. With the other
 inputs high every internal node is tied to VGND. ngspice's default abstol of
-1 pA is about the whole leakage of the cell with Y high (6.8 pW at tt), so
+1 pA is about the whole leakage of the cell with Y high (12.2 pW at tt in the
+Liberty of 290a908), so
 leakage runs use an abstol of 1e-15 A.
 
 Setup and hold

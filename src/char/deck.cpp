@@ -244,7 +244,7 @@ struct DeckWriter {
         // ngspice's default gmin of 1e-12 S puts picoamps across every junction,
         // as much as an off device leaks, so leakage runs at 1e-15 S. Its default
         // abstol of 1 pA is about the whole leakage of a domino cell with Y high
-        // (4 pA at tt), so abstol is lowered with it.
+        // (7 pA at tt), so abstol is lowered with it.
         out << "option gmin=" << number(setting::kLeakageGmin) << " abstol=" << number(setting::kLeakageAbstol)
             << "\n";
         out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
