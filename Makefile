@@ -43,8 +43,9 @@ TILE_CELLS := $(CELL_NAMES)
 include tile/tile.mk
 include tests/generator.mk
 
-.PHONY: all tools library views verilog lib lib-update kit-deck unit-tests test bench lef-update verilog-update check-figures clean
-all: tools library verilog tile lib kit-deck
+.PHONY: all tools library views verilog lib lib-update kit-deck unit-tests test bench lef-update verilog-update check-figures \
+	bench-values clean
+all: tools library verilog tile lib kit-deck bench-values
 
 # tools
 tools: $(OMBER_GEN) $(OMBER_SPECIFY) $(OMBER_CHAR)
@@ -109,6 +110,14 @@ unit-tests: tools
 
 test:
 	@scripts/run_tests.sh
+
+# the committed Liberty's dmux4 constraints, which benches/setup_hold.sp tests
+BENCH_VALUES := $(BUILD)/benches/dmux4_constraints.spice
+
+bench-values: $(BENCH_VALUES)
+
+$(BENCH_VALUES): $(LIBERTY) scripts/bench_values.py scripts/liberty.py
+	$(PYTHON_EXE) scripts/bench_values.py --liberty $(LIBERTY) --out $@
 
 # second simulations of the Liberty figures, on the netlists from signoff extract
 check-figures:
