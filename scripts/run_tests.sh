@@ -135,6 +135,7 @@ check "characterisation budget" within_budget "characterisation at tt" $((SECOND
 check "second simulations" make --no-print-directory check-figures
 check "kit deck" make --no-print-directory kit-deck
 check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
+step "bench values" make --no-print-directory bench-values || status=1
 # the verdict is kept for the health line
 signoff_run() {
     signoff run signoff/omber12t.toml | tee build/signoff-run.txt

@@ -17,7 +17,7 @@ CHECKS = 8
 MAKE = """#!/usr/bin/env bash
 for word in "$@"; do
     case $word in
-        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|kit-deck|tile-sta) target=$word ;;
+        tools|unit-tests|library|gentest|verilog|tile|lib|check-figures|kit-deck|bench-values|tile-sta) target=$word ;;
     esac
 done
 echo "make $target"
@@ -127,6 +127,13 @@ class RunTests(unittest.TestCase):
         lines = result.stdout.splitlines()
         self.assertTrue(lines[-3].startswith("verdicts: SIGNOFF PASS alone is signed off. SIGNOFF OPEN"), lines[-3])
         self.assertIn("SIGNOFF PARTIAL (the generator cells, judged with --only)", lines[-3])
+
+    def test_bench_values_named(self):
+        result, health, tests = self.run_script("bench-values")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(health, "health: NOT healthy, failed: bench values (SIGNOFF OPEN)")
+        self.assertIn("make bench-values\n", result.stdout)
+        self.assertLess(result.stdout.index("make bench-values\n"), result.stdout.index("SIGNOFF OPEN"))
 
     def test_kit_deck_named(self):
         result, health, tests = self.run_script("kit-deck")
