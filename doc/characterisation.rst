@@ -283,6 +283,21 @@ goes once its figure is met.
        light load on Q_N and once with 10 fF. The two are compared with each
        other.
      - 2% or 1 ps, the larger
+   * - dmux4 select to Y
+     - ``select_dmux4.sp``
+     - In an evaluation, S0 (or S1) moves with its complement onto a high D
+       at the middle slew and load of its table: S0 rising onto D1, falling
+       onto D0, S1 rising onto D2 and falling onto D0. Y's delay and rising
+       slew are compared with the arc's cell_rise and rise_transition, which
+       hold for both select edges because the arc is non_unate.
+     - 2% or 1 ps, the larger
+
+signoff moves the dmux4 selects only while CLK is low, so it never simulates
+the select arcs. The 2% is tighter than the 4.4% between the S0 and S1 delays,
+so selects exchanged in the Liberty show as misses, as do a delay and a slew
+table exchanged and a delay twice as long. Both select edges give the same
+delay to within 0.2 ps, so the direction of the select cannot be told apart,
+and does not need to be.
 
 The leakage check also prints the spread of each cell's states. A swap of two
 states shows only when they differ by more than the two tolerances together
@@ -398,6 +413,46 @@ workers.
      - 84.766 ps
      - 83.203 ps
      - 1.7 ps
+     - ok
+   * - select dmux4_1 S0 rise onto D1 Y cell_rise at 120 ps, 6 fF
+     - 173.49 ps
+     - 173.43 ps
+     - 3.47 ps
+     - ok
+   * - select dmux4_1 S0 rise onto D1 Y rise_transition at 120 ps, 6 fF
+     - 70.93 ps
+     - 70.807 ps
+     - 1.42 ps
+     - ok
+   * - select dmux4_1 S0 fall onto D0 Y cell_rise at 120 ps, 6 fF
+     - 173.49 ps
+     - 173.41 ps
+     - 3.47 ps
+     - ok
+   * - select dmux4_1 S0 fall onto D0 Y rise_transition at 120 ps, 6 fF
+     - 70.93 ps
+     - 70.844 ps
+     - 1.42 ps
+     - ok
+   * - select dmux4_1 S1 rise onto D2 Y cell_rise at 120 ps, 6 fF
+     - 165.89 ps
+     - 165.83 ps
+     - 3.32 ps
+     - ok
+   * - select dmux4_1 S1 rise onto D2 Y rise_transition at 120 ps, 6 fF
+     - 70.45 ps
+     - 70.383 ps
+     - 1.41 ps
+     - ok
+   * - select dmux4_1 S1 fall onto D0 Y cell_rise at 120 ps, 6 fF
+     - 165.89 ps
+     - 166.04 ps
+     - 3.32 ps
+     - ok
+   * - select dmux4_1 S1 fall onto D0 Y rise_transition at 120 ps, 6 fF
+     - 70.45 ps
+     - 70.785 ps
+     - 1.41 ps
      - ok
 
 The spread of the leakage states is 13 times for the inverter and 1.96 times

@@ -21,6 +21,7 @@ MODELS = "models_tt.spice"
 LIBERTY = ROOT / "lib" / "omber12t__tt_025C_1v80.lib"
 INVERTER = "omber12t__inv_1"
 LATCH = "omber12t__cfglatch_1"
+MUX = "omber12t__dmux4_1"
 TEMPERATURE = 25.0
 
 LEAKAGE_TOLERANCE = 0.10
@@ -30,6 +31,8 @@ SETUP_TOLERANCE = 0.10
 SETUP_FLOOR = 5e-12
 CAPTURE_TOLERANCE = 0.02
 CAPTURE_FLOOR = 1e-12
+SELECT_TOLERANCE = 0.02
+SELECT_FLOOR = 1e-12
 
 # Two leakage states can be told apart only when they differ by more than both tolerances.
 LEAKAGE_SPREAD = (1 + LEAKAGE_TOLERANCE) / (1 - LEAKAGE_TOLERANCE)
@@ -44,6 +47,7 @@ PINCAP_FREQUENCY = 10e6
 PINCAP_LEVELS = 720
 RAIL = 0.10
 SETTLED = 0.001
+SETTLE_SLEW = 50e-12
 NGSPICE_TIMEOUT = 900
 MAX_JOBS = 2
 
@@ -258,6 +262,26 @@ def light_load(library, where):
     return min(loads) * library.capacitance
 
 
+def select_arcs(library, where):
+    """The S0 and S1 to Y timing groups of the MUX, and the middle point of their tables."""
+    output = pin(library.cell(MUX), "Y", where)
+    arcs = {}
+    points = set()
+    for name in ("S0", "S1"):
+        arc = related(output.children("timing"), "timing", name, f"{where}: {MUX} pin Y")
+        if arc.children("cell_fall") or arc.children("fall_transition"):
+            raise FigureError(f"{where}: {MUX} {name} to Y has a falling table, but a select can only make Y rise")
+        for kind in ("cell_rise", "rise_transition"):
+            table = only(arc.children(kind), kind, f"{where}: {MUX} {name} to Y")
+            axes, _ = library.table(table, f"{where}: {MUX} {name} to Y")
+            slews, loads = slew_and_load(axes, f"{where}: {MUX} {name} to Y {kind}")
+            points.add((slews[len(slews) // 2] * library.time, loads[len(loads) // 2] * library.capacitance))
+        arcs[name] = arc
+    if len(points) != 1:
+        raise FigureError(f"{where}: the S0 and S1 to Y tables of {MUX} have different middle points")
+    return arcs, points.pop()
+
+
 def deck_parameters(library):
     """Cell and parameters of every deck, taken from the Liberty where it fixes them.
 
@@ -298,6 +322,16 @@ def deck_parameters(library):
     except FigureError as error:
         parameters["pincap_cfglatch"] = error
         parameters["setup_cfglatch"] = error
+
+    try:
+        _, (slew, load) = select_arcs(library, where)
+        parameters["select_dmux4"] = (MUX, {
+            "vdd": vdd, "ramp_select": slew / library.slew_share["rise"],
+            "ramp_data": SETTLE_SLEW / library.slew_share["rise"], "slew_share": library.slew_share["rise"],
+            "load": load, "t_clock": 1e-9, "t_data": 2.5e-9, "t_select": 4e-9, "t_stop": 6e-9,
+            "tstep": 1e-12, "maxstep": 5e-12})
+    except FigureError as error:
+        parameters["select_dmux4"] = error
     return parameters
 
 
@@ -378,7 +412,7 @@ def read_outputs(folder, decks):
 
 RECORD = re.compile(r"figures: (\w+)((?: \w+=\S+)*)")
 ERROR = re.compile(r"\berror\b", re.I)
-WORD_FIELDS = ("edge", "input")
+WORD_FIELDS = ("edge", "input", "data")
 
 
 class Record:
@@ -698,12 +732,52 @@ def compare_capture(library, parameters, outputs):
     return results
 
 
+# Select to Y during evaluation. signoff reaches no select edge with CLK high, so it does not
+# simulate these arcs. The arc is non_unate, so its rise tables hold for either select edge.
+
+SELECT_CASES = (("S0", "rise", "D1"), ("S0", "fall", "D0"), ("S1", "rise", "D2"), ("S1", "fall", "D0"))
+
+
+def compare_select(library, parameters, outputs):
+    deck = "select_dmux4"
+    where = str(library.path)
+    vdd = library.vdd
+    arcs, (slew, load) = select_arcs(library, where)
+    records = {}
+    for record in kind_records(parse_output(deck, outputs[deck]), "select", deck):
+        case = (record.get("input").upper(), record.get("edge"), record.get("data").upper())
+        if case in records:
+            raise FigureError(f"{deck}.out:{record.line}: {case[0]} {case[1]} is given twice")
+        records[case] = record
+
+    results = []
+    for case in SELECT_CASES:
+        name, edge, data = case
+        record = records.get(case)
+        if record is None:
+            raise FigureError(f"{deck}: no select line for {name} {edge} onto {data}")
+        at = f"{deck}.out:{record.line}"
+        if record.get("y_start") > RAIL * vdd:
+            raise FigureError(f"{at}: Y starts at {record.get('y_start'):.4g} V, not low")
+        if record.get("y_end") < (1 - RAIL) * vdd:
+            raise FigureError(f"{at}: Y ends at {record.get('y_end'):.4g} V, not high")
+        point = f"{slew * 1e12:.4g} ps, {load * 1e15:.4g} fF"
+        for kind, field in (("cell_rise", "delay"), ("rise_transition", "slew")):
+            table = only(arcs[name].children(kind), kind, f"{where}: {MUX} {name} to Y")
+            liberty = table_value(library, table, slew, load, f"{where}: {MUX} {name} to Y") * library.time
+            allowed = max(SELECT_TOLERANCE * abs(liberty), SELECT_FLOOR)
+            label = f"{MUX} {name} {edge} onto {data} Y {kind} at {point}"
+            results.append(Result("select", label, liberty, record.get(field), allowed, "ps", 1e-12))
+    return results
+
+
 COMPARISONS = (
     ("leakage", compare_leakage),
     ("energy", compare_energy),
     ("pincap", compare_pincap),
     ("setup", compare_setup),
     ("capture", compare_capture),
+    ("select", compare_select),
 )
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE.parent / "scripts" / "check_figures.py"
 CASES = HERE / "cases" / "figures"
-DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "setup_cfglatch")
+DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "setup_cfglatch", "select_dmux4")
 VDD = 1.8
 
 # figures of the stored results, as the driver works them out
@@ -28,6 +28,8 @@ FALL_LEAKAGE_FJ = 0.002711052e-9 * 4.8e-9 * 1e15
 TRANSPARENT_FF = 9.52
 OPAQUE_FF = 1.572
 SETUP_FALL_PS = 195.703
+SELECT_S0_PS = 173.492
+SELECT_S1_PS = 165.891
 
 
 def above(simulated, share):
@@ -86,7 +88,7 @@ class CheckFigures(unittest.TestCase):
         result = self.run_check()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(result.stderr, "")
-        self.assertIn("check_figures: 17 figures, 0 missed (0 listed), 0 could not be judged", result.stdout)
+        self.assertIn("check_figures: 25 figures, 0 missed (0 listed), 0 could not be judged", result.stdout)
 
     # Leakage, 10%
 
@@ -307,6 +309,99 @@ class CheckFigures(unittest.TestCase):
         self.edit_output("setup_cfglatch", "capture edge=rise steps=12", "capture edge=rise steps=11")
         self.assert_error(self.run_check(), "capture bisection made 11 of 12 steps")
 
+    # Select to Y, 2% or 1 ps
+
+    S0_RISE = "select omber12t__dmux4_1 S0 rise onto D1 Y cell_rise"
+
+    def select_delay(self, case, picoseconds):
+        old = {"s0 edge=rise": "delay=1.73428E-10", "s0 edge=fall": "delay=1.73415E-10",
+               "s1 edge=rise": "delay=1.65826E-10", "s1 edge=fall": "delay=1.66045E-10"}[case]
+        lines = [line for line in self.outputs["select_dmux4"].splitlines() if f"input={case} " in line]
+        self.assertEqual(len(lines), 1, case)
+        self.edit_output("select_dmux4", lines[0], lines[0].replace(old, f"delay={picoseconds * 1e-12:.9E}"))
+
+    def test_select_inside_and_outside_two_percent(self):
+        for share, verdict in ((0.0199, "ok"), (0.0201, "MISS"), (-0.0199, "ok"), (-0.0201, "MISS")):
+            with self.subTest(share=share):
+                self.setUp()
+                self.select_delay("s0 edge=rise", SELECT_S0_PS * (1 + share))
+                self.assert_figure(self.run_check(), self.S0_RISE, verdict)
+
+    def test_select_inside_and_outside_one_picosecond(self):
+        # 2% of 40 ps is 0.8 ps, so the 1 ps floor holds
+        self.edit_liberty('"0.128859, 0.165891, 0.340485"', '"0.128859, 0.040, 0.340485"')
+        for simulated, verdict in ((40.99, "ok"), (41.01, "MISS"), (39.01, "ok"), (38.99, "MISS")):
+            with self.subTest(simulated=simulated):
+                outputs = dict(self.outputs)
+                self.select_delay("s1 edge=rise", simulated)
+                self.select_delay("s1 edge=fall", 40.0)
+                self.assert_figure(self.run_check(), "select omber12t__dmux4_1 S1 rise onto D2 Y cell_rise", verdict)
+                self.outputs = outputs
+
+    def test_select_twice_as_slow_misses(self):
+        self.edit_liberty('"0.135902, 0.173492, 0.348627"', f'"0.135902, {2 * SELECT_S0_PS / 1000:.6f}, 0.348627"')
+        result = self.run_check()
+        self.assertTrue(self.line(result, self.S0_RISE).endswith("MISS"))
+        self.assertTrue(self.line(result, "select omber12t__dmux4_1 S0 fall onto D0 Y cell_rise").endswith("MISS"))
+
+    def test_selects_swapped_miss_both_orders(self):
+        self.edit_liberty('0.173492', 'SWAP')
+        self.edit_liberty('0.165891', '0.173492')
+        self.edit_liberty('SWAP', '0.165891')
+        result = self.run_check()
+        for line in ("S0 rise onto D1", "S0 fall onto D0", "S1 rise onto D2", "S1 fall onto D0"):
+            self.assertTrue(self.line(result, f"select omber12t__dmux4_1 {line} Y cell_rise").endswith("MISS"), line)
+
+    def test_select_delay_and_slew_swapped_miss(self):
+        self.edit_liberty("cell_rise (del_3x3) {\n                    values (\"0.104409", "SWAP (del_3x3) {\n                    values (\"0.104409")
+        self.edit_liberty("rise_transition (del_3x3) {\n                    values (\"0.03542", "cell_rise (del_3x3) {\n                    values (\"0.03542")
+        self.edit_liberty("SWAP (del_3x3)", "rise_transition (del_3x3)")
+        result = self.run_check()
+        self.assertTrue(self.line(result, self.S0_RISE).endswith("MISS"))
+        self.assertTrue(self.line(result, "select omber12t__dmux4_1 S0 rise onto D1 Y rise_transition").endswith("MISS"))
+
+    def test_select_falling_table_fails(self):
+        self.edit_liberty('rise_transition (del_3x3) {\n                    values ("0.03503',
+                          'fall_transition (del_3x3) {\n                    values ("0.03503')
+        self.assert_error(self.run_check(), "S1 to Y has a falling table, but a select can only make Y rise")
+
+    def test_select_missing_table_fails(self):
+        self.edit_liberty('cell_rise (del_3x3) {\n                    values ("0.0898477',
+                          'cell_fall_x (del_3x3) {\n                    values ("0.0898477')
+        self.assert_error(self.run_check(), "expected one cell_rise, found 0")
+
+    def test_select_missing_arc_fails(self):
+        self.edit_liberty('related_pin : "S1";', 'related_pin : "S2";')
+        self.assert_error(self.run_check(), "no timing related to S1")
+
+    def test_select_middle_points_differ_fails(self):
+        self.edit_liberty('cell_rise (del_3x3) {\n                    values ("0.0898477',
+                          'cell_rise (del_3x3) {\n                    index_2 ("0.0005, 0.007, 0.04");\n'
+                          '                    values ("0.0898477')
+        self.assert_error(self.run_check(), "have different middle points")
+
+    def test_select_missing_line_fails(self):
+        line = next(line for line in self.outputs["select_dmux4"].splitlines() if "input=s1 edge=fall" in line)
+        self.edit_output("select_dmux4", line + "\n", "")
+        self.assert_error(self.run_check(), "no select line for S1 fall onto D0")
+
+    def test_select_line_twice_fails(self):
+        line = next(line for line in self.outputs["select_dmux4"].splitlines() if "input=s0 edge=rise" in line)
+        self.edit_output("select_dmux4", line + "\n", line + "\n" + line + "\n")
+        self.assert_error(self.run_check(), "S0 rise is given twice")
+
+    def test_select_y_not_rising_fails(self):
+        self.edit_output("select_dmux4", "y_start=6.99121E-07 y_end=1.8", "y_start=6.99121E-07 y_end=1.61")
+        self.assert_error(self.run_check(), "Y ends at 1.61 V, not high")
+
+    def test_select_y_high_before_fails(self):
+        self.edit_output("select_dmux4", "y_start=6.99074E-07", "y_start=0.19")
+        self.assert_error(self.run_check(), "Y starts at 0.19 V, not low")
+
+    def test_select_garbled_delay_fails(self):
+        self.edit_output("select_dmux4", "delay=1.73428E-10", "delay=1.73.428E-10")
+        self.assert_error(self.run_check(), "is not a number")
+
     # Misses listed in signoff/pending
 
     SETUP_ROW = "figures:setup:omber12t__cfglatch_1_D_rise_setup_Q_N_at_10_fF"
@@ -461,7 +556,7 @@ class CheckFigures(unittest.TestCase):
         extracted = self.root / "extracted"
         extracted.mkdir()
         if netlists:
-            for cell in ("omber12t__inv_1", "omber12t__cfglatch_1"):
+            for cell in ("omber12t__inv_1", "omber12t__cfglatch_1", "omber12t__dmux4_1"):
                 (extracted / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
         environment = dict(os.environ, PATH=f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
         command = [sys.executable, str(SCRIPT), "--liberty", str(CASES / "good.lib"),

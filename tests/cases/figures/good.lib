@@ -22,6 +22,12 @@ library (omber12t__tt_025C_1v80) {
         index_1 ("0.01, 0.04, 0.12, 0.35, 1.0");
         index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
     }
+    lu_table_template (del_3x3) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.12, 1");
+        index_2 ("0.0005, 0.006, 0.04");
+    }
     power_lut_template (energy_5x5) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -130,6 +136,42 @@ library (omber12t__tt_025C_1v80) {
         pin (Q_N) {
             direction : output;
             function : "IQ_N";
+        }
+    }
+    cell (omber12t__dmux4_1) {
+        pin (S0) {
+            direction : input;
+        }
+        pin (S1) {
+            direction : input;
+        }
+        pin (Y) {
+            direction : output;
+            function : "CLK&((!S1&!S0&D0)|(!S1&S0&D1)|(S1&!S0&D2)|(S1&S0&D3))";
+            timing () {
+                related_pin : "S0";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise (del_3x3) {
+                    values ("0.104409, 0.142087, 0.316845", "0.135902, 0.173492, 0.348627", \
+                        "0.279926, 0.330917, 0.52534");
+                }
+                rise_transition (del_3x3) {
+                    values ("0.03542, 0.07063, 0.2882", "0.0357, 0.07093, 0.2887", "0.05334, 0.08708, 0.2947");
+                }
+            }
+            timing () {
+                related_pin : "S1";
+                timing_sense : non_unate;
+                timing_type : combinational;
+                cell_rise (del_3x3) {
+                    values ("0.0898477, 0.127153, 0.301192", "0.128859, 0.165891, 0.340485", \
+                        "0.315973, 0.366686, 0.561796");
+                }
+                rise_transition (del_3x3) {
+                    values ("0.03503, 0.07014, 0.2879", "0.03525, 0.07045, 0.2883", "0.05224, 0.08457, 0.2934");
+                }
+            }
         }
     }
 }
