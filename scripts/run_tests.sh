@@ -133,6 +133,7 @@ char_start=$SECONDS
 step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || stop_at "characterisation"
 check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "second simulations" make --no-print-directory check-figures
+check "chain timing" tests/chain_cases.sh
 check "kit deck" make --no-print-directory kit-deck
 check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
 step "bench values" make --no-print-directory bench-values || status=1

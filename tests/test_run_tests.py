@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "run_tests.sh"
-CHECKS = 8
+CHECKS = 9
 
 # Each stub fails when its step's key is in $FAIL. make's unit-tests target
 # prints a ctest count of 5 tests, with one failed when it fails.
@@ -49,6 +49,9 @@ sys.exit(1 if "{key}" in os.environ.get("FAIL", "").split() else 0)
 STA_CASES = """#!/usr/bin/env bash
 case " $FAIL " in *" sta-cases "*) exit 1 ;; esac
 """
+CHAIN_CASES = """#!/usr/bin/env bash
+case " $FAIL " in *" chain-cases "*) exit 1 ;; esac
+"""
 
 
 class RunTests(unittest.TestCase):
@@ -64,6 +67,7 @@ class RunTests(unittest.TestCase):
         self.stub("bin/ctest", CTEST)
         self.stub("bin/signoff", SIGNOFF)
         self.stub("tests/sta_cases.sh", STA_CASES)
+        self.stub("tests/chain_cases.sh", CHAIN_CASES)
         for name in ("generator_table", "check_opens", "check_corners"):
             self.stub(f"scripts/{name}.py", PYTHON_STUB.format(key=name))
 
@@ -94,12 +98,13 @@ class RunTests(unittest.TestCase):
         self.assertEqual(tests, f"tests: {4 + CHECKS - 1} passed, 2 failed")
 
     def test_every_kind_of_failure_named(self):
-        result, health, tests = self.run_script("verilog", "check-figures", "generator_table", "check_opens",
-                                                "check_corners", "sta-cases", "signoff")
+        result, health, tests = self.run_script("verilog", "check-figures", "chain-cases", "generator_table",
+                                                "check_opens", "check_corners", "sta-cases", "signoff")
         self.assertEqual(result.returncode, 1)
         self.assertEqual(health, "health: NOT healthy, failed: generator table, Verilog views, second simulations, "
-                                 "router opens, signoff run, corner naming, tile timing cases (SIGNOFF FAIL)")
-        self.assertEqual(tests, f"tests: {5 + CHECKS - 4} passed, 4 failed")
+                                 "chain timing, router opens, signoff run, corner naming, tile timing cases "
+                                 "(SIGNOFF FAIL)")
+        self.assertEqual(tests, f"tests: {5 + CHECKS - 5} passed, 5 failed")
 
     def test_stop_at_the_tile(self):
         result, health, tests = self.run_script("tile")
