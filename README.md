@@ -21,7 +21,7 @@ The bit lines reach the configuration latches while they are transparent, so eve
 sta: 36 of 36 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.627 ns
 ```
 
-`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (router opens against `signoff/pending`, the second simulations, OpenSTA on a chain of four `dmux4` against ngspice (`tests/chain_cases.sh`), the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
 ```
 health: healthy, every step and check passed (SIGNOFF OPEN)
@@ -29,6 +29,8 @@ health: NOT healthy, failed: unit tests, tile timing (SIGNOFF OPEN)
 ```
 
 The last line is the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. A failed step that the later ones need (the C++ build, cells and views, the tile, characterisation) stops the run, which still ends with both lines and names the step where it stopped. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+
+`make bench-values` writes the `dmux4` setup and CLK low pulse of the committed Liberty as ngspice parameters into `build/benches/dmux4_constraints.spice`, which the `setup_hold` bench reads, so it must run before `signoff sim signoff/omber12t.toml setup_hold`. `make` and `make test` run it. `doc/domino_timing.rst` gives that bench's figures and how OpenSTA times a chain of `dmux4` cells.
 
 `make kit-deck`, which `make` runs after the Liberty, simulates our inverter and latch and the kit's `sky130_fd_sc_hd__inv_1` and `dlxbp_1` in one ngspice deck with the same models, slews and loads, and prints the table that `doc/kit_comparison.rst` draws its conclusions from.
 
@@ -82,6 +84,7 @@ The build also uses these tools, found on this machine at:
 | Netgen | /usr/local/bin/netgen | 1.5.321 |
 | KLayout | /usr/local/bin/klayout | 0.30.8 |
 | OpenROAD | /usr/local/bin/openroad | 26Q2 |
+| OpenSTA | /usr/local/bin/sta | 3.1.0 |
 | ngspice | /usr/local/bin/ngspice | 45 |
 | Yosys | /usr/local/bin/yosys | 0.69 |
 | Icarus Verilog | /usr/local/bin/iverilog | 13.0 |
