@@ -154,7 +154,7 @@ class Unreadable(unittest.TestCase):
 
 class Scripts(unittest.TestCase):
     def test_scripts_find_the_reader_from_another_folder(self):
-        for script in ("check_figures.py", "kit_compare.py"):
+        for script in ("check_figures.py", "kit_compare.py", "bench_values.py", "chain_timing.py"):
             with self.subTest(script=script), tempfile.TemporaryDirectory() as folder:
                 result = subprocess.run([sys.executable, str(ROOT / "scripts" / script), "--help"], cwd=folder,
                                         capture_output=True, text=True, timeout=60)
