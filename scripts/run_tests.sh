@@ -135,8 +135,10 @@ step "characterisation" make --no-print-directory lib NUM_CORES="$cores" || stop
 check "characterisation budget" within_budget "characterisation at tt" $((SECONDS - char_start)) 720
 check "second simulations" make --no-print-directory check-figures
 check "keeper hand calculation" make --no-print-directory check-keeper
+check "chain timing" tests/chain_cases.sh
 check "kit deck" make --no-print-directory kit-deck
 check "router opens" python3 scripts/check_opens.py --reports build/gen --reports build/gentest/gen --pending signoff/pending
+step "bench values" make --no-print-directory bench-values || status=1
 # the verdict is kept for the health line
 signoff_run() {
     signoff run signoff/omber12t.toml | tee build/signoff-run.txt

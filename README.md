@@ -13,7 +13,7 @@ make gentest  # generator test cells at drives 1, 2 and 4 (the large ones at 1),
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make check-keeper` compares the keeper bench of `omber12t__dmux4_1` with its leakage times time over the capacitance of its dynamic node, at sf, 125 C and 1.95 V, as "dmux4 benches", section "Keeper", describes. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin. Its summary also names the cells that it leaves untimed because the Liberty lacks them. `make tile-connectivity` checks the tile netlist against the rules on domino outputs, dmux4 data inputs and footerless loops (`scripts/check_connectivity.py`, with the inputs declared low while CLK is low in `tile/omber12t_tile.domino`). `doc/tile.rst` describes the tile, the check and the rule that CLK is held high from power-up until the configuration is written.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance and setup figures and the dmux4 select delays of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. `make check-keeper` compares the keeper bench of `omber12t__dmux4_1` with its leakage times time over the capacitance of its dynamic node, at sf, 125 C and 1.95 V, as "dmux4 benches", section "Keeper", describes. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch whose D pin has no timed path, or on a negative borrowing margin. Its summary also names the cells that it leaves untimed because the Liberty lacks them. `make tile-connectivity` checks the tile netlist against the rules on domino outputs, dmux4 data inputs and footerless loops (`scripts/check_connectivity.py`, with the inputs declared low while CLK is low in `tile/omber12t_tile.domino`). `doc/tile.rst` describes the tile, the check and the rule that CLK is held high from power-up until the configuration is written.
 
 The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` on the tile of 60 cells, with the dmux4 in the Liberty, printed:
 
@@ -21,7 +21,7 @@ The bit lines reach the configuration latches while they are transparent, so eve
 sta: 40 of 40 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.242 ns
 ```
 
-`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (the tile's connectivity rules, router opens against `signoff/pending`, the second simulations, the keeper hand calculation, the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
+`make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (the tile's connectivity rules, router opens against `signoff/pending`, the second simulations, the keeper hand calculation, OpenSTA on a chain of four `dmux4` against ngspice (`tests/chain_cases.sh`), the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
 ```
 health: healthy, every step and check passed (SIGNOFF OPEN)
@@ -29,6 +29,8 @@ health: NOT healthy, failed: unit tests, tile timing (SIGNOFF OPEN)
 ```
 
 The last line is the count of our own tests as `tests: N passed, M failed`, where each project check counts as one test beside the ctest cases. A failed step that the later ones need (the C++ build, cells and views, the tile, characterisation) stops the run, which still ends with both lines and names the step where it stopped. `make bench` generates every library cell and every generator test cell on one core (20 times below 20 devices times the drive, 5 times below 60 and 3 times above) and prints a table from `scripts/bench_table.py` of the time per run, the sites against their lower bound, the rip-up rounds, the nets routed and the met1 tracks. CI runs `.ci/run`, which installs what the build needs and calls `make test`.
+
+`make bench-values` writes the `dmux4` setup and CLK low pulse of the committed Liberty as ngspice parameters into `build/benches/dmux4_constraints.spice`, which the `setup_hold` bench reads, so it must run before `signoff sim signoff/omber12t.toml setup_hold`. `make` and `make test` run it. `doc/domino_timing.rst` gives that bench's figures and how OpenSTA times a chain of `dmux4` cells.
 
 `make kit-deck`, which `make` runs after the Liberty, simulates our inverter, latch and domino MUX4 and the kit's `sky130_fd_sc_hd__inv_1`, `dlxbp_1` and `mux4_1` in one ngspice deck with the same models, slews and loads, and prints the delays and the supply and input energies that `doc/kit_comparison.rst` draws its conclusions from.
 
@@ -82,6 +84,7 @@ The build also uses these tools, found on this machine at:
 | Netgen | /usr/local/bin/netgen | 1.5.321 |
 | KLayout | /usr/local/bin/klayout | 0.30.8 |
 | OpenROAD | /usr/local/bin/openroad | 26Q2 |
+| OpenSTA | /usr/local/bin/sta | 3.1.0 |
 | ngspice | /usr/local/bin/ngspice | 45 |
 | Yosys | /usr/local/bin/yosys | 0.69 |
 | Icarus Verilog | /usr/local/bin/iverilog | 13.0 |
