@@ -178,6 +178,15 @@ void publishedRounding() {
     EXPECT_NEAR(publishedConstraint(0.0962), 0.097, 1e-12);
     EXPECT_NEAR(publishedConstraint(-0.02563), -0.025, 1e-12);
     EXPECT_NEAR(publishedConstraint(-0.06647), -0.065, 1e-12);
+
+    // settled constraints get 5% of their size on the safe side first
+    EXPECT_NEAR(publishedConstraint(0.11804, true), 0.125, 1e-12);
+    EXPECT_NEAR(publishedConstraint(0.1190, true), 0.126, 1e-12);
+    EXPECT_NEAR(publishedConstraint(-0.0200, true), -0.018, 1e-12);
+    std::vector<PulseResult> pulses;
+    addPulse(pulses, "CLK", Edge::Fall, "Y=0", 0.19042, true);
+    addPulse(pulses, "CLK", Edge::Fall, "Y=0", 0.18762, true);
+    EXPECT_NEAR(pulses[0].width, 0.201, 1e-12);
 }
 
 // measurements
@@ -253,6 +262,50 @@ void setupDroop() {
     std::map<std::string, double> reference = {{"Q", 100e-12}};
     EXPECT(judgeStep(setupStep(100e-12, 1.45), true, {{"Q", 1}}, 1.8, reference));
     EXPECT(!judgeStep(setupStep(100e-12, 1.43), true, {{"Q", 1}}, 1.8, reference));
+}
+
+// a domino output must already be at its rail as CLK rises
+void settledOutputs() {
+    auto step = [](double settled) {
+        std::ostringstream line;
+        line << "omber-char setup.0 3 0 offset=1E-10 works=1 end.Y=0.01 cross.Y=3.3E-09 second.Y=-1 reach.Y=3.4E-09"
+             << " back.Y=0.02 delay.Y=1E-10 settled.Y=" << settled;
+        return record(line.str());
+    };
+    std::map<std::string, double> reference = {{"Y", 100e-12}};
+    EXPECT(judgeStep(step(0.17), true, {{"Y", 0}}, 1.8, reference, true));
+    EXPECT(!judgeStep(step(0.19), true, {{"Y", 0}}, 1.8, reference, true));
+    EXPECT(judgeStep(step(0.19), true, {{"Y", 0}}, 1.8, reference, false));
+    EXPECT_ERROR(judgeStep(setupStep(100e-12, 1.7), true, {{"Q", 1}}, 1.8, {}, true), "settled.Q");
+
+    auto high = [](double settled) {
+        std::ostringstream line;
+        line << "omber-char setup.0 3 0 offset=1E-10 works=1 end.Q=1.8 cross.Q=3.3E-09 second.Q=-1 reach.Q=3.4E-09"
+             << " back.Q=1.7 delay.Q=1E-10 settled.Q=" << settled;
+        return record(line.str());
+    };
+    EXPECT(judgeStep(high(1.63), true, {{"Q", 1}}, 1.8, {}, true));
+    EXPECT(!judgeStep(high(1.61), true, {{"Q", 1}}, 1.8, {}, true));
+
+    CellSpec cell = parseCellSpec(fixture("one_edge_arc.char") + "settled CLK rise\n", "settled.char");
+    EXPECT(cell.settledAt("CLK", Edge::Rise));
+    EXPECT(!cell.settledAt("CLK", Edge::Fall));
+    EXPECT(!cell.settledAt("D", Edge::Rise));
+    EXPECT_ERROR(parseCellSpec(fixture("one_edge_arc.char") + "settled CLK rise\nsettled CLK rise\n", "twice.char"),
+                 "twice.char:21: settled CLK rise is given twice");
+    EXPECT_ERROR(parseCellSpec(fixture("one_edge_arc.char") + "settled Y rise\n", "output.char"),
+                 "output.char:20: Y is not an input");
+    EXPECT_ERROR(parseCellSpec(fixture("one_edge_arc.char") + "settled CLK\n", "short.char"),
+                 "short.char:20: expected 'settled PIN EDGE'");
+
+    // the deck measures the settled level from the CLK edge of the setup and the end of the pulse
+    CellSpec dmux4 = loadCellSpec(kSource + "/char/omber12t__dmux4_1.char");
+    Corner corner{"tt", "tt", 1.8, 25};
+    std::string deck = writeDeck(dmux4, corner, "dmux4.spice",
+                                 {"CLK", "D0", "D1", "D2", "D3", "S0", "S0_N", "S1", "S1_N", "Y", "VPWR", "VGND"}, "/pdk");
+    EXPECT(deck.find("meas tran m_settled_y max v(y) from=$&base to=$&stop") != std::string::npos);
+    EXPECT(deck.find("let pulse_end = base + offset\n") != std::string::npos);
+    EXPECT(deck.find("meas tran m_settled_y max v(y) from=$&pulse_end to=$&stop") != std::string::npos);
 }
 
 void holdGlitch() {
@@ -796,6 +849,7 @@ const check::Cases kCases = {
     {"char_bad_descriptions", badDescriptions},
     {"char_pins_together", pinsTogether},
     {"char_one_edge_arcs", oneEdgeArcs},
+    {"char_settled_outputs", settledOutputs},
     {"char_expressions", expressions},
     {"char_deck_settings", deckSettings},
     {"char_library_names", libraryNames},

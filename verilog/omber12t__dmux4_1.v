@@ -26,11 +26,11 @@ module omber12t__dmux4_1 (
         (D3 +=> Y) = (0.171681, 0.234575);
         (S0 => Y) = 0.173369;
         (S1 => Y) = 0.16556;
-        $setup(negedge D0, posedge CLK, 0.104);
-        $setup(negedge D1, posedge CLK, 0.104);
-        $setup(negedge D2, posedge CLK, 0.102);
-        $setup(negedge D3, posedge CLK, 0.103);
-        $width(negedge CLK, 0.173);
+        $setup(negedge D0, posedge CLK, 0.125);
+        $setup(negedge D1, posedge CLK, 0.125);
+        $setup(negedge D2, posedge CLK, 0.124);
+        $setup(negedge D3, posedge CLK, 0.124);
+        $width(negedge CLK, 0.201);
     endspecify
 endmodule
 `endcelldefine

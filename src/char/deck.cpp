@@ -284,7 +284,10 @@ struct DeckWriter {
     // Whether the outputs reach 'expected' cleanly, as a setup is judged, with
     // each delay taken from 'cause' and held against that of the safe end; or
     // with 'cause' empty, whether they stay near their rails, as a hold is.
-    void judge(const std::string &id, const std::map<std::string, int> &expected, const std::string &cause) {
+    // With 'settledFrom' set, every output must also stay within the rail band
+    // from that time on.
+    void judge(const std::string &id, const std::map<std::string, int> &expected, const std::string &cause,
+               const std::string &settledFrom = "") {
         bool clean = !cause.empty();
         std::string figures;
         std::vector<std::string> checks;
@@ -295,6 +298,13 @@ struct DeckWriter {
             checks.push_back("m_end_" + name + (high ? " lt " + fraction(1 - setting::kRailBand)
                                                        : " gt " + fraction(setting::kRailBand)));
             figures += " end." + pin + "=$&m_end_" + name;
+            if (!settledFrom.empty()) {
+                out << "meas tran m_settled_" << name << " " << (high ? "min" : "max") << " v(" << name
+                    << ") from=$&" << settledFrom << " to=$&stop\n";
+                checks.push_back("m_settled_" + name + (high ? " lt " + fraction(1 - setting::kRailBand)
+                                                               : " gt " + fraction(setting::kRailBand)));
+                figures += " settled." + pin + "=$&m_settled_" + name;
+            }
             if (clean) {
                 std::string direction = high ? "rise" : "fall";
                 out << "let m_cross_" << name << " = -1\nmeas tran m_cross_" << name << " when v(" << name
@@ -367,7 +377,7 @@ struct DeckWriter {
         out << "tran 1e-12 $&stop 0 4e-12\n";
 
         judge(entry.kind + "." + std::to_string(index), cell.outputsAfter(entry.sequence, last),
-              setup ? "middle" : "");
+              setup ? "middle" : "", cell.settledAt(entry.related, entry.relatedEdge) ? "base" : "");
         closeBisection();
     }
 
@@ -396,7 +406,10 @@ struct DeckWriter {
         out << "let stop = base + " << number(longest + ramp) << " + settle\nlet final = stop - 1e-12\n";
         out << "tran 1e-12 $&stop 0 4e-12\n";
 
-        judge("pulse." + std::to_string(index), cell.outputsAfter(entry.sequence, last), "base");
+        Edge ending = entry.edge == Edge::Rise ? Edge::Fall : Edge::Rise;
+        out << "let pulse_end = base + offset\n";
+        judge("pulse." + std::to_string(index), cell.outputsAfter(entry.sequence, last), "base",
+              cell.settledAt(entry.pin, ending) ? "pulse_end" : "");
         closeBisection();
     }
 };

@@ -39,6 +39,10 @@ constexpr double kPushOut = 0.01;          // of the delay at a long setup
 constexpr double kHoldGlitch = 0.1;        // of VDD, largest excursion of a held output
 constexpr double kSetupDroop = 0.1;        // of VDD, drop back after an output reaches 90%
 constexpr double kRailBand = 0.1;          // of VDD, an output at a rail is this close to it
+// A setup_hold bench with its own time steps needed 1.6% more than the settled
+// boundary of a dmux4 setup (119.9 against 118.0 ps at tt), so settled
+// constraints are published this share of their size beyond the boundary.
+constexpr double kSettledMargin = 0.05;
 constexpr double kSettledBand = 0.02;      // of VDD, the same at the end of an energy window
 } // namespace setting
 

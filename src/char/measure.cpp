@@ -81,11 +81,15 @@ double measureLeakage(const Record &record, double vdd, const std::map<std::stri
 }
 
 bool judgeStep(const Record &record, bool setup, const std::map<std::string, int> &expected, double vdd,
-               const std::map<std::string, double> &references) {
+               const std::map<std::string, double> &references, bool settled) {
     for (const auto &[pin, level] : expected) {
         bool high = level == 1;
         double end = record.at("end." + pin);
         if (high ? end < vdd * (1 - setting::kRailBand) : end > vdd * setting::kRailBand) return false;
+        if (settled) {
+            double worst = record.at("settled." + pin);
+            if (high ? worst < vdd * (1 - setting::kRailBand) : worst > vdd * setting::kRailBand) return false;
+        }
         if (!setup) {
             double peak = record.at("peak." + pin);
             if (high ? peak < vdd * (1 - setting::kHoldGlitch) : peak > vdd * setting::kHoldGlitch) return false;
@@ -104,13 +108,14 @@ bool judgeStep(const Record &record, bool setup, const std::map<std::string, int
 }
 
 double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
-                      double vdd, double unsafe, double safe, const std::string &what) {
+                      double vdd, double unsafe, double safe, const std::string &what, bool settled) {
     std::sort(steps.begin(), steps.end(), [](const Record *a, const Record *b) { return a->first < b->first; });
     std::map<std::string, double> references;
     std::vector<BisectionStep> record;
     for (const Record *step : steps) {
         bool works =
-            judgeStep(*step, setup, expected, vdd, step->first == -2 ? std::map<std::string, double>{} : references);
+            judgeStep(*step, setup, expected, vdd, step->first == -2 ? std::map<std::string, double>{} : references,
+                      settled);
         if (works != (step->at("works") == 1))
             fail(what + " at step " + std::to_string(step->first) +
                  ": ngspice and omber-char judge this step differently");
@@ -128,14 +133,18 @@ double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Recor
     for (const auto &record : records)
         if (record.id == id) steps.push_back(&record);
     auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
+    Edge ending = entry.edge == Edge::Rise ? Edge::Fall : Edge::Rise;
     return judgedBoundary(steps, true, expected, vdd, shortestPulse(), setting::kPulseLongest,
-                          cell.name + ": " + describe(cell, id));
+                          cell.name + ": " + describe(cell, id), cell.settledAt(entry.pin, ending));
 }
 
-double publishedConstraint(double boundary) { return std::ceil((boundary + 0.0005) * 1000 - 1e-9) / 1000; }
+double publishedConstraint(double boundary, bool settled) {
+    if (settled) boundary += setting::kSettledMargin * std::abs(boundary);
+    return std::ceil((boundary + 0.0005) * 1000 - 1e-9) / 1000;
+}
 
 void addPulse(std::vector<PulseResult> &pulses, const std::string &pin, Edge edge, const std::string &written,
-              double boundary) {
+              double boundary, bool settled) {
     auto group = std::find_if(pulses.begin(), pulses.end(),
                               [&](const PulseResult &entry) { return entry.pin == pin && entry.edge == edge; });
     if (group == pulses.end()) {
@@ -145,7 +154,7 @@ void addPulse(std::vector<PulseResult> &pulses, const std::string &pin, Edge edg
     group->boundaries.push_back({written, boundary});
     double largest = group->boundaries.front().second;
     for (const auto &entry : group->boundaries) largest = std::max(largest, entry.second);
-    group->width = publishedConstraint(largest);
+    group->width = publishedConstraint(largest, settled);
 }
 
 std::string describe(const CellSpec &cell, const std::string &id) {
@@ -303,7 +312,8 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         used.insert(id);
         double span = setting::kConstraintSpan;
         double boundary = judgedBoundary(steps, entry.kind == "setup", expected, vdd, -span, span,
-                                         cell.name + ": " + describe(cell, id));
+                                         cell.name + ": " + describe(cell, id),
+                                         cell.settledAt(entry.related, entry.relatedEdge));
 
         auto group = std::find_if(result.constraints.begin(), result.constraints.end(), [&](const ConstraintResult &c) {
             return c.kind == entry.kind && c.pin == entry.pin && c.related == entry.related;
@@ -321,7 +331,7 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         double &published = entry.edge == Edge::Rise ? group->rise : group->fall;
         double &measured = entry.edge == Edge::Rise ? group->riseBoundary : group->fallBoundary;
         if (!std::isnan(published)) fail(cell.name + ": " + describe(cell, id) + " is measured twice");
-        published = publishedConstraint(boundary);
+        published = publishedConstraint(boundary, cell.settledAt(entry.related, entry.relatedEdge));
         measured = boundary;
     }
     for (const auto &group : result.constraints)
@@ -338,7 +348,8 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
             written += (written.empty() ? "" : " ") + pin + "=" + std::to_string(level);
         used.insert("pulse." + std::to_string(k));
         double boundary = pulseBoundary(cell, k, records, vdd);
-        addPulse(result.pulses, entry.pin, entry.edge, written, boundary);
+        addPulse(result.pulses, entry.pin, entry.edge, written, boundary,
+                 cell.settledAt(entry.pin, entry.edge == Edge::Rise ? Edge::Fall : Edge::Rise));
     }
 
     for (const auto &entry : byId)

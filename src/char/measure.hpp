@@ -33,21 +33,24 @@ double measureLeakage(const Record &record, double vdd, const std::map<std::stri
                       const std::string &what);
 
 // Whether a bisection step works by our criteria; 'references' are the
-// output delays at the safe end (setup only)
+// output delays at the safe end (setup only), and 'settled' also asks every
+// output to stay within the rail band from the related edge on
 bool judgeStep(const Record &record, bool setup, const std::map<std::string, int> &expected, double vdd,
-               const std::map<std::string, double> &references);
+               const std::map<std::string, double> &references, bool settled = false);
 
 // The boundary of one bisection from the records of its steps, each judged
 // again here; setup-style steps hold their delays against those of step -2
 double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
-                      double vdd, double unsafe, double safe, const std::string &what);
+                      double vdd, double unsafe, double safe, const std::string &what, bool settled = false);
 
 // The boundary of the cell's pulse 'index' in ns, judged as a setup
 double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Record> &records, double vdd);
 
 // A published constraint: the boundary moved to the safe side onto the next
-// whole picosecond, at least half a picosecond away
-double publishedConstraint(double boundary);
+// whole picosecond, at least half a picosecond away. A settled one (a domino
+// output that must be at its rail as CLK rises) first gets kSettledMargin of
+// its size on the safe side.
+double publishedConstraint(double boundary, bool settled = false);
 
 struct ArcResult {
     Arc arc;
@@ -80,7 +83,7 @@ struct PulseResult {
 // Adds one measured pulse to its group. The group publishes its largest
 // boundary, so the width holds for every value written.
 void addPulse(std::vector<PulseResult> &pulses, const std::string &pin, Edge edge, const std::string &written,
-              double boundary);
+              double boundary, bool settled = false);
 
 struct CellResult {
     std::string name;

@@ -161,6 +161,10 @@ std::map<std::string, int> CellSpec::outputsAfter(const Sequence &sequence, size
     return result;
 }
 
+bool CellSpec::settledAt(const std::string &pin, Edge edge) const {
+    return std::find(settled.begin(), settled.end(), std::make_pair(pin, edge)) != settled.end();
+}
+
 // parsing
 namespace {
 
@@ -224,7 +228,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
     CellSpec cell;
     cell.source = source;
     Reader reader{cell};
-    std::vector<int> arcLines, pinLines;
+    std::vector<int> arcLines, pinLines, settledLines;
 
     std::istringstream stream(text);
     std::string raw;
@@ -307,6 +311,13 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             cell.constraints.push_back({keyword, head[1], head[2], reader.edge(head[3]), Edge::Rise,
                                         reader.sequence(content.substr(colon + 1)), reader.line,
                                         head.size() == 5});
+        } else if (keyword == "settled") {
+            expect(3, false, "settled PIN EDGE");
+            auto entry = std::make_pair(head[1], reader.edge(head[2]));
+            if (std::find(cell.settled.begin(), cell.settled.end(), entry) != cell.settled.end())
+                reader.error("settled " + head[1] + " " + head[2] + " is given twice");
+            cell.settled.push_back(entry);
+            settledLines.push_back(reader.line);
         } else if (keyword == "pulse") {
             expect(3, true, "pulse PIN high|low : VECTORS");
             if (head[2] != "high" && head[2] != "low") reader.error("'" + head[2] + "' is not high or low");
@@ -356,6 +367,9 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
                 errorAt(arcLines[k], "a second arc " + arc.related + " to " + arc.output + " for the same edge");
         }
     }
+
+    for (size_t k = 0; k < cell.settled.size(); ++k)
+        if (!inputs.count(cell.settled[k].first)) errorAt(settledLines[k], cell.settled[k].first + " is not an input");
 
     // every sequence starts from every input and only changes inputs
     auto checkSequence = [&](const Sequence &sequence, int line, size_t least) {

@@ -87,6 +87,11 @@ struct CellSpec {
     std::vector<Leakage> leakages;
     std::vector<Constraint> constraints;
     std::vector<Pulse> pulses;
+    // Edges by which every output must have settled within the rail band, as
+    // the next domino stage needs its input low when CLK rises
+    std::vector<std::pair<std::string, Edge>> settled;
+
+    bool settledAt(const std::string &pin, Edge edge) const;
 
     const Pin &pin(const std::string &name) const;
     std::vector<std::string> inputs() const;
