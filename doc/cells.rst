@@ -104,7 +104,8 @@ signoff is told ``precharge = "!CLK"``, the ``legal`` rule of complementary
 selects and D low while CLK is low, and the cell's own vectors in
 ``signoff/omber12t.toml``, which change the selects only while CLK is low and
 let the cell precharge with its high D falling at the CLK edge. The Liberty
-figures at tt from ``make lib`` at 290a908 are:
+figures at tt from ``make lib`` at the commit that brought the settled criterion
+of the characteriser are:
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +116,9 @@ figures at tt from ``make lib`` at 290a908 are:
    * - CLK to Y rise and fall, 0.12 ns slew, 6 fF (middle of the table)
      - 173.3 ps and 236.8 ps
    * - Setup of D falling before CLK rises
-     - 102 to 104 ps
+     - 124 to 125 ps
    * - Minimum CLK low pulse
-     - 173 ps
+     - 201 ps
    * - Pin capacitance of CLK, D0, S0 and S1
      - 1.90, 1.20, 1.98 and 1.21 fF
 

@@ -154,6 +154,18 @@ only``). D rises during evaluation, which no constraint limits. The CLK low
 pulse is measured with the selected D falling at its start, so it covers the
 precharge of every internal node of the selected path.
 
+Y of a dmux4 is the D of the next stage, so it must already be low when CLK
+rises, or the next stage evaluates with its D partly on. The line ``settled CLK
+rise`` adds that criterion to every setup against the CLK rise and to the low
+pulse that CLK ends by rising: each output must stay within 10% of its rail
+from the 50% point of that edge to the end of the run. The 1% push-out of Y's
+delay alone let Y still sit at 0.58 to 0.69 V as CLK rose. The
+``setup_hold`` bench judges the same criterion with time steps of its own and
+needed up to 1.6% more than the boundary found here (119.9 against 118.0 ps),
+so settled constraints are published 5% beyond their boundary, rounded to the
+next picosecond. At tt that gives setups of 124 to 125 ps and a 201 ps low
+pulse, against boundaries of 116.9 to 118.4 ps and 187.6 to 190.4 ps.
+
 The leakage states with CLK high keep the unselected D inputs high. When the
 dynamic node falls, an unselected branch that floats is pulled about 0.13 V
 below VGND and stays there for microseconds, so its supply current never

@@ -53,9 +53,9 @@ exists until it arrives.
        cell's ``legal`` expression. We characterise the precharge arc with D
        falling at the same time as CLK, and the tile's CLK buffers reach the
        LUTs before the routing cells.
-     - Comes with ``omber12t__dmux4_1`` (signoff logic under the ``legal``
-       rule) and with the sleep-state study (the sleep bench reports the CLIH
-       contention current).
+     - signoff logic on ``omber12t__dmux4_1`` under the ``legal`` rule, and
+       signoff arcs on the precharge arc measured with D falling at the CLK
+       edge. The CLIH contention current comes with the sleep bench.
    * - 3
      - The area goals first locked left too little room for the devices. The
        dmux4 has 13 n gates for 10 sites, and the dlut4 with its predecoders 66
@@ -110,9 +110,13 @@ exists until it arrives.
        With the address changing at the Liberty setup and hold the cell must
        read correctly, and 30% inside them it must read wrong. The vector set
        has cases with S1 != S0 and D1 != D2, so that swapped selects show up.
-     - Comes with ``omber12t__dmux4_1``, ``omber12t__dlut4_1`` and the
-       ``setup_hold`` bench (spec rows and one hand check). The swapped-select
-       fault comes with ``omber12t__dmux4_1``.
+     - The ``setup_hold`` bench (rows setup_dmux4_at_value,
+       setup_dmux4_short, pulse_dmux4_at_value and pulse_dmux4_short at tt),
+       which reads the values from the committed Liberty through ``make
+       bench-values``, and the swapped-select fault
+       (``tests/faults/selects_swapped.patch``), which signoff logic catches.
+       The address setup and hold of the read path come with
+       ``omber12t__dlut4_1``.
    * - 8
      - In this kit ``sf`` means fast nfet and slow pfet, the reverse of the
        usual reading. The corner of worst keeper leakage (sf, 1.95 V, 125 C,
@@ -184,7 +188,13 @@ exists until it arrives.
      - The dmux4 Liberty gets a falling D to Y arc while CLK is low, a setup of
        D low before CLK rises, and a minimum CLK low width that covers full
        precharge of a chain.
-     - Comes with ``omber12t__dmux4_1`` and its Liberty from ``omber-char``.
+     - The dmux4 Liberty's falling D to Y arcs, D setups and CLK
+       ``min_pulse_width``, the ``setup_hold`` bench, and OpenSTA on a chain of
+       four dmux4 in ``tests/chain_cases.sh``, which must report a violation
+       with a CLK low phase 30% shorter than the ngspice chain needs and none
+       30% over it. OpenSTA never checks the CLK pulse width itself, because
+       the combinational CLK to Y arc carries the clock on (Domino timing,
+       section "Chain in OpenSTA").
    * - 14
      - Found by reading the plan. Nothing checks that the dmux4 data inputs are
        low during precharge. An INV between a dlut4 output and a D input, or a
@@ -234,8 +244,10 @@ exists until it arrives.
      - The ``chain`` bench at every corner, at -40, 25 and 125 C and 1.60 and
        1.95 V, with the row chain_dmux4_clk_low at most 1250 ps. On our
        extracted cell the worst point is ss, -40 C, 1.60 V, not sf ("dmux4
-       benches", section "Chain"). OpenSTA's arrival through the chain
-       compared with the bench at tt comes with the dmux4 Liberty.
+       benches", section "Chain"). The tile's clock constraint holds CLK low
+       for 1.25 ns. OpenSTA's arrival through a chain of four dmux4 is
+       compared with ngspice at tt in ``tests/chain_cases.sh`` (1.39 times,
+       0.9 to 1.5 allowed).
    * - 18
      - Two dmux4 in a loop power up with both dynamic nodes low and both Y
        high. With CLK low the precharge pfet loses to the stack at every corner
@@ -264,8 +276,9 @@ exists until it arrives.
        CLK edge. The ``setup_hold`` bench covers the setup of D falling before
        CLK rises and the CLK low pulse width: the cell must read right at the
        published value and wrong 30% short of it.
-     - Comes with ``omber12t__dmux4_1``: the setup_hold bench rows and signoff
-       arcs on the dmux4.
+     - signoff arcs on ``omber12t__dmux4_1``, whose falling D arcs are
+       characterised with D falling at the CLK edge, and the ``setup_hold``
+       bench rows for the D setups and the CLK low pulse.
    * - 20
      - The rail-pair check as first planned lets crossed rails through. Two
        dmux4 carrying A and A_N, with one data input taken from different tile
