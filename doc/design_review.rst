@@ -192,9 +192,9 @@ exists until it arrives.
        ``min_pulse_width``, the ``setup_hold`` bench, and OpenSTA on a chain of
        four dmux4 in ``tests/chain_cases.sh``, which must report a violation
        with a CLK low phase 30% shorter than the ngspice chain needs and none
-       30% over it. OpenSTA never checks the CLK pulse width itself, because
-       the combinational CLK to Y arc carries the clock on (Domino timing,
-       section "Chain in OpenSTA").
+       30% over it, and a violation of the CLK pulse width 30% short of the
+       Liberty's. ``make tile-sta`` fails unless every dmux4 D pin is timed
+       and every dmux4 CLK pin's low pulse is checked with positive slack.
    * - 14
      - Found by reading the plan. Nothing checks that the dmux4 data inputs are
        low during precharge. An INV between a dlut4 output and a D input, or a

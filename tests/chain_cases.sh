@@ -37,8 +37,20 @@ expect() {
     fi
 }
 
+# The CLK to Y edge arcs end the clock at each CLK pin, where OpenSTA checks the
+# min_pulse_width: 30% short of the Liberty's low pulse every check must fail.
+python3 scripts/bench_values.py --liberty lib/omber12t__tt_025C_1v80.lib --out build/chain/constraints.spice \
+    > /dev/null || failed=1
+pulse=$(sed -nE 's/^\.param dmux4_pulse_low=([0-9.eE+-]+)$/\1/p' build/chain/constraints.spice)
+if [ -z "$pulse" ]; then
+    echo "chain cases: no CLK low pulse in the Liberty, so the pulse case cannot run"
+    exit 1
+fi
+pulse_short=$(awk -v pulse="$pulse" 'BEGIN { printf "%.4f", 0.7 * pulse * 1e9 }')
+
 expect short_phase 1 "VIOLATED" sta --low "$short"
-expect long_phase 0 ": met," sta --low "$long"
+expect long_phase 0 ": met, 4 setup checks, 0 violated.*4 pulse width checks, 0 violated" sta --low "$long"
+expect pulse_short 1 "4 pulse width checks, 4 violated" sta --low "$pulse_short"
 expect garbled_log 1 "'1.31S3' is not a number" sta --report build/chain/garbled.log
 expect missing_log 1 "cannot be read" sta --report build/chain/no_such.log
 expect missing_liberty 1 "cannot read build/chain/no_such.lib" sta --low "$long" --liberty build/chain/no_such.lib

@@ -229,6 +229,10 @@ void unsupportedTiming() {
     EXPECT_ERROR(block(table, "spec_latch"), "must be scalar, it is 7 x 1");
     std::string twice = edited(casesLib(), "timing_type : hold_falling;", "timing_type : setup_falling;");
     EXPECT_ERROR(block(twice, "spec_latch"), "second setup_falling of D against GATE");
+    std::string clocked = edited(casesLib(), "related_pin : \"A\";\n                timing_sense : negative_unate;",
+                                 "related_pin : \"A\";\n                timing_sense : negative_unate;\n"
+                                 "                timing_type : falling_edge;");
+    EXPECT_EQ(block(clocked, "spec_inv"), wrap({"(negedge A => (Y -: A)) = (0.133, 0.233);"}));
     std::string noState = edited(casesLib(), "function : \"IQN\";", "function : \"D\";");
     EXPECT_ERROR(block(noState, "spec_latch"), "function 'D' of pin Q_N names no latch or ff state");
     std::string wideData = edited(casesLib(), "data_in : \"D\";", "data_in : \"D & GATE\";");

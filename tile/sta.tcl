@@ -67,6 +67,32 @@ if {$latches == 0 || $timed != $latches} {
     stop "not every latch D pin has a timed path ($timed of $latches)"
 }
 
+# every dmux4 data pin is checked against the CLK rise, and every CLK pin's low pulse
+set mux_cells [get_cells -filter "ref_name == omber12t__dmux4_1" *]
+set mux_data [get_pins -of_objects $mux_cells -filter "name =~ D*"]
+set muxes [llength $mux_cells]
+set mux_timed 0
+foreach pin $mux_data {
+    if {[llength [sta::find_timing_paths -to $pin -path_delay max]] > 0} {
+        incr mux_timed
+    }
+}
+if {$mux_timed != 4 * $muxes} {
+    stop "not every dmux4 D pin has a timed path ($mux_timed of [expr {4 * $muxes}])"
+}
+sta::redirect_string_begin
+report_check_types -min_pulse_width -max_count 1000 -digits 4
+set pulse_report [sta::redirect_string_end]
+set pulse_rows [regexp -all -inline -line {^\S+/CLK \(low\)\s+\S+\s+\S+\s+(\S+) \((MET|VIOLATED)\)$} $pulse_report]
+set pulses [expr {[llength $pulse_rows] / 3}]
+if {$pulses != $muxes} {
+    stop "OpenSTA checks the CLK low pulse of $pulses of $muxes dmux4"
+}
+set pulse_slack 1e30
+foreach {row slack state} $pulse_rows {
+    set pulse_slack [expr {min($pulse_slack, $slack)}]
+}
+
 # A latch path that borrows has zero slack however much room is left, so the
 # margin is read from each path's report. D rising and falling are read apart,
 # because their setup times differ.
@@ -108,7 +134,11 @@ proc shown {slack} {
 report_checks -${margin_edge}_to $margin_pin -path_delay max -format full_clock_expanded -digits 3
 
 puts "sta: $timed of $latches latch D pins timed, worst setup slack [shown $setup]\
-(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold]$untimed_text"
+(borrowing margin [shown $margin] at $margin_name $margin_edge), worst hold slack [shown $hold],\
+$mux_timed of [expr {4 * $muxes}] dmux4 D pins timed, CLK low pulse slack [shown $pulse_slack]$untimed_text"
+if {$pulse_slack < 0} {
+    stop "negative CLK low pulse slack [shown $pulse_slack]"
+}
 
 set problems [timing_problems $setup $hold $margin]
 if {[llength $problems] > 0} {

@@ -223,6 +223,15 @@ Block specifyBlock(const Cell &cell, const Model &model) {
                     lines << "        (" << related << " " << sense(timing.sense, timing.where) << " " << pin.name
                           << ") = " << delays(timing, arc) << ";\n";
                     ++block.paths;
+                } else if ((type == "rising_edge" || type == "falling_edge") && cell.storage.empty()) {
+                    // A clocked cell with no storage, as a domino stage's CLK to Y. Icarus
+                    // takes an edge path only with a data source, so the clock is named.
+                    std::string polarity = sense(timing.sense, timing.where);
+                    polarity = polarity == "=>" ? "" : polarity.substr(0, 1);
+                    lines << "        (" << (type == "rising_edge" ? "posedge " : "negedge ") << related << " => ("
+                          << pin.name << " " << polarity << ": " << related << ")) = " << delays(timing, arc)
+                          << ";\n";
+                    ++block.paths;
                 } else if (type == "rising_edge" || type == "falling_edge") {
                     DataPath data = dataPath(cell, pin, timing.where);
                     needPort(model, data.pin, timing.where);
