@@ -3,14 +3,16 @@ Domino timing
 
 A ``dmux4`` precharges only after its selected D input has fallen, and that D
 is the Y of the stage before, so in a chain the precharge ripples from stage to
-stage while CLK is low. The Liberty describes this with a falling CLK to Y arc,
-falling D to Y arcs measured with D falling at the CLK edge, a setup of D
-falling before CLK rises and a minimum CLK low pulse. signoff simulates none of
-the constraints of a cell with its own ``vectors`` and never moves a select
-while CLK is high, so three checks of our own stand in: the ``setup_hold``
-bench, the second simulation of the select arcs in ``make check-figures``
-(described in ``doc/characterisation.rst``) and OpenSTA on a chain of four
-cells against ngspice (``tests/chain_cases.sh``).
+stage while CLK is low. The Liberty describes this with a pair of CLK to Y
+arcs (``rising_edge`` and ``falling_edge``), falling D to Y arcs measured with
+D falling at the CLK edge, a setup of D falling before CLK rises and a minimum
+CLK low pulse. The setups and the pulse are published with the ``settled CLK
+rise`` criterion ("Characterisation", section "Domino cells"). signoff
+simulates none of the constraints of a cell with its own ``vectors`` and never
+moves a select while CLK is high, so three checks of our own stand in: the
+``setup_hold`` bench, the second simulation of the select arcs in ``make
+check-figures`` ("Characterisation", section "Second simulations") and OpenSTA
+on a chain of four cells against ngspice (``tests/chain_cases.sh``).
 
 Setup and low pulse
 -------------------
@@ -27,17 +29,18 @@ Y, as the characteriser does:
   width.
 
 A read is right when Y stays within 10% of VDD of VGND from the 50% point of
-the CLK rise until CLK falls again. The bench counts the wrong reads at the
-Liberty values, the right reads 30% short of them, and then searches for the
-least working setup of each pin and the least pulse. The two counts are
-binding rows at tt, the only corner with a Liberty. The least values are
-printed at every corner and at sf, 1.60 V, -40 C, where the precharge pfet is
-slowest.
+the CLK rise until CLK falls again. That is the characteriser's settled
+criterion, judged here with time steps of the bench's own. The bench counts
+the wrong reads at the Liberty values, the right reads 30% short of them, and
+then searches for the least working setup of each pin and the least pulse. The
+two counts are binding rows at tt, the only corner with a Liberty. The least
+values are printed at every corner and at sf, 1.60 V, -40 C, where the
+precharge pfet is slowest.
 
-These are the figures of ``signoff sim signoff/omber12t.toml setup_hold`` at
-commit ``1c8eeaa``, on the cell as extracted at commit ``1af93ca``. The Liberty
-gives setups of 105, 105, 103 and 104 ps for D0 to D3 and a low pulse of
-172 ps.
+These are the figures of ``signoff run signoff/omber12t.toml --only spec -j 2``
+at commit ``abe5859``, on the 15-site cell as ``signoff extract`` extracted it
+at that commit. The Liberty gives setups of 125, 125, 124 and 124 ps for D0 to
+D3 and a low pulse of 201 ps.
 
 .. list-table::
    :header-rows: 1
@@ -51,57 +54,63 @@ gives setups of 105, 105, 103 and 104 ps for D0 to D3 and a low pulse of
      - Least setup (ps)
      - Least pulse (ps)
    * - tt, 1.80 V, 25 C
-     - 4
      - 0
-     - 4
      - 0
-     - 119.4
-     - 188.5
+     - 0
+     - 0
+     - 119.9
+     - 191.7
    * - ss, 1.60 V, 100 C
      - 4
      - 0
      - 4
      - 0
-     - 170.4
-     - 278.9
+     - 200.0
+     - 310.3
    * - ff, 1.95 V, -40 C
      - 0
+     - 4
      - 0
-     - 0
-     - 0
-     - 101.3
-     - 148.7
+     - 4
+     - 86.9
+     - 139.5
    * - sf, 1.95 V, 125 C
      - 0
      - 0
      - 0
      - 0
-     - 103.0
-     - 168.2
+     - 114.3
+     - 182.0
    * - fs, 1.60 V, -40 C
      - 4
      - 0
      - 4
      - 0
-     - 143.8
-     - 226.1
+     - 127.7
+     - 213.8
    * - sf, 1.60 V, -40 C
      - 4
      - 0
      - 4
      - 0
-     - 225.1
-     - 293.5
+     - 245.4
+     - 318.3
 
-At tt the least setups are 119.4, 119.4, 117.2 and 117.4 ps for D0 to D3, so
-every pin reads wrong at its Liberty value, and so does every select at the
-Liberty pulse. The values meet the characteriser's criterion, which holds
-Y's delay within 1% of its value with a long setup or pulse, but Y is still
-falling as CLK rises: 0.58 to 0.61 V at the setup values and 0.58 to 0.69 V
-at the pulse width. With this bench's criterion, a Y that is still high when
-the next stage evaluates is a wrong read. 30% short of the values every read
-is wrong at every corner. The tt values are not safe at ss, at fs at 1.60 V
-and -40 C, or at sf at 1.60 V and -40 C.
+At tt every read is right at the Liberty values and wrong 30% short of them,
+so the four rows are met. The least setups are 119.6, 119.9, 117.7 and
+118.7 ps for D0 to D3, 4.1 to 5.1% below the published values, and the least
+pulse is 191.7 ps, 4.7% below 201 ps. At the values Y stays below 105 mV after
+the setups and below 69 mV after the pulse, where 180 mV is allowed. 30% short
+(87.5 or 86.8 ps of setup, 140.7 ps of pulse) Y peaks at 1.11 to 1.15 V after
+the setups and at 1.65 to 1.69 V after the pulse, from the CLK rise on.
+
+Only tt has a Liberty, and the tt values are not safe at three of the bench's
+points: ss at 1.60 V and 100 C, fs at 1.60 V and -40 C, and sf at 1.60 V and
+-40 C. There every pin reads wrong at its tt setup and every select at the tt
+pulse, and the cell needs up to 245.4 ps of setup and 318.3 ps of low pulse.
+At ff and at sf at 1.95 V and 125 C the tt values read right. At ff the reads
+30% short are still right as well, because the least values there (86.9 and
+139.5 ps) lie below the shortened ones.
 
 Chain in OpenSTA
 ----------------
@@ -116,18 +125,23 @@ of each Y after the CLK fall, and the least low phase after which the last Y
 stays within 10% of VDD of VGND from the 50% point of the next CLK rise to the
 end of that evaluation.
 
-OpenSTA treats CLK as a clock through the combinational CLK to Y arc, so every
-Y and every later D0 is part of the clock network. The falling arrival at each
-D0 is the CLK fall plus the CLK to Y fall arc of stage 1 and the D to Y fall
-arcs of the stages between, and the setup check of each D0 against the next
-CLK rise uses that arrival as a clock used as data. The full report
-(``-format full_clock_expanded``) shows the ripple stage by stage, so OpenSTA
-does time it. The ``min_pulse_width`` of CLK is never checked, because
-OpenSTA checks pulse widths only where a clock network ends, and the clock
-goes on from each CLK pin to Y. ``report_check_types -min_pulse_width`` lists
-nothing for the chain.
+The CLK to Y edge arcs make OpenSTA treat each dmux4 like a register. The
+clock network ends at every CLK pin, and Y is data launched by CLK, so every D0
+gets a setup check against the next CLK rise and every CLK pin a
+``min_pulse_width`` check of its low phase. The falling arrival at a D0 is the
+later of two paths: the CLK to Y fall arc of the stage before, and the path
+from the first D through the D to Y fall arcs of every stage between. The first
+D falls with CLK, so the D path is the later one at every stage. Stage 1's Y
+falls 196.3 ps after CLK through its D0 arc, and 170.2 ps after it through its
+``falling_edge`` arc alone (``report_checks -from stage_1/CLK`` on the same
+design and the SDC of a 2 ns low phase, at commit ``abe5859``). The full report
+(``-format full_clock_expanded``) shows the ripple stage by stage from the
+first D, with each stage named as an edge-triggered flip-flop, and
+``report_check_types -min_pulse_width`` lists the low pulse at all four CLK
+pins.
 
-These figures come from ``tests/chain_cases.sh`` at commit ``d09d27d``:
+These figures come from ``bash tests/chain_cases.sh`` at commit ``abe5859``, on
+the 15-site cell as ``signoff extract`` extracted it at that commit:
 
 .. list-table::
    :header-rows: 1
@@ -137,39 +151,39 @@ These figures come from ``tests/chain_cases.sh`` at commit ``d09d27d``:
      - OpenSTA (ps)
      - ngspice (ps)
    * - stage 1 Y
-     - 193.5
-     - 195.2
+     - 196.3
+     - 198.0
    * - stage 2 Y
-     - 386.6
-     - 315.7
+     - 392.1
+     - 318.5
    * - stage 3 Y
-     - 579.7
-     - 435.2
+     - 588.0
+     - 438.1
    * - stage 4 Y
-     - 778.8
-     - 559.3
+     - 790.3
+     - 562.6
 
-OpenSTA's last arrival is 1.39 times ngspice's. The check allows 0.9 to 1.5
+OpenSTA's last arrival is 1.405 times ngspice's. The check allows 0.9 to 1.5
 times, which catches a chain timed at twice or half its real ripple, and a
-report that stops at the CLK to Y arc of the last stage. The first stage
-agrees within 1%. Each D stage takes 193 ps in OpenSTA against 120 ps in
-ngspice, because the D to Y fall arc is measured with D falling at the CLK
-edge, where the precharge pfet only starts to turn on, while in a chain D
-falls 120 to 195 ps after CLK and the pfet is already on (design review row
-19).
+timing in which each Y follows only its own CLK fall (170.2 ps at stage 1). The
+first stage agrees within 1%. Each later stage takes 196 to 202 ps in OpenSTA
+against 120 to 125 ps in ngspice, because the D to Y fall arc is measured with
+D falling at the CLK edge, where the precharge pfet only starts to turn on,
+while in a chain the D of a later stage falls 198 ps or more after CLK and the
+pfet is already on (design review row 19).
 
-ngspice needs a low phase of 605.0 ps. OpenSTA reports a violation below
-685 ps (the last D arrives 579.7 ps after the CLK fall and needs 105 ps of
-setup), so it is on the safe side by 80 ps. The check runs OpenSTA 30% short
-of the ngspice figure (423.5 ps), where two of the four setup checks are
-violated with a worst slack of -261.2 ps at stage 4, and 30% over it
-(786.5 ps), where all are met with 101.8 ps of slack. A log that is missing,
-garbled or whose summary disagrees with its full report fails, as do a
-missing and a garbled Liberty.
+ngspice needs a low phase of 609.9 ps. OpenSTA reports a violation below
+713 ps (the last D arrives 588.0 ps after the CLK fall and needs 125 ps of
+setup), so it is on the safe side by 103 ps. The check runs OpenSTA 30% short
+of the ngspice figure (426.9 ps), where two of the four setup checks are
+violated with a worst slack of -286.1 ps at stage 4, and 30% over it
+(792.9 ps), where all four setup checks are met with at least 79.9 ps of slack
+and all four pulse checks with 591.9 ps. The case ``pulse_short`` runs a low
+phase 30% short of the Liberty's 201 ps (140.7 ps), and all four pulse checks
+must be violated there. They are, by 60.3 ps each, and three of the four setup
+checks with them. A log that is missing, garbled or whose summary disagrees
+with its full report fails, as do a missing and a garbled Liberty.
 
-A copy of the Liberty in which the CLK to Y arc is split into a
-``rising_edge`` and a ``falling_edge`` arc, made only for this comparison,
-gives the same arrivals and setup slacks, because the D to Y arcs carry the
-ripple either way, but its Y outputs are data and its CLK pins end the clock
-network. OpenSTA then checks the 172 ps low pulse at all four CLK pins, met at
-both phases above and violated at all four with a 150 ps phase.
+In the tile, ``make tile-sta`` at commit ``abe5859`` times all 8 D pins of its
+two dmux4 and checks the low pulse at both CLK pins, with 1.027 ns of slack in
+the 1.25 ns low phase of the tile's clock constraint.
