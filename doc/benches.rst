@@ -8,8 +8,9 @@ cell by name, take the supply from ``vdd``, and print each figure as
 ``name = number``. Every deck uses one ngspice thread and no random source.
 
 The figures below come from ``signoff run signoff/omber12t.toml --only spec -j 2``
-at commit 6085e6b, on the layout drawn and extracted at that commit (17 sites).
-The spec check took 145 s on two cores.
+at commit abe5859, on the layout drawn at that commit (15 sites) and extracted
+by ``signoff extract``. The spec check, which also runs the corners and
+``setup_hold`` benches, took 230 s on two cores.
 
 Keeper
 ------
@@ -26,14 +27,14 @@ half, whose H node is discharged through its conducting S0 device.
 The select tree is symmetric, so all four selects leak through the same three
 devices and differ only by the layout around them. We run one cell for each
 select in the same deck and report the largest droop. At sf, 125 C, 1.95 V,
-select 1 droops most (38.1 uV) and select 2 least (33.9 uV). The figure
+select 1 droops most (34.5 uV) and select 3 least (32.7 uV). The figure
 ``keeper.dmux4_droop_pct`` is the largest droop of DYN below VDD over the 10 us
 after CLK rises, in % of VDD, and ``keeper.dmux4_y_peak_pct`` the largest rise
 of Y. The D edges move DYN by a few microvolts, which the 20 ns steps of the
 long run do not resolve, so the first 5 ns of evaluation run again with 5 ps
 steps and the long run is read from 7 ns on. The default gmin of 1e-12 S is
-lowered to 1e-15 S. At sf, -40 C, 1.95 V the default would draw 12 pA out of
-DYN, where the off devices leak 0.44 pA.
+lowered to 1e-15 S. On the 17-site cell at sf, -40 C, 1.95 V the default drew
+12 pA out of DYN, where the off devices leaked 0.44 pA.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +45,16 @@ DYN, where the off devices leak 0.44 pA.
      - Where
    * - keeper_dmux4
      - at most 10% of VDD
-     - 0.0027%
+     - 0.0042%
      - sf, 125 C, 1.60 V
 
-At sf, 125 C, 1.95 V the droop is 0.0020% of VDD (38 uV), about 5,000 times
-below the limit. The Y peak of about 0.3% is coupled from the CLK edge. Below about 0.002% the figures are at the resolution of the
-long run, whose trapezoidal steps ring by some 10 to 25 uV on this node. At
--40 C the leakage is far too small to droop the node that much.
+At sf, 125 C, 1.95 V the droop is 0.0018% of VDD (35 uV), about 5,600 times
+below the limit. The Y peak of 0.22 to 0.49% is coupled from the CLK edge.
+Every droop in the table is at or near the resolution of the long run, whose
+trapezoidal steps ring on this node. At -40 C, where the leakage is far too
+small to droop the node measurably, the long run still reads 11 to 55 uV (up
+to 0.0034% of VDD), and the worst figure, 67 uV at sf, 125 C, 1.60 V, is of the
+same size.
 
 .. list-table::
    :header-rows: 1
@@ -63,103 +67,103 @@ long run, whose trapezoidal steps ring by some 10 to 25 uV on this node. At
    * - tt
      - -40
      - 1.6
-     - 0.00099
-     - 0.25
+     - 0.00068
+     - 0.32
    * - tt
      - -40
      - 1.95
-     - 0.00061
-     - 0.21
+     - 0.0018
+     - 0.26
    * - tt
      - 125
      - 1.6
-     - 0.00065
-     - 0.34
+     - 0.0011
+     - 0.43
    * - tt
      - 125
      - 1.95
-     - 0.00056
-     - 0.29
+     - 0.0014
+     - 0.37
    * - ss
+     - -40
+     - 1.6
+     - 0.003
+     - 0.35
+   * - ss
+     - -40
+     - 1.95
+     - 0.00082
+     - 0.3
+   * - ss
+     - 125
+     - 1.6
+     - 0.0039
+     - 0.49
+   * - ss
+     - 125
+     - 1.95
+     - 0.0014
+     - 0.44
+   * - ff
      - -40
      - 1.6
      - 0.0014
      - 0.28
-   * - ss
-     - -40
-     - 1.95
-     - 0.00061
-     - 0.24
-   * - ss
-     - 125
-     - 1.6
-     - 0.0021
-     - 0.38
-   * - ss
-     - 125
-     - 1.95
-     - 0.00061
-     - 0.34
    * - ff
      - -40
-     - 1.6
-     - 0.0007
+     - 1.95
+     - 0.0019
      - 0.22
    * - ff
-     - -40
-     - 1.95
-     - 0.00047
-     - 0.18
-   * - ff
      - 125
      - 1.6
-     - 0.0014
-     - 0.32
+     - 0.0019
+     - 0.39
    * - ff
      - 125
      - 1.95
-     - 0.0014
-     - 0.28
+     - 0.0024
+     - 0.34
    * - sf
      - -40
      - 1.6
+     - 0.0034
+     - 0.3
+   * - sf
+     - -40
+     - 1.95
+     - 0.0006
+     - 0.26
+   * - sf
+     - 125
+     - 1.6
+     - 0.0042
+     - 0.4
+   * - sf
+     - 125
+     - 1.95
      - 0.0018
-     - 0.23
-   * - sf
-     - -40
-     - 1.95
-     - 0.00049
-     - 0.21
-   * - sf
-     - 125
-     - 1.6
-     - 0.0027
-     - 0.31
-   * - sf
-     - 125
-     - 1.95
-     - 0.002
-     - 0.28
+     - 0.35
    * - fs
      - -40
      - 1.6
-     - 0.00064
+     - 0.0012
+     - 0.34
+   * - fs
+     - -40
+     - 1.95
+     - 0.0016
      - 0.26
    * - fs
-     - -40
-     - 1.95
-     - 0.00069
-     - 0.21
-   * - fs
      - 125
      - 1.6
-     - 0.00056
-     - 0.38
+     - 0.00043
+     - 0.48
    * - fs
      - 125
      - 1.95
-     - 0.00053
-     - 0.32
+     - 0.0014
+     - 0.4
 
 Keeper hand calculation
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -189,18 +193,19 @@ The check passes when the floating droop lies within 20% of I*t/C, so an error
 of a factor of 2 in the current, the capacitance, the window or the node shows.
 The window must give a droop of 0.2 to 5% of VDD, small enough that the leakage
 hardly changes over it. A missing or garbled result fails the check, as does an
-ngspice error. ``make check-keeper`` at commit 6085e6b, on the extracted netlist
-with sha256 0abef6734e51, printed:
+ngspice error. ``make check-keeper`` at commit abe5859, on the 15-site
+extracted netlist with sha256 bbb50287a7fb, printed:
 
 .. code-block:: text
 
-   keeper: sf, 125 C, 1.95 V, select 1: leakage out of DYN 2.786 nA, DYN capacitance 5.169 fF, window 50 ns
-   keeper: I*t/C 26.95 mV, droop without the keeper 26.51 mV, ratio 0.984, allowed 0.8 to 1.2  ok
-   keeper: with the keeper DYN droops 0.03788 mV (0.00194% of VDD) over 10 us, where I*t/C without it would be 5.39 V
+   keeper: sf, 125 C, 1.95 V, select 1: leakage out of DYN 2.786 nA, DYN capacitance 5.129 fF, window 50 ns
+   keeper: I*t/C 27.16 mV, droop without the keeper 27.05 mV, ratio 0.996, allowed 0.8 to 1.2  ok
+   keeper: with the keeper DYN droops 0.04063 mV (0.00208% of VDD) over 10 us, where I*t/C without it would be 5.43 V
 
-Without the keeper, 2.79 nA would take the 5.17 fF node down by the whole
-supply in 3.6 us. The keeper supplies the same current with 38 uV across it. Of the 5.17 fF, the extracted wiring gives about
-2.5 fF, and the output inverter's gates and the drains on DYN the rest.
+Without the keeper, 2.79 nA would take the 5.13 fF node down by the whole
+supply in 3.6 us. The keeper supplies the same current with 41 uV across it.
+Of the 5.13 fF, the extracted capacitors on DYN give 2.29 fF, and the output
+inverter's gates and the drains on DYN the rest.
 
 Read
 ----
@@ -212,8 +217,9 @@ cycles: its own D at 1, at 0, and at 0 with the other three D inputs at 1. A D
 input rises 100 ps after CLK and falls with CLK. Y carries 5 fF and is checked
 at the end of every precharge (low) and every evaluation (the selected D), 24
 checks in all. A value within 10% of the rail is right. Right values are
-counted, so a check past the end of a short run counts as wrong. At fs, -40 C
-the count is 4 with S0 and S1 exchanged at the cell, and 1 with D0 held low.
+counted, so a check past the end of a short run counts as wrong. On the
+17-site cell at fs, -40 C the count was 4 with S0 and S1 exchanged at the cell,
+and 1 with D0 held low.
 
 The row read_dmux4 is met with 0 at every corner at -40, 25 and 125 C.
 
@@ -236,8 +242,8 @@ evaluation. The control block finds it by bisection between 0 and 3 ns in 12
 steps (0.7 ps), after checking that 3 ns passes and 0 fails. The upper end of
 the last bracket is printed. A stage left partly precharged discharges partly
 in the next evaluation, so the last Y's peak grows steadily as the phase
-shortens. At ss, -40 C, 1.60 V it is 7% of VDD at 1125 ps, 10% at the figure,
-17% at 1102 ps and 67% at 1031 ps.
+shortens. At ss, -40 C, 1.60 V it is 4.6% of VDD at 1125 ps, 9.7% at the
+figure, 11% at 1102 ps, 24% at 1078 ps and 58% at 1031 ps.
 
 .. list-table::
    :header-rows: 1
@@ -248,25 +254,29 @@ shortens. At ss, -40 C, 1.60 V it is 7% of VDD at 1125 ps, 10% at the figure,
      - Where
    * - chain_dmux4_evaluation
      - none (stretch)
-     - 1079 ps
+     - 1077 ps
      - ss, 125 C, 1.60 V
    * - chain_dmux4_precharge
      - none (stretch)
-     - 1057 ps
-     - ss, -40 C, 1.60 V
+     - 1052 ps
+     - sf, -40 C, 1.60 V
    * - chain_dmux4_clk_low
      - at most 1250 ps
-     - 1116.9 ps
+     - 1106.0 ps
      - ss, -40 C, 1.60 V
 
-We propose a CLK low phase of 1250 ps for the tile's clock constraint. It is
-the worst figure, 1116.9 ps at ss, -40 C, 1.60 V, with 10% for clock skew
-between the stages and for wires longer than the bench's 3 fF, rounded up to
-the next 50 ps. The row chain_dmux4_clk_low binds at that value. The design
-review expected the slowest point at sf, -40 C, 1.60 V (about 935 ps with its
-own sizes). On our extracted cell sf there needs 1015.1 ps, but ss is slower
-still, because each stage's Y falls through the output inverter's nfet before
-the next stage can start, and ss is slow in both devices.
+The worst point is ss, -40 C, 1.60 V, at 1106.0 ps. The row
+chain_dmux4_clk_low and the tile's clock constraint both allow 1250 ps of CLK
+low. That value was set on the 17-site cell from its worst figure, 1116.9 ps,
+with 10% for clock skew between the stages and for wires longer than the
+bench's 3 fF, rounded up to the next 50 ps. The 15-site cell needs 10.9 ps
+less, and the same rule gives 1216.6 ps, which rounds up to 1250 ps again, so
+the figure fits the row and the tile's 1.25 ns with 144 ps to spare.
+
+The design review expected the slowest point at sf, -40 C, 1.60 V (about
+935 ps with its own sizes). On our extracted cell sf there needs 1098.6 ps,
+only 7.3 ps less than ss, and its last Y falls latest of all points (1052
+against 1046 ps at ss).
 
 .. list-table::
    :header-rows: 1
@@ -280,183 +290,183 @@ the next stage can start, and ss is slow in both devices.
    * - tt
      - -40
      - 1.6
-     - 797
-     - 797
-     - 843.8
+     - 795
+     - 775
+     - 820.3
    * - tt
      - -40
      - 1.95
-     - 585
-     - 530
-     - 566.2
+     - 583
+     - 515
+     - 550.0
    * - tt
      - 25
      - 1.6
-     - 833
-     - 703
-     - 753.7
+     - 832
+     - 710
+     - 761.0
    * - tt
      - 25
      - 1.95
-     - 624
-     - 497
-     - 536.9
+     - 623
+     - 498
+     - 538.3
    * - tt
      - 125
      - 1.6
-     - 882
-     - 591
-     - 651.1
+     - 880
+     - 614
+     - 673.1
    * - tt
      - 125
      - 1.95
-     - 680
-     - 447
-     - 495.1
+     - 679
+     - 460
+     - 508.3
    * - ss
      - -40
      - 1.6
-     - 974
-     - 1057
-     - 1116.9
+     - 971
+     - 1046
+     - 1106.0
    * - ss
      - -40
      - 1.95
-     - 688
-     - 648
-     - 691.4
+     - 686
+     - 642
+     - 685.5
    * - ss
      - 25
      - 1.6
-     - 1021
-     - 916
-     - 982.9
+     - 1018
+     - 980
+     - 1047.4
    * - ss
      - 25
      - 1.95
-     - 740
-     - 609
-     - 659.2
+     - 738
+     - 642
+     - 692.9
    * - ss
      - 125
      - 1.6
-     - 1079
-     - 747
-     - 826.2
+     - 1077
+     - 874
+     - 955.8
    * - ss
      - 125
      - 1.95
-     - 808
-     - 539
-     - 601.3
+     - 807
+     - 621
+     - 683.4
    * - ff
      - -40
      - 1.6
-     - 672
-     - 637
-     - 675.3
+     - 671
+     - 583
+     - 620.4
    * - ff
      - -40
      - 1.95
-     - 513
-     - 457
-     - 487.8
+     - 512
+     - 411
+     - 440.2
    * - ff
      - 25
      - 1.6
-     - 696
-     - 582
-     - 624.0
+     - 695
+     - 538
+     - 580.1
    * - ff
      - 25
      - 1.95
      - 540
-     - 440
-     - 473.1
+     - 397
+     - 430.7
    * - ff
      - 125
      - 1.6
-     - 728
-     - 538
-     - 585.9
+     - 727
+     - 474
+     - 522.2
    * - ff
      - 125
      - 1.95
-     - 581
-     - 436
-     - 476.1
+     - 580
+     - 370
+     - 409.4
    * - sf
      - -40
      - 1.6
-     - 769
-     - 970
-     - 1015.1
+     - 768
+     - 1052
+     - 1098.6
    * - sf
      - -40
      - 1.95
-     - 562
-     - 595
-     - 630.6
+     - 561
+     - 625
+     - 659.9
    * - sf
      - 25
      - 1.6
-     - 782
-     - 808
-     - 856.2
+     - 781
+     - 901
+     - 949.2
    * - sf
      - 25
      - 1.95
-     - 591
-     - 545
-     - 582.3
+     - 590
+     - 587
+     - 624.8
    * - sf
      - 125
      - 1.6
-     - 811
-     - 651
-     - 703.9
+     - 810
+     - 734
+     - 785.2
    * - sf
      - 125
      - 1.95
-     - 635
-     - 483
-     - 526.6
+     - 634
+     - 531
+     - 575.0
    * - fs
      - -40
      - 1.6
-     - 879
-     - 665
-     - 718.5
+     - 876
+     - 605
+     - 658.4
    * - fs
      - -40
      - 1.95
-     - 629
-     - 465
-     - 503.9
+     - 627
+     - 427
+     - 465.8
    * - fs
      - 25
      - 1.6
-     - 935
-     - 606
-     - 666.5
+     - 932
+     - 569
+     - 629.1
    * - fs
      - 25
      - 1.95
-     - 679
-     - 443
-     - 487.8
+     - 677
+     - 416
+     - 460.7
    * - fs
      - 125
      - 1.6
-     - 996
-     - 506
-     - 577.9
+     - 993
+     - 486
+     - 559.6
    * - fs
      - 125
      - 1.95
-     - 747
-     - 383
-     - 438.7
+     - 745
+     - 366
+     - 423.3
 
 Start-up
 --------
@@ -481,10 +491,10 @@ CLK low from power-up with the loop closed. The other is held and started like
 the first pair but released without the select write. The bench prints the
 number of Y still high at the end of the first low phase and the pair's mean
 supply current while CLK is low. A loop released while closed stays stuck at
-every point but fs, 125 C, with 98 to 288 uA of fight (the design review found
+every point but fs, 125 C, with 89 to 355 uA of fight (the design review found
 212 uA at tt, 1.80 V). With CLK low from power-up the precharge wins during the
-ramp at every point but sf, 125 C, where the loop stays stuck with 144 and
-247 uA. Which start a loop gets depends on the corner and the ramp, so the rule
+ramp at every point but sf, 125 C, where the loop stays stuck with 128 and
+221 uA. Which start a loop gets depends on the corner and the ramp, so the rule
 holds CLK high until the configuration is written.
 
 .. list-table::
@@ -501,28 +511,28 @@ holds CLK high until the configuration is written.
      - -40
      - 1.6
      - 0
-     - 0.000174
+     - 0.000181
      - 2
-     - 130
+     - 133
    * - tt
      - -40
      - 1.95
      - 0
-     - 0.000187
+     - 0.000194
      - 2
-     - 241
+     - 248
    * - tt
      - 25
      - 1.6
      - 0
-     - 0.000592
+     - 0.000601
      - 2
-     - 147
+     - 145
    * - tt
      - 25
      - 1.95
      - 0
-     - 0.00107
+     - 0.00108
      - 2
      - 252
    * - tt
@@ -531,188 +541,189 @@ holds CLK high until the configuration is written.
      - 0
      - 0.0502
      - 2
-     - 164
+     - 160
    * - tt
      - 125
      - 1.95
      - 0
      - 0.0815
      - 2
-     - 284
+     - 277
    * - ss
      - -40
      - 1.6
      - 0
-     - 0.00018
+     - 0.000186
      - 2
-     - 98.2
+     - 98.7
    * - ss
      - -40
      - 1.95
      - 0
-     - 0.000187
+     - 0.000194
+     - 2
+     - 201
+   * - ss
+     - 25
+     - 1.6
+     - 0
+     - 0.000258
+     - 2
+     - 106
+   * - ss
+     - 25
+     - 1.95
+     - 0
+     - 0.000299
      - 2
      - 199
-   * - ss
-     - 25
-     - 1.6
-     - 0
-     - 0.00025
-     - 2
-     - 114
-   * - ss
-     - 25
-     - 1.95
-     - 0
-     - 0.000291
-     - 2
-     - 209
    * - ss
      - 125
      - 1.6
      - 0
      - 0.0114
      - 2
-     - 132
+     - 116
    * - ss
      - 125
      - 1.95
      - 0
      - 0.0175
      - 2
-     - 235
+     - 201
    * - ff
      - -40
      - 1.6
      - 0
-     - 0.000207
+     - 0.000214
      - 2
-     - 162
+     - 176
    * - ff
      - -40
      - 1.95
      - 0
-     - 0.000313
+     - 0.00032
      - 2
-     - 270
+     - 306
    * - ff
      - 25
      - 1.6
      - 0
-     - 0.00421
+     - 0.00422
      - 2
-     - 174
+     - 189
    * - ff
      - 25
      - 1.95
      - 0
-     - 0.00929
+     - 0.0093
      - 2
-     - 276
+     - 310
    * - ff
      - 125
      - 1.6
      - 0
      - 0.251
      - 2
-     - 179
+     - 207
    * - ff
      - 125
      - 1.95
      - 0
      - 0.477
      - 2
-     - 275
+     - 355
    * - sf
      - -40
      - 1.6
      - 0
-     - 0.000157
+     - 0.000163
      - 2
-     - 98.5
+     - 88.7
    * - sf
      - -40
      - 1.95
      - 0
-     - 0.000169
+     - 0.000176
      - 2
-     - 198
+     - 187
    * - sf
      - 25
      - 1.6
      - 0
-     - 0.000256
+     - 0.000264
      - 2
-     - 119
+     - 105
    * - sf
      - 25
      - 1.95
      - 0
-     - 0.00035
+     - 0.000358
      - 2
-     - 216
+     - 199
    * - sf
      - 125
      - 1.6
      - 2
-     - 144
+     - 128
      - 2
-     - 144
+     - 128
    * - sf
      - 125
      - 1.95
      - 2
-     - 247
+     - 221
      - 2
-     - 247
+     - 221
    * - fs
      - -40
      - 1.6
      - 0
-     - 0.000205
+     - 0.000212
      - 2
-     - 167
+     - 183
    * - fs
      - -40
      - 1.95
      - 0
-     - 0.000242
+     - 0.000249
      - 2
-     - 288
+     - 315
    * - fs
      - 25
      - 1.6
      - 0
-     - 0.00234
+     - 0.00235
      - 2
-     - 173
+     - 181
    * - fs
      - 25
      - 1.95
      - 0
-     - 0.00427
+     - 0.00428
      - 2
-     - 287
+     - 308
    * - fs
      - 125
      - 1.6
      - 0
      - 0.148
      - 0
-     - 0.258
+     - 0.77
    * - fs
      - 125
      - 1.95
      - 0
      - 0.237
      - 0
-     - 0.499
+     - 0.359
 
 Run times
 ---------
 
-Each run of every deck at commit 6085e6b was timed again with ngspice alone on
-one core of the same machine.
+Each run of every deck of the spec run at commit abe5859 was timed again with
+ngspice alone (``ngspice -b run.sp`` in its run folder), one run at a time on
+the same machine, which carried other jobs meanwhile.
 
 .. list-table::
    :header-rows: 1
@@ -724,24 +735,24 @@ one core of the same machine.
      - Total
    * - keeper
      - 20
-     - 1.24 s
-     - 1.50 s
-     - 24.8 s
+     - 1.43 s
+     - 1.66 s
+     - 28.6 s
    * - read (with the latch)
      - 15
-     - 1.18 s
-     - 1.50 s
-     - 17.7 s
+     - 1.68 s
+     - 2.15 s
+     - 25.1 s
    * - chain
      - 30
-     - 4.55 s
-     - 6.20 s
-     - 136.4 s
+     - 4.58 s
+     - 6.04 s
+     - 137.5 s
    * - startup
      - 30
-     - 1.75 s
-     - 2.27 s
-     - 52.4 s
+     - 1.89 s
+     - 2.55 s
+     - 56.7 s
 
 The chain bench takes most of it: each run simulates the four cells 14 times,
 once for the delays and 13 times for the bisection.
