@@ -246,7 +246,7 @@ exists until it arrives.
        extracted cell the worst point is ss, -40 C, 1.60 V, not sf ("dmux4
        benches", section "Chain"). The tile's clock constraint holds CLK low
        for 1.25 ns. OpenSTA's arrival through a chain of four dmux4 is
-       compared with ngspice at tt in ``tests/chain_cases.sh`` (1.39 times,
+       compared with ngspice at tt in ``tests/chain_cases.sh`` (1.41 times,
        0.9 to 1.5 allowed).
    * - 18
      - Two dmux4 in a loop power up with both dynamic nodes low and both Y
