@@ -213,8 +213,9 @@ the configuration is written only while ``clk`` is held high.
    * - ``wl``
      - 20 ns period on ``wl_in``, bit lines 2 ns after the word line rises
    * - ``clk``
-     - 4 ns period, high for 2.8 ns and low for 1.2 ns. The low phase is a
-       placeholder until the chain bench sets it from the slowest precharge.
+     - 4 ns period, high for 2.75 ns and low for 1.25 ns. The low phase is the
+       chain bench's slowest precharge of four dmux4 (1106.0 ps at ss, -40 C,
+       1.60 V) plus 10%, rounded up (row chain_dmux4_clk_low).
    * - ``mux0_in``, ``mux1_in``
      - rise 0.3 ns after ``clk`` rises and fall as ``clk`` falls
    * - ``mux_out``
@@ -223,9 +224,12 @@ the configuration is written only while ``clk`` is held high.
      - by the next rise of ``wl``
 
 ``make tile-sta`` times the latch paths on the committed Liberty, with the
-borrowing margin that the README's Build section explains. The dmux4 has no
-Liberty yet, so
-OpenSTA leaves its paths untimed, and the timing summary names every cell
-without Liberty. Once the dmux4 Liberty is in ``lib/``, the same constraints
-time the falling D inputs against the next rise of CLK and the precharge of
-``mux_out`` within the low phase.
+borrowing margin that the README's Build section explains, and the dmux4 paths.
+CLK to Y of the dmux4 is a pair of edge arcs, so Y is data launched by ``clk``,
+each falling D input is checked against the next rise of ``clk``, and every
+dmux4 CLK pin gets a check of its low pulse (201 ps in the Liberty). The run
+fails unless all eight dmux4 D pins are timed and every CLK pin's pulse check
+has positive slack. With the 1.25 ns low phase it printed ``8 of 8 dmux4 D
+pins timed, CLK low pulse slack 1.027 ns``. The 0.3 ns rise of the mux inputs
+after ``clk`` is a figure of ours for a domino source in the same tile, not a
+measured one.
