@@ -117,7 +117,7 @@ A drive of an existing cell is drawn from the family's netlist, which sizes its 
 | `lef/` | cell and site LEF |
 | `lib/` | Liberty at tt, written by `omber-char` |
 | `verilog/` | Verilog models of the cells, generated from the functions in `verilog/models/` and the Liberty file |
-| `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`, `keeper`, `chain`, `startup`) |
+| `benches/` | ngspice benches that signoff runs at every corner (`read`, `corners`, `keeper`, `chain`, `startup`, `setup_hold`) |
 | `scripts/` | Magic Tcl, the test driver, and the project checks: tile connectivity, router opens, second simulations, keeper hand calculation, corner naming |
 | `tile/` | the fabric tile netlist, its place-and-route and timing scripts and its constraints |
 | `tests/` | test inputs of the generator (`cases/`), of `omber-specify` (`cases/specify/`), of `omber-char` (`cases/char/`), of the tile's timing (`cases/sta/`) and of the connectivity check (`cases/connectivity/`), decks of the second simulations (`figures/`), fixtures (`fixtures/`) and planted faults (`faults/`) |
