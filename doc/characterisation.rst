@@ -329,6 +329,13 @@ goes once its figure is met.
        light load on Q_N and once with 10 fF. The two are compared with each
        other.
      - 2% or 1 ps, the larger
+   * - Latch hold at three GATE slews
+     - ``hold_cfglatch.sp``
+     - Bisection of D rising and falling against the falling GATE, 14 steps
+       from -0.5 ns to 0.5 ns past the end of GATE's ramp, GATE at 50 ps,
+       0.6 ns and its max_transition, D at 50 ps, the light load on Q and
+       Q_N. Compared with the published hold at each GATE slew.
+     - 5% or 2 ps, the larger
    * - dmux4 select to Y
      - ``select_dmux4.sp``
      - In an evaluation, S0 (or S1) moves with its complement onto a high D
@@ -361,6 +368,21 @@ value at the end. Design review row 16 asks for this run,
 because Q and Q_N are buffered outside the storage loop, so the load on Q_N
 should no longer set the setup.
 
+The hold deck uses the characteriser's hold criterion. From before either
+edge until the end of the run, neither output may move more than 10% of VDD
+from its rail, and both must end at the stored value. The deck first checks
+that the latch holds with D moving at the late end and is disturbed at the
+early end, and the script refuses a bisection whose ends do not bracket the
+boundary. The published value at a point is the scalar, or the table
+bilinearly interpolated at the GATE and D slews. A point outside the table's
+index fails the check. The 0.6 ns slew is GATE falling in 1 ns from rail to
+rail. Today's Liberty gives the hold as a scalar from 50 ps slews, which
+OpenSTA applies at every GATE slew. With GATE at 0.6 ns and 1 ns, D rising
+must wait 32 ps and 76 ps after GATE's midpoint instead of the published
+-22 ps, so a slow GATE can lose the stored 0 without a reported violation.
+D falling misses on the safe side. The four misses stay in ``signoff/pending``
+until the Liberty has hold tables.
+
 Near the switching point of the latch's inverters a few of the 10 MHz points
 come out negative, because the high-gain node lags. They stay in the mean.
 Runs of ``pincap_cfglatch.sp`` on the netlist extracted at commit ``a8c493d``
@@ -373,8 +395,8 @@ Results
 These lines come from ``make check-figures`` on the tree of the commit that
 last changed this section, with the Liberty committed there. The first value
 is the Liberty's, except for the capture rows, which compare the light-load
-capture boundary with the loaded one. The decks take about 9 s on two
-workers.
+capture boundary with the loaded one. The decks take about 17 s on two
+workers, of which the setup and hold decks take 14 s and 12 s.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +438,7 @@ workers.
      - 0.535 pW
      - ok
    * - leakage cfglatch_1 D&!GATE&!Q&Q_N
-     - 7.9794 pW
+     - 7.9795 pW
      - 7.9797 pW
      - 0.798 pW
      - ok
@@ -460,45 +482,75 @@ workers.
      - 83.203 ps
      - 1.7 ps
      - ok
+   * - hold cfglatch_1 D rise hold, GATE slew 0.05 ns, D slew 0.05 ns
+     - -22 ps
+     - -23.331 ps
+     - 2 ps
+     - ok
+   * - hold cfglatch_1 D rise hold, GATE slew 0.6 ns, D slew 0.05 ns
+     - -22 ps
+     - 32.471 ps
+     - 2 ps
+     - miss, listed
+   * - hold cfglatch_1 D rise hold, GATE slew 1 ns, D slew 0.05 ns
+     - -22 ps
+     - 75.846 ps
+     - 2 ps
+     - miss, listed
+   * - hold cfglatch_1 D fall hold, GATE slew 0.05 ns, D slew 0.05 ns
+     - -65 ps
+     - -65.648 ps
+     - 3.25 ps
+     - ok
+   * - hold cfglatch_1 D fall hold, GATE slew 0.6 ns, D slew 0.05 ns
+     - -65 ps
+     - -135.25 ps
+     - 3.25 ps
+     - miss, listed
+   * - hold cfglatch_1 D fall hold, GATE slew 1 ns, D slew 0.05 ns
+     - -65 ps
+     - -142.09 ps
+     - 3.25 ps
+     - miss, listed
    * - select dmux4_1 S0 rise onto D1 Y cell_rise at 120 ps, 6 fF
-     - 173.49 ps
-     - 173.43 ps
+     - 173.37 ps
+     - 173.3 ps
      - 3.47 ps
      - ok
    * - select dmux4_1 S0 rise onto D1 Y rise_transition at 120 ps, 6 fF
-     - 70.93 ps
-     - 70.807 ps
+     - 71.15 ps
+     - 71.041 ps
      - 1.42 ps
      - ok
    * - select dmux4_1 S0 fall onto D0 Y cell_rise at 120 ps, 6 fF
-     - 173.49 ps
-     - 173.41 ps
+     - 173.37 ps
+     - 173.34 ps
      - 3.47 ps
      - ok
    * - select dmux4_1 S0 fall onto D0 Y rise_transition at 120 ps, 6 fF
-     - 70.93 ps
-     - 70.844 ps
+     - 71.15 ps
+     - 70.949 ps
      - 1.42 ps
      - ok
    * - select dmux4_1 S1 rise onto D2 Y cell_rise at 120 ps, 6 fF
-     - 165.89 ps
-     - 165.83 ps
-     - 3.32 ps
+     - 165.56 ps
+     - 165.5 ps
+     - 3.31 ps
      - ok
    * - select dmux4_1 S1 rise onto D2 Y rise_transition at 120 ps, 6 fF
-     - 70.45 ps
-     - 70.383 ps
-     - 1.41 ps
+     - 70.86 ps
+     - 70.74 ps
+     - 1.42 ps
      - ok
    * - select dmux4_1 S1 fall onto D0 Y cell_rise at 120 ps, 6 fF
-     - 165.89 ps
-     - 166.04 ps
-     - 3.32 ps
+     - 165.56 ps
+     - 165.04 ps
+     - 3.31 ps
      - ok
    * - select dmux4_1 S1 fall onto D0 Y rise_transition at 120 ps, 6 fF
-     - 70.45 ps
-     - 70.785 ps
-     - 1.41 ps
+     - 70.86 ps
+     - 70.951 ps
+     - 1.42 ps
      - ok
 
 The spread of the leakage states is 13 times for the inverter and 1.96 times

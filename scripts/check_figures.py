@@ -33,6 +33,8 @@ CAPTURE_TOLERANCE = 0.02
 CAPTURE_FLOOR = 1e-12
 SELECT_TOLERANCE = 0.02
 SELECT_FLOOR = 1e-12
+HOLD_TOLERANCE = 0.05
+HOLD_FLOOR = 2e-12
 
 # Two leakage states can be told apart only when they differ by more than both tolerances.
 LEAKAGE_SPREAD = (1 + LEAKAGE_TOLERANCE) / (1 - LEAKAGE_TOLERANCE)
@@ -42,6 +44,12 @@ SETUP_LOAD_QN = 10e-15
 SETUP_LONG = 0.5e-9
 SETUP_SHORT = -0.3e-9
 SETUP_STEPS = 12
+HOLD_DATA_SLEW = 50e-12
+HOLD_GATE_FAST = 50e-12
+HOLD_GATE_RAIL_TO_RAIL = 1e-9
+HOLD_EARLY = -0.5e-9
+HOLD_LATE = 0.5e-9
+HOLD_STEPS = 14
 PUSHOUT = 0.01
 PINCAP_FREQUENCY = 10e6
 PINCAP_LEVELS = 720
@@ -57,6 +65,8 @@ POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 VOLTAGE_UNITS = {"mV": 1e-3, "V": 1.0}
 SLEW_VARIABLES = ("input_transition_time", "input_net_transition")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
+RELATED_VARIABLE = "related_pin_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
 
 
 class FigureError(Exception):
@@ -249,6 +259,60 @@ def table_value(library, table, slew, load, where):
     return rows[row][column]
 
 
+def constraint_value(library, table, related_slew, constrained_slew, where):
+    """A setup or hold group at one pair of slews: its scalar, or its table interpolated."""
+    where = f"{where} {table.kind}"
+    if table.args == ["scalar"]:
+        values = split_numbers(complex_args(table, "values", where), f"{where} values")
+        if len(values) != 1:
+            raise FigureError(f"{where}: scalar has {len(values)} values, expected one")
+        return values[0] * library.time
+
+    axes, rows = library.table(table, where)
+    names = [variable for variable, _ in axes]
+    if sorted(names) != sorted((RELATED_VARIABLE, CONSTRAINED_VARIABLE)):
+        raise FigureError(f"{where}: table variables are {names[0]} and {names[1]}, "
+                          f"expected {RELATED_VARIABLE} and {CONSTRAINED_VARIABLE}")
+    wanted = {RELATED_VARIABLE: related_slew, CONSTRAINED_VARIABLE: constrained_slew}
+    spans = [bracket(values, wanted[name] / library.time, f"{where} {name}") for name, values in axes]
+
+    # bilinear between the four entries around the point
+    (row, row_share), (column, column_share) = spans
+    value = 0.0
+    for row_step, row_weight in ((0, 1 - row_share), (1, row_share)):
+        for column_step, column_weight in ((0, 1 - column_share), (1, column_share)):
+            if row_weight and column_weight:
+                value += row_weight * column_weight * rows[row + row_step][column + column_step]
+    return value * library.time
+
+
+def bracket(values, wanted, where):
+    """Index of the last entry at or below a value, and its share of the way to the next."""
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise FigureError(f"{where}: index is not increasing")
+    # ends within rounding count as on the grid
+    close = 1e-9 * max(abs(values[0]), abs(values[-1]))
+    if wanted < values[0] - close or wanted > values[-1] + close:
+        raise FigureError(f"{where}: {wanted:.4g} is outside the index {values[0]:g} to {values[-1]:g}")
+    if len(values) == 1 or wanted <= values[0]:
+        return 0, 0.0
+    if wanted >= values[-1]:
+        return len(values) - 2, 1.0
+    index = max(k for k, value in enumerate(values) if value <= wanted)
+    return index, (wanted - values[index]) / (values[index + 1] - values[index])
+
+
+def hold_gate_slews(library, where):
+    """GATE slews of the hold deck: fast, 1 ns rail to rail, and the pin's max_transition."""
+    gate = pin(library.cell(LATCH), "GATE", where)
+    largest = attribute_number(gate, "max_transition", f"{where}: {LATCH} pin GATE") * library.time
+    slews = (HOLD_GATE_FAST, HOLD_GATE_RAIL_TO_RAIL * library.slew_share["fall"], largest)
+    if any(later <= earlier * (1 + 1e-9) for earlier, later in zip(slews, slews[1:])):
+        raise FigureError(f"{where}: {LATCH} GATE max_transition {largest * 1e9:g} ns is not above "
+                          f"{slews[1] * 1e9:g} ns, the slew of a 1 ns ramp")
+    return slews
+
+
 def light_load(library, where):
     """Least load index of the latch's Q delay tables."""
     cell = library.cell(LATCH)
@@ -322,6 +386,18 @@ def deck_parameters(library):
     except FigureError as error:
         parameters["pincap_cfglatch"] = error
         parameters["setup_cfglatch"] = error
+
+    try:
+        values = {"vdd": vdd, "load": light_load(library, where),
+                  "share_rise": library.slew_share["rise"], "share_fall": library.slew_share["fall"],
+                  "data_slew": HOLD_DATA_SLEW}
+        for number_, slew in enumerate(hold_gate_slews(library, where), 1):
+            values[f"gate_slew_{number_}"] = slew
+        values.update({"early": HOLD_EARLY, "late": HOLD_LATE, "lead": 0.5e-9, "end_after": 1e-9,
+                       "steps": HOLD_STEPS, "tstep": 1e-12, "maxstep": 5e-12})
+        parameters["hold_cfglatch"] = (LATCH, values)
+    except FigureError as error:
+        parameters["hold_cfglatch"] = error
 
     try:
         _, (slew, load) = select_arcs(library, where)
@@ -701,13 +777,59 @@ def compare_setup(library, parameters, outputs):
         if record.get("steps") != SETUP_STEPS:
             raise FigureError(f"{at}: bisection made {record.get('steps'):g} of {SETUP_STEPS} steps")
         table = only(setup.children(f"{edge}_constraint"), f"{edge}_constraint", where)
-        values = split_numbers(complex_args(table, "values", where), f"{where} {edge}_constraint")
-        if len(values) != 1:
-            raise FigureError(f"{where}: {edge}_constraint has {len(values)} values, expected one")
-        liberty = values[0] * library.time
+        liberty = constraint_value(library, table, SETUP_SLEW, SETUP_SLEW, where)
         allowed = max(SETUP_TOLERANCE * abs(liberty), SETUP_FLOOR)
         label = f"{LATCH} D {edge} setup, Q_N at {SETUP_LOAD_QN * 1e15:g} fF"
         results.append(Result("setup", label, liberty, record.get("setup"), allowed, "ps", 1e-12))
+    return results
+
+
+# Hold against GATE falling at several slews
+
+def compare_hold(library, parameters, outputs):
+    deck = "hold_cfglatch"
+    where = f"{library.path}: {LATCH} pin D"
+    data = pin(library.cell(LATCH), "D", str(library.path))
+    hold = related(data.children("timing"), "timing", "GATE", where, "hold_falling")
+    gate_slews = hold_gate_slews(library, str(library.path))
+    records = kind_records(parse_output(deck, outputs[deck]), "hold", deck)
+
+    results = []
+    for edge in ("rise", "fall"):
+        table = only(hold.children(f"{edge}_constraint"), f"{edge}_constraint", where)
+        for gate_slew in gate_slews:
+            found = [record for record in records if record.get("edge") == edge
+                     and math.isclose(record.get("gate_slew"), gate_slew, rel_tol=1e-5)]
+            if len(found) != 1:
+                raise FigureError(f"{deck}: {len(found)} hold lines for D {edge} with GATE at "
+                                  f"{gate_slew * 1e9:g} ns, expected one")
+            record = found[0]
+            at = f"{deck}.out:{record.line}"
+            if not math.isclose(record.get("data_slew"), HOLD_DATA_SLEW, rel_tol=1e-5):
+                raise FigureError(f"{at}: D slew {record.get('data_slew'):.4g} s, expected {HOLD_DATA_SLEW:g} s")
+            safe, unsafe = record.get("safe"), record.get("unsafe")
+            if record.get("safe_pass") != 1:
+                raise FigureError(f"{at}: safe end fails, D {edge} {safe * 1e9:.4g} ns after GATE falls "
+                                  f"still disturbs the latch")
+            if record.get("unsafe_pass") != 0:
+                raise FigureError(f"{at}: unsafe end passes, D {edge} {unsafe * 1e9:.4g} ns after GATE falls "
+                                  f"leaves the stored value alone")
+            steps = record.get("steps")
+            if steps != HOLD_STEPS:
+                raise FigureError(f"{at}: bisection made {steps:g} of {HOLD_STEPS} steps")
+            boundary, failing = record.get("hold"), record.get("fail")
+            if not unsafe <= failing < boundary <= safe:
+                raise FigureError(f"{at}: hold {boundary:.4g} s and fail {failing:.4g} s are not in order "
+                                  f"between {unsafe:.4g} and {safe:.4g} s")
+            # ngspice prints six digits, hence the slack
+            if boundary - failing > (safe - unsafe) / 2 ** HOLD_STEPS + 1e-5 * max(abs(safe), abs(unsafe)):
+                raise FigureError(f"{at}: hold and fail are {(boundary - failing) * 1e12:.3g} ps apart "
+                                  f"after {HOLD_STEPS} halvings of {(safe - unsafe) * 1e9:.4g} ns")
+
+            liberty = constraint_value(library, table, gate_slew, HOLD_DATA_SLEW, where)
+            allowed = max(HOLD_TOLERANCE * abs(liberty), HOLD_FLOOR)
+            label = f"{LATCH} D {edge} hold, GATE slew {gate_slew * 1e9:.4g} ns, D slew {HOLD_DATA_SLEW * 1e9:.4g} ns"
+            results.append(Result("hold", label, liberty, boundary, allowed, "ps", 1e-12))
     return results
 
 
@@ -777,6 +899,7 @@ COMPARISONS = (
     ("pincap", compare_pincap),
     ("setup", compare_setup),
     ("capture", compare_capture),
+    ("hold", compare_hold),
     ("select", compare_select),
 )
 

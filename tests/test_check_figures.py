@@ -15,7 +15,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 SCRIPT = HERE.parent / "scripts" / "check_figures.py"
 CASES = HERE / "cases" / "figures"
-DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "setup_cfglatch", "select_dmux4")
+DECKS = ("leakage_inv", "leakage_cfglatch", "energy_inv", "pincap_cfglatch", "setup_cfglatch", "hold_cfglatch",
+         "select_dmux4")
 VDD = 1.8
 
 # figures of the stored results, as the driver works them out
@@ -31,6 +32,27 @@ SETUP_FALL_PS = 195.703
 SELECT_S0_PS = 173.492
 SELECT_S1_PS = 165.891
 
+# hold tables of good.lib, GATE slew by row and D slew by column
+HOLD_RISE_ROWS = ((-0.034, -0.031, -0.023, 0, 0.065),
+                  (-0.029, -0.026, -0.018, 0.005, 0.07),
+                  (-0.0155, -0.0125, -0.0045, 0.0185, 0.0835),
+                  (0.0014, 0.0044, 0.0124, 0.0354, 0.1004),
+                  (0.0718, 0.0748, 0.0828, 0.1058, 0.1708))
+HOLD_FALL_ROWS = ((-0.074, -0.071, -0.063, -0.04, 0.025),
+                  (-0.07, -0.067, -0.059, -0.036, 0.029),
+                  (-0.067, -0.064, -0.056, -0.033, 0.032),
+                  (-0.135, -0.132, -0.124, -0.101, -0.036),
+                  (-0.1461, -0.1431, -0.1351, -0.1121, -0.0471))
+HOLD_TEMPLATE = """        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;"""
+HOLD_RISE_FAST = "hold omber12t__cfglatch_1 D rise hold, GATE slew 0.05 ns"
+HOLD_RISE_MIDDLE = "hold omber12t__cfglatch_1 D rise hold, GATE slew 0.6 ns"
+HOLD_RISE_SLOW = "hold omber12t__cfglatch_1 D rise hold, GATE slew 1 ns"
+HOLD_FALL_FAST = "hold omber12t__cfglatch_1 D fall hold, GATE slew 0.05 ns"
+HOLD_FALL_MIDDLE = "hold omber12t__cfglatch_1 D fall hold, GATE slew 0.6 ns"
+HOLD_FALL_SLOW = "hold omber12t__cfglatch_1 D fall hold, GATE slew 1 ns"
+HOLD_LINES = (HOLD_RISE_FAST, HOLD_RISE_MIDDLE, HOLD_RISE_SLOW, HOLD_FALL_FAST, HOLD_FALL_MIDDLE, HOLD_FALL_SLOW)
+
 
 def above(simulated, share):
     """Liberty value that lies a share of itself above the simulated one."""
@@ -39,6 +61,14 @@ def above(simulated, share):
 
 def below(simulated, share):
     return simulated / (1 + share)
+
+
+def between(low, high, share):
+    return low + share * (high - low)
+
+
+def table_text(rows):
+    return ", \\\n".join('"' + ", ".join(f"{value:g}" for value in row) + '"' for row in rows)
 
 
 class CheckFigures(unittest.TestCase):
@@ -82,13 +112,22 @@ class CheckFigures(unittest.TestCase):
         self.assertEqual(result.returncode, 1, result.stdout)
         self.assertIn(message, result.stderr)
 
+    def published(self, result, start):
+        return float(re.search(r": liberty (\S+) ps,", self.line(result, start)).group(1))
+
+    def set_constraint(self, kind, edge, body):
+        pattern = rf"(timing_type : {kind};.*?){edge}_constraint \([^)]*\) \{{.*?\}}"
+        self.liberty, count = re.subn(pattern, lambda found: f"{found.group(1)}{edge}_constraint {body}",
+                                      self.liberty, count=1, flags=re.S)
+        self.assertEqual(count, 1, f"{kind} {edge}")
+
     # Normal results
 
     def test_good_case_passes(self):
         result = self.run_check()
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(result.stderr, "")
-        self.assertIn("check_figures: 25 figures, 0 missed (0 listed), 0 could not be judged", result.stdout)
+        self.assertIn("check_figures: 31 figures, 0 missed (0 listed), 0 could not be judged", result.stdout)
 
     # Leakage, 10%
 
@@ -281,6 +320,25 @@ class CheckFigures(unittest.TestCase):
         self.edit_output("setup_cfglatch", "steps=12 setup=8.24219E-11", "steps=11 setup=8.24219E-11")
         self.assert_error(self.run_check(), "bisection made 11 of 12 steps")
 
+    def test_setup_tables_give_the_scalar_figures(self):
+        expected = [self.line(self.run_check(), f"setup omber12t__cfglatch_1 D {edge}") for edge in ("rise", "fall")]
+        # both slews 50 ps, a quarter of the way from 40 to 80 ps in either axis
+        for edge, centre in (("rise", 0.0824), ("fall", 0.1957)):
+            slope = (-0.008, -0.003, 0.009, 0.03, 0.095)
+            rows = [[centre + row + column for column in slope] for row in slope]
+            body = f"(constraint_5x5) {{ index_1 (\"0.01, 0.04, 0.08, 0.35, 1.0\"); " \
+                   f"index_2 (\"0.01, 0.04, 0.08, 0.35, 1.0\"); values ({table_text(rows)}); }}"
+            self.set_constraint("setup_falling", edge, body)
+        result = self.run_check()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual([self.line(result, f"setup omber12t__cfglatch_1 D {edge}") for edge in ("rise", "fall")],
+                         expected)
+
+    def test_setup_table_outside_its_index_fails(self):
+        self.set_constraint("setup_falling", "rise", '(constraint_5x5) { index_2 ("0.06, 0.1, 0.2, 0.5, 1.0"); '
+                            f'values ({table_text(HOLD_RISE_ROWS)}); }}')
+        self.assert_error(self.run_check(), "0.05 is outside the index 0.06 to 1")
+
     # Capture boundary with Q_N loaded
 
     def test_capture_inside_and_outside_one_picosecond(self):
@@ -308,6 +366,205 @@ class CheckFigures(unittest.TestCase):
     def test_capture_bisection_one_step_short_fails(self):
         self.edit_output("setup_cfglatch", "capture edge=rise steps=12", "capture edge=rise steps=11")
         self.assert_error(self.run_check(), "capture bisection made 11 of 12 steps")
+
+    # Hold against GATE falling at 0.05, 0.6 and 1 ns, 5% or 2 ps
+
+    def set_hold_result(self, edge, gate_slew, picoseconds):
+        """Boundary of one hold line, with the failing end 0.05 ps short of it."""
+        lines = [line for line in self.outputs["hold_cfglatch"].splitlines()
+                 if f"edge={edge} gate_slew={gate_slew} " in line]
+        self.assertEqual(len(lines), 1, (edge, gate_slew))
+        ends = f"hold={picoseconds * 1e-12:.6E} fail={(picoseconds - 0.05) * 1e-12:.6E}"
+        self.edit_output("hold_cfglatch", lines[0], re.sub(r"hold=\S+ fail=\S+", ends, lines[0]))
+
+    def test_hold_table_between_points(self):
+        result = self.run_check()
+        # GATE 50 ps and D 50 ps lie an eighth of the way from 40 to 120 ps
+        fast = between(between(-26, -18, 0.125), between(-12.5, -4.5, 0.125), 0.125)
+        middle = between(between(4.4, 12.4, 0.125), between(74.8, 82.8, 0.125), 0.25 / 0.65)
+        self.assertAlmostEqual(self.published(result, HOLD_RISE_FAST), fast, delta=0.001)
+        self.assertAlmostEqual(self.published(result, HOLD_RISE_MIDDLE), middle, delta=0.001)
+        self.assertAlmostEqual(self.published(result, HOLD_RISE_SLOW), between(74.8, 82.8, 0.125), delta=0.001)
+        for line in HOLD_LINES:
+            self.assertTrue(self.line(result, line).endswith("  ok"), line)
+
+    def test_hold_table_at_grid_points(self):
+        rows = [[0.5, 0.5, 0.5, 0.5, 0.5] for _ in range(5)]
+        rows[1][1], rows[3][1], rows[4][1] = -0.0233, 0.0325, 0.0758
+        self.set_constraint("hold_falling", "rise", '(constraint_5x5) { index_1 ("0.01, 0.05, 0.12, 0.6, 1.0"); '
+                            f'index_2 ("0.01, 0.05, 0.12, 0.35, 1.0"); values ({table_text(rows)}); }}')
+        result = self.run_check()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        for line, value in ((HOLD_RISE_FAST, -23.3), (HOLD_RISE_MIDDLE, 32.5), (HOLD_RISE_SLOW, 75.8)):
+            self.assertEqual(self.published(result, line), value, line)
+
+    def test_hold_table_variables_in_either_order(self):
+        expected = [self.line(self.run_check(), line) for line in HOLD_LINES]
+        self.edit_liberty(HOLD_TEMPLATE, """        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;""")
+        for edge, rows in (("rise", HOLD_RISE_ROWS), ("fall", HOLD_FALL_ROWS)):
+            self.set_constraint("hold_falling", edge, f"(constraint_5x5) {{ values ({table_text(zip(*rows))}); }}")
+        result = self.run_check()
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual([self.line(result, line) for line in HOLD_LINES], expected)
+
+    def test_hold_table_read_across_misses(self):
+        self.edit_liberty(HOLD_TEMPLATE, """        variable_1 : constrained_pin_transition;
+        variable_2 : related_pin_transition;""")
+        result = self.run_check()
+        # GATE now picks the last column and D the rows from 40 to 120 ps
+        self.assertTrue(self.line(result, HOLD_RISE_SLOW).endswith("MISS"))
+        self.assertAlmostEqual(self.published(result, HOLD_RISE_SLOW), between(70, 83.5, 0.125), delta=0.001)
+
+    def test_hold_gate_slew_outside_the_index_fails(self):
+        self.edit_liberty('index_1 ("0.01, 0.04, 0.12, 0.35, 1.0");\n        index_2 ("0.01, 0.04, 0.12, 0.35, 1.0");',
+                          'index_1 ("0.01, 0.04, 0.12, 0.35, 0.8");\n        index_2 ("0.01, 0.04, 0.12, 0.35, 1.0");')
+        self.assert_error(self.run_check(), "related_pin_transition: 1 is outside the index 0.01 to 0.8")
+
+    def test_hold_data_slew_outside_the_index_fails(self):
+        self.set_constraint("hold_falling", "fall", '(constraint_5x5) { index_2 ("0.06, 0.1, 0.2, 0.5, 1.0"); '
+                            f'values ({table_text(HOLD_FALL_ROWS)}); }}')
+        self.assert_error(self.run_check(), "constrained_pin_transition: 0.05 is outside the index 0.06 to 1")
+
+    def test_hold_index_out_of_order_fails(self):
+        self.set_constraint("hold_falling", "rise", '(constraint_5x5) { index_1 ("0.01, 0.12, 0.04, 0.35, 1.0"); '
+                            f'values ({table_text(HOLD_RISE_ROWS)}); }}')
+        self.assert_error(self.run_check(), "index is not increasing")
+
+    def test_hold_table_of_unknown_variable_fails(self):
+        self.edit_liberty("variable_2 : constrained_pin_transition;", "variable_2 : input_net_transition;")
+        self.assert_error(self.run_check(), "table variables are related_pin_transition and input_net_transition")
+
+    def test_hold_table_garbled_entry_fails(self):
+        self.edit_liberty('"-0.0155, -0.0125, -0.0045,', '"-0.0155, -0.01.25, -0.0045,')
+        self.assert_error(self.run_check(), "'-0.01.25' is not a number")
+
+    def test_hold_table_short_row_fails(self):
+        self.edit_liberty('"0.0014, 0.0044, 0.0124, 0.0354, 0.1004"', '"0.0014, 0.0044, 0.0124, 0.0354"')
+        self.assert_error(self.run_check(), "values are not 5 rows of 5")
+
+    def test_hold_table_missing_row_fails(self):
+        self.set_constraint("hold_falling", "fall", f"(constraint_5x5) {{ values ({table_text(HOLD_FALL_ROWS[:4])}); }}")
+        self.assert_error(self.run_check(), "values are not 5 rows of 5")
+
+    def test_hold_table_of_one_axis_fails(self):
+        self.edit_liberty(HOLD_TEMPLATE, "        variable_1 : related_pin_transition;")
+        self.assert_error(self.run_check(), "expected a two-axis table, found 1 axes")
+
+    def test_hold_table_of_unknown_template_fails(self):
+        self.set_constraint("hold_falling", "rise", f"(vio_5x5) {{ values ({table_text(HOLD_RISE_ROWS)}); }}")
+        self.assert_error(self.run_check(), "no template named vio_5x5")
+
+    def test_hold_missing_table_fails(self):
+        self.liberty, count = re.subn(r"fall_constraint \(constraint_5x5\) \{.*?\}", "", self.liberty, flags=re.S)
+        self.assertEqual(count, 1)
+        self.assert_error(self.run_check(), "expected one fall_constraint, found 0")
+
+    def test_hold_missing_group_fails(self):
+        self.edit_liberty("timing_type : hold_falling;", "timing_type : removal_falling;")
+        self.assert_error(self.run_check(), "no timing related to GATE (hold_falling)")
+
+    def test_hold_scalars_miss_at_slow_gate(self):
+        self.set_constraint("hold_falling", "rise", '(scalar) { values ("-0.022"); }')
+        self.set_constraint("hold_falling", "fall", '(scalar) { values ("-0.065"); }')
+        result = self.run_check()
+        self.assertEqual(result.returncode, 1, result.stdout)
+        for line, verdict in ((HOLD_RISE_FAST, "ok"), (HOLD_RISE_MIDDLE, "MISS"), (HOLD_RISE_SLOW, "MISS"),
+                              (HOLD_FALL_FAST, "ok"), (HOLD_FALL_MIDDLE, "MISS"), (HOLD_FALL_SLOW, "MISS")):
+            self.assertTrue(self.line(result, line).endswith(f"  {verdict}"), line)
+            self.assertEqual(self.published(result, line), -22 if "rise" in line else -65, line)
+        self.assertIn("4 missed (0 listed), 0 could not be judged", result.stdout)
+
+    def test_hold_scalar_of_two_values_fails(self):
+        self.set_constraint("hold_falling", "rise", '(scalar) { values ("-0.022, -0.03"); }')
+        self.assert_error(self.run_check(), "scalar has 2 values, expected one")
+
+    def test_hold_inside_and_outside_two_picoseconds(self):
+        # 5% of the published -23.31 ps is 1.17 ps, so the 2 ps floor holds
+        for simulated, verdict in ((-21.32, "ok"), (-21.30, "MISS"), (-25.30, "ok"), (-25.32, "MISS")):
+            with self.subTest(simulated=simulated):
+                self.setUp()
+                self.set_hold_result("rise", "5E-11", simulated)
+                self.assert_figure(self.run_check(), HOLD_RISE_FAST, verdict)
+
+    def test_hold_inside_and_outside_five_percent(self):
+        # 5% of 75.8 ps is 3.79 ps, and of -142.1 ps 7.105 ps
+        for edge, line, simulated, verdict in (
+                ("rise", HOLD_RISE_SLOW, 79.58, "ok"), ("rise", HOLD_RISE_SLOW, 79.60, "MISS"),
+                ("rise", HOLD_RISE_SLOW, 72.02, "ok"), ("rise", HOLD_RISE_SLOW, 72.00, "MISS"),
+                ("fall", HOLD_FALL_SLOW, -135.00, "ok"), ("fall", HOLD_FALL_SLOW, -134.99, "MISS"),
+                ("fall", HOLD_FALL_SLOW, -149.20, "ok"), ("fall", HOLD_FALL_SLOW, -149.21, "MISS")):
+            with self.subTest(edge=edge, simulated=simulated):
+                self.setUp()
+                self.set_hold_result(edge, "1E-09", simulated)
+                self.assert_figure(self.run_check(), line, verdict)
+
+    def test_hold_listed_miss_passes(self):
+        self.set_hold_result("rise", "1E-09", 90)
+        row = "figures:hold:omber12t__cfglatch_1_D_rise_hold_GATE_slew_1_ns_D_slew_0.05_ns"
+        result = self.run_check(f"{row}   later boundary at a slow GATE\n")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertIn(f"miss {row} is listed", result.stdout)
+
+    def test_hold_missing_line_fails(self):
+        line = next(line for line in self.outputs["hold_cfglatch"].splitlines() if "edge=fall gate_slew=6E-10" in line)
+        self.edit_output("hold_cfglatch", line + "\n", "")
+        self.assert_error(self.run_check(), "0 hold lines for D fall with GATE at 0.6 ns, expected one")
+
+    def test_hold_line_twice_fails(self):
+        line = next(line for line in self.outputs["hold_cfglatch"].splitlines() if "edge=rise gate_slew=1E-09" in line)
+        self.edit_output("hold_cfglatch", line + "\n", line + "\n" + line + "\n")
+        self.assert_error(self.run_check(), "2 hold lines for D rise with GATE at 1 ns, expected one")
+
+    def test_hold_without_lines_fails(self):
+        self.outputs["hold_cfglatch"] = "figures: end\n"
+        self.assert_error(self.run_check(), "hold_cfglatch: no hold lines")
+
+    def test_hold_garbled_line_fails(self):
+        self.edit_output("hold_cfglatch", "hold=3.24707E-11", "hold=3.24707E-1.1")
+        self.assert_error(self.run_check(), "'3.24707E-1.1' is not a number")
+
+    def test_hold_line_without_boundary_fails(self):
+        self.edit_output("hold_cfglatch", " hold=-6.56484E-11", "")
+        self.assert_error(self.run_check(), "hold line has no hold")
+
+    def test_hold_other_data_slew_fails(self):
+        self.edit_output("hold_cfglatch", "edge=fall gate_slew=1E-09 data_slew=5E-11",
+                         "edge=fall gate_slew=1E-09 data_slew=1.2E-10")
+        self.assert_error(self.run_check(), "D slew 1.2e-10 s, expected 5e-11 s")
+
+    def test_hold_safe_end_failing_fails(self):
+        self.edit_output("hold_cfglatch", "edge=rise gate_slew=6E-10 data_slew=5E-11 safe=1.5E-09 unsafe=-5E-10 "
+                         "safe_pass=1", "edge=rise gate_slew=6E-10 data_slew=5E-11 safe=1.5E-09 unsafe=-5E-10 "
+                         "safe_pass=0")
+        self.assert_error(self.run_check(), "safe end fails, D rise 1.5 ns after GATE falls still disturbs")
+
+    def test_hold_unsafe_end_passing_fails(self):
+        self.edit_output("hold_cfglatch", "safe_pass=1 unsafe_pass=0 steps=14 hold=-1.4209E-10",
+                         "safe_pass=1 unsafe_pass=1 steps=14 hold=-1.4209E-10")
+        self.assert_error(self.run_check(), "unsafe end passes, D fall -0.5 ns after GATE falls leaves")
+
+    def test_hold_boundary_outside_the_ends_fails(self):
+        self.edit_output("hold_cfglatch", "unsafe=-5E-10 safe_pass=1 unsafe_pass=0 steps=14 hold=-6.56484E-11",
+                         "unsafe=-5E-11 safe_pass=1 unsafe_pass=0 steps=14 hold=-6.56484E-11")
+        self.assert_error(self.run_check(), "are not in order between -5e-11 and 5.833e-10 s")
+
+    def test_hold_bisection_one_step_short_fails(self):
+        self.edit_output("hold_cfglatch", "steps=14 hold=3.24707E-11", "steps=13 hold=3.24707E-11")
+        self.assert_error(self.run_check(), "bisection made 13 of 14 steps")
+
+    def test_hold_ends_too_far_apart_fails(self):
+        # 14 halvings of 2 ns leave 0.12 ps
+        self.edit_output("hold_cfglatch", "fail=3.23486E-11", "fail=3.21486E-11")
+        self.assert_error(self.run_check(), "hold and fail are 0.322 ps apart after 14 halvings of 2 ns")
+
+    def test_hold_without_gate_max_transition_fails(self):
+        self.edit_liberty("max_transition : 1.0;", "")
+        self.assert_error(self.run_check(), "pin (GATE) has no max_transition")
+
+    def test_hold_gate_max_transition_below_a_1_ns_ramp_fails(self):
+        self.edit_liberty("max_transition : 1.0;", "max_transition : 0.5;")
+        self.assert_error(self.run_check(), "GATE max_transition 0.5 ns is not above 0.6 ns")
 
     # Select to Y, 2% or 1 ps
 

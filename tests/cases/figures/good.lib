@@ -28,6 +28,12 @@ library (omber12t__tt_025C_1v80) {
         index_1 ("0.01, 0.12, 1");
         index_2 ("0.0005, 0.006, 0.04");
     }
+    lu_table_template (constraint_5x5) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 0.04, 0.12, 0.35, 1.0");
+        index_2 ("0.01, 0.04, 0.12, 0.35, 1.0");
+    }
     power_lut_template (energy_5x5) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
@@ -112,14 +118,27 @@ library (omber12t__tt_025C_1v80) {
             timing () {
                 related_pin : "GATE";
                 timing_type : hold_falling;
-                rise_constraint (scalar) { values ("-0.03"); }
-                fall_constraint (scalar) { values ("-0.03"); }
+                rise_constraint (constraint_5x5) {
+                    values ("-0.034, -0.031, -0.023, 0, 0.065", \
+                        "-0.029, -0.026, -0.018, 0.005, 0.07", \
+                        "-0.0155, -0.0125, -0.0045, 0.0185, 0.0835", \
+                        "0.0014, 0.0044, 0.0124, 0.0354, 0.1004", \
+                        "0.0718, 0.0748, 0.0828, 0.1058, 0.1708");
+                }
+                fall_constraint (constraint_5x5) {
+                    values ("-0.074, -0.071, -0.063, -0.04, 0.025", \
+                        "-0.07, -0.067, -0.059, -0.036, 0.029", \
+                        "-0.067, -0.064, -0.056, -0.033, 0.032", \
+                        "-0.135, -0.132, -0.124, -0.101, -0.036", \
+                        "-0.1461, -0.1431, -0.1351, -0.1121, -0.0471");
+                }
             }
         }
         pin (GATE) {
             direction : input;
             clock : true;
             capacitance : 0.004;
+            max_transition : 1.0;
         }
         pin (Q) {
             direction : output;
