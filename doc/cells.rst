@@ -136,8 +136,11 @@ Every path delay is taken from the middle of its Liberty tables. The rise
 delay is the ``cell_rise`` entry and the fall delay the ``cell_fall`` entry at
 index (n - 1) / 2 of each index, counted from 0 and rounded down for an even
 n. On the 5 x 5 tables of the characteriser that is the third input slew and
-the third output load. Setup, hold and pulse width are scalar in our
-Liberty. For setup and hold, ``rise_constraint`` goes with the data pin
+the third output load. The latch's setup and hold are tables over the GATE
+and D slews, and each is written as the largest entry of its table, so that
+the Verilog check holds at every slew the table covers. The hold of D rising,
+for example, is written as 93 ps, its entry at 1 ns on GATE and 10 ps on D.
+The dmux4 setups and every pulse width are scalars. For setup and hold, ``rise_constraint`` goes with the data pin
 rising and ``fall_constraint`` with it falling. For a pulse width,
 ``rise_constraint`` is the high pulse and ``fall_constraint`` the low one.
 Values are written in ns, the unit of the models' ``timescale``.

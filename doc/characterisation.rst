@@ -56,7 +56,9 @@ directly with it.
        the last 5 ns of a 20 ns hold at a gmin of 1e-15 S;
        ``cell_leakage_power`` is the mean of the named states
    * - Setup, hold
-     - single values at 50 ps slews on both pins and 0.5 fF on every output
+     - 0.5 fF on every output; the latch's are 5 x 5 tables over the slews
+       of GATE (``index_1``) and D (``index_2``), the dmux4's single values
+       at 50 ps slews on both pins
    * - Minimum pulse width
      - a single value at 50 ps slews and 0.5 fF on every output, from 50% of
        the pulse's first edge to 50% of its second
@@ -120,8 +122,9 @@ vector changes some inputs. The last vector of a ``delay``, ``power`` or
      - pin capacitance in one state; the largest state is published
    * - ``leakage WHEN : VECTORS``
      - a named leakage state
-   * - ``setup PIN RELATED EDGE [only] : VECTORS``, ``hold ...``
-     - a constraint; the last two vectors are the timed pair; ``only`` leaves
+   * - ``setup PIN RELATED EDGE [only] [tables] : VECTORS``, ``hold ...``
+     - a constraint; the last two vectors are the timed pair; ``tables``
+       measures it at every pair of slews of the two pins' grids; ``only`` leaves
        the other edge of PIN unconstrained
    * - ``pulse PIN high|low : VECTORS``
      - a minimum pulse width; the last two vectors start and end the pulse,
@@ -178,47 +181,79 @@ leakage runs use an abstol of 1e-15 A.
 Setup and hold
 --------------
 
-A setup or hold value is found by bisection inside the deck, 14 halvings
-between -0.5 and 0.5 ns after both ends are checked. A step works when every
-output settles at the stored value and
+A setup or hold value is found by bisection inside the deck after both ends
+are checked. A step works when every output settles at the stored value and
 
 * for setup, each output crosses 50% exactly once, never drops back by more
   than 10% of VDD after reaching 90% of its swing, and its delay from D is
-  less than 1% longer than with D 0.5 ns ahead of GATE (1% or more fails);
+  less than 1% longer than at the safe end (1% or more fails);
 * for hold, no output moves more than 10% of VDD away from its rail.
 
+A single value is measured with 50 ps slews on both pins, 14 halvings between
+-0.5 and 0.5 ns. A ``tables`` constraint is measured at every pair of slews of
+the two pins' grids, with the related pin's slew as ``index_1``. Its span is
+0.5 ns plus both ramps, so that at the safe end the constrained ramp lies
+wholly clear of the related one, and it gets one more halving for each
+doubling of the span (15 to 17). Each step of a table starts its earlier ramp
+0.2 ns after time zero, from the DC state of the first vector, and stops a
+settle time after its later ramp, so steps near the boundary are short. The
+latch's constraints are tables, because its pass gate's pfet follows GATE
+through the cell's own inverter, and a slow GATE fall leaves the gate open
+well past GATE's 50% point. The dmux4's are single values. The four latch
+tables take 1,800 bisection steps, and the latch's characterisation took
+247 s in the run below, against 50 s with single values.
+
 The published value is the last working offset, moved to the safe side onto
-the next whole picosecond and at least 0.5 ps past it. signoff then checks
-that the cell works 5% to the safe side and is disturbed 30% to the unsafe
-side. Each run writes the measured boundaries beside the published values to
-``build/char/CORNER/CELL/constraints.txt``. These are the figures of
-``make lib`` at commit ``c1a1725``, at tt on the extracted netlist. The Liberty
-that run wrote is identical to the committed ``lib/omber12t__tt_025C_1v80.lib``.
+the next whole picosecond and at least 0.5 ps past it. signoff then checks at
+one grid point that the cell works 5% to the safe side and is disturbed 30% to
+the unsafe side. Each run writes the measured boundaries beside the published
+values to ``build/char/CORNER/CELL/constraints.txt``. The deck judges every
+figure as it echoes it, to six digits, and ``omber-char`` judges the echoed
+figures again, so the two agree on a step that lands within rounding of a
+limit. These are boundaries and published values of ``make lib`` on the tree
+of the commit that last changed this section, at tt on the extracted netlist,
+with D at 40 ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
-   * - omber12t__cfglatch_1
-     - Boundary (ps)
-     - Published (ps)
+   * - omber12t__cfglatch_1, GATE slew
+     - 10 ps
+     - 40 ps
+     - 350 ps
+     - 1 ns
    * - setup, D rise
-     - 95.34
-     - 96
+     - 79.82 / 81
+     - 89.45 / 90
+     - 318.59 / 320
+     - 845.20 / 846
    * - setup, D fall
-     - 196.53
-     - 198
+     - 174.53 / 176
+     - 188.21 / 189
+     - 372.47 / 373
+     - 855.49 / 856
    * - hold, D rise
-     - -23.38
-     - -22
+     - -19.44 / -18
+     - -21.80 / -21
+     - 6.95 / 8
+     - 79.64 / 81
    * - hold, D fall
-     - -65.67
-     - -65
+     - -47.85 / -47
+     - -58.33 / -57
+     - -117.85 / -117
+     - -139.96 / -139
 
-The setup of D rising is set by the 1% push-out of Q_N, and that of D falling
-by the push-out of Q. The hold of both edges is set by Q_N leaving its rail,
-with a dip from VDD for D rising and a rise from ground for D falling. The
-failing steps of the bisections in ``run.log`` of that run show each of these.
+With a slow GATE the setup grows to about the start of GATE's ramp, because
+the 1% push-out is reached as soon as the falling GATE weakens the pass gate.
+A slow D raises the setup and lowers the hold. At 1 ns on both pins the setups
+are 1024 and 1153 ps and the holds -208 and -732 ps. The largest entry of each
+table goes into the Verilog model, as the Cells document describes in its
+section on the Verilog models. At 50 ps slews, in ``make lib`` at commit
+``c1a1725``, the setup of D rising was set by the 1% push-out of Q_N and that
+of D falling by the push-out of Q, and the hold of both edges by Q_N leaving
+its rail. The failing steps of the bisections in that run's ``run.log`` showed
+each of these.
 
 Minimum pulse width
 -------------------
@@ -321,7 +356,8 @@ goes once its figure is met.
      - ``setup_cfglatch.sp``
      - Bisection of D rising and falling against the falling GATE, 12 steps
        between 0.5 ns and -0.3 ns, 50 ps slews on both pins, the light load
-       on Q and 10 fF on Q_N. Compared with the published light-load setup.
+       on Q and 10 fF on Q_N. Compared with the light-load setup table
+       interpolated at 50 ps on both pins.
      - 10% or 5 ps, the larger
    * - Latch capture with Q_N at 10 fF
      - ``setup_cfglatch.sp``
@@ -334,7 +370,7 @@ goes once its figure is met.
      - Bisection of D rising and falling against the falling GATE, 14 steps
        from -0.5 ns to 0.5 ns past the end of GATE's ramp, GATE at 50 ps,
        0.6 ns and its max_transition, D at 50 ps, the light load on Q and
-       Q_N. Compared with the published hold at each GATE slew.
+       Q_N. Compared with the hold table interpolated at each GATE slew.
      - 5% or 2 ps, the larger
    * - dmux4 select to Y
      - ``select_dmux4.sp``
@@ -373,15 +409,14 @@ edge until the end of the run, neither output may move more than 10% of VDD
 from its rail, and both must end at the stored value. The deck first checks
 that the latch holds with D moving at the late end and is disturbed at the
 early end, and the script refuses a bisection whose ends do not bracket the
-boundary. The published value at a point is the scalar, or the table
-bilinearly interpolated at the GATE and D slews. A point outside the table's
-index fails the check. The 0.6 ns slew is GATE falling in 1 ns from rail to
-rail. Today's Liberty gives the hold as a scalar from 50 ps slews, which
-OpenSTA applies at every GATE slew. With GATE at 0.6 ns and 1 ns, D rising
-must wait 32 ps and 76 ps after GATE's midpoint instead of the published
--22 ps, so a slow GATE can lose the stored 0 without a reported violation.
-D falling misses on the safe side. The four misses stay in ``signoff/pending``
-until the Liberty has hold tables.
+boundary. The published value at a point is the table bilinearly
+interpolated at the GATE and D slews, as OpenSTA reads it, or the scalar of
+a single-valued constraint. A point outside the table's index fails the
+check. The 0.6 ns slew is GATE falling in 1 ns from rail to rail, which lies
+between grid points, so the run also tests the interpolation. D rising must
+wait 32 ps and 76 ps after GATE's midpoint at 0.6 ns and 1 ns, far from the
+-23 ps of a fast GATE, because the pass gate's pfet follows GATE only through
+the cell's own inverter.
 
 Near the switching point of the latch's inverters a few of the 10 MHz points
 come out negative, because the high-gain node lags. They stay in the mean.
@@ -463,12 +498,12 @@ workers, of which the setup and hold decks take 14 s and 12 s.
      - 1.37 fF
      - ok
    * - setup cfglatch_1 D rise setup, Q_N at 10 fF
-     - 96 ps
+     - 99.25 ps
      - 85.156 ps
-     - 9.6 ps
+     - 9.93 ps
      - miss, listed
    * - setup cfglatch_1 D fall setup, Q_N at 10 fF
-     - 198 ps
+     - 198.22 ps
      - 195.9 ps
      - 19.8 ps
      - ok
@@ -483,35 +518,35 @@ workers, of which the setup and hold decks take 14 s and 12 s.
      - 1.7 ps
      - ok
    * - hold cfglatch_1 D rise hold, GATE slew 0.05 ns, D slew 0.05 ns
-     - -22 ps
+     - -22.516 ps
      - -23.331 ps
      - 2 ps
      - ok
    * - hold cfglatch_1 D rise hold, GATE slew 0.6 ns, D slew 0.05 ns
-     - -22 ps
+     - 32.865 ps
      - 32.471 ps
      - 2 ps
-     - miss, listed
+     - ok
    * - hold cfglatch_1 D rise hold, GATE slew 1 ns, D slew 0.05 ns
-     - -22 ps
+     - 77.25 ps
      - 75.846 ps
-     - 2 ps
-     - miss, listed
+     - 3.86 ps
+     - ok
    * - hold cfglatch_1 D fall hold, GATE slew 0.05 ns, D slew 0.05 ns
-     - -65 ps
+     - -64.281 ps
      - -65.648 ps
-     - 3.25 ps
+     - 3.21 ps
      - ok
    * - hold cfglatch_1 D fall hold, GATE slew 0.6 ns, D slew 0.05 ns
-     - -65 ps
+     - -129.55 ps
      - -135.25 ps
-     - 3.25 ps
-     - miss, listed
+     - 6.48 ps
+     - ok
    * - hold cfglatch_1 D fall hold, GATE slew 1 ns, D slew 0.05 ns
-     - -65 ps
+     - -142.63 ps
      - -142.09 ps
-     - 3.25 ps
-     - miss, listed
+     - 7.13 ps
+     - ok
    * - select dmux4_1 S0 rise onto D1 Y cell_rise at 120 ps, 6 fF
      - 173.37 ps
      - 173.3 ps

@@ -74,7 +74,7 @@ exists until it arrives.
        about 3,200 runs per LUT, and full leakage would cover 2^21 states.
      - high
      - One ngspice process handles a whole cell at one corner and steps through
-       every point in a control loop. Constraints are single points, and
+       every point in a control loop. Most constraints are single points, and
        leakage covers only named states (the sleep states and a default). We
        measure the full time on the CI machine and record it.
      - ``omber-char`` writes one deck per cell and corner (``make lib``), and
@@ -355,3 +355,10 @@ exists until it arrives.
      - Goal at the lower bound, 28.16 um² (15 sites).
      - signoff goals on ``omber12t__dmux4_1``, drawn in 15 sites (28.152 um²)
        since the generator folds the precharge and splits its column.
+   * - 27
+     - The latch's setup and hold were scalars from 50 ps edges, but with a
+       1 ns GATE slew, D rising up to 76 ps after GATE's midpoint disturbs
+       the stored 0.
+     - high
+     - Setup and hold are tables over both slews.
+     - ``hold_cfglatch.sp`` in ``make check-figures``.

@@ -572,16 +572,19 @@ inverter puts about half of C VDD\ :sup:`2` into its rise table and takes it
 out of its fall table. For both inverters, rise plus fall hardly depends on
 the load.
 
-Our setup and hold are single values measured at 50 ps slews on D and GATE
-with a 1% push-out criterion. The kit's are 3 by 3 tables over the GATE and D
-slews, which the script reads at 0.05 ns on both pins. The kit's timing groups
+Our setup and hold are 5 by 5 tables over the GATE and D slews, measured with
+a 1% push-out criterion, and the kit's are 3 by 3 tables. The script reads
+both at 0.05 ns on both pins, between the grid points of each. The kit's timing groups
 give ``violation_delay_degrade_pct : 10``.
 
 Tables
 ~~~~~~
 
 The tables were printed at commit ``c1a1725``, with the
-``lib/omber12t__tt_025C_1v80.lib`` committed there, by:
+``lib/omber12t__tt_025C_1v80.lib`` committed there, by the command below. The
+four constraint rows of the latch and its note on constraint tables were
+printed again by the same command with the Liberty of the commit that last
+changed this section, which gave every other row unchanged.
 
 .. code-block:: sh
 
@@ -680,15 +683,15 @@ input GATE rise_power, 0.1 ns                                fJ     -1.626    9.
 input GATE fall_power, 0.1 ns                                fJ     14.080   17.071        0.82
 cell_leakage_power                                           pW      7.912   12.356        0.64
 mean of the leakage states                                   pW      7.912   12.356        0.64
-D hold_falling against GATE rise_constraint, slews 0.05 ns   ps     -22.00  -189.77           -
-D hold_falling against GATE fall_constraint, slews 0.05 ns   ps     -65.00   -26.30           -
-D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      96.00   203.93        0.47
-D setup_falling against GATE fall_constraint, slews 0.05 ns  ps     198.00    38.74        5.11
+D hold_falling against GATE rise_constraint, slews 0.05 ns   ps     -22.52  -189.77           -
+D hold_falling against GATE fall_constraint, slews 0.05 ns   ps     -64.28   -26.30           -
+D setup_falling against GATE rise_constraint, slews 0.05 ns  ps      99.25   203.93        0.49
+D setup_falling against GATE fall_constraint, slews 0.05 ns  ps     198.22    38.74        5.12
 ===========================================================  ====  =======  =======  ==========
 
 - not compared: GATE to GATE min_pulse_width (both)
 - leakage states: 6 in omber12t__cfglatch_1, 6 in sky130_fd_sc_hd__dlxbp_1
-- constraints of omber12t__cfglatch_1 are single values
+- constraint tables of omber12t__cfglatch_1 are read at 0.05 ns on GATE and D
 - constraint tables of sky130_fd_sc_hd__dlxbp_1 are read at 0.05 ns on GATE and D
 
 What the Liberty tables show
@@ -733,10 +736,10 @@ Q tables it goes from -1.28 fJ at 0.5 fF to 32.46 fJ at 8.98 fF and 63.27 fJ at
 161 fF. The deck above measures the supply charge of both netlists, and its
 figures are compared in the section Latch under Timing and energy in one deck.
 
-The constraints differ most. Our setup is 96 ps for D rising and 198 ps for D
-falling, against the kit's 204 ps and 39 ps. Our hold is -22 and -65 ps,
-against -190 and -26 ps. The setup and hold together leave a window of 74 ps
-(D rising) and 133 ps (D falling) in our latch, and 14 ps and 12 ps in the
+The constraints differ most. Our setup is 99 ps for D rising and 198 ps for D
+falling, against the kit's 204 ps and 39 ps. Our hold is -23 and -64 ps,
+against -190 and -26 ps. The setup and hold together leave a window of 77 ps
+(D rising) and 134 ps (D falling) in our latch, and 14 ps and 12 ps in the
 kit's. The pass criteria differ, as we accept a push-out of 1% of the D to
 output delay where the kit's groups name 10%. Our long setup of D falling is
 set by the push-out of Q, as the Characterisation document describes in its

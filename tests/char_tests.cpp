@@ -373,7 +373,7 @@ void pulseBisection() {
     EXPECT(found >= 0.1257);
     EXPECT_NEAR(found, 0.1257, (setting::kPulseLongest - shortestPulse()) / 16384);
     EXPECT_ERROR(pulseBoundary(latch, 0, pulseSteps(0.1257, 13), 1.8),
-                 "high pulse of GATE (line 49): the bisection took 13 of its 14 steps, so it gives no value");
+                 "high pulse of GATE (line 52): the bisection took 13 of its 14 steps, so it gives no value");
     EXPECT_ERROR(pulseBoundary(latch, 0, {}, 1.8), "does not start by checking both ends");
 
     // a step that ngspice passed but whose Q falls back past the droop limit
@@ -436,6 +436,191 @@ void templatesOnce() {
     EXPECT_EQ(count("power_lut_template (power_5)"), 1u);
 }
 
+// Records of every constraint bisection of the latch, each point's boundary
+// in ns from 'boundary'; 'halvings' replaces the point's own count where set
+using Boundary = std::function<double(const Constraint &, const ConstraintPoint &)>;
+
+std::vector<Record> constraintSteps(const CellSpec &cell, const Boundary &boundary, int halvings = 0) {
+    std::vector<Record> records;
+    for (size_t k = 0; k < cell.constraints.size(); ++k) {
+        const Constraint &entry = cell.constraints[k];
+        bool setup = entry.kind == "setup";
+        auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
+        auto points = constraintPoints(cell, entry);
+        for (size_t p = 0; p < points.size(); ++p) {
+            double wanted = boundary(entry, points[p]);
+            auto add = [&](int step, double offset) {
+                bool works = offset >= wanted;
+                std::ostringstream line;
+                line.precision(17);
+                line << "omber-char " << entry.kind << "." << k << " " << step << " " << p
+                     << " offset=" << offset * 1e-9 << " works=" << works;
+                for (const auto &[pin, level] : expected) {
+                    double rail = level * 1.8, other = 1.8 - rail;
+                    if (!setup)
+                        line << " end." << pin << "=" << rail << " peak." << pin << "=" << (works ? rail : 0.9);
+                    else if (works)
+                        line << " end." << pin << "=" << rail << " cross." << pin << "=1E-09 second." << pin
+                             << "=-1 reach." << pin << "=1.1E-09 back." << pin << "=" << rail << " delay." << pin
+                             << "=1E-10";
+                    else
+                        line << " end." << pin << "=" << other << " cross." << pin << "=-1 second." << pin
+                             << "=-1 reach." << pin << "=-1 back." << pin << "=" << other << " delay." << pin << "=-1";
+                }
+                records.push_back(record(line.str()));
+            };
+            double failing = -points[p].span, working = points[p].span;
+            add(-2, working);
+            add(-1, failing);
+            for (int step = 0; step < (halvings ? halvings : points[p].halvings); ++step) {
+                double middle = (failing + working) / 2;
+                add(step, middle);
+                (middle >= wanted ? working : failing) = middle;
+            }
+        }
+    }
+    return records;
+}
+
+// setup and hold grow with the related slew and the setup with the pin's, by unequal amounts
+double latchBoundary(const Constraint &entry, const ConstraintPoint &point) {
+    double edge = entry.edge == Edge::Rise ? 0 : 0.01;
+    return entry.kind == "setup" ? 0.09 + edge + 0.1 * point.relatedSlew + 0.3 * point.pinSlew
+                                 : -0.03 - edge + 0.15 * point.relatedSlew - 0.02 * point.pinSlew;
+}
+
+void constraintDescriptions() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    EXPECT_EQ(latch.constraints.size(), 4u);
+    for (const auto &constraint : latch.constraints) EXPECT(constraint.tabled && !constraint.only);
+    CellSpec dmux4 = loadCellSpec(kSource + "/char/omber12t__dmux4_1.char");
+    for (const auto &constraint : dmux4.constraints) EXPECT(!constraint.tabled && constraint.only);
+
+    std::string text = fixture("one_edge_arc.char");
+    auto with = [&](const std::string &words) {
+        std::string changed = text;
+        changed.replace(changed.find("fall only :"), 11, "fall " + words + " :");
+        return parseCellSpec(changed, "words.char");
+    };
+    EXPECT(with("only tables").constraints[0].tabled);
+    EXPECT(with("tables only").constraints[0].only);
+    EXPECT(!with("").constraints[0].tabled);
+    EXPECT_ERROR(with("tables tables"), "words.char:12: 'tables' is given twice");
+    EXPECT_ERROR(with("only only"), "words.char:12: 'only' is given twice");
+    EXPECT_ERROR(with("table"), "words.char:12: 'table' is not 'only' or 'tables'");
+    EXPECT_ERROR(with("only tables only"), "expected 'setup|hold PIN RELATED EDGE [only] [tables] : VECTORS'");
+}
+
+void constraintGrid() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    auto points = constraintPoints(latch, latch.constraints[0]);
+    const auto &slews = gridFor("data").slews;
+    EXPECT_EQ(points.size(), slews.size() * slews.size());
+    // the related pin's slew first, as Liberty's index_1
+    EXPECT_NEAR(points[1].relatedSlew, 0.01, 0);
+    EXPECT_NEAR(points[1].pinSlew, 0.04, 0);
+    EXPECT_NEAR(points[5].relatedSlew, 0.04, 0);
+    EXPECT_NEAR(points[5].pinSlew, 0.01, 0);
+    // spans of 1.07, 1.8, 2.2 and 7.67 times the scalar one take 1, 1, 2 and 3 more halvings
+    EXPECT_NEAR(points[0].span, 0.5 + 0.02 / 0.6, 1e-12);
+    EXPECT_EQ(points[0].halvings, 15);
+    EXPECT_NEAR(points[12].span, 0.9, 1e-12);
+    EXPECT_EQ(points[12].halvings, 15);
+    EXPECT_NEAR(points[15].span, 1.1, 1e-12);
+    EXPECT_EQ(points[15].halvings, 16);
+    EXPECT_NEAR(points[24].span, 0.5 + 2 / 0.6, 1e-12);
+    EXPECT_EQ(points[24].halvings, 17);
+
+    CellSpec dmux4 = loadCellSpec(kSource + "/char/omber12t__dmux4_1.char");
+    auto scalar = constraintPoints(dmux4, dmux4.constraints[0]);
+    EXPECT_EQ(scalar.size(), 1u);
+    EXPECT_NEAR(scalar[0].span, setting::kConstraintSpan, 0);
+    EXPECT_EQ(scalar[0].halvings, setting::kBisectionSteps);
+}
+
+void constraintTables() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    auto results = measureConstraints(latch, constraintSteps(latch, latchBoundary), 1.8);
+    EXPECT_EQ(results.size(), 2u);
+    const auto &slews = gridFor("data").slews;
+    for (const auto &result : results) {
+        EXPECT(result.tabled);
+        for (Edge edge : {Edge::Rise, Edge::Fall}) {
+            const Table &published = edge == Edge::Rise ? result.rise : result.fall;
+            const Table &measured = edge == Edge::Rise ? result.riseBoundary : result.fallBoundary;
+            EXPECT(published.rows == gridFor("clock").slews && published.columns == slews);
+            Constraint entry{result.kind, "D", "GATE", edge, Edge::Fall, {}, 0};
+            for (size_t r = 0; r < slews.size(); ++r)
+                for (size_t c = 0; c < slews.size(); ++c) {
+                    double wanted = latchBoundary(entry, {published.rows[r], published.columns[c], 0, 0});
+                    EXPECT(measured.values[r][c] >= wanted);
+                    EXPECT_NEAR(measured.values[r][c], wanted, 1e-4);
+                    EXPECT_NEAR(published.values[r][c], publishedConstraint(measured.values[r][c]), 1e-12);
+                }
+        }
+    }
+
+    auto records = constraintSteps(latch, latchBoundary);
+    std::vector<Record> gap;
+    for (const auto &entry : records)
+        if (!(entry.id == "hold.2" && entry.second == 7)) gap.push_back(entry);
+    EXPECT_ERROR(measureConstraints(latch, gap, 1.8),
+                 "hold of D rise against GATE (line 48) at GATE 0.04 ns, D 0.12 ns: the bisection does not start");
+    auto extra = records;
+    extra.push_back(record("omber-char hold.2 -2 25 offset=1E-10 works=1 end.Q=0 peak.Q=0 end.Q_N=1.8 peak.Q_N=1.8"));
+    EXPECT_ERROR(measureConstraints(latch, extra, 1.8), "hold of D rise against GATE (line 48): result for point 25 of 25");
+    EXPECT_ERROR(measureConstraints(latch, constraintSteps(latch, latchBoundary, 14), 1.8), "took 14 of its 15 steps");
+
+    // one edge tabled and the other not
+    std::ifstream file(kSource + "/char/omber12t__cfglatch_1.char");
+    std::string text((std::istreambuf_iterator<char>(file)), std::istreambuf_iterator<char>());
+    text.replace(text.find("hold D GATE fall tables"), 23, "hold D GATE fall");
+    CellSpec mixed = parseCellSpec(text, "mixed.char");
+    EXPECT_ERROR(measureConstraints(mixed, constraintSteps(mixed, latchBoundary), 1.8), "disagree on 'tables'");
+}
+
+void constraintLiberty() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    CellResult result;
+    result.name = latch.name;
+    result.area = 24.4;
+    result.pins = {{"D", 0.009, 0.009, false, {}, {}}, {"GATE", 0.002, 0.002, false, {}, {}}};
+    result.constraints = measureConstraints(latch, constraintSteps(latch, latchBoundary), 1.8);
+    std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
+    size_t count = 0;
+    for (size_t at = text.find("lu_table_template (constraint_5x5)"); at != std::string::npos;
+         at = text.find("lu_table_template (constraint_5x5)", at + 1))
+        ++count;
+    EXPECT_EQ(count, 1u);
+    size_t templ = text.find("lu_table_template (constraint_5x5)");
+    EXPECT(text.find("variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;", templ) <
+           text.find("}", templ));
+    size_t hold = text.find("timing_type : hold_falling;");
+    size_t table = text.find("rise_constraint (constraint_5x5) {", hold);
+    EXPECT(hold != std::string::npos && table != std::string::npos);
+    EXPECT(text.find("index_1 (\"0.01, 0.04, 0.12, 0.35, 1\");", table) < text.find("values (", table));
+    // hold of D rise at GATE 0.01 ns: -0.03 + 0.0015 - 0.0002 ps and on, rounded to the safe side
+    std::string first = text.substr(text.find("values (\"", table) + 9, 6);
+    EXPECT_EQ(first, std::string("-0.028"));
+    EXPECT(text.find("(scalar)") == std::string::npos);
+}
+
+void constraintDecks() {
+    Corner corner{"tt", "tt", 1.8, 25};
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    std::string deck = writeDeck(latch, corner, "latch.spice", {"D", "GATE", "Q", "Q_N", "VPWR", "VGND"}, "/pdk");
+    EXPECT(deck.find("* hold of D rise against GATE fall over both slews, line 48") != std::string::npos);
+    EXPECT(deck.find("compose constraint2_halvings values 15 15 15 16 17 15 15 15 16 17") != std::string::npos);
+    EXPECT(deck.find("echo \"omber-char hold.2 $&step $&point offset=") != std::string::npos);
+    EXPECT(deck.find("while point lt 25") != std::string::npos);
+
+    CellSpec dmux4 = loadCellSpec(kSource + "/char/omber12t__dmux4_1.char");
+    std::string scalar = writeDeck(dmux4, corner, "dmux4.spice",
+                                   {"CLK", "D0", "D1", "D2", "D3", "S0", "S0_N", "S1", "S1_N", "Y", "VPWR", "VGND"}, "/pdk");
+    EXPECT(scalar.find("over both slews") == std::string::npos);
+    EXPECT(scalar.find("echo \"omber-char setup.0 $&step 0 offset=") != std::string::npos);
+}
+
 // cell descriptions
 void committedDescriptions() {
     for (const char *name : {"omber12t__inv_1", "omber12t__cfglatch_1"}) {
@@ -471,7 +656,7 @@ void oneEdgeArcs() {
     EXPECT_ERROR(load("one_edge_arc_fall_delay.char"), "one_edge_arc_fall_delay.char:10: the arc S to Y has no fall edge");
     EXPECT_ERROR(load("one_edge_arc_twice.char"), "one_edge_arc_twice.char:8: a second arc S to Y for the same edge");
     EXPECT_ERROR(load("one_edge_arc_bad_word.char"), "one_edge_arc_bad_word.char:7: 'up' is not rise or fall");
-    EXPECT_ERROR(load("constraint_bad_only.char"), "constraint_bad_only.char:12: 'alone' is not 'only'");
+    EXPECT_ERROR(load("constraint_bad_only.char"), "constraint_bad_only.char:12: 'alone' is not 'only' or 'tables'");
 }
 
 void badDescriptions() {
@@ -845,6 +1030,11 @@ const check::Cases kCases = {
     {"char_pulse_published", pulsePublished},
     {"char_pulse_liberty", pulseLiberty},
     {"char_committed_descriptions", committedDescriptions},
+    {"char_constraint_descriptions", constraintDescriptions},
+    {"char_constraint_grid", constraintGrid},
+    {"char_constraint_tables", constraintTables},
+    {"char_constraint_liberty", constraintLiberty},
+    {"char_constraint_decks", constraintDecks},
     {"char_latch_outputs", latchOutputs},
     {"char_bad_descriptions", badDescriptions},
     {"char_pins_together", pinsTogether},

@@ -123,6 +123,24 @@ void latchArcsAndChecks() {
                                                }));
 }
 
+// a setup or hold table gives its largest entry, wherever it lies
+void constraintTables() {
+    auto checks = [](const std::string &setup, const std::string &hold) {
+        std::string text = edited(casesLib(), "rise_constraint (scalar) { values (\"0.081\"); }",
+                                  "rise_constraint (load_7) { values (\"" + setup + "\"); }");
+        text = edited(text, "rise_constraint (scalar) { values (\"-0.031\"); }",
+                      "rise_constraint (del_5x5) { index_1 (\"0.01, 1\"); index_2 (\"0.01, 1\"); values (" + hold +
+                          "); }");
+        std::string lines = block(text, "spec_latch");
+        return lines.substr(lines.find("$setuphold"));
+    };
+    std::string wanted = "$setuphold(negedge GATE, posedge D, 0.7, -0.011);\n"
+                         "        $setuphold(negedge GATE, negedge D, 0.082, -0.032);\n    endspecify\n";
+    EXPECT_EQ(checks("0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7", "\"-0.041, -0.031\", \"-0.021, -0.011\""), wanted);
+    EXPECT_EQ(checks("0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1", "\"-0.011, -0.021\", \"-0.031, -0.041\""), wanted);
+    EXPECT_EQ(checks("0.1, 0.7, 0.3, 0.4, 0.5, 0.6, 0.2", "\"-0.041, -0.011\", \"-0.021, -0.031\""), wanted);
+}
+
 void flipFlopSetupOrHoldAlone() {
     EXPECT_EQ(block(casesLib(), "spec_ff"), wrap({
                                                 "(negedge CLK => (Q -: D)) = (1.333, 1.433);",
@@ -224,9 +242,6 @@ void unsupportedTiming() {
                                "timing_sense : sideways;\n                cell_rise (del_5x5) {\n"
                                "                    values (\"0.111");
     EXPECT_ERROR(block(sense, "spec_inv"), "timing_sense sideways is not known");
-    std::string table = edited(casesLib(), "rise_constraint (scalar) { values (\"0.081\"); }",
-                               "rise_constraint (load_7) { values (\"0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7\"); }");
-    EXPECT_ERROR(block(table, "spec_latch"), "must be scalar, it is 7 x 1");
     std::string twice = edited(casesLib(), "timing_type : hold_falling;", "timing_type : setup_falling;");
     EXPECT_ERROR(block(twice, "spec_latch"), "second setup_falling of D against GATE");
     std::string clocked = edited(casesLib(), "related_pin : \"A\";\n                timing_sense : negative_unate;",
@@ -425,6 +440,7 @@ const check::Cases kCasesByName = {
     {"specify_own_index", ownIndexAndOneDimension},
     {"specify_latch", latchArcsAndChecks},
     {"specify_flip_flop", flipFlopSetupOrHoldAlone},
+    {"specify_constraint_tables", constraintTables},
     {"specify_whole_file", wholeFile},
     {"specify_table_bounds", tableBounds},
     {"specify_values_against_index", valuesAgainstIndex},

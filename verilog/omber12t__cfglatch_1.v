@@ -18,8 +18,8 @@ module omber12t__cfglatch_1 (
         (posedge GATE => (Q +: D)) = (0.315074, 0.26057);
         (D -=> Q_N) = (0.186174, 0.162065);
         (posedge GATE => (Q_N -: D)) = (0.193059, 0.203399);
-        $setuphold(negedge GATE, posedge D, 0.096, -0.022);
-        $setuphold(negedge GATE, negedge D, 0.198, -0.065);
+        $setuphold(negedge GATE, posedge D, 1.024, 0.093);
+        $setuphold(negedge GATE, negedge D, 1.153, -0.038);
         $width(posedge GATE, 0.209);
     endspecify
 endmodule

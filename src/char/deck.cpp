@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -23,6 +24,20 @@ const Grid &gridFor(const std::string &kind) {
 }
 
 double shortestPulse() { return setting::kConstraintSlew / 0.6; }
+
+std::vector<ConstraintPoint> constraintPoints(const CellSpec &cell, const Constraint &entry) {
+    if (!entry.tabled)
+        return {{setting::kConstraintSlew, setting::kConstraintSlew, setting::kConstraintSpan,
+                 setting::kBisectionSteps}};
+    std::vector<ConstraintPoint> points;
+    for (double related : gridFor(cell.pin(entry.related).grid).slews)
+        for (double pin : gridFor(cell.pin(entry.pin).grid).slews) {
+            double span = setting::kConstraintSpan + (related + pin) / 0.6;
+            int extra = static_cast<int>(std::ceil(std::log2(span / setting::kConstraintSpan) - 1e-9));
+            points.push_back({related, pin, span, setting::kBisectionSteps + extra});
+        }
+    return points;
+}
 
 std::vector<std::string> readPorts(const std::string &netlistPath, const std::string &cell) {
     std::ifstream file(netlistPath);
@@ -269,8 +284,12 @@ struct DeckWriter {
     // The bisection loop, from the safe end to the unsafe one. Each step
     // simulates at 'offset' and echoes it with 'works'.
     void openBisection(double unsafe, double safe) {
-        out << "let lower = " << number(unsafe) << "\nlet upper = " << number(safe) << "\nlet step = -2\n";
-        out << "while step lt " << setting::kBisectionSteps << "\n";
+        openBisection(number(unsafe), number(safe), std::to_string(setting::kBisectionSteps));
+    }
+
+    void openBisection(const std::string &unsafe, const std::string &safe, const std::string &halvings) {
+        out << "let lower = " << unsafe << "\nlet upper = " << safe << "\nlet step = -2\n";
+        out << "while step lt " << halvings << "\n";
         out << "let offset = (lower + upper) / 2\n";
         out << "if step eq -2\nlet offset = upper\nend\nif step eq -1\nlet offset = lower\nend\n";
     }
@@ -287,7 +306,7 @@ struct DeckWriter {
     // With 'settledFrom' set, every output must also stay within the rail band
     // from that time on.
     void judge(const std::string &id, const std::map<std::string, int> &expected, const std::string &cause,
-               const std::string &settledFrom = "") {
+               const std::string &settledFrom = "", const std::string &point = "0") {
         bool clean = !cause.empty();
         std::string figures;
         std::vector<std::string> checks;
@@ -335,9 +354,16 @@ struct DeckWriter {
                 figures += " peak." + pin + "=$&m_peak_" + name;
             }
         }
+        // Each figure is judged as echoed, to six digits, because omber-char judges
+        // the echoed figures again and a bisection ends right at a limit.
         out << "let works = 1\n";
-        for (const auto &check : checks) out << "if " << check << "\nlet works = 0\nend\n";
-        out << "echo \"omber-char " << id << " $&step 0 offset=$&offset works=$&works" << figures << "\"\n";
+        for (const auto &check : checks) {
+            size_t space = check.find(' ');
+            out << "set judged = \"$&" << check.substr(0, space) << "\"\nif $judged" << check.substr(space)
+                << "\nlet works = 0\nend\n";
+        }
+        out << "echo \"omber-char " << id << " $&step " << point << " offset=$&offset works=$&works" << figures
+            << "\"\n";
         if (clean) {
             out << "if step eq -2\n";
             for (const auto &pin : cell.outputs())
@@ -379,6 +405,68 @@ struct DeckWriter {
         judge(entry.kind + "." + std::to_string(index), cell.outputsAfter(entry.sequence, last),
               setup ? "middle" : "", cell.settledAt(entry.related, entry.relatedEdge) ? "base" : "");
         closeBisection();
+    }
+
+    // A constraint over the slews of both pins, one bisection for each point
+    // of constraintPoints. Each step echoes the point's index after its step.
+    // The earlier of the two ramps starts at 'first', and the run stops a
+    // settle after the later one ends, so a step near the boundary is short
+    // however wide the span is.
+    void constraintTable(const Constraint &entry, size_t index) {
+        const std::string &grid = cell.pin(entry.pin).grid;
+        size_t last = entry.sequence.vectors.size() - 1;
+        bool setup = entry.kind == "setup";
+        std::string name = "constraint" + std::to_string(index);
+        auto points = constraintPoints(cell, entry);
+
+        out << "* " << entry.kind << " of " << entry.pin << " " << edgeName(entry.edge) << " against " << entry.related
+            << " " << edgeName(entry.relatedEdge) << " over both slews, line " << entry.line << "\n";
+        out << "let settle = settles_" << grid << "[0]\nlet load = loads_" << grid << "[0]\n";
+        loads("$&load");
+        std::map<std::string, std::vector<double>> columns;
+        for (const auto &point : points) {
+            columns["related"].push_back(point.relatedSlew * 1e-9 / 0.6);
+            columns["pin"].push_back(point.pinSlew * 1e-9 / 0.6);
+            columns["span"].push_back(point.span * 1e-9);
+            columns["halvings"].push_back(point.halvings);
+        }
+        for (const auto &[column, values] : columns) {
+            out << "compose " << name << "_" << column << " values";
+            for (double value : values) out << " " << number(value);
+            out << "\n";
+        }
+
+        // a list of two vectors starts from its DC state, longer ones settle first
+        std::string first = (last > 2 ? std::to_string(last - 1) + " * settle + " : std::string()) + number(0.2e-9);
+        out << "let point = 0\nwhile point lt " << points.size() << "\n";
+        out << "let ramp_related = " << name << "_related[point]\nlet ramp_pin = " << name << "_pin[point]\n";
+        out << "let span = " << name << "_span[point]\nlet halvings = " << name << "_halvings[point]\n";
+        resetReferences();
+        openBisection("-span", "span", "halvings");
+
+        // the constrained edge is centred 'offset' before (setup) or after (hold) the related one at 'base'
+        std::string ahead = setup ? "offset" : "-offset";
+        out << "let lead = " << ahead << " + ramp_pin / 2\nif lead lt ramp_related / 2\nlet lead = ramp_related / 2\nend\n";
+        out << "let trail = -(" << ahead << ") + ramp_pin / 2\nif trail lt ramp_related / 2\n"
+            << "let trail = ramp_related / 2\nend\n";
+        out << "let base = " << first << " + lead\n";
+        out << "let middle = base - (" << ahead << ")\n";
+        std::vector<std::string> start(last + 1), ramps(last + 1, number(setting::kConstraintSlew * 1e-9 / 0.6));
+        for (size_t k = 1; k + 1 < last; ++k) start[k] = std::to_string(k) + " * settle";
+        size_t pinEdge = setup ? last - 1 : last, relatedEdge = setup ? last : last - 1;
+        start[pinEdge] = "middle - ramp_pin / 2";
+        start[relatedEdge] = "base - ramp_related / 2";
+        ramps[pinEdge] = "ramp_pin";
+        ramps[relatedEdge] = "ramp_related";
+        stimulus(entry.sequence, start, ramps);
+        out << "let window = base - lead - " << number(0.1e-9) << "\n";
+        out << "let stop = base + trail + settle\nlet final = stop - 1e-12\n";
+        out << "tran 1e-12 $&stop 0 4e-12\n";
+
+        judge(entry.kind + "." + std::to_string(index), cell.outputsAfter(entry.sequence, last),
+              setup ? "middle" : "", cell.settledAt(entry.related, entry.relatedEdge) ? "base" : "", "$&point");
+        closeBisection();
+        out << "let point = point + 1\nend\n";
     }
 
     // The pulse starts at 'base' and lasts 'offset', both at 50%. It is judged
@@ -475,7 +563,12 @@ std::string writeDeck(const CellSpec &cell, const Corner &corner, const std::str
     for (size_t k = 0; k < cell.capacitances.size(); ++k) writer.capacitance(cell.capacitances[k], k);
     for (size_t k = 0; k < cell.delays.size(); ++k) writer.delay(cell.delays[k], k);
     for (size_t k = 0; k < cell.powers.size(); ++k) writer.power(cell.powers[k], k);
-    for (size_t k = 0; k < cell.constraints.size(); ++k) writer.constraint(cell.constraints[k], k);
+    for (size_t k = 0; k < cell.constraints.size(); ++k) {
+        if (cell.constraints[k].tabled)
+            writer.constraintTable(cell.constraints[k], k);
+        else
+            writer.constraint(cell.constraints[k], k);
+    }
     for (size_t k = 0; k < cell.pulses.size(); ++k) writer.pulse(cell.pulses[k], k);
     out << "echo \"omber-char done\"\nquit\n.endc\n.end\n";
     return out.str();

@@ -50,6 +50,18 @@ constexpr double kSettledBand = 0.02;      // of VDD, the same at the end of an 
 // kConstraintSlew still reach the rail
 double shortestPulse();
 
+// One bisection of a constraint, in ns. A tabled constraint has one for each
+// pair of slews, the related pin's first (Liberty's index_1), and its span
+// grows with both ramps so that the safe end still has the constrained edge
+// wholly before or after the related one. Longer spans get more halvings to
+// keep the step near that of the scalar bisection.
+struct ConstraintPoint {
+    double relatedSlew = 0, pinSlew = 0, span = 0;
+    int halvings = 0;
+};
+
+std::vector<ConstraintPoint> constraintPoints(const CellSpec &cell, const Constraint &entry);
+
 // the process corners of the kit
 const std::vector<std::string> &processes();
 

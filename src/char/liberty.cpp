@@ -65,7 +65,7 @@ struct Writer {
     std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> written;
 
     void templates(const std::string &kind, const std::vector<double> &rows, const std::vector<double> &columns) {
-        bool power = kind == "power";
+        bool power = kind == "power", constraint = kind == "constraint";
         std::string name = gridName(kind, rows, columns);
         auto [found, fresh] = written.emplace(name, std::make_pair(rows, columns));
         if (!fresh) {
@@ -74,8 +74,12 @@ struct Writer {
             return;
         }
         open(std::string(power ? "power_lut_template" : "lu_table_template") + " (" + name + ")");
-        line(std::string("variable_1 : ") + (power ? "input_transition_time;" : "input_net_transition;"));
-        if (!columns.empty()) line("variable_2 : total_output_net_capacitance;");
+        line(std::string("variable_1 : ") + (power        ? "input_transition_time;"
+                                             : constraint ? "related_pin_transition;"
+                                                          : "input_net_transition;"));
+        if (!columns.empty())
+            line(std::string("variable_2 : ") +
+                 (constraint ? "constrained_pin_transition;" : "total_output_net_capacitance;"));
         line("index_1 (\"" + list(rows) + "\");");
         if (!columns.empty()) line("index_2 (\"" + list(columns) + "\");");
         close();
@@ -185,6 +189,11 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
         w.templates("power", grid.slews, grid.loads);
         w.templates("power", grid.slews, {});
     }
+    for (const auto &result : results)
+        for (const auto &constraint : result.constraints)
+            if (constraint.tabled)
+                for (const Table *table : {&constraint.rise, &constraint.fall})
+                    if (!table->values.empty()) w.templates("constraint", table->rows, table->columns);
 
     for (size_t k = 0; k < cells.size(); ++k) {
         const CellSpec &cell = cells[k];
@@ -235,14 +244,16 @@ std::string writeLiberty(const std::string &name, const Corner &corner, const st
                 w.line("related_pin : \"" + constraint.related + "\";");
                 w.line("timing_type : " + constraint.kind +
                        (constraint.relatedEdge == Edge::Rise ? "_rising;" : "_falling;"));
-                if (!std::isnan(constraint.rise)) {
-                    w.open("rise_constraint (scalar)");
-                    w.line("values (\"" + number(constraint.rise) + "\");");
-                    w.close();
-                }
-                if (!std::isnan(constraint.fall)) {
-                    w.open("fall_constraint (scalar)");
-                    w.line("values (\"" + number(constraint.fall) + "\");");
+                for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                    if (!constraint.constrains(edge)) continue;
+                    const Table &table = edge == Edge::Rise ? constraint.rise : constraint.fall;
+                    std::string group = std::string(edgeName(edge)) + "_constraint";
+                    if (constraint.tabled) {
+                        w.table(group, "constraint", table);
+                        continue;
+                    }
+                    w.open(group + " (scalar)");
+                    w.line("values (\"" + number(table.values.at(0).at(0)) + "\");");
                     w.close();
                 }
                 w.close();

@@ -224,15 +224,24 @@ int run(const Arguments &args) {
         std::ofstream summary(folder / "constraints.txt");
         for (const auto &constraint : result.constraints)
             for (Edge edge : {Edge::Rise, Edge::Fall}) {
+                if (!constraint.constrains(edge)) continue;
                 bool rise = edge == Edge::Rise;
-                if (std::isnan(rise ? constraint.rise : constraint.fall)) continue;
-                char line[200];
-                std::snprintf(line, sizeof line, "%s %s %s against %s %s: boundary %.2f ps, published %.0f ps\n",
-                              constraint.kind.c_str(), constraint.pin.c_str(), edgeName(edge),
-                              constraint.related.c_str(), edgeName(constraint.relatedEdge),
-                              (rise ? constraint.riseBoundary : constraint.fallBoundary) * 1e3,
-                              (rise ? constraint.rise : constraint.fall) * 1e3);
-                summary << line;
+                const Table &published = rise ? constraint.rise : constraint.fall;
+                const Table &measured = rise ? constraint.riseBoundary : constraint.fallBoundary;
+                for (size_t r = 0; r < published.rows.size(); ++r)
+                    for (size_t c = 0; c < published.columns.size(); ++c) {
+                        char at[120] = "";
+                        if (constraint.tabled)
+                            std::snprintf(at, sizeof at, " at %s %g ns, %s %g ns", constraint.related.c_str(),
+                                          published.rows[r], constraint.pin.c_str(), published.columns[c]);
+                        char line[300];
+                        std::snprintf(line, sizeof line,
+                                      "%s %s %s against %s %s%s: boundary %.2f ps, published %.0f ps\n",
+                                      constraint.kind.c_str(), constraint.pin.c_str(), edgeName(edge),
+                                      constraint.related.c_str(), edgeName(constraint.relatedEdge), at,
+                                      measured.values[r][c] * 1e3, published.values[r][c] * 1e3);
+                        summary << line;
+                    }
             }
         for (const auto &pulse : result.pulses)
             for (const auto &[written, boundary] : pulse.boundaries) {

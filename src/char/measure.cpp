@@ -108,7 +108,7 @@ bool judgeStep(const Record &record, bool setup, const std::map<std::string, int
 }
 
 double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
-                      double vdd, double unsafe, double safe, const std::string &what, bool settled) {
+                      double vdd, double unsafe, double safe, const std::string &what, bool settled, int halvings) {
     std::sort(steps.begin(), steps.end(), [](const Record *a, const Record *b) { return a->first < b->first; });
     std::map<std::string, double> references;
     std::vector<BisectionStep> record;
@@ -123,7 +123,7 @@ double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::
         if (step->first == -2 && setup)
             for (const auto &entry : expected) references[entry.first] = step->at("delay." + entry.first);
     }
-    return bisectionBoundary(record, unsafe, safe, setting::kBisectionSteps, what);
+    return bisectionBoundary(record, unsafe, safe, halvings, what);
 }
 
 double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Record> &records, double vdd) {
@@ -188,6 +188,69 @@ std::string describe(const CellSpec &cell, const std::string &id) {
         return std::string(entry.edge == Edge::Rise ? "high" : "low") + " pulse of " + entry.pin + line(entry.line);
     }
     return id;
+}
+
+std::vector<ConstraintResult> measureConstraints(const CellSpec &cell, const std::vector<Record> &records, double vdd) {
+    std::vector<ConstraintResult> constraints;
+    for (size_t k = 0; k < cell.constraints.size(); ++k) {
+        const Constraint &entry = cell.constraints[k];
+        std::string id = entry.kind + "." + std::to_string(k);
+        std::string what = cell.name + ": " + describe(cell, id);
+        auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
+        bool settled = cell.settledAt(entry.related, entry.relatedEdge);
+        auto points = constraintPoints(cell, entry);
+        std::vector<std::vector<const Record *>> steps(points.size());
+        for (const auto &record : records) {
+            if (record.id != id) continue;
+            if (record.second < 0 || static_cast<size_t>(record.second) >= points.size())
+                fail(what + ": result for point " + std::to_string(record.second) + " of " +
+                     std::to_string(points.size()));
+            steps[record.second].push_back(&record);
+        }
+
+        auto group = std::find_if(constraints.begin(), constraints.end(), [&](const ConstraintResult &c) {
+            return c.kind == entry.kind && c.pin == entry.pin && c.related == entry.related;
+        });
+        if (group == constraints.end()) {
+            constraints.push_back(
+                {entry.kind, entry.pin, entry.related, entry.relatedEdge, entry.only, entry.tabled, {}, {}, {}, {}});
+            group = constraints.end() - 1;
+        }
+        if (group->only != entry.only)
+            fail(what + " and another " + entry.kind + " of " + entry.pin + " disagree on 'only'");
+        if (group->tabled != entry.tabled)
+            fail(what + " and another " + entry.kind + " of " + entry.pin + " disagree on 'tables'");
+        if (group->relatedEdge != entry.relatedEdge) fail(what + " uses the other edge of " + entry.related);
+        Table &published = entry.edge == Edge::Rise ? group->rise : group->fall;
+        Table &measured = entry.edge == Edge::Rise ? group->riseBoundary : group->fallBoundary;
+        if (!published.values.empty()) fail(what + " is measured twice");
+
+        std::vector<double> relatedSlews, pinSlews;
+        for (const auto &point : points) {
+            if (std::find(relatedSlews.begin(), relatedSlews.end(), point.relatedSlew) == relatedSlews.end())
+                relatedSlews.push_back(point.relatedSlew);
+            if (std::find(pinSlews.begin(), pinSlews.end(), point.pinSlew) == pinSlews.end())
+                pinSlews.push_back(point.pinSlew);
+        }
+        published = measured = Table::filled(relatedSlews, pinSlews);
+        for (size_t p = 0; p < points.size(); ++p) {
+            const ConstraintPoint &point = points[p];
+            std::string at = what;
+            if (entry.tabled)
+                at += " at " + entry.related + " " + text(point.relatedSlew) + " ns, " + entry.pin + " " +
+                      text(point.pinSlew) + " ns";
+            double boundary = judgedBoundary(steps[p], entry.kind == "setup", expected, vdd, -point.span, point.span,
+                                             at, settled, point.halvings);
+            size_t row = p / pinSlews.size(), column = p % pinSlews.size();
+            measured.values[row][column] = boundary;
+            published.values[row][column] = publishedConstraint(boundary, settled);
+        }
+    }
+    for (const auto &group : constraints)
+        if (!group.only && (!group.constrains(Edge::Rise) || !group.constrains(Edge::Fall)))
+            fail(cell.name + ": " + group.kind + " of " + group.pin + " against " + group.related +
+                 " needs both edges of " + group.pin);
+    return constraints;
 }
 
 CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vector<Record> &records) {
@@ -300,44 +363,10 @@ CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vect
         result.arcs.push_back(entry);
     }
 
-    // constraints, one bisection for each edge of the constrained pin
-    for (size_t k = 0; k < cell.constraints.size(); ++k) {
-        const Constraint &entry = cell.constraints[k];
-        std::string id = entry.kind + "." + std::to_string(k);
-        auto expected = cell.outputsAfter(entry.sequence, entry.sequence.vectors.size() - 1);
-        std::vector<const Record *> steps;
-        auto found = byId.find(id);
-        if (found != byId.end())
-            for (const auto &step : found->second) steps.push_back(step.second);
-        used.insert(id);
-        double span = setting::kConstraintSpan;
-        double boundary = judgedBoundary(steps, entry.kind == "setup", expected, vdd, -span, span,
-                                         cell.name + ": " + describe(cell, id),
-                                         cell.settledAt(entry.related, entry.relatedEdge));
-
-        auto group = std::find_if(result.constraints.begin(), result.constraints.end(), [&](const ConstraintResult &c) {
-            return c.kind == entry.kind && c.pin == entry.pin && c.related == entry.related;
-        });
-        if (group == result.constraints.end()) {
-            result.constraints.push_back(
-                {entry.kind, entry.pin, entry.related, entry.relatedEdge, NAN, NAN, NAN, NAN, entry.only});
-            group = result.constraints.end() - 1;
-        }
-        if (group->only != entry.only)
-            fail(cell.name + ": " + describe(cell, id) + " and another " + entry.kind + " of " + entry.pin +
-                 " disagree on 'only'");
-        if (group->relatedEdge != entry.relatedEdge)
-            fail(cell.name + ": " + describe(cell, id) + " uses the other edge of " + entry.related);
-        double &published = entry.edge == Edge::Rise ? group->rise : group->fall;
-        double &measured = entry.edge == Edge::Rise ? group->riseBoundary : group->fallBoundary;
-        if (!std::isnan(published)) fail(cell.name + ": " + describe(cell, id) + " is measured twice");
-        published = publishedConstraint(boundary, cell.settledAt(entry.related, entry.relatedEdge));
-        measured = boundary;
-    }
-    for (const auto &group : result.constraints)
-        if (!group.only && (std::isnan(group.rise) || std::isnan(group.fall)))
-            fail(cell.name + ": " + group.kind + " of " + group.pin + " against " + group.related +
-                 " needs both edges of " + group.pin);
+    // constraints, one bisection for each edge of the constrained pin and each point
+    result.constraints = measureConstraints(cell, records, vdd);
+    for (size_t k = 0; k < cell.constraints.size(); ++k)
+        used.insert(cell.constraints[k].kind + "." + std::to_string(k));
 
     // pulses, judged as a setup, one bisection for each value written
     for (size_t k = 0; k < cell.pulses.size(); ++k) {

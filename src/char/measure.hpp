@@ -41,7 +41,8 @@ bool judgeStep(const Record &record, bool setup, const std::map<std::string, int
 // The boundary of one bisection from the records of its steps, each judged
 // again here; setup-style steps hold their delays against those of step -2
 double judgedBoundary(std::vector<const Record *> steps, bool setup, const std::map<std::string, int> &expected,
-                      double vdd, double unsafe, double safe, const std::string &what, bool settled = false);
+                      double vdd, double unsafe, double safe, const std::string &what, bool settled = false,
+                      int halvings = setting::kBisectionSteps);
 
 // The boundary of the cell's pulse 'index' in ns, judged as a setup
 double pulseBoundary(const CellSpec &cell, size_t index, const std::vector<Record> &records, double vdd);
@@ -64,12 +65,18 @@ struct PinResult {
     Table risePower, fallPower;
 };
 
+// Rows follow the related pin's slew and columns the constrained pin's. A
+// scalar constraint is one point at kConstraintSlew, and an edge of the pin
+// that is not constrained has no values.
 struct ConstraintResult {
     std::string kind, pin, related;
     Edge relatedEdge = Edge::Fall;
-    double rise = 0, fall = 0;               // published, ns
-    double riseBoundary = 0, fallBoundary = 0; // measured, ns
-    bool only = false; // one edge of the pin, the other unconstrained (NaN)
+    bool only = false; // one edge of the pin, the other unconstrained
+    bool tabled = false;
+    Table rise, fall;                 // published, ns
+    Table riseBoundary, fallBoundary; // measured, ns
+
+    bool constrains(Edge edge) const { return !(edge == Edge::Rise ? rise : fall).values.empty(); }
 };
 
 // A min_pulse_width of one pin and level, from every pulse line on it
@@ -95,6 +102,10 @@ struct CellResult {
     std::vector<ConstraintResult> constraints;
     std::vector<PulseResult> pulses;
 };
+
+// Every constraint of the cell from the records of its bisections, one for
+// each point of constraintPoints; a missing, extra or garbled step fails
+std::vector<ConstraintResult> measureConstraints(const CellSpec &cell, const std::vector<Record> &records, double vdd);
 
 CellResult interpret(const CellSpec &cell, const Corner &corner, const std::vector<Record> &records);
 

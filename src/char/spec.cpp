@@ -305,12 +305,18 @@ CellSpec parseCellSpec(const std::string &text, const std::string &source) {
             for (size_t k = 1; k < head.size(); ++k) when += head[k];
             cell.leakages.push_back({when, reader.sequence(content.substr(colon + 1)), reader.line});
         } else if (keyword == "setup" || keyword == "hold") {
-            if ((head.size() != 4 && head.size() != 5) || !hasSequence)
-                reader.error("expected 'setup|hold PIN RELATED EDGE [only] : VECTORS'");
-            if (head.size() == 5 && head[4] != "only") reader.error("'" + head[4] + "' is not 'only'");
+            if (head.size() < 4 || head.size() > 6 || !hasSequence)
+                reader.error("expected 'setup|hold PIN RELATED EDGE [only] [tables] : VECTORS'");
+            bool only = false, tabled = false;
+            for (size_t k = 4; k < head.size(); ++k) {
+                bool &flag = head[k] == "only" ? only : tabled;
+                if (head[k] != "only" && head[k] != "tables")
+                    reader.error("'" + head[k] + "' is not 'only' or 'tables'");
+                if (flag) reader.error("'" + head[k] + "' is given twice");
+                flag = true;
+            }
             cell.constraints.push_back({keyword, head[1], head[2], reader.edge(head[3]), Edge::Rise,
-                                        reader.sequence(content.substr(colon + 1)), reader.line,
-                                        head.size() == 5});
+                                        reader.sequence(content.substr(colon + 1)), reader.line, only, tabled});
         } else if (keyword == "settled") {
             expect(3, false, "settled PIN EDGE");
             auto entry = std::make_pair(head[1], reader.edge(head[2]));

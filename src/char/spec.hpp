@@ -67,6 +67,7 @@ struct Constraint {
     Sequence sequence;
     int line;
     bool only = false; // the other edge of the pin is never constrained
+    bool tabled = false; // measured over the slews of both pins, not at kConstraintSlew alone
 };
 
 // A pulse on an input: the last two vectors start and end it

@@ -1,4 +1,5 @@
 #include "specify.hpp"
+#include <algorithm>
 #include <charconv>
 #include <filesystem>
 #include <fstream>
@@ -169,14 +170,23 @@ Model parseModel(const std::string &text, const std::string &where) {
 // index_1 and the middle entry of index_2, where the middle of n entries is
 // entry (n - 1) / 2 counted from 0, rounded down. On the 5 x 5 tables of
 // omber-char that is the third input slew and the third output load. Setup
-// and hold are the scalar rise_constraint (data rising) and fall_constraint
-// (data falling). A min_pulse_width gives $width, with the scalar
-// rise_constraint as the high pulse and fall_constraint as the low one.
+// and hold are rise_constraint (data rising) and fall_constraint (data
+// falling), each the largest entry of its table, so that the check holds at
+// every slew that the table covers. A min_pulse_width gives $width, with the
+// scalar rise_constraint as the high pulse and fall_constraint as the low one.
 size_t middle(size_t count) { return count == 0 ? 0 : (count - 1) / 2; }
 
 namespace {
 
 double delay(const Table &table) { return table.at(middle(table.rows()), middle(table.columns())); }
+
+double largest(const Timing &timing, const std::string &kind, const std::string &arc) {
+    const Table &table = timing.table(kind, arc);
+    double value = table.at(0, 0);
+    for (const auto &row : table.values)
+        for (double entry : row) value = std::max(value, entry);
+    return value;
+}
 
 double constraint(const Timing &timing, const std::string &kind, const std::string &arc) {
     const Table &table = timing.table(kind, arc);
@@ -292,14 +302,14 @@ Block specifyBlock(const Cell &cell, const Model &model) {
                      (setupHere ? "hold" : "setup") + " for " + event);
             if (check.setup && check.hold)
                 lines << "        $setuphold(" << reference << ", " << event << ", "
-                      << format(constraint(*check.setup, kind, "setup of " + arc)) << ", "
-                      << format(constraint(*check.hold, kind, "hold of " + arc)) << ");\n";
+                      << format(largest(*check.setup, kind, "setup of " + arc)) << ", "
+                      << format(largest(*check.hold, kind, "hold of " + arc)) << ");\n";
             else if (check.setup)
                 lines << "        $setup(" << event << ", " << reference << ", "
-                      << format(constraint(*check.setup, kind, "setup of " + arc)) << ");\n";
+                      << format(largest(*check.setup, kind, "setup of " + arc)) << ");\n";
             else
                 lines << "        $hold(" << reference << ", " << event << ", "
-                      << format(constraint(*check.hold, kind, "hold of " + arc)) << ");\n";
+                      << format(largest(*check.hold, kind, "hold of " + arc)) << ");\n";
             ++block.checks;
         }
     }

@@ -13,13 +13,15 @@ make gentest  # generator test cells at drives 1, 2 and 4 (the large ones at 1),
 
 `make lef-update` copies the LEF that Magic writes into `lef/`, where signoff's `rebuilt` check compares it with the next build. Run it and commit the result whenever a cell's layout changes. `make verilog-update` does the same for the Verilog models in `verilog/`, which `omber-specify` writes from the functions in `verilog/models/` and the Liberty file. Run it whenever either changes.
 
-`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance, setup and hold figures and the dmux4 select delays of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. The latch's hold is simulated with GATE falling at 50 ps, at 0.6 ns (1 ns from rail to rail) and at its max_transition, and compared with the Liberty's hold scalar or its table interpolated at each of those slews. `make check-keeper` compares the keeper bench of `omber12t__dmux4_1` with its leakage times time over the capacitance of its dynamic node, at sf, 125 C and 1.95 V, as "dmux4 benches", section "Keeper", describes. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch or dmux4 whose D pin has no timed path, on a dmux4 whose CLK low pulse OpenSTA does not check or whose pulse slack is negative, or on a negative borrowing margin. Its summary also names the cells that it leaves untimed because the Liberty lacks them. `make tile-connectivity` checks the tile netlist against the rules on domino outputs, dmux4 data inputs and footerless loops (`scripts/check_connectivity.py`, with the inputs declared low while CLK is low in `tile/omber12t_tile.domino`). `doc/tile.rst` describes the tile, the check and the rule that CLK is held high from power-up until the configuration is written.
+`make lib` extracts every cell with `signoff extract` and runs the characteriser `omber-char` on the extracted netlists, which prints each cell's characterisation time. `make lib-update` copies the Liberty into `lib/`, and is run and committed whenever a layout or a cell description in `char/` changes. `doc/characterisation.rst` describes the measurements. `make check-figures` simulates the leakage, energy, pin capacitance, setup and hold figures and the dmux4 select delays of the committed Liberty again with decks of another form (`tests/figures/`) and fails on any that disagrees, unless `signoff/pending` lists it. The latch's hold is simulated with GATE falling at 50 ps, at 0.6 ns (1 ns from rail to rail) and at its max_transition, and compared with the Liberty's hold table interpolated at each of those slews. `make check-keeper` compares the keeper bench of `omber12t__dmux4_1` with its leakage times time over the capacitance of its dynamic node, at sf, 125 C and 1.95 V, as "dmux4 benches", section "Keeper", describes. `make tile-sta` times the routed tile with OpenSTA on the committed Liberty (`tile/sta.tcl`, `tile/omber12t_tile.sdc`) and fails on negative slack, on a latch or dmux4 whose D pin has no timed path, on a dmux4 whose CLK low pulse OpenSTA does not check or whose pulse slack is negative, or on a negative borrowing margin. Its summary also names the cells that it leaves untimed because the Liberty lacks them. `make tile-connectivity` checks the tile netlist against the rules on domino outputs, dmux4 data inputs and footerless loops (`scripts/check_connectivity.py`, with the inputs declared low while CLK is low in `tile/omber12t_tile.domino`). `doc/tile.rst` describes the tile, the check and the rule that CLK is held high from power-up until the configuration is written.
 
-The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` on the tile of 60 cells, with the dmux4 in the Liberty, printed:
+The bit lines reach the configuration latches while they are transparent, so every latch path borrows time and its setup slack reads 0 however much room is left. The timing summary therefore also gives the borrowing margin, which is the max time borrow less the borrow taken, plus the slack. It is the least over every latch D pin, with D rising and falling read apart because their setup times differ, and the log ends with the full report of that path, whose `max time borrow` and `actual time borrow` lines the margin comes from. `make tile-sta` on the tile of 60 cells, with the dmux4 in the Liberty and the latch's setup and hold as tables over the GATE and D slews, printed:
 
 ```
-sta: 40 of 40 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 8.043 ns at cell_0_0/D fall), worst hold slack 0.242 ns, 8 of 8 dmux4 D pins timed, CLK low pulse slack 1.027 ns
+sta: 40 of 40 latch D pins timed, worst setup slack 0.000 ns (borrowing margin 7.952 ns at cell_0_0/D fall), worst hold slack 0.242 ns, 8 of 8 dmux4 D pins timed, CLK low pulse slack 1.027 ns
 ```
+
+The worst hold slack is that of a dmux4 output at its port. OpenSTA reads each latch's hold from its table at the slews that the word line and bit line have at that pin, and the least hold slack at a latch D pin is 11.704 ns, because the SDC holds the bit lines until the next word-line rise.
 
 `make test` empties `build/` first, so every run starts from source. It runs the unit tests under ctest, rebuilds everything, characterises the cells, draws the generator test cells of `tests/cases/generator/` and judges them with `signoff run signoff/generator.toml --only drc,lvs,lef,abutment` (table in `doc/generator_cells.rst`), runs `signoff run signoff/omber12t.toml` whole and then the project's own checks (the tile's connectivity rules, router opens against `signoff/pending`, the second simulations, the keeper hand calculation, OpenSTA on a chain of four `dmux4` against ngspice (`tests/chain_cases.sh`), the one-deck comparison with the kit, the corner naming from the corners bench, and the tile's timing with the cases that must fail). It fails when signoff or any check fails, prints the time of each step and `signoff/pending`, and ends with two lines. The first says whether the checkout is healthy and names every step and check that failed, with the verdict of the whole signoff run:
 
