@@ -268,10 +268,13 @@ figure, 11% at 1102 ps, 24% at 1078 ps and 58% at 1031 ps.
 The worst point is ss, -40 C, 1.60 V, at 1106.0 ps. The row
 chain_dmux4_clk_low and the tile's clock constraint both allow 1250 ps of CLK
 low. That value was set on the 17-site cell from its worst figure, 1116.9 ps,
-with 10% for clock skew between the stages and for wires longer than the
-bench's 3 fF, rounded up to the next 50 ps. The 15-site cell needs 10.9 ps
-less, and the same rule gives 1216.6 ps, which rounds up to 1250 ps again, so
-the figure fits the row and the tile's 1.25 ns with 144 ps to spare.
+with 10% for clock skew between the stages, rounded up to the next 50 ps. The
+15-site cell needs 10.9 ps less, and the same rule gives 1216.6 ps, which
+rounds up to 1250 ps again, so the figure fits the row and the tile's 1.25 ns
+with 144 ps to spare. It covers a chain of four dmux4 with 3 fF of wire on
+each hop, as the chain bench runs it. A chain with 20 fF on each hop reads
+wrong with a 1.25 ns low phase at ss and sf, -40 C, 1.60 V, so longer hops
+need a longer low phase.
 
 The design review expected the slowest point at sf, -40 C, 1.60 V (about
 935 ps with its own sizes). On our extracted cell sf there needs 1098.6 ps,

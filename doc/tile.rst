@@ -215,7 +215,11 @@ the configuration is written only while ``clk`` is held high.
    * - ``clk``
      - 4 ns period, high for 2.75 ns and low for 1.25 ns. The low phase is the
        chain bench's slowest precharge of four dmux4 (1106.0 ps at ss, -40 C,
-       1.60 V) plus 10%, rounded up (row chain_dmux4_clk_low).
+       1.60 V) plus 10%, rounded up (row chain_dmux4_clk_low). It covers a
+       chain of four dmux4 with 3 fF of wire on each hop, as the chain bench
+       runs it. A chain with 20 fF on each hop reads wrong with a 1.25 ns low
+       phase at ss and sf, -40 C, 1.60 V, so longer hops need a longer low
+       phase.
    * - ``mux0_in``, ``mux1_in``
      - rise 0.3 ns after ``clk`` rises and fall as ``clk`` falls
    * - ``mux_out``

@@ -4,9 +4,9 @@ create_clock -name wl -period 20 [get_ports {wl_in[*]}]
 
 # Fabric clock, low for 1.25 ns of 4 ns. The low phase must let the precharge
 # ripple through four chained dmux4 at the slowest point of the chain bench
-# (1106.0 ps at ss, -40 C, 1.60 V), plus 10% for skew and wiring, which the
-# bench's row chain_dmux4_clk_low holds at 1250 ps. The tt Liberty alone would
-# pass a much shorter phase.
+# (1106.0 ps at ss, -40 C, 1.60 V), plus 10% for skew, with 3 fF of wire per
+# hop, which the bench's row chain_dmux4_clk_low holds at 1250 ps. The tt
+# Liberty alone would pass a much shorter phase.
 create_clock -name clk -period 4 -waveform {0 2.75} [get_ports clk]
 
 # The configuration is written only while clk is held high, so no path runs
