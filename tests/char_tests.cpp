@@ -398,12 +398,26 @@ void pulsePublished() {
     EXPECT_NEAR(levels[0].width, 0.127, 1e-12);
 }
 
-void pulseLiberty() {
-    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+// The latch's result with its name, area and input pins set, as the
+// Liberty writer needs them
+CellResult latchResult(const CellSpec &latch) {
     CellResult result;
     result.name = latch.name;
     result.area = 24.4;
     result.pins = {{"D", 0.009, 0.009, false, {}, {}}, {"GATE", 0.002, 0.002, false, {}, {}}};
+    return result;
+}
+
+// How often 'what' occurs in 'text'
+size_t occurrences(const std::string &text, const std::string &what) {
+    size_t found = 0;
+    for (size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++found;
+    return found;
+}
+
+void pulseLiberty() {
+    CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
+    CellResult result = latchResult(latch);
     addPulse(result.pulses, "GATE", Edge::Rise, "Q=1 Q_N=0", 0.12569);
     addPulse(result.pulses, "GATE", Edge::Rise, "Q=0 Q_N=1", 0.20978);
     std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
@@ -426,11 +440,7 @@ void templatesOnce() {
     result.name = latch.name;
     result.area = 24.4;
     std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
-    auto count = [&](const std::string &what) {
-        size_t found = 0;
-        for (size_t at = text.find(what); at != std::string::npos; at = text.find(what, at + 1)) ++found;
-        return found;
-    };
+    auto count = [&](const std::string &what) { return occurrences(text, what); };
     EXPECT_EQ(count("lu_table_template (delay_5x5)"), 1u);
     EXPECT_EQ(count("power_lut_template (power_5x5)"), 1u);
     EXPECT_EQ(count("power_lut_template (power_5)"), 1u);
@@ -581,17 +591,10 @@ void constraintTables() {
 
 void constraintLiberty() {
     CellSpec latch = loadCellSpec(kSource + "/char/omber12t__cfglatch_1.char");
-    CellResult result;
-    result.name = latch.name;
-    result.area = 24.4;
-    result.pins = {{"D", 0.009, 0.009, false, {}, {}}, {"GATE", 0.002, 0.002, false, {}, {}}};
+    CellResult result = latchResult(latch);
     result.constraints = measureConstraints(latch, constraintSteps(latch, latchBoundary), 1.8);
     std::string text = writeLiberty("omber12t__tt_025C_1v80", {"tt", "tt", 1.8, 25}, {latch}, {result}, {"x.spice"});
-    size_t count = 0;
-    for (size_t at = text.find("lu_table_template (constraint_5x5)"); at != std::string::npos;
-         at = text.find("lu_table_template (constraint_5x5)", at + 1))
-        ++count;
-    EXPECT_EQ(count, 1u);
+    EXPECT_EQ(occurrences(text, "lu_table_template (constraint_5x5)"), 1u);
     size_t templ = text.find("lu_table_template (constraint_5x5)");
     EXPECT(text.find("variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;", templ) <
            text.find("}", templ));
